@@ -35,8 +35,6 @@ class Device:
             raise DeviceError(f"{self.model}: finger width {self.w / self.nf:.3f} um is below the kit's minimum of {least} um")
         if self.l < tech.GATE_LENGTH - 1e-9:
             raise DeviceError(f"{self.model}: length {self.l} um is below the kit's minimum of {tech.GATE_LENGTH} um")
-        if not (self.top_contact or self.bottom_contact):
-            raise DeviceError(f"{self.model}: a gate needs a contact at the top or the bottom")
         return self
 
     @property
@@ -44,7 +42,7 @@ class Device:
         def text(value):
             return f"{value:.3f}".rstrip("0").rstrip(".").replace(".", "p")
 
-        ends = ("t" if self.top_contact else "") + ("b" if self.bottom_contact else "")
+        ends = ("t" if self.top_contact else "") + ("b" if self.bottom_contact else "") or "open"
         return f"{self.model}_w{text(self.w)}_l{text(self.l)}_nf{self.nf}_{ends}"
 
 

@@ -96,5 +96,6 @@ def main():
         print("\n".join(problems), file=sys.stderr)
         sys.exit(f"ngspice run failed, see {run / 'ngspice.out'}")
 
+
 if __name__ == "__main__":
     main()

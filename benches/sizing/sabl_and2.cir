@@ -23,8 +23,8 @@ Cy_n y_n 0 10f
 * AB = 00
 .meas tran delay_00 trig v(clk) val={vdd/2} rise=1 td=79n targ v(y_n) val={vdd/2} rise=1 td=79n
 .meas tran rise_00 trig v(y_n) val={0.1*vdd} rise=1 td=79n targ v(y_n) val={0.9*vdd} rise=1 td=79n
-.meas tran fall_00 trig v(y_n) val={0.9*vdd} fall=1 td=119n targ v(y_n) val={0.1*vdd} fall=1 td=119n
 .meas tran glitch_00 max v(y) from=80n to=120n
+.meas tran internal_00 find par('max(max(v(xdut.nt),v(xdut.nf)),max(v(xdut.m),v(xdut.w)))') at=119n
 .meas tran reset_00 trig v(clk) val={vdd/2} fall=1 td=119n targ v(y_n) val={0.1*vdd} fall=1 td=119n
 .meas tran idle_y_00 max v(y) from=122n to=160n
 .meas tran idle_y_n_00 max v(y_n) from=122n to=160n
@@ -32,8 +32,8 @@ Cy_n y_n 0 10f
 * AB = 01
 .meas tran delay_01 trig v(clk) val={vdd/2} rise=1 td=159n targ v(y_n) val={vdd/2} rise=1 td=159n
 .meas tran rise_01 trig v(y_n) val={0.1*vdd} rise=1 td=159n targ v(y_n) val={0.9*vdd} rise=1 td=159n
-.meas tran fall_01 trig v(y_n) val={0.9*vdd} fall=1 td=199n targ v(y_n) val={0.1*vdd} fall=1 td=199n
 .meas tran glitch_01 max v(y) from=160n to=200n
+.meas tran internal_01 find par('max(max(v(xdut.nt),v(xdut.nf)),max(v(xdut.m),v(xdut.w)))') at=199n
 .meas tran reset_01 trig v(clk) val={vdd/2} fall=1 td=199n targ v(y_n) val={0.1*vdd} fall=1 td=199n
 .meas tran idle_y_01 max v(y) from=202n to=240n
 .meas tran idle_y_n_01 max v(y_n) from=202n to=240n
@@ -41,8 +41,8 @@ Cy_n y_n 0 10f
 * AB = 10
 .meas tran delay_10 trig v(clk) val={vdd/2} rise=1 td=239n targ v(y_n) val={vdd/2} rise=1 td=239n
 .meas tran rise_10 trig v(y_n) val={0.1*vdd} rise=1 td=239n targ v(y_n) val={0.9*vdd} rise=1 td=239n
-.meas tran fall_10 trig v(y_n) val={0.9*vdd} fall=1 td=279n targ v(y_n) val={0.1*vdd} fall=1 td=279n
 .meas tran glitch_10 max v(y) from=240n to=280n
+.meas tran internal_10 find par('max(max(v(xdut.nt),v(xdut.nf)),max(v(xdut.m),v(xdut.w)))') at=279n
 .meas tran reset_10 trig v(clk) val={vdd/2} fall=1 td=279n targ v(y_n) val={0.1*vdd} fall=1 td=279n
 .meas tran idle_y_10 max v(y) from=282n to=320n
 .meas tran idle_y_n_10 max v(y_n) from=282n to=320n
@@ -50,8 +50,8 @@ Cy_n y_n 0 10f
 * AB = 11
 .meas tran delay_11 trig v(clk) val={vdd/2} rise=1 td=319n targ v(y) val={vdd/2} rise=1 td=319n
 .meas tran rise_11 trig v(y) val={0.1*vdd} rise=1 td=319n targ v(y) val={0.9*vdd} rise=1 td=319n
-.meas tran fall_11 trig v(y) val={0.9*vdd} fall=1 td=359n targ v(y) val={0.1*vdd} fall=1 td=359n
 .meas tran glitch_11 max v(y_n) from=320n to=360n
+.meas tran internal_11 find par('max(max(v(xdut.nt),v(xdut.nf)),max(v(xdut.m),v(xdut.w)))') at=359n
 .meas tran reset_11 trig v(clk) val={vdd/2} fall=1 td=359n targ v(y) val={0.1*vdd} fall=1 td=359n
 .meas tran idle_y_11 max v(y) from=362n to=400n
 .meas tran idle_y_n_11 max v(y_n) from=362n to=400n

@@ -30,11 +30,14 @@ Cy1_n y1_n 0 2f
 .tran 10p 160n 0 50p
 
 * stage 0 in its hold quarter of cycle 1, 100 to 120 ns
-.meas tran y0_start find v(y0) at=100n
-.meas tran y0_min min v(y0) from=100n to=120n
+* The min window opens 10 ps early, because ngspice leaves the time point at its start out.
+.meas tran y0_min min v(y0) from=99.99n to=120n
 .meas tran y0_end find v(y0) at=120n
 .meas tran y0_n_max max v(y0_n) from=80n to=120n
 .meas tran a0_end find v(a0) at=120n
+
+* stage 0 low rail while stage 0 recovers
+.meas tran y0_n_min min v(y0_n) from=120n to=140n
 
 * stage 1 at the end of its hold quarter
 .meas tran y1_end find v(y1) at=140n

@@ -1,5 +1,12 @@
 * sabl_and2 schematic, SABL AND2/NAND2
-* Sizes pending the sizing run.
+* Sizes come from the slow-corner sizing run in doc/sizing.rst, every device at L 0.13u with one finger.
+* Precharge M1 M2 0.50u, because at 0.30u the outputs take 0.44 ns instead of 0.33 ns to return low.
+* Sense amplifier M3 to M6 0.50u, the starting size, with the losing output below 3 mV in every state.
+* Network M7 to M10 0.50u, the starting size, with every CLK-to-output delay below 0.38 ns.
+* Bridge M11 0.50u, the starting size, which lets every internal node discharge in each evaluation.
+* Footer M12 0.70u, the smallest width whose slowest delay is within 5% of that at the 0.90u finger limit.
+* Output PMOS M13 M15 0.80u, the smallest width whose slowest delay into 10 fF is within 5% of that at 1.20u.
+* Output NMOS M14 M16 0.50u, because at 0.30u the outputs take 0.42 ns instead of 0.33 ns to return low.
 
 .SUBCKT sabl_and2 A A_N B B_N Y Y_N CLK VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O CLK:I VDD:B VSS:B

@@ -1,6 +1,10 @@
 * spgal_and2 schematic, SPGAL AND2/NAND2
-* The network is our reconstruction from the text of the CPO-SPGAL paper, whose figure we did not have.
-* Sizes pending the sizing run.
+* The network is our reconstruction from the text of "Current Pass Optimized Symmetric Pass Gate
+* Adiabatic Logic for Cryptographic Circuits" (Sections 3 and 4), because its schematic figure was not available.
+* Sizes come from the slow-corner sizing run in doc/sizing.rst, every device at L 0.13u with one finger.
+* Data hold M1 M2 0.50u, because at 0.15u the residual after recovery grows from 0.25 V to 0.37 V.
+* Network M3 to M10 0.50u, the layout's size, which keeps the low output below 1 mV (0.15u would pass too).
+* Discharge M11 M12 0.50u, the layout's size, which clears the high output in 0.14 ns of the 14 ns DIS pulse.
 
 .SUBCKT spgal_and2 A A_N B B_N Y Y_N PC DIS VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I Y:O Y_N:O PC:I DIS:I VDD:B VSS:B

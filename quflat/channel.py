@@ -1,0 +1,330 @@
+"""Two-row cells: NMOS along the bottom, PMOS along the top, a Metal1 channel between.
+
+Source and drain columns rise on Metal2 and gates rise in GatPoly to Metal1
+tracks, so the two kinds of riser never meet. Each net gets one track; a net
+whose only members stand above one another is joined by a single riser.
+"""
+
+from dataclasses import dataclass, field
+from itertools import product
+
+from . import tech
+from .devices import Device
+from .layout import Cell, LayoutError
+
+COLUMN_ZERO = 270
+PITCH = 510
+NMOS_BOTTOM = 480
+PMOS_TOP = 3300               # pSD.i: 0.30 um of pSD beyond the PMOS gate
+TRACK_PITCH = 390
+TRACK_HALF = 105
+RAIL_SPACE = 220               # M1.e: a long track beside the 0.44 um rail
+VIA_HALF = 145                 # Via1 with its end enclosure
+CONTACT_HALF = 130             # gate contact with its Metal1 end enclosure
+POLY_PAD_HALF = 150
+METAL1_SPACE = tech.METAL1_SPACE
+RISER_GAP = 500                # least distance of two track centres where risers of two nets meet end to end
+STRIPE_LOW = 400               # short stripes grow to the Metal1 area rule
+STRIPE_HIGH = 3380
+METAL2_LENGTH = 720            # M2.d for a 0.2 um riser
+RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
+
+
+def column(index):
+    return COLUMN_ZERO + round(PITCH * index)
+
+
+def tracks(plan):
+    """Track centres, and how many of them fit under the PMOS row."""
+    nmos_width = max((round(t.device.w * 1000) for chain in plan.nmos for t in chain), default=0)
+    pmos_width = max((round(t.device.w * 1000) for chain in plan.pmos for t in chain), default=0)
+    nmos_top = NMOS_BOTTOM + nmos_width
+    first = max(nmos_top - tech.CONT_ACTIV_ENCLOSURE + METAL1_SPACE + TRACK_HALF,
+                nmos_top + tech.POLY_ACTIV_SPACE + POLY_PAD_HALF)
+    pmos_bottom = PMOS_TOP - pmos_width
+    ceiling = tech.ROW_HEIGHT - tech.RAIL_WIDTH // 2 - RAIL_SPACE - TRACK_HALF
+    ys = []
+    y = first
+    while y <= ceiling:
+        ys.append(y)
+        y += TRACK_PITCH
+    under = sum(1 for y in ys if y + TRACK_HALF + METAL1_SPACE <= pmos_bottom + tech.CONT_ACTIV_ENCLOSURE
+                and y + POLY_PAD_HALF + tech.POLY_ACTIV_SPACE <= pmos_bottom)
+    return ys, under
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    device: Device
+    left: str
+    gate: str
+    right: str
+
+
+@dataclass
+class Terminal:
+    net: str
+    index: float          # column; half columns are gates
+    kind: str             # "diffusion" or "gate"
+    row: str              # "n" or "p"
+
+
+@dataclass
+class Plan:
+    name: str
+    ports: list
+    nmos: list                    # chains of Transistor, each a list; chains follow one another with a gap
+    pmos: list
+    pmos_start: int = 0           # column of the PMOS row's first contact
+    nmos_start: int = 0
+    sites: int = 0
+    tie_high: list = field(default_factory=list)    # gate nets drawn straight up to the VDD rail
+    forced: dict = field(default_factory=dict)      # net -> track
+
+
+def _chain_columns(chains, start):
+    placed = []
+    index = start
+    for chain in chains:
+        for position, transistor in enumerate(chain):
+            if position and chain[position - 1].right != transistor.left:
+                raise LayoutError(f"{transistor.name}: shares a column with {chain[position - 1].name} "
+                                  f"but its left net {transistor.left} differs from {chain[position - 1].right}")
+            placed.append((transistor, index))
+            index += 1
+        index += 1
+    return placed, index - 1
+
+
+def terminals(plan):
+    found = []
+    nmos, nmos_end = _chain_columns(plan.nmos, plan.nmos_start)
+    pmos, pmos_end = _chain_columns(plan.pmos, plan.pmos_start)
+    for row, placed in (("n", nmos), ("p", pmos)):
+        rail = "VSS" if row == "n" else "VDD"
+        for transistor, index in placed:
+            for net, position in ((transistor.left, index), (transistor.right, index + 1)):
+                if net != rail:
+                    found.append(Terminal(net, position, "diffusion", row))
+            if transistor.gate not in plan.tie_high:
+                found.append(Terminal(transistor.gate, index + 0.5, "gate", row))
+    unique = {(t.net, t.index, t.kind, t.row): t for t in found}
+    return list(unique.values()), nmos, pmos, max(nmos_end, pmos_end)
+
+
+def _span(members, pin):
+    xs = [column(t.index) for t in members]
+    halves = [VIA_HALF if t.kind == "diffusion" else CONTACT_HALF for t in members]
+    left = min(x - h for x, h in zip(xs, halves))
+    right = max(x + h for x, h in zip(xs, halves))
+    if pin and right - left < 600:
+        middle = (left + right) // 2
+        left, right = middle - 300, middle + 300
+    return left, right
+
+
+def _needs_trunk(members, ports, net):
+    if net in ports:
+        return True
+    places = {(t.index, t.kind) for t in members}
+    return len(places) > 1
+
+
+def route(plan):
+    """Chooses a track for every net and returns {net: track}, or raises when none fits."""
+    found, nmos, pmos, last = terminals(plan)
+    ys, under = tracks(plan)
+    nets = {}
+    for terminal in found:
+        nets.setdefault(terminal.net, []).append(terminal)
+    pmos_left = column(plan.pmos_start) - 300 if pmos else None
+    pmos_right = column(max(index for _, index in pmos) + 1) + 300 if pmos else None
+    tie_columns = [column(index + 0.5) for transistor, index in nmos if transistor.gate in plan.tie_high]
+
+    routed = sorted((net for net in nets if _needs_trunk(nets[net], plan.ports, net)),
+                    key=lambda net: -(_span(nets[net], net in plan.ports)[1] - _span(nets[net], net in plan.ports)[0]))
+    spans = {net: _span(nets[net], net in plan.ports) for net in routed}
+
+    def allowed(net, track):
+        left, right = spans[net]
+        if net in plan.forced and plan.forced[net] != track:
+            return False
+        if track >= under and pmos and right > pmos_left and left < pmos_right:
+            return False
+        if track == len(ys) - 1 and any(left - 350 < x < right + 350 for x in tie_columns):
+            return False
+        for terminal in nets[net]:
+            if terminal.row == "p" and track >= under:
+                return False
+        return True
+
+    def clash(net, track, other, other_track):
+        if track == other_track:
+            a, b = spans[net], spans[other]
+            if a[0] < b[1] + METAL1_SPACE and b[0] < a[1] + METAL1_SPACE:
+                return True
+        for mine in nets[net]:
+            for theirs in nets[other]:
+                if mine.index != theirs.index or mine.kind != theirs.kind or mine.row == theirs.row:
+                    continue
+                low, high = (track, other_track) if mine.row == "n" else (other_track, track)
+                if ys[high] - ys[low] < RISER_GAP:
+                    return True
+        return False
+
+    choice = {}
+
+    def place(position):
+        if position == len(routed):
+            return True
+        net = routed[position]
+        for track in range(len(ys)):
+            if not allowed(net, track):
+                continue
+            if any(clash(net, track, other, choice[other]) for other in choice):
+                continue
+            choice[net] = track
+            if place(position + 1):
+                return True
+            del choice[net]
+        return False
+
+    # risers of nets without a trunk still meet other nets' risers end to end
+    for net, members in nets.items():
+        if net in routed:
+            continue
+        rows = {t.row for t in members}
+        if len(rows) == 2:
+            for other in routed:
+                for theirs in nets[other]:
+                    if any(t.index == theirs.index and t.kind == theirs.kind for t in members):
+                        raise LayoutError(f"{plan.name}: {net} runs through column {theirs.index} of {other}")
+    if not place(0):
+        raise LayoutError(f"{plan.name}: no track assignment fits nets {', '.join(routed)}")
+    return choice, nets, spans, nmos, pmos, last, ys
+
+
+def draw(plan):
+    choice, nets, spans, nmos, pmos, last, ys = route(plan)
+    sites = plan.sites or -(-(column(last) + 270) // tech.SITE_WIDTH)
+    cell = Cell(plan.name, sites, plan.ports)
+    if column(last) + 270 > cell.width:
+        raise LayoutError(f"{plan.name}: {sites} sites are too narrow for column {last}")
+
+    # devices
+    for row, placed in (("n", nmos), ("p", pmos)):
+        for transistor, index in placed:
+            x = column(index) - 150
+            if row == "n":
+                device = cell.place(transistor.name, transistor.device, x, NMOS_BOTTOM)
+            else:
+                device = cell.place(transistor.name, transistor.device, x, PMOS_TOP - round(transistor.device.w * 1000))
+            if device.columns != [column(index), column(index + 1)]:
+                raise LayoutError(f"{transistor.name}: contact columns {device.columns} are off the grid")
+            rail = "VSS" if row == "n" else "VDD"
+            for net, stripe in ((transistor.left, device.left), (transistor.right, device.right)):
+                if net != rail:
+                    if row == "n":
+                        cell.rect(tech.METAL1, stripe.left, STRIPE_LOW, stripe.right, stripe.top)
+                    else:
+                        cell.rect(tech.METAL1, stripe.left, stripe.bottom, stripe.right, STRIPE_HIGH)
+                    continue
+                if row == "n":
+                    cell.rect(tech.METAL1, stripe.left, 0, stripe.right, stripe.top, "VSS")
+                else:
+                    cell.rect(tech.METAL1, stripe.left, stripe.bottom, stripe.right, tech.ROW_HEIGHT, "VDD")
+            if transistor.gate in plan.tie_high:
+                _tie_high(cell, column(index + 0.5), device.activ.top)
+            device.gate_net = transistor.gate
+            device.row = row
+
+    # trunks
+    for net, track in choice.items():
+        left, right = spans[net]
+        y = ys[track]
+        box = cell.rect(tech.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF, net)
+        if net in plan.ports:
+            cell.pin(net, tech.METAL1, box)
+
+    # risers
+    devices = {d.name: d for d in cell.placed}
+    for net, members in nets.items():
+        track = choice.get(net)
+        by_place = {}
+        for terminal in members:
+            by_place.setdefault((terminal.index, terminal.kind), []).append(terminal)
+        for (index, kind), group in by_place.items():
+            rows = {t.row for t in group}
+            x = column(index)
+            if kind == "diffusion":
+                centres = {row: _activ_centre(devices, nmos, pmos, index, row) for row in rows}
+                _diffusion_riser(cell, net, x, centres, None if track is None else ys[track])
+            else:
+                activ = {row: _activ_edge(devices, nmos, pmos, index, row) for row in rows}
+                _gate_riser(cell, net, x, activ, None if track is None else ys[track])
+    return cell
+
+
+def _activ_edge(devices, nmos, pmos, index, row):
+    placed = nmos if row == "n" else pmos
+    for transistor, start in placed:
+        if start + 0.5 == index:
+            activ = devices[transistor.name].activ
+            return activ.top if row == "n" else activ.bottom
+    raise LayoutError(f"no {row} gate at column {index}")
+
+
+def _activ_centre(devices, nmos, pmos, index, row):
+    """Via height on a stripe: flush with the stripe's end that faces the channel."""
+    placed = nmos if row == "n" else pmos
+    inset = tech.CONT_ACTIV_ENCLOSURE + VIA_HALF
+    for transistor, start in placed:
+        if index in (start, start + 1):
+            activ = devices[transistor.name].activ
+            return activ.top - inset if row == "n" else activ.bottom + inset
+    raise LayoutError(f"no {row} contact column at {index}")
+
+
+def _diffusion_riser(cell, net, x, centres, track):
+    ys = []
+    for y in centres.values():
+        cell.via1(x, y, net)
+        ys.append(y)
+    if track is not None:
+        cell.via1(x, track, net, horizontal_metal1=True)
+        ys.append(track)
+    if len(ys) < 2:
+        raise LayoutError(f"{cell.name}: {net} at x={x} leads nowhere")
+    bottom, top = min(ys) - VIA_HALF, max(ys) + VIA_HALF
+    if top - bottom < METAL2_LENGTH:
+        if "n" in centres:
+            bottom = top - METAL2_LENGTH
+        else:
+            top = bottom + METAL2_LENGTH
+    cell.rect(tech.METAL2, x - 100, bottom, x + 100, top, net)
+
+
+def _gate_riser(cell, net, x, activ, track):
+    half = 65
+    ys = []
+    if "n" in activ:
+        ys.append(activ["n"])
+    if "p" in activ:
+        ys.append(activ["p"])
+    if track is not None:
+        y = track
+        cell.rect(tech.GATPOLY, x - POLY_PAD_HALF, y - POLY_PAD_HALF, x + POLY_PAD_HALF, y + POLY_PAD_HALF)
+        cell.rect(tech.CONT, x - 80, y - 80, x + 80, y + 80)
+        ys.append(y)
+    if len(ys) < 2:
+        raise LayoutError(f"{cell.name}: gate {net} at x={x} leads nowhere")
+    cell.rect(tech.GATPOLY, x - half, min(ys), x + half, max(ys))
+
+
+def _tie_high(cell, x, activ_top):
+    y = RAIL_CONTACT_Y
+    cell.rect(tech.GATPOLY, x - 65, activ_top, x + 65, y)
+    cell.rect(tech.GATPOLY, x - POLY_PAD_HALF, y - POLY_PAD_HALF, x + POLY_PAD_HALF, y + POLY_PAD_HALF)
+    cell.rect(tech.CONT, x - 80, y - 80, x + 80, y + 80)
+    cell.rect(tech.METAL1, x - 130, y - 80, x + 130, tech.ROW_HEIGHT, "VDD")
