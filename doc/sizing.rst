@@ -1,14 +1,12 @@
 Device sizing
 =============
 
-The widths in the schematics of spgal_and2 and sabl_and2 come from short
-ngspice runs on the schematics themselves. We started every device at 0.50u
-and changed a width only where a bench showed a reason. The footer and the
-output PMOS of sabl_and2 have no starting width. For them we swept the width
-and took the smallest one whose slowest CLK-to-output delay lies within 5% of
-the delay at the finger limit (0.90u for NMOS, 1.20u for PMOS). Every device has L = 0.13u and one finger. The chosen
-widths and a one-line reason per group are also written in the header of each
-CDL file.
+The widths in the schematic of spgal_and2 come from short ngspice runs on the
+schematic itself. We started every device at 0.50u and changed a width only
+where a bench showed a reason. The widths of sabl_and2 are set by its layout
+row, and the runs here check that the cell works at those widths. Every device
+has L = 0.13u and one finger. The header of each CDL file repeats the widths
+and the reason for them.
 
 Note that these runs simulate the hand-written CDL as a plain schematic netlist
 with the kit's PSP models. There are no layout parasitics and no mismatch, and
@@ -42,8 +40,8 @@ The kit's MOS models are subcircuits, and ngspice binds an M card only to a
 built-in model. The script therefore copies each CDL into the run folder with
 its M cards renamed to X cards and nothing else changed. A trial width is given
 with ``--width`` together with a run folder suffix, for example
-``--tag footer0.9 --width M12=0.9u``, and the trials below are named by that
-suffix. The decks state the clock times themselves rather than reading them
+``--tag hold0.15 --width M1=0.15u --width M2=0.15u``, and the trials below are
+named by that suffix. The decks state the clock times themselves rather than reading them
 from quflat's clock module.
 
 spgal_and2
@@ -127,38 +125,42 @@ nf, m lies between A and B, and w is the common node above the footer.
 ======  =====  =====  ======  ====  =====================  =====
 Device  Drain  Gate   Source  Bulk  Role                   W
 ======  =====  =====  ======  ====  =====================  =====
-M1      x      CLK    VDD     VDD   precharge              0.50u
-M2      x_n    CLK    VDD     VDD   precharge              0.50u
-M3      x      x_n    VDD     VDD   sense amplifier PMOS   0.50u
-M4      x_n    x      VDD     VDD   sense amplifier PMOS   0.50u
-M5      x      x_n    nf      VSS   sense amplifier NMOS   0.50u
-M6      x_n    x      nt      VSS   sense amplifier NMOS   0.50u
-M7      nt     A      m       VSS   network                0.50u
-M8      m      B      w       VSS   network                0.50u
-M9      nf     A_N    m       VSS   network                0.50u
-M10     nf     B_N    w       VSS   network                0.50u
-M11     nt     VDD    nf      VSS   bridge, always on      0.50u
-M12     w      CLK    VSS     VSS   footer                 0.70u
-M13     Y      x_n    VDD     VDD   output PMOS            0.80u
-M14     Y      x_n    VSS     VSS   output NMOS            0.50u
-M15     Y_N    x      VDD     VDD   output PMOS            0.80u
-M16     Y_N    x      VSS     VSS   output NMOS            0.50u
+M1      x      CLK    VDD     VDD   precharge              0.42u
+M2      x_n    CLK    VDD     VDD   precharge              0.42u
+M3      x      x_n    VDD     VDD   sense amplifier PMOS   0.42u
+M4      x_n    x      VDD     VDD   sense amplifier PMOS   0.42u
+M5      x      x_n    nf      VSS   sense amplifier NMOS   0.40u
+M6      x_n    x      nt      VSS   sense amplifier NMOS   0.40u
+M7      nt     A      m       VSS   network                0.40u
+M8      m      B      w       VSS   network                0.40u
+M9      nf     A_N    m       VSS   network                0.40u
+M10     nf     B_N    w       VSS   network                0.40u
+M11     nt     VDD    nf      VSS   bridge, always on      0.40u
+M12     w      CLK    VSS     VSS   footer                 0.40u
+M13     Y      x_n    VDD     VDD   output PMOS            0.42u
+M14     Y      x_n    VSS     VSS   output NMOS            0.40u
+M15     Y_N    x      VDD     VDD   output PMOS            0.42u
+M16     Y_N    x      VSS     VSS   output NMOS            0.40u
 ======  =====  =====  ======  ====  =====================  =====
 
-===========  =====  ==============================================================
-Devices      W      Reason
-===========  =====  ==============================================================
-M1 M2        0.50u  At 0.30u the outputs take 0.44 ns instead of 0.33 ns to
-                    return low after CLK falls.
-M3 to M6     0.50u  Starting width. The losing output stays below 3 mV.
-M7 to M10    0.50u  Starting width. Every CLK-to-output delay is below 0.38 ns.
-M11          0.50u  Starting width. Every internal node is discharged at the end
-                    of each evaluation.
-M12          0.70u  Smallest width within 5% of the delay at 0.90u.
-M13 M15      0.80u  Smallest width within 5% of the delay at 1.20u into 10 fF.
-M14 M16      0.50u  At 0.30u the outputs take 0.42 ns instead of 0.33 ns to
-                    return low after CLK falls.
-===========  =====  ==============================================================
+The widths are set by the 3.78 µm row of the layout
+(``cells/sabl_and2/sabl_and2.py``). The NMOS row, the PMOS row and the five
+Metal1 tracks that the sense amplifier needs between them fit only with NMOS of
+at most 0.40u and PMOS of at most 0.42u, because a 0.50u PMOS row leaves four
+tracks. The table gives the margin of each group in the slow-corner run below,
+against evaluation and precharge phases of 40 ns each.
+
+===============  ==============================================================
+Devices          Margin at slow_1p08V_125C
+===============  ==============================================================
+M1 M2, M14 M16   Both outputs are below 10% of VDD at most 345 ps after CLK
+                 falls.
+M3 to M6         The losing output stays below 2.2 mV.
+M7 to M10, M12   Every CLK-to-output delay is at most 464 ps.
+M11              Every internal node is below 4 µV at the end of each
+                 evaluation.
+M13 M15          The output rises from 10 to 90% within 304 ps into 10 fF.
+===============  ==============================================================
 
 The bench ``benches/sizing/sabl_and2.cir`` drives CLK at 12.5 MHz with a 50%
 duty cycle and 100 ps edges, rising at 0 ns. The inputs change in the middle of
@@ -177,10 +179,10 @@ Results at the slow corner (``benches/sizing/run.py sabl_and2 slow_1p08V_125C``)
 State  Rising  CLK to       Output rise  Losing output   Return to  Precharge level
        output  output       10 to 90%    peak            10%
 =====  ======  ===========  ===========  ==============  =========  ===============
-00     Y_N     311 ps       179 ps       2.7 mV          333 ps     0.08 mV
-01     Y_N     371 ps       194 ps       2.4 mV          331 ps     0.09 mV
-10     Y_N     306 ps       179 ps       2.4 mV          331 ps     0.08 mV
-11     Y       369 ps       194 ps       2.3 mV          330 ps     0.00 mV
+00     Y_N     402 ps       289 ps       2.2 mV          345 ps     0.06 mV
+01     Y_N     464 ps       304 ps       2.0 mV          343 ps     0.07 mV
+10     Y_N     396 ps       290 ps       1.9 mV          342 ps     0.06 mV
+11     Y       463 ps       304 ps       1.9 mV          342 ps     0.00 mV
 =====  ======  ===========  ===========  ==============  =========  ===============
 
 Results at the typical corner (``benches/sizing/run.py sabl_and2 typ_1p20V_25C``):
@@ -189,64 +191,25 @@ Results at the typical corner (``benches/sizing/run.py sabl_and2 typ_1p20V_25C``
 State  Rising  CLK to       Output rise  Losing output   Return to  Precharge level
        output  output       10 to 90%    peak            10%
 =====  ======  ===========  ===========  ==============  =========  ===============
-00     Y_N     199 ps       117 ps       3.3 mV          218 ps     0.08 mV
-01     Y_N     233 ps       125 ps       2.9 mV          217 ps     0.07 mV
-10     Y_N     194 ps       116 ps       2.8 mV          217 ps     0.07 mV
-11     Y       232 ps       126 ps       2.7 mV          217 ps     0.00 mV
+00     Y_N     252 ps       185 ps       2.6 mV          224 ps     0.06 mV
+01     Y_N     288 ps       194 ps       2.4 mV          222 ps     0.06 mV
+10     Y_N     248 ps       186 ps       2.4 mV          222 ps     0.06 mV
+11     Y       288 ps       194 ps       2.3 mV          221 ps     0.00 mV
 =====  ======  ===========  ===========  ==============  =========  ===============
 
 Both outputs return low in every precharge, and at the end of every evaluation
-the internal nodes nt, nf, m and w are below 4 µV at both corners. The state 01
-discharges x through A_N and B in series and the state 10 through B_N alone, so
-the 01 delay is 21% longer than the 10 delay at the slow corner (371 against
-306 ps) and 20% longer at the typical corner (233 against 194 ps).
+the internal nodes nt, nf, m and w are below 4 µV at both corners.
 
-The footer sweep at the slow corner, with the output PMOS at 0.80u:
+The state 01 discharges x through A_N and B in series and the state 10 through
+B_N alone. At the slow corner the 01 delay is therefore 68 ps or 17% longer
+than the 10 delay (464 against 396 ps), and at the typical corner it is 40 ps
+or 16% longer (288 against 248 ps). The difference exceeds both 5% and 2 ps at
+both corners.
 
-==============  ======  ======  ======  ======  ==================
-Run             00      01      10      11      Slowest over 0.90u
-==============  ======  ======  ======  ======  ==================
-``footer0.5``   337 ps  395 ps  330 ps  394 ps  +10.6%
-``footer0.6``   322 ps  381 ps  316 ps  379 ps  +6.7%
-(0.70u)         311 ps  371 ps  306 ps  369 ps  +3.9%
-``footer0.8``   304 ps  363 ps  298 ps  361 ps  +1.7%
-``footer0.9``   297 ps  357 ps  292 ps  355 ps  0
-==============  ======  ======  ======  ======  ==================
-
-The output PMOS sweep at the slow corner, with the footer at 0.70u:
-
-===============  =============  ==================  ===========  =========
-Run              Slowest delay  Slowest over 1.20u  Output rise  Return to
-                                                                 10%
-===============  =============  ==================  ===========  =========
-``output0.5``    407 ps         +14.0%              261 ps       319 ps
-``output0.6``    390 ps         +9.2%               230 ps       324 ps
-``output0.7``    378 ps         +5.9%               209 ps       329 ps
-(0.80u)          371 ps         +3.9%               194 ps       333 ps
-``output0.9``    365 ps         +2.2%               182 ps       337 ps
-``output1.0``    361 ps         +1.1%               175 ps       342 ps
-``output1.2``    357 ps         0                   162 ps       351 ps
-===============  =============  ==================  ===========  =========
-
-Other widths tried at the slow corner, with the worst of the four states:
-
-=================  ===========  =====  =============  =========  ==============
-Run                Devices      W      Slowest delay  Return to  Losing output
-                                                      10%        peak
-=================  ===========  =====  =============  =========  ==============
-(none)             as chosen           371 ps         333 ps     2.7 mV
-``precharge0.3``   M1 M2        0.30u  371 ps         438 ps     3.2 mV
-``network0.7``     M7 to M10    0.70u  345 ps         347 ps     2.8 mV
-``bridge0.15``     M11          0.15u  353 ps         326 ps     2.6 mV
-``bridge0.3``      M11          0.30u  359 ps         329 ps     2.6 mV
-``bridge0.9``      M11          0.90u  394 ps         340 ps     3.1 mV
-``outputn0.3``     M14 M16      0.30u  358 ps         417 ps     2.8 mV
-=================  ===========  =====  =============  =========  ==============
-
-A wider network or a narrower bridge would shorten the slowest delay by 3 to
-7%. Both stay at the starting width, because nothing in these runs fails at
-that width and one gate already settles well within a nanosecond at the slow
-corner.
+With the footer at 0.70u, the output PMOS at 0.80u and every other device at
+0.50u, as in the earlier sizing, the slowest delay at the slow corner is 371 ps
+instead of 464 ps. This is the run ``earlier``, which sets those widths with
+``--width``.
 
 Hold after the inputs fall
 --------------------------

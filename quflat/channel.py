@@ -27,6 +27,7 @@ RISER_GAP = 500                # least distance of two track centres where riser
 STRIPE_LOW = 400               # short stripes grow to the Metal1 area rule
 STRIPE_HIGH = 3380
 METAL2_LENGTH = 720            # M2.d for a 0.2 um riser
+PIN_LENGTH = 600               # a Metal1 pin spans at least one Metal2 track
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
 
 
@@ -118,9 +119,9 @@ def _span(members, pin):
     halves = [VIA_HALF if t.kind == "diffusion" else CONTACT_HALF for t in members]
     left = min(x - h for x, h in zip(xs, halves))
     right = max(x + h for x, h in zip(xs, halves))
-    if pin and right - left < 600:
-        middle = (left + right) // 2
-        left, right = middle - 300, middle + 300
+    if pin and right - left < PIN_LENGTH:
+        middle = max((left + right) // 2, COLUMN_ZERO - VIA_HALF + PIN_LENGTH // 2)
+        left, right = middle - PIN_LENGTH // 2, middle + PIN_LENGTH // 2
     return left, right
 
 

@@ -52,7 +52,7 @@ def _tcl(device):
     return f"""\
 load {device.name}_lib -silent
 box 0 0 0 0
-magic::gencell sg13g2::{device.model} {device.name}_dev w {device.w} l {device.l} nf {device.nf} m 1 \\
+magic::gencell sg13g2::{device.model} {device.name}_dev w {device.w / device.nf:.4f} l {device.l} nf {device.nf} m 1 \\
     viasrc 0 viadrn 0 viagate 0 topc {int(device.top_contact)} botc {int(device.bottom_contact)} guard 0
 flatten -nolabels {device.name}
 load {device.name}
@@ -60,10 +60,10 @@ gds write {device.name}.gds
 """
 
 
-def generate(devices, build=BUILD):
+def generate(devices, build=None):
     """Makes the GDS of every device not yet cached and returns a path for each."""
     devices = [device.check() for device in devices]
-    build = Path(build)
+    build = Path(build or BUILD)
     build.mkdir(parents=True, exist_ok=True)
     missing = sorted({device for device in devices if not (build / f"{device.name}.gds").is_file()},
                      key=lambda device: device.name)
@@ -89,7 +89,7 @@ def _run_magic(devices, build):
                           f"see {log.resolve()}")
 
 
-def read(device, build=BUILD):
+def read(device, build=None):
     """The device's layout as a klayout.db Layout, its top cell named as the device."""
     (path,) = generate([device], build)
     layout = db.Layout()

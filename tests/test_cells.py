@@ -1,0 +1,126 @@
+import klayout.db as db
+import pytest
+
+from conftest import shapes, texts
+from quflat import cells, channel, tech
+from quflat.devices import Device
+from quflat.layout import Cell, LayoutError
+
+SIGNALS = {
+    "spgal_and2": ["A", "A_N", "B", "B_N", "Y", "Y_N"],
+    "sabl_and2": ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"],
+}
+METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "sabl_and2": []}
+RAIL_HALF = tech.RAIL_WIDTH // 2
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    # Cell.place caches devices under ./build/devices
+    work = tmp_path_factory.mktemp("cells")
+    result = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(work)
+        for name in cells.CELLS:
+            _, gds = cells.build(name, out=work / "gds")
+            layout = db.Layout()
+            layout.read(str(gds))
+            result[name] = layout, layout.cell(name)
+    return result
+
+
+def rail_bands(width):
+    return db.Region([db.Box(0, -RAIL_HALF, width, RAIL_HALF),
+                      db.Box(0, tech.ROW_HEIGHT - RAIL_HALF, width, tech.ROW_HEIGHT + RAIL_HALF)])
+
+
+def pin_under(pins, point):
+    under = [polygon for polygon in pins.each() if polygon.inside(point)]
+    assert under, f"no pin shape under the label at {point}"
+    return db.Region(under)
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_metal1_pins(built, name):
+    layout, top = built[name]
+    box = shapes(layout, top, tech.PR_BOUNDARY).bbox()
+    labels = texts(layout, top, tech.METAL1_TEXT)
+    pins = shapes(layout, top, tech.METAL1_PIN)
+    for net in SIGNALS[name]:
+        assert net in labels, f"{net} has no Metal1 label"
+        pin = pin_under(pins, labels[net])
+        assert pin.bbox().left >= box.left and pin.bbox().right <= box.right
+        assert pin.bbox().bottom >= box.bottom and pin.bbox().top <= box.top
+        assert (pin & rail_bands(box.width())).is_empty(), f"{net} pin overlaps a rail"
+        assert (pin - shapes(layout, top, tech.METAL1)).is_empty()
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_supply_labels(built, name):
+    layout, top = built[name]
+    width = shapes(layout, top, tech.PR_BOUNDARY).bbox().width()
+    labels = texts(layout, top, tech.METAL1_TEXT)
+    pins = shapes(layout, top, tech.METAL1_PIN)
+    for net, centre in (("VSS", 0), ("VDD", tech.ROW_HEIGHT)):
+        assert labels[net].y == centre
+        rail = db.Region(db.Box(0, centre - RAIL_HALF, width, centre + RAIL_HALF))
+        assert (rail - pin_under(pins, labels[net])).is_empty(), f"{net} label is off its rail"
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_metal2_pins(built, name):
+    layout, top = built[name]
+    box = shapes(layout, top, tech.PR_BOUNDARY).bbox()
+    labels = texts(layout, top, tech.METAL2_TEXT)
+    pins = shapes(layout, top, tech.METAL2_PIN)
+    assert sorted(labels) == sorted(METAL2_PINS[name])
+    if not METAL2_PINS[name]:
+        assert pins.is_empty()
+        return
+    metal1 = shapes(layout, top, tech.METAL1)
+    rails = metal1.interacting(rail_bands(box.width()))
+    vias = shapes(layout, top, tech.VIA1)
+    tracks = set()
+    for net in METAL2_PINS[name]:
+        pin = pin_under(pins, labels[net])
+        strip = pin.bbox()
+        assert strip.height() > strip.width(), f"{net} pin is not a vertical strip"
+        assert strip.left - box.left >= 100 and box.right - strip.right >= 100, f"{net} pin is near a cell side"
+        tracks.add(strip.center().x)
+        own_vias = vias.interacting(pin)
+        assert not own_vias.is_empty()
+        assert (own_vias & rail_bands(box.width())).is_empty(), f"{net} has a Via1 in a rail band"
+        assert own_vias.interacting(rails).is_empty(), f"{net} reaches a rail through Via1"
+    assert len(tracks) == len(METAL2_PINS[name])
+
+
+def test_unknown_cell():
+    with pytest.raises(cells.CellError) as failure:
+        cells.generator("nokit_cell")
+    assert "spgal_and2" in str(failure.value) and "sabl_and2" in str(failure.value)
+
+
+def test_short_stops_build():
+    cell = Cell("short", 4, ["VDD", "VSS"])
+    cell.rect(tech.METAL1, 500, 1000, 1000, 1200, "north")
+    cell.rect(tech.METAL1, 900, 1000, 1400, 1200, "south")
+    with pytest.raises(LayoutError, match="north") as failure:
+        cell.build()
+    assert "south" in str(failure.value)
+
+
+def test_port_without_pin():
+    cell = Cell("unpinned", 4, ["EN", "VDD", "VSS"])
+    cell.rect(tech.METAL1, 500, 1000, 1000, 1200, "EN")
+    with pytest.raises(LayoutError, match="EN"):
+        cell.build()
+
+
+def test_chain_disagrees_on_shared_net():
+    device = Device("sg13_lv_nmos", 0.4)
+    plan = channel.Plan("broken", ["A", "Y", "VDD", "VSS"], nmos=[[
+        channel.Transistor("M1", device, "VSS", "A", "mid"),
+        channel.Transistor("M2", device, "other", "A", "Y"),
+    ]], pmos=[])
+    with pytest.raises(LayoutError, match="M2"):
+        channel.route(plan)

@@ -1,0 +1,50 @@
+# quflat
+
+quflat draws dual-rail AND/NAND cells in three logic styles that aim to hide data from power analysis (SPGAL, CPO-SPGAL and SABL) for the IHP SG13G2 kit, signs them off, and will compare a GF(2^4) multiplier built from them with the same multiplier in sg13g2_stdcell on data-dependent supply energy.
+
+Every cell is generated from source. Python writes a Tcl script that calls Magic's sg13g2 device generators (sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um), Magic runs in batch and writes one GDS per device, and klayout.db places and wires the devices in a 3.78 um row that abuts sg13g2_stdcell. Each cell's schematic (CDL) is written by hand, apart from its layout generator, and LVS holds one against the other.
+
+## Use
+
+```
+make        # build the cells and run signoff on them
+make test   # unit tests
+```
+
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. After a layout change, `make views` copies the rebuilt LEF over the committed ones.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off of every cell: DRC, LVS, abutment, extraction, LEF, and later the models and the routed block |
+| Magic 8.3 | the kit's device generators, run in batch |
+| KLayout (the klayout Python module) | placing and wiring the devices |
+| ngspice | sizing benches, and later characterisation |
+| IHP SG13G2 in `$PDK_ROOT` | rules, models and the standard cells the rows abut |
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed with its reason in `signoff/pending`, which also lists every cell, study and fault of the specification that is not built yet. CI prints that list.
+
+## Cells
+
+| Cell | Style | Function | Pins | Size (um) | Area (um²) |
+|---|---|---|---|---|---|
+| spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.68 × 3.78 | 29.03 |
+| sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
+
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run. The device widths and the simulations behind them are in `doc/sizing.rst`.
+
+## Layout
+
+The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and in sabl_and2 the gates rise in poly to the same tracks, so the two kinds of riser never meet. The power clock PC and the discharge DIS of spgal_and2 each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
+
+## Folders
+
+| Path | Contents |
+|---|---|
+| quflat/ | the package: row template, device generation, wiring, channel router, LEF writer |
+| cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
+| benches/ | ngspice benches |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | design review, device sizing |
+| tests/ | unit tests |
