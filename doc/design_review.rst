@@ -8,9 +8,9 @@ case. Every fix below is now in the plan, and none of them eases a
 requirement.
 
 At this stage the project holds the cell generator and the sign-off of
-spgal_and2 and sabl_and2 for DRC, LVS, abutment and LEF. None of the tests or
-runs in the tables below exists yet, so each row names the part of the project
-that will bring it.
+spgal_and2 and sabl_and2 for DRC, LVS, abutment and LEF, and a sizing run on
+their plain schematics. Where a row's test or run does not exist yet, the row
+names the part of the project that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,11 @@ that will bring it.
        at both corners. The fault patch keeps the pin shapes, and its build
        regenerates only sabl_and2.
      - The asymmetry bench, and the fault entry for the A/B swap, which must
-       fail on arcs. Not built yet. Both come with the characterisation of
-       sabl_and2 (issue: Characterise spgal_and2 and sabl_and2).
+       fail on arcs. On the plain schematic the sizing run already finds 01
+       slower than 10 by 68 ps (17%) at the slow corner and 40 ps (16%) at
+       the typical one (doc/sizing.rst). The bench on the extracted netlist
+       and the fault come with the characterisation of sabl_and2 (issue:
+       Characterise spgal_and2 and sabl_and2).
    * - R3
      - With AB = 11, Y follows PC down only to the PMOS threshold, about 0.4
        to 0.5 V with body effect. It never crosses the 20% slew threshold
@@ -143,9 +146,9 @@ dr_buf have 4 each.
 Second review
 -------------
 
-A second reading of the plan found four more cases. They were found by
-reasoning through the plan, and nothing has been simulated for them yet. Every
-fix below is planned but not built.
+A second reading of the plan found four more cases by reasoning through it.
+Only S1 has been simulated so far. Every fix below is planned but not built,
+and each case stands as a row of the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +168,12 @@ fix below is planned but not built.
      - Model the outputs as state that is held while PC is high, let
        ``legal`` accept both input rails low during hold, and add vectors that
        remove the inputs there.
-     - Not built yet. It comes with the characterisation of spgal_and2
-       (issue: Characterise spgal_and2 and sabl_and2). For the real cell's
-       behaviour during hold, see doc/sizing.rst, section "Hold after the
-       inputs fall".
+     - The case holds for the model only. A two-stage chain of the plain
+       schematic (doc/sizing.rst, "Hold after the inputs fall") shows the
+       real cell keeping Y within 1.6 mV of VDD through hold after its inputs
+       fall, and the next stage evaluating correctly. The model fix comes
+       with the characterisation of spgal_and2 (issue: Characterise
+       spgal_and2 and sabl_and2).
    * - S2
      - Nothing checks that the rewritten dual-rail multiplier still
        multiplies. An OR2 mapped to an AND cell with only its output rails
