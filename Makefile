@@ -4,8 +4,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 CELLS := spgal_and2 sabl_and2
+TIMED := sabl_and2
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells extract lib views signoff test clean
 
 all: signoff
 
@@ -18,11 +20,19 @@ $(STAMP): pyproject.toml
 cells: $(STAMP)
 	$(PY) -m quflat cells
 
-# copy rebuilt LEF over the committed views after a layout change
-views: cells
-	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+extract: cells
+	signoff extract signoff/quflat.toml
 
-signoff: cells
+lib: extract
+	$(PY) -m quflat characterise
+
+# copy rebuilt LEF, Liberty and Verilog over the committed views after a change
+views: lib
+	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for corner in $(CORNERS); do cp build/lib/quflat_$$corner.lib lib/; done
+
+signoff: lib
 	signoff run signoff/quflat.toml
 
 test: $(STAMP)

@@ -15,6 +15,10 @@ def main(argv=None):
     build.add_argument("--gds", default="build/gds")
     build.add_argument("--lef", default="build/lef")
     commands.add_parser("list", help="print the known cells")
+    timing = commands.add_parser("characterise", help="Liberty and Verilog timing from the extracted netlists")
+    timing.add_argument("names", nargs="*", help="cells to characterise (default: all described)")
+    timing.add_argument("--lib", default="build/lib")
+    timing.add_argument("--verilog", default="build/verilog")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -22,6 +26,8 @@ def main(argv=None):
         return 0
 
     start = time.monotonic()
+    if args.command == "characterise":
+        return _characterise(args, start)
     try:
         for name in args.names or cells.CELLS:
             cell, gds = cells.build(name, out=args.gds, lef_dir=args.lef)
@@ -31,6 +37,39 @@ def main(argv=None):
         print(f"quflat: {error}", file=sys.stderr)
         return 1
     print(f"cells built in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def _characterise(args, start):
+    import os
+    from pathlib import Path
+
+    from . import characterise, liberty, measure
+
+    names = args.names or list(characterise.CELLS)
+    try:
+        timings, corners = characterise.characterise(names)
+        for name, timing in timings.items():
+            module = cells.generator(name)
+            cell = module.layout()
+            timing.area = cell.width * tech.ROW_HEIGHT * tech.DBU * tech.DBU
+        Path(args.lib).mkdir(parents=True, exist_ok=True)
+        Path(args.verilog).mkdir(parents=True, exist_ok=True)
+        for corner_name, corner in corners.items():
+            path = Path(args.lib) / f"quflat_{corner_name}.lib"
+            path.write_text(liberty.library_text(timings, corner_name, corner))
+            print(f"wrote {path}")
+        typical = next(name for name in corners if name.startswith("typ"))
+        source = Path(args.lib) / f"quflat_{typical}.lib"
+        for name, entry in liberty.read_tables(source).items():
+            path = Path(args.verilog) / f"{name}.v"
+            path.write_text(liberty.verilog_text(name, entry, f"lib/quflat_{typical}.lib"))
+            print(f"wrote {path}")
+    except (characterise.CharacteriseError, measure.MeasureError, tech.KitError) as error:
+        print(f"quflat: {error}", file=sys.stderr)
+        return 1
+    print(f"characterised {len(names)} cells at {len(corners)} corners on {os.cpu_count()} cores "
+          f"in {time.monotonic() - start:.1f} s")
     return 0
 
 

@@ -1,0 +1,85 @@
+"""Clock times of quflat at 12.5 MHz, in ns. Every bench reads them from here."""
+
+PERIOD = 80.0
+QUARTER = 20.0
+PHASES = 4
+
+# discharge pulse inside the idle quarter of each phase
+DIS_RISE = 62.0
+DIS_FALL = 77.0
+DIS_EDGE = 1.0
+
+# SABL clocks
+CLK_RISE = 0.0
+CLK_FALL = 40.0
+SCLK_RISE = 35.0
+SCLK_FALL = 55.0
+EDGE = 0.1
+
+
+def power_clock(phase):
+    """Corner times of phase k's trapezoid over one period: rise, high, fall, low."""
+    start = phase * QUARTER
+    return {
+        "rise": (start, start + QUARTER),
+        "high": (start + QUARTER, start + 2 * QUARTER),
+        "fall": (start + 2 * QUARTER, start + 3 * QUARTER),
+        "low": (start + 3 * QUARTER, start + 4 * QUARTER),
+    }
+
+
+def discharge(phase):
+    start = phase * QUARTER
+    return (start + DIS_RISE, start + DIS_FALL)
+
+
+def pwl(points, amplitude, periods, offset=0.0):
+    """A periodic PWL source text: points are (time in ns, share of amplitude) over one period."""
+    if not points:
+        raise ValueError("a PWL source needs points")
+    pairs = []
+    last = None
+    for period in range(periods):
+        for time, share in points:
+            moment = period * PERIOD + time + offset
+            if last is not None and moment <= last:
+                raise ValueError(f"PWL times must rise, got {moment} after {last}")
+            last = moment
+            pairs.append(f"{moment:.4f}n {share * amplitude:.4f}")
+    return "PWL(" + " ".join(pairs) + ")"
+
+
+def power_clock_points(phase):
+    """One period of phase k's trapezoid, wrapped to 0..80 ns."""
+    corners = power_clock(phase)
+    shape = [(corners["rise"][0], 0.0), (corners["rise"][1], 1.0), (corners["fall"][0], 1.0),
+             (corners["fall"][1], 0.0)]
+    return _wrap(shape)
+
+
+def discharge_points(phase):
+    rise, fall = discharge(phase)
+    shape = [(rise, 0.0), (rise + DIS_EDGE, 1.0), (fall, 1.0), (fall + DIS_EDGE, 0.0)]
+    return _wrap(shape)
+
+
+def clock_points(rise=CLK_RISE, fall=CLK_FALL):
+    shape = [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
+    return _wrap(shape)
+
+
+def _wrap(shape):
+    """Folds a shape into one period, with points at 0 and 80 ns that keep it continuous."""
+    def level(time):
+        time %= PERIOD
+        extended = [(t - PERIOD, v) for t, v in shape] + shape + [(t + PERIOD, v) for t, v in shape]
+        extended.sort()
+        for (t0, v0), (t1, v1) in zip(extended, extended[1:]):
+            if t0 <= time <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        raise ValueError(f"time {time} outside the shape")
+
+    times = sorted({t % PERIOD for t, _ in shape} | {0.0})
+    points = [(t, level(t)) for t in times]
+    points.append((PERIOD - 1e-3, level(PERIOD - 1e-3)))
+    return points
