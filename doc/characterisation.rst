@@ -1,0 +1,81 @@
+Characterisation
+================
+
+The Liberty files ``lib/quflat_typ_1p20V_25C.lib`` and
+``lib/quflat_slow_1p08V_125C.lib`` and the specify blocks of the Verilog
+models come from our own ngspice runs on the netlists that ``signoff extract``
+writes (``build/extracted/CELL.spice``, with Magic's parasitic capacitance).
+``make lib`` extracts the cells and runs ``python -m quflat characterise``,
+which writes both files into ``build/lib`` and the models into
+``build/verilog``. ``make views`` copies them over the committed ones.
+
+Every run is a single-threaded ngspice process in a folder of its own under
+``build/characterise/CELL/CORNER``, and up to one run per core goes at once.
+The corners are read from the locked limits of the specification.
+
+=================  ======  ======  ===========
+Corner             Models  VDD     Temperature
+=================  ======  ======  ===========
+typ_1p20V_25C      mos_tt  1.20 V  25 °C
+slow_1p08V_125C    mos_ss  1.08 V  125 °C
+=================  ======  ======  ===========
+
+Tables and thresholds
+---------------------
+
+Delays run from 50% of the input edge to 50% of the output edge, and
+transitions are the 20% to 80% times. The input is a straight ramp whose 20%
+to 80% time is the table's input transition. Each table has three input
+transitions (0.02, 0.08 and 0.3 ns) and three loads (1, 4 and 16 fF), and the
+same load sits on both outputs. Waveforms are written with ``wrdata`` and
+measured by ``quflat.measure``, which is held to a hand calculation of an RC
+low-pass driven by a ramp (within 1%, ``tests/test_measure.py``). Input
+capacitance is the charge drawn from the pin's source over a 0 to VDD ramp,
+divided by VDD.
+
+The specify block of each model takes its delays from the typical Liberty
+file, at the middle table point (0.08 ns, 4 fF).
+
+sabl_and2
+---------
+
+The arcs from CLK are split by ``when`` into the input states that reach each
+output, so the states 00, 01 and 10 keep their own CLK to Y_N tables. Each arc
+carries the rising delay (evaluation) and the falling delay (precharge). The
+data arcs (A and B to Y, A_N and B_N to Y_N) are measured with CLK already high
+and the other inputs settled, as for a SABL gate that follows another one in
+the same evaluation. ``signoff`` does not simulate these data arcs, and no bench
+of ours holds them yet (listed in ``signoff/pending``).
+
+The states 01 and 10 of sabl_and2 discharge the false side through different
+paths. In 01, x falls through A_N and B in series, and in 10 through B_N
+alone, so 01 is always the slower. The table gives the CLK to Y_N rising delay
+from ``make lib``.
+
+=================  ============  ======  ======  ==========  ===========
+Corner             Point         01      10      Difference  Share of 01
+=================  ============  ======  ======  ==========  ===========
+slow_1p08V_125C    0.02 ns 1 fF  487 ps  384 ps  103 ps      21%
+slow_1p08V_125C    0.08 ns 4 fF  583 ps  476 ps  107 ps      18%
+slow_1p08V_125C    0.3 ns 16 fF  857 ps  742 ps  115 ps      13%
+typ_1p20V_25C      0.02 ns 1 fF  289 ps  230 ps  59 ps       20%
+typ_1p20V_25C      0.08 ns 4 fF  358 ps  296 ps  62 ps       17%
+typ_1p20V_25C      0.3 ns 16 fF  547 ps  485 ps  62 ps       11%
+=================  ============  ======  ======  ==========  ===========
+
+The difference exceeds 5% and 2 ps at every table point of both corners, so
+sabl_and2 carries the planted A/B swap fault. The patch
+``tests/faults/ab_swap_sabl_and2.patch`` exchanges A with B and A_N with B_N in
+the pull-down network, in both the schematic and the layout generator, and the
+committed Liberty then no longer describes the cell. Because the channel router
+places each pin at the gate it drives, the pins A and B trade places in the
+swapped layout, so the committed LEF no longer matches either. In the
+``signoff run`` of this issue the fault was caught by the arcs check, first
+on the capacitance of B_N.
+
+spgal_and2
+----------
+
+spgal_and2 is not characterised yet. How ``signoff`` is to judge a cell on a
+power clock (its function, ``legal`` and ``vectors``) is still open, and its
+rows stand in ``signoff/pending``.

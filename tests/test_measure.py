@@ -1,0 +1,148 @@
+import math
+
+import pytest
+
+from quflat import characterise, measure
+from quflat.measure import MeasureError
+
+VDD = 1.2
+TAU = 100e-12
+RAMP = 200e-12
+START = 1e-9
+
+
+def rc_output(time):
+    """An RC low-pass driven by a 0 to VDD ramp of RAMP seconds starting at START."""
+    t = time - START
+    if t <= 0:
+        return 0.0
+    if t <= RAMP:
+        return VDD / RAMP * (t - TAU * (1 - math.exp(-t / TAU)))
+    at_end = VDD / RAMP * (RAMP - TAU * (1 - math.exp(-RAMP / TAU)))
+    return VDD - (VDD - at_end) * math.exp(-(t - RAMP) / TAU)
+
+
+def rc_input(time):
+    return min(max((time - START) / RAMP, 0.0), 1.0) * VDD
+
+
+def solve(level):
+    low, high = START, START + 20 * TAU
+    for _ in range(200):
+        middle = (low + high) / 2
+        if rc_output(middle) < level:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.fixture
+def rc_wave():
+    step = 0.5e-12
+    time = [index * step for index in range(int(3e-9 / step))]
+    return time, [rc_input(t) for t in time], [rc_output(t) for t in time]
+
+
+def test_rc_delay_and_slew_match_hand_calculation(rc_wave):
+    time, source, target = rc_wave
+    expected_delay = solve(VDD / 2) - (START + RAMP / 2)
+    expected_slew = solve(0.8 * VDD) - solve(0.2 * VDD)
+    measured, _ = measure.delay(time, source, target, VDD, True, True)
+    assert measured == pytest.approx(expected_delay, rel=0.01)
+    assert measure.slew(time, target, VDD, True) == pytest.approx(expected_slew, rel=0.01)
+
+
+def test_ngspice_rc_matches_hand_calculation(tmp_path):
+    deck = f"""* rc ramp
+VIN in 0 PWL(0 0 {START}s 0 {START + RAMP}s {VDD})
+R1 in out 1k
+C1 out 0 100f
+.tran 0.5p 3n 0 0.5p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(in) v(out)
+.endc
+.end
+"""
+    wave = characterise.run_deck(tmp_path / "rc", deck, ["v(in)", "v(out)"])
+    measured, _ = measure.delay(wave["time"], wave["v(in)"], wave["v(out)"], VDD, True, True)
+    assert measured == pytest.approx(solve(VDD / 2) - (START + RAMP / 2), rel=0.01)
+    rising = measure.slew(wave["time"], wave["v(out)"], VDD, True)
+    assert rising == pytest.approx(solve(0.8 * VDD) - solve(0.2 * VDD), rel=0.01)
+
+
+def test_falling_edge_is_not_taken_for_a_rising_one(rc_wave):
+    time, source, target = rc_wave
+    with pytest.raises(MeasureError, match="falling"):
+        measure.delay(time, source, target, VDD, True, False)
+
+
+def test_thresholds_in_the_wrong_order_fail(rc_wave):
+    time, _, target = rc_wave
+    with pytest.raises(MeasureError, match="thresholds"):
+        measure.slew(time, target, VDD, True, lower_pct=80, upper_pct=20)
+
+
+def test_slew_just_past_the_limits_fails(rc_wave):
+    time, _, target = rc_wave
+    with pytest.raises(MeasureError):
+        measure.slew(time, target, VDD, True, lower_pct=0, upper_pct=80)
+    with pytest.raises(MeasureError):
+        measure.slew(time, target, VDD, True, lower_pct=20, upper_pct=100)
+
+
+def test_charge_of_a_constant_current():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    current = [2e-6] * 4
+    assert measure.charge(time, current, 0.5e-9, 2.5e-9) == pytest.approx(4e-15)
+
+
+def test_charge_window_outside_the_wave_fails():
+    with pytest.raises(MeasureError):
+        measure.charge([0.0, 1e-9], [1.0, 1.0], 0.0, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.charge([0.0, 1e-9], [1.0, 1.0], 1e-9, 0.5e-9)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_is_read(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a)\n 0 0\n 1e-9 1.2\n")
+    assert measure.read_wrdata(path, ["v(a)"])["v(a)"] == [0.0, 1.2]
+
+
+def test_garbled_wrdata_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a)\n 0 0\n 1e-9 nan?x\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a)\n 0 0\n 1e-9 1.2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        measure.read_wrdata(path, ["v(a)", "v(b)"])
+
+
+def test_short_row_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a) v(b)\n 0 0 0\n 1e-9 1.2\n")
+    with pytest.raises(MeasureError, match="fields"):
+        measure.read_wrdata(path, ["v(a)", "v(b)"])
+
+
+def test_missing_and_empty_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no waveform"):
+        measure.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    with pytest.raises(MeasureError, match="empty"):
+        measure.read_wrdata(write(tmp_path / "empty.txt", ""), ["v(a)"])
+
+
+def test_no_crossing_fails():
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        measure.crossing([0.0, 1.0], [0.0, 0.1], 0.6, True)

@@ -11,7 +11,7 @@ make        # build the cells and run signoff on them
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. After a layout change, `make views` copies the rebuilt LEF over the committed ones.
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
 ## Tools
 
@@ -20,7 +20,7 @@ make test   # unit tests
 | `signoff` | sign-off of every cell: DRC, LVS, abutment, extraction, LEF, and later the models and the routed block |
 | Magic 8.3 | the kit's device generators, run in batch |
 | KLayout (the klayout Python module) | placing and wiring the devices |
-| ngspice | sizing benches, and later characterisation |
+| ngspice | sizing benches and characterisation |
 | IHP SG13G2 in `$PDK_ROOT` | rules, models and the standard cells the rows abut |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed with its reason in `signoff/pending`, which also lists every cell, study and fault of the specification that is not built yet. CI prints that list.
@@ -32,7 +32,7 @@ make test   # unit tests
 | spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.68 × 3.78 | 29.03 |
 | sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run. The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and sabl_and2 also passes logic, liberty and arcs at both corners. spgal_and2 has no Liberty yet. The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
@@ -44,7 +44,8 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 |---|---|
 | quflat/ | the package: row template, device generation, wiring, channel router, LEF writer |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
+| lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, device sizing |
-| tests/ | unit tests |
+| doc/ | design review, device sizing, characterisation |
+| tests/ | unit tests, and the planted fault patches in tests/faults |
