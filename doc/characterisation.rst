@@ -76,6 +76,15 @@ on the capacitance of B_N.
 spgal_and2
 ----------
 
-spgal_and2 is not characterised yet. How ``signoff`` is to judge a cell on a
-power clock (its function, ``legal`` and ``vectors``) is still open, and its
-rows stand in ``signoff/pending``.
+spgal_and2 is judged by its operating sequence, written as ``vectors`` in
+``signoff/quflat.toml``. For each input state the sequence clears the outputs
+with DIS, applies the inputs, raises PC, removes the inputs while PC is high
+(as the phase before recovers), lowers PC and raises DIS again. ``legal``
+forbids PC and DIS high together. The step where PC falls is not judged,
+because the PMOS leaves 0.2 to 0.4 V on the high output when PC reaches 0 V and
+no receiver reads it then. DIS clears it in the next step, which is judged.
+The Verilog model holds a risen output while PC is high, as the cell does, and
+the logic check passes at both corners.
+
+spgal_and2 has no Liberty yet. Its rows, and the bench that is to hold the DIS
+fall time and the residual, stand in ``signoff/pending``.

@@ -147,8 +147,9 @@ Second review
 -------------
 
 A second reading of the plan found four more cases by reasoning through it.
-Only S1 has been simulated so far. Every fix below is planned but not built,
-and each case stands as a row of the pending list until it is.
+Only S1 has been simulated so far, and its fix is in the Verilog model and the
+sign-off vectors. The other fixes are planned but not built, and each case
+stands as a row of the pending list until it is.
 
 .. list-table::
    :header-rows: 1
@@ -168,12 +169,14 @@ and each case stands as a row of the pending list until it is.
      - Model the outputs as state that is held while PC is high, let
        ``legal`` accept both input rails low during hold, and add vectors that
        remove the inputs there.
-     - The case holds for the model only. A two-stage chain of the plain
+     - The case held for the model. A two-stage chain of the plain
        schematic (doc/sizing.rst, "Hold after the inputs fall") shows the
        real cell keeping Y within 1.6 mV of VDD through hold after its inputs
-       fall, and the next stage evaluating correctly. The model fix comes
-       with the characterisation of spgal_and2 (issue: Characterise
-       spgal_and2 and sabl_and2).
+       fall. The sign-off vectors of spgal_and2 now remove the inputs while PC
+       is high, and with the bare function model the logic check of the
+       extracted cell failed there at both corners. The Verilog model now
+       holds a risen output while PC is high, and the logic check passes. The
+       Liberty of spgal_and2 is not built yet and must carry the same state.
    * - S2
      - Nothing checks that the rewritten dual-rail multiplier still
        multiplies. An OR2 mapped to an AND cell with only its output rails
