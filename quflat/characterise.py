@@ -14,9 +14,15 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quflat.limits.toml"
 SLEWS = [0.02, 0.08, 0.3]          # ns, 20 to 80%
 LOADS = [0.001, 0.004, 0.016]      # pF
+# The power clock always ramps over 20 ns, so its index is a narrow band around that ramp's 12 ns.
+PC_SLEWS = [11.4, 12.0, 12.6]
+DIS_SLEWS = [0.3, 0.6, 1.2]
+TEMPLATES = {"clock": SLEWS, "data": SLEWS, "edge": PC_SLEWS, "clear": DIS_SLEWS}
+BISECTIONS = 8                     # 26 ns window down to 0.1 ns
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
 STEP_PS = 2
+SLOW_STEP_PS = 10                  # runs that follow the 20 ns power clock
 
 
 class CharacteriseError(RuntimeError):
@@ -29,7 +35,8 @@ class Arc:
     related: str
     state: dict              # static input levels, 0 or 1
     when: str = ""
-    kind: str = "clock"      # clock: both edges of the related pin; data: its rising edge only
+    kind: str = "clock"      # clock: both edges of the related pin; data: its rising edge only;
+                             # edge: the power clock's rising edge; clear: DIS rising after recovery
 
 
 @dataclass
@@ -43,6 +50,10 @@ class Timing:
     capacitance_state: dict  # input levels while a pin's capacitance is measured
     area: float = 0.0
     results: dict = field(default_factory=dict)
+    sequential: list = field(default_factory=list)    # Liberty ff groups, (state, next_state)
+    functions: dict = field(default_factory=dict)     # output -> state variable, where sequential
+    constraints: list = field(default_factory=list)   # data pins held against the power clock
+    discharge: str = ""
 
 
 def corners(path=LIMITS):
@@ -75,7 +86,33 @@ def sabl_and2():
                   states["00"])
 
 
-CELLS = {"sabl_and2": sabl_and2}
+def spgal_and2():
+    states = {
+        "00": {"A": 0, "A_N": 1, "B": 0, "B_N": 1},
+        "01": {"A": 0, "A_N": 1, "B": 1, "B_N": 0},
+        "10": {"A": 1, "A_N": 0, "B": 0, "B_N": 1},
+        "11": {"A": 1, "A_N": 0, "B": 1, "B_N": 0},
+    }
+    arcs = []
+    for name, state in states.items():
+        output = "Y" if name == "11" else "Y_N"
+        arcs.append(Arc(output, "PC", state, when=_when(state), kind="edge"))
+    for name in ("11", "00"):
+        output = "Y" if name == "11" else "Y_N"
+        arcs.append(Arc(output, "DIS", states[name], kind="clear"))
+    timing = Timing("spgal_and2", ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"],
+                    ["A", "A_N", "B", "B_N", "DIS", "PC"], {"Y": "A&B", "Y_N": "A_N|B_N"}, "PC", arcs,
+                    {"A": 0, "A_N": 1, "B": 0, "B_N": 1, "DIS": 0})
+    # set-only: a risen output holds on PC until DIS clears it, and never falls at a PC edge
+    timing.sequential = [("YS", "YS|(A&B)"), ("NS", "NS|A_N|B_N")]
+    timing.functions = {"Y": "YS", "Y_N": "NS"}
+    timing.discharge = "DIS"
+    timing.constraints = [("A", states["11"], "Y"), ("A_N", states["01"], "Y_N"),
+                          ("B", states["11"], "Y"), ("B_N", states["10"], "Y_N")]
+    return timing
+
+
+CELLS = {"sabl_and2": sabl_and2, "spgal_and2": spgal_and2}
 
 
 def _when(state):
@@ -106,7 +143,7 @@ def _pulse(start, slew, width, vdd):
             f"{start + 2 * full + width:.4f}n 0)")
 
 
-def deck(timing, corner, netlist, levels, loads, stop, probes, title):
+def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_PS):
     vdd = corner["vdd"]
     pdk = tech.pdk_root()
     lines = [f"* {title}",
@@ -118,7 +155,7 @@ def deck(timing, corner, netlist, levels, loads, stop, probes, title):
     for output in timing.outputs:
         lines.append(f"C{output} {output} 0 {loads.get(output, LOADS[0])}p")
     lines.append(f"XDUT {' '.join(timing.ports)} {timing.cell}")
-    lines.append(f".tran {STEP_PS}p {stop:.4f}n 0 {STEP_PS}p")
+    lines.append(f".tran {step}p {stop:.4f}n 0 {step}p")
     lines += [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -179,6 +216,148 @@ def _data_arc(timing, arc, corner, netlist, slew, load, folder):
     return {"cell_rise": rise, "rise_transition": rise_slew}
 
 
+def _discharge_then(levels, timing, vdd):
+    """DIS high for the first 1.5 ns, so every run starts from empty outputs."""
+    if timing.discharge:
+        levels[timing.discharge] = f"PWL(0 {vdd:.4f} 1n {vdd:.4f} 1.5n 0)"
+
+
+PC_START = 2.0
+PC_RAMP = clock.QUARTER
+
+
+def _power_clock(slew, vdd, fall=False):
+    """The power clock from PC_START: a rise of slew/RAMP, then high, then optionally the fall quarter."""
+    rise = slew / RAMP
+    points = [(0, 0), (PC_START, 0), (PC_START + rise, vdd)]
+    if fall:
+        high_end = PC_START + rise + clock.QUARTER
+        points += [(high_end, vdd), (high_end + clock.QUARTER, 0)]
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+
+
+def _edge_arc(timing, arc, corner, netlist, slew, load, folder):
+    vdd = corner["vdd"]
+    levels = dict(arc.state)
+    _discharge_then(levels, timing, vdd)
+    levels[timing.clock] = _power_clock(slew, vdd)
+    loads = {output: load for output in timing.outputs}
+    stop = PC_START + slew / RAMP + 5.0
+    names = [f"v({timing.clock})", f"v({arc.output})"]
+    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
+                step=SLOW_STEP_PS)
+    wave = run_deck(folder, text, names)
+    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+    rise, moment = measure.delay(time, source, target, vdd, True, True, after=PC_START * 1e-9)
+    rise_slew = measure.slew(time, target, vdd, True, moment, SLEW_LOW, SLEW_HIGH)
+    return {"cell_rise": rise, "rise_transition": rise_slew}
+
+
+def _clear_arc(timing, arc, corner, netlist, slew, load, folder):
+    """DIS rising after a whole power-clock cycle. The output then holds only the residual that the
+    PMOS leaves, which never reaches 50% of VDD, so delay and transition are taken against that
+    residual: delay to half of it, transition from 80% to 20% of it."""
+    vdd = corner["vdd"]
+    levels = dict(arc.state)
+    _discharge_then(levels, timing, vdd)
+    levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd, fall=True)
+    start = PC_START + 3 * clock.QUARTER + 2.0
+    levels[arc.related] = (f"PWL(0 {vdd:.4f} 1n {vdd:.4f} 1.5n 0 {start:.4f}n 0 "
+                           f"{start + slew / RAMP:.4f}n {vdd:.4f})")
+    loads = {output: load for output in timing.outputs}
+    stop = start + slew / RAMP + 3.0
+    names = [f"v({arc.related})", f"v({arc.output})"]
+    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
+                step=SLOW_STEP_PS)
+    wave = run_deck(folder, text, names)
+    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+    index = next(i for i, t in enumerate(time) if t >= start * 1e-9)
+    residual = target[index]
+    if residual < 0.02 * vdd:
+        raise CharacteriseError(f"{folder}: no residual to clear ({residual:.3f} V)")
+    edge = measure.crossing(time, source, vdd / 2, True, start * 1e-9)
+    half = measure.crossing(time, target, residual / 2, False, edge)
+    fall_slew = measure.slew(time, target, residual, False, start * 1e-9, SLEW_LOW, SLEW_HIGH)
+    return {"cell_fall": half - edge, "fall_transition": fall_slew, "residual": residual}
+
+
+def _constraint(timing, pin, state, output, corner, netlist, folder):
+    """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
+    one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
+    quarter and the other output has stayed below 10% since PC began to rise, because a receiver
+    would take a glitch on the other rail for data."""
+    vdd = corner["vdd"]
+    other = next(name for name in timing.outputs if name != output)
+    middle = PC_START + clock.QUARTER / 2
+    check = PC_START + 2 * clock.QUARTER - 0.5
+    found = {}
+    for kind, (low, high) in (("setup", (-8.0, 18.0)), ("hold", (-8.0, 18.0))):
+        levels = dict(state)
+        _discharge_then(levels, timing, vdd)
+        levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
+        at = f"{middle}+offset"
+        if kind == "setup":
+            levels[pin] = (f"PWL(0 0 {{({at})*1e-9}} 0 {{({at}+0.1)*1e-9}} {vdd:.4f})")
+        else:
+            levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({at})*1e-9}} {vdd:.4f} "
+                           f"{{({at}+0.1)*1e-9}} 0)")
+        loads = {name: LOADS[1] for name in timing.outputs}
+        text = deck(timing, corner, netlist, levels, loads, check + 0.5, [], f"{timing.cell} {pin} {kind}",
+                    step=SLOW_STEP_PS)
+        # a late setup edge passes while an early hold edge fails, so the senses are opposite
+        passing_side = "low" if kind == "setup" else "high"
+        control = [".param offset=0", ".control", "set num_threads=1",
+                   f"let low = {low}", f"let high = {high}", "let count = 0",
+                   f"alterparam offset = {low if kind == 'setup' else high}", "reset", "run",
+                   f"meas tran good find v({output}) at={check}n",
+                   f"meas tran bad max v({other}) from={PC_START}n to={check}n",
+                   f"if good < {0.9 * vdd:.4f} or bad > {0.1 * vdd:.4f}",
+                   "  echo bound_fails", "  quit 1", "end",
+                   f"while count < {BISECTIONS}",
+                   "  setplot const",
+                   "  let middle = (low + high) / 2",
+                   "  alterparam offset = $&middle", "  reset", "  run",
+                   f"  meas tran good find v({output}) at={check}n",
+                   f"  meas tran bad max v({other}) from={PC_START}n to={check}n",
+                   "  set passed = 0",
+                   f"  if good > {0.9 * vdd:.4f} and bad < {0.1 * vdd:.4f}",
+                   "    set passed = 1",
+                   "  end",
+                   "  setplot const",
+                   "  if $passed = 1",
+                   f"    let {passing_side} = middle",
+                   "  else",
+                   f"    let {'high' if passing_side == 'low' else 'low'} = middle",
+                   "  end", "  let count = count + 1", "end",
+                   "echo boundary $&low $&high", ".endc", ".end", ""]
+        text = text[:text.index(".control")] + "\n".join(control)
+        output_text = _run_text(folder / kind, text)
+        lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
+        if "bound_fails" in output_text or len(lines) != 1:
+            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {folder / kind}")
+        low_found, high_found = (float(value) for value in lines[0].split()[1:3])
+        if kind == "setup":
+            found["setup"] = -low_found
+        else:
+            found["hold"] = high_found
+    return found
+
+
+def _run_text(folder, text):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    return output
+
+
 def _capacitance(timing, pin, corner, netlist, folder):
     """Charge drawn by one input pin over a 0 to VDD ramp, divided by VDD."""
     vdd = corner["vdd"]
@@ -208,13 +387,16 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
         timings[name] = timing
         for corner_name, corner in known.items():
             base = Path(build).resolve() / name / corner_name
+            runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc}
             for number, arc in enumerate(timing.arcs):
-                for i, slew in enumerate(SLEWS):
+                for i, slew in enumerate(TEMPLATES[arc.kind]):
                     for j, load in enumerate(LOADS):
                         folder = base / f"arc{number}_{i}_{j}"
-                        run = _clock_arc if arc.kind == "clock" else _data_arc
-                        jobs.append(((name, corner_name, "arc", number, i, j), run,
+                        jobs.append(((name, corner_name, "arc", number, i, j), runs[arc.kind],
                                      (timing, arc, corner, netlist, slew, load, folder)))
+            for pin, state, output in timing.constraints:
+                jobs.append(((name, corner_name, "constraint", pin), _constraint,
+                             (timing, pin, state, output, corner, netlist, base / f"constraint_{pin}")))
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
                              (timing, pin, corner, netlist, base / f"cap_{pin}")))

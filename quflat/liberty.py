@@ -7,6 +7,11 @@ from . import characterise as ch
 from . import tech
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TEMPLATE_INDEX = {"delay_template": ch.SLEWS, "power_clock_template": ch.PC_SLEWS, "discharge_template": ch.DIS_SLEWS}
+TEMPLATE_OF = {"clock": "delay_template", "data": "delay_template", "edge": "power_clock_template",
+               "clear": "discharge_template"}
+TIMING_TYPE = {"clock": ("combinational", "positive_unate"), "data": ("combinational", "positive_unate"),
+               "edge": ("rising_edge", "positive_unate"), "clear": ("clear", "negative_unate")}
 
 
 def _values(rows):
@@ -42,12 +47,14 @@ def library_text(timings, corner_name, corner):
              f"    voltage : {corner['vdd']};",
              "  }",
              f"  default_operating_conditions : {corner_name};",
-             "  lu_table_template (delay_template) {",
-             "    variable_1 : input_net_transition;",
-             "    variable_2 : total_output_net_capacitance;",
-             '    index_1 ("' + ", ".join(f"{s:g}" for s in ch.SLEWS) + '");',
-             '    index_2 ("' + ", ".join(f"{c:g}" for c in ch.LOADS) + '");',
-             "  }"]
+             ]
+    for template, slews in TEMPLATE_INDEX.items():
+        lines += [f"  lu_table_template ({template}) {{",
+                  "    variable_1 : input_net_transition;",
+                  "    variable_2 : total_output_net_capacitance;",
+                  '    index_1 ("' + ", ".join(f"{value:g}" for value in slews) + '");',
+                  '    index_2 ("' + ", ".join(f"{value:g}" for value in ch.LOADS) + '");',
+                  "  }"]
     for name, timing in timings.items():
         lines += _cell(timing, corner_name)
     lines += ["}", ""]
@@ -65,8 +72,20 @@ def _cell(timing, corner_name):
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         if pin == timing.clock:
             lines.append("      clock : true;")
+        if (corner_name, "constraint", pin) in timing.results:
+            found = timing.results[(corner_name, "constraint", pin)]
+            lines += ["      timing () {", f"        related_pin : \"{timing.clock}\";",
+                      "        timing_type : setup_rising;",
+                      f"        rise_constraint (scalar) {{ values (\"{found['setup']:.4f}\"); }}", "      }",
+                      "      timing () {", f"        related_pin : \"{timing.clock}\";",
+                      "        timing_type : hold_rising;",
+                      f"        fall_constraint (scalar) {{ values (\"{found['hold']:.4f}\"); }}", "      }"]
         lines.append("    }")
+    for state, next_state in timing.sequential:
+        lines += [f"    ff ({state}, {state}_N) {{", f"      clocked_on : \"{timing.clock}\";",
+                  f"      next_state : \"{next_state}\";", f"      clear : \"{timing.discharge}\";", "    }"]
     for output, function in timing.outputs.items():
+        function = timing.functions.get(output, function)
         lines += [f"    pin ({output}) {{", "      direction : output;", f"      function : \"{function}\";",
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         for number, arc in enumerate(timing.arcs):
@@ -77,16 +96,22 @@ def _cell(timing, corner_name):
                 for j in range(len(ch.LOADS)):
                     result = timing.results[(corner_name, "arc", number, i, j)]
                     for kind, value in result.items():
-                        table[kind][i][j] = value
+                        if kind in table:
+                            table[kind][i][j] = value
+            timing_type, sense = TIMING_TYPE[arc.kind]
+            template = TEMPLATE_OF[arc.kind]
             lines += ["      timing () {", f"        related_pin : \"{arc.related}\";",
-                      "        timing_sense : positive_unate;", "        timing_type : combinational;"]
+                      f"        timing_sense : {sense};", f"        timing_type : {timing_type};"]
+            if arc.kind == "clear":
+                lines += ["        /* taken against the residual that the PMOS leave after recovery: the delay",
+                          "           to half of it, the transition from 80% to 20% of it */"]
             if arc.when:
                 lines.append(f"        when : \"{arc.when}\";")
                 lines.append(f"        sdf_cond : \"{_verilog(arc.when)}\";")
             for kind in TABLES:
                 if table[kind][0][0] is None:
                     continue
-                lines += [f"        {kind} (delay_template) {{", f"          values ( \\",
+                lines += [f"        {kind} ({template}) {{", f"          values ( \\",
                           f"          {_values(table[kind])});", "        }"]
             lines.append("      }")
         lines.append("    }")
@@ -100,39 +125,52 @@ def _verilog(expression):
 
 # Liberty back to Verilog
 def read_tables(path):
-    """{cell: {"functions": {pin: expr}, "arcs": [(output, related, when, {kind: rows})]}} from our own Liberty."""
+    """Cells of our own Liberty file: functions, ff groups, constraints and arc tables."""
     text = Path(path).read_text()
     cells = {}
     for match in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
         name, body = match.group(1), match.group(2)
-        entry = {"functions": {}, "arcs": [], "inputs": []}
+        entry = {"functions": {}, "arcs": [], "inputs": [], "ff": [], "constraints": {}}
+        for group in re.finditer(r"\n    ff \((\w+), \w+\) \{(.*?)\n    \}", body, re.S):
+            fields = dict(re.findall(r'(\w+) : "([^"]+)"', group.group(2)))
+            entry["ff"].append((group.group(1), fields["clocked_on"], fields["next_state"], fields.get("clear", "")))
         for pin in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
             pin_name, pin_body = pin.group(1), pin.group(2)
             function = re.search(r'function : "([^"]+)"', pin_body)
             if not function:
                 entry["inputs"].append(pin_name)
+                setup = re.search(r'timing_type : setup_rising;\s*rise_constraint \(scalar\) \{ values \("([^"]+)"\)', pin_body)
+                hold = re.search(r'timing_type : hold_rising;\s*fall_constraint \(scalar\) \{ values \("([^"]+)"\)', pin_body)
+                related = re.search(r'related_pin : "(\w+)"', pin_body)
+                if setup and hold:
+                    entry["constraints"][pin_name] = (related.group(1), float(setup.group(1)), float(hold.group(1)))
                 continue
             entry["functions"][pin_name] = function.group(1)
             for arc in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
                 arc_body = arc.group(1)
                 related = re.search(r'related_pin : "(\w+)"', arc_body).group(1)
                 when = re.search(r'when : "([^"]+)"', arc_body)
+                timing_type = re.search(r"timing_type : (\w+);", arc_body).group(1)
                 tables = {}
                 for kind in TABLES:
-                    found = re.search(kind + r" \(delay_template\) \{\s*values \( \\\s*(.*?)\);", arc_body, re.S)
+                    found = re.search(kind + r" \(\w+\) \{\s*values \( \\\s*(.*?)\);", arc_body, re.S)
                     if found:
                         rows = re.findall(r'"([^"]+)"', found.group(1))
                         tables[kind] = [[float(v) for v in row.split(",")] for row in rows]
-                entry["arcs"].append((pin_name, related, when.group(1) if when else "", tables))
+                entry["arcs"].append((pin_name, related, when.group(1) if when else "", tables, timing_type))
         cells[name] = entry
     if not cells:
         raise ValueError(f"{path} holds no cell")
     return cells
 
 
+def _middle(tables, kind, fallback):
+    rows = tables.get(kind) or tables[fallback]
+    return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
 def verilog_text(name, entry, source):
-    """A Verilog model: the Liberty functions, and a specify block at the middle table point."""
-    middle_slew, middle_load = len(ch.SLEWS) // 2, len(ch.LOADS) // 2
+    """A Verilog model: the Liberty functions and ff groups, and a specify block at the middle table point."""
     outputs = list(entry["functions"])
     ports = entry["inputs"] + outputs
     lines = [f"// Generated by quflat.liberty from {source}; do not edit.",
@@ -140,13 +178,33 @@ def verilog_text(name, entry, source):
              f"module {name} ({', '.join(ports)});",
              f"  input {', '.join(entry['inputs'])};",
              f"  output {', '.join(outputs)};", ""]
+    states = {state for state, _, _, _ in entry["ff"]}
+    if entry["ff"]:
+        lines.append(f"  reg {', '.join(sorted(states))};")
+    for state, clocked_on, next_state, clear in entry["ff"]:
+        lines += [f"  always @(posedge {clocked_on} or posedge {clear})",
+                  f"    if ({clear})", f"      {state} <= 1'b0;", "    else",
+                  f"      {state} <= {_spaced(next_state)};"]
     for output, function in entry["functions"].items():
-        lines.append(f"  assign {output} = {_verilog(function).replace('&', ' & ').replace('|', ' | ')};")
+        lines.append(f"  assign {output} = {_spaced(function)};")
     lines += ["", "  specify"]
-    for output, related, when, tables in entry["arcs"]:
-        rise = tables["cell_rise"][middle_slew][middle_load]
-        fall = tables.get("cell_fall", tables["cell_rise"])[middle_slew][middle_load]
-        condition = f"if ({_verilog(when).replace('&', ' & ')}) " if when else ""
-        lines.append(f"    {condition}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    for output, related, when, tables, timing_type in entry["arcs"]:
+        condition = f"if ({_spaced(when)}) " if when else ""
+        if timing_type == "rising_edge":
+            rise = _middle(tables, "cell_rise", "cell_rise")
+            lines.append(f"    {condition}(posedge {related} => ({output} +: 1'b1)) = ({rise:.4f}, {rise:.4f});")
+        elif timing_type == "clear":
+            fall = _middle(tables, "cell_fall", "cell_fall")
+            lines.append(f"    (posedge {related} => ({output} -: 1'b0)) = ({fall:.4f}, {fall:.4f});")
+        else:
+            rise = _middle(tables, "cell_rise", "cell_rise")
+            fall = _middle(tables, "cell_fall", "cell_rise")
+            lines.append(f"    {condition}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
+    for pin, (related, setup, hold) in entry["constraints"].items():
+        lines.append(f"    $setuphold(posedge {related}, {pin}, {setup:.4f}, {hold:.4f});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
+
+
+def _spaced(expression):
+    return _verilog(expression).replace("&", " & ").replace("|", " | ")

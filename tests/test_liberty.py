@@ -42,7 +42,7 @@ def test_rise_and_fall_are_not_swapped(tmp_path):
     path = tmp_path / "quflat.lib"
     path.write_text(liberty.library_text({"sabl_and2": timing}, "typ_1p20V_25C", CORNER))
     entry = liberty.read_tables(path)["sabl_and2"]
-    output, related, when, tables = entry["arcs"][0]
+    output, related, when, tables, timing_type = entry["arcs"][0]
     assert tables["cell_rise"][0][0] > tables["cell_fall"][0][0]
 
 
