@@ -76,15 +76,70 @@ on the capacitance of B_N.
 spgal_and2
 ----------
 
-spgal_and2 is judged by its operating sequence, written as ``vectors`` in
+spgal_and2 is described in Liberty as two set-only flip-flops on PC, one for
+each output, cleared by DIS (``next_state`` is ``YS|(A&B)`` for Y and
+``NS|A_N|B_N`` for Y_N). A risen output holds on PC until DIS clears it, as
+the cross-coupled PMOS keep it there, and no output ever falls at a PC edge.
+The Verilog model is generated from the same groups. ``signoff`` judges the
+cell by its operating sequence, written as ``vectors`` in
 ``signoff/quflat.toml``. For each input state the sequence clears the outputs
 with DIS, applies the inputs, raises PC, removes the inputs while PC is high
 (as the phase before recovers), lowers PC and raises DIS again. ``legal``
 forbids PC and DIS high together. The step where PC falls is not judged,
-because the PMOS leaves 0.2 to 0.4 V on the high output when PC reaches 0 V and
+because the PMOS leave 0.4 V or so on the high output when PC reaches 0 V and
 no receiver reads it then. DIS clears it in the next step, which is judged.
-The Verilog model holds a risen output while PC is high, as the cell does, and
-the logic check passes at both corners.
 
-spgal_and2 has no Liberty yet. Its rows, and the bench that is to hold the DIS
-fall time and the residual, stand in ``signoff/pending``.
+PC carries the rising arcs to Y and Y_N, split by ``when`` like those of
+sabl_and2. Its index is a narrow band around the 20 ns ramp (20% to 80% times
+of 11.4, 12 and 12.6 ns). The output follows PC with a lag of about the PMOS
+threshold, so the output transition is almost as slow as PC itself. DIS carries
+a clear arc to each output, and the data pins carry a scalar setup and hold
+against the rising PC, each found by bisection in one ngspice process. A run
+passes when the output is above 90% of VDD at the end of the hold quarter and
+the other output has stayed below 10% since PC began to rise, because a
+receiver would take a glitch on the other rail for data.
+
+The DIS clear arc cannot be taken between 50% points, because the output holds
+only the residual when DIS rises. Its delay runs from DIS at 50% to the output
+at half its residual, and its transition from 80% to 20% of the residual. A
+comment in the Liberty file says so.
+
+Figures at the middle table point, from ``make lib``:
+
+====================  ========  ==============  ===============
+Arc                   State     typ_1p20V_25C   slow_1p08V_125C
+====================  ========  ==============  ===============
+PC to Y rise          11        1428 ps         2289 ps
+PC to Y_N rise        00        1394 ps         2250 ps
+PC to Y_N rise        01        1562 ps         2442 ps
+PC to Y_N rise        10        1670 ps         2564 ps
+DIS to Y clear        11        137 ps          211 ps
+====================  ========  ==============  ===============
+
+Own benches
+-----------
+
+``signoff`` does not simulate the data arcs of sabl_and2, nor the clear arcs,
+setup and hold of spgal_and2, because no allowed input sequence shows them.
+Four benches of ours (``python -m quflat bench NAME``) hold them at both
+corners, each measuring with ngspice ``.meas`` statements on the extracted
+netlist, a second method beside the waveforms of the characteriser. Their
+limits are rows of ``signoff/quflat.toml``.
+
+============  ==========================================  =================
+Bench         Figure and limit                            Cell
+============  ==========================================  =================
+asymmetry     state 01 above 10 by at least 5% and 2 ps   sabl_and2
+data_arcs     every data-arc table within 5% or 2 ps      sabl_and2
+discharge     residual at most 50% of VDD                 spgal_and2
+discharge     DIS to below 10% of VDD within 1 ns         spgal_and2
+discharge     every clear-arc table within 5% or 2 ps     spgal_and2
+constraints   setup and hold pass 0.2 ns inside and       spgal_and2
+              fail 0.3 ns outside the Liberty value
+============  ==========================================  =================
+
+In the run of ``signoff run signoff/quflat.toml`` that closed the
+characterisation, the residual was at most 0.44 V (36% of VDD) at the typical
+corner and 0.41 V (38%) at the slow one, and DIS cleared it within 0.20 ns and
+0.29 ns. The asymmetry bench found the same delays as the characteriser to
+within 0.1 ps.

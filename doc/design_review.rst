@@ -45,12 +45,10 @@ names the part of the project that will bring it.
        that the 01 and 10 delays of sabl_and2 differ by more than 5% and 2 ps
        at both corners. The fault patch keeps the pin shapes, and its build
        regenerates only sabl_and2.
-     - The asymmetry bench, and the fault entry for the A/B swap, which must
-       fail on arcs. On the plain schematic the sizing run already finds 01
-       slower than 10 by 68 ps (17%) at the slow corner and 40 ps (16%) at
-       the typical one (doc/sizing.rst). The bench on the extracted netlist
-       and the fault come with the characterisation of sabl_and2 (issue:
-       Characterise spgal_and2 and sabl_and2).
+     - The asymmetry bench of ``signoff/quflat.toml`` holds the difference
+       above 5% and 2 ps at both corners (17% and 62 ps typical, 18% and
+       107 ps slow, doc/characterisation.rst), and the fault entry for the A/B
+       swap is caught by the arcs check.
    * - R3
      - With AB = 11, Y follows PC down only to the PMOS threshold, about 0.4
        to 0.5 V with body effect. It never crosses the 20% slew threshold
@@ -64,11 +62,12 @@ names the part of the project that will bring it.
        precharge model and a three-state model both failed on the residual.
        Because ``signoff`` does not simulate the falling arcs from PC and DIS,
        our own bench holds the DIS fall time and the residual.
-     - A trial of ``signoff run --only logic,liberty,arcs`` on the drawn
-       spgal_and2, the DIS bench, and then the arcs item of every adiabatic
-       cell. Not built yet. The trial and the bench come with the
-       characterisation of spgal_and2 (issue: Characterise spgal_and2 and
-       sabl_and2), and each later adiabatic cell brings its own arcs item.
+     - The logic, liberty and arcs items of spgal_and2 in ``signoff run``,
+       and the discharge bench, which holds the residual below 50% of VDD and
+       the DIS fall within 1 ns at both corners. The Liberty describes each
+       output as a set-only flip-flop on PC cleared by DIS, which the plan did
+       not foresee (doc/characterisation.rst). Each later adiabatic cell
+       brings its own arcs item.
    * - R4
      - The 1 ns DIS edge draws about 0.7 to 1.2 uA against 0.3 uA from PC,
        so it sets the peak current of every cycle. Its constant 0.9 to 1.4 fJ
@@ -134,10 +133,9 @@ names the part of the project that will bring it.
      - The PC index spans a narrow band around the fixed 20 ns ramp, PC
        constraints are scalars, and each bisection runs inside one ngspice
        process with one corner per core. The budget is now 10 minutes.
-     - The time that CI prints for characterisation. Not built yet. It starts
-       with the characterisation of spgal_and2 and sabl_and2 (issue:
-       Characterise spgal_and2 and sabl_and2), and the full budget is only
-       tested once all nine cells are characterised.
+     - The time that CI prints for characterisation, with the core count.
+       Two cells take about 55 s on 8 cores. The full budget is only tested
+       once all nine cells are characterised.
 
 The review also corrected the count of the cell study from 288 to 336
 transitions (168 a corner), because sabl_xor3 has 64 transitions and saff and

@@ -19,6 +19,8 @@ def main(argv=None):
     timing.add_argument("names", nargs="*", help="cells to characterise (default: all described)")
     timing.add_argument("--lib", default="build/lib")
     timing.add_argument("--verilog", default="build/verilog")
+    bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
+    bench.add_argument("name")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -28,6 +30,14 @@ def main(argv=None):
     start = time.monotonic()
     if args.command == "characterise":
         return _characterise(args, start)
+    if args.command == "bench":
+        from . import bench as benches
+        try:
+            benches.run(args.name)
+        except (benches.BenchError, tech.KitError, ValueError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 0
     try:
         for name in args.names or cells.CELLS:
             cell, gds = cells.build(name, out=args.gds, lef_dir=args.lef)

@@ -1,0 +1,220 @@
+"""quflat's own benches, run by signoff once for each corner.
+
+Each bench simulates the extracted cell with ngspice .meas statements, a second
+method beside the wrdata waveforms of the characteriser, and prints its
+figures as "name = number".
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import characterise as ch
+from . import clock, liberty, tech
+
+MIDDLE = 1                      # the middle point of every table
+SLACK_PCT = 5.0
+SLACK_PS = 2.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def measures(text, names):
+    """The values of named .meas results in ngspice's output; a missing or failed one stops the bench."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match:
+            raise BenchError(f"ngspice printed no value for {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise BenchError(f"ngspice printed a garbled value for {name}: {match.group(1)}") from None
+    return found
+
+
+def simulate(folder, title, header, netlist, body, meas_lines, names):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = "\n".join([f"* {title}", f".include {header}", f".include {netlist}"] + body +
+                     [".control", "set num_threads=1", "run"] + meas_lines + [".endc", ".end", ""])
+    (folder / "deck.sp").write_text(text)
+    shutil.copy(tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed in {folder}")
+    return measures(output, names)
+
+
+def _sources(timing, levels, vdd, loads):
+    lines = [f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
+    for pin in timing.inputs:
+        value = levels[pin]
+        lines.append(f"V{pin} {pin} 0 {value if isinstance(value, str) else value * vdd}")
+    for output in timing.outputs:
+        lines.append(f"C{output} {output} 0 {loads}p")
+    lines.append(f"XDUT {' '.join(timing.ports)} {timing.cell}")
+    return lines
+
+
+def worst_margin(measured, tabled):
+    """Least margin of table values against measured ones, each allowed SLACK_PCT or SLACK_PS."""
+    if not measured or measured.keys() != tabled.keys():
+        raise BenchError("measured and tabled arcs differ")
+    margins = []
+    for key, value in measured.items():
+        allowed = max(abs(value) * SLACK_PCT / 100, SLACK_PS * 1e-12)
+        margins.append(allowed - abs(tabled[key] - value))
+    return min(margins)
+
+
+def _table(corner, cell, output, related, when="", kind="cell_rise"):
+    path = Path("lib") / f"quflat_{corner}.lib"
+    for arc_output, arc_related, arc_when, tables, _ in liberty.read_tables(path)[cell]["arcs"]:
+        if (arc_output, arc_related, arc_when) == (output, related, when):
+            return tables[kind][MIDDLE][MIDDLE] * 1e-9
+    raise BenchError(f"{path} has no {related} to {output} arc {when}")
+
+
+# sabl_and2
+def asymmetry(env):
+    """CLK to Y_N rising delay of the states 01 and 10 of sabl_and2."""
+    timing = ch.sabl_and2()
+    vdd = float(env["SIGNOFF_VDD"])
+    slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
+    delays = {}
+    for arc in timing.arcs[1:3]:
+        name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
+        levels = dict(arc.state)
+        levels["CLK"] = ch._pulse(1.0, slew, 4.0, vdd)
+        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"sabl_and2 state {name}",
+                         env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                         _sources(timing, levels, vdd, load) + [f".tran {ch.STEP_PS}p 8n 0 {ch.STEP_PS}p"],
+                         [f"meas tran delay trig v(CLK) val={vdd / 2} rise=1 targ v(Y_N) val={vdd / 2} rise=1"],
+                         ["delay"])
+        delays[name] = found["delay"]
+    difference = delays["01"] - delays["10"]
+    return {"delay_01_ps": delays["01"] * 1e12, "delay_10_ps": delays["10"] * 1e12,
+            "difference_ps": difference * 1e12, "difference_pct": difference / delays["01"] * 100}
+
+
+def data_arcs(env):
+    """The data arcs of sabl_and2, which signoff does not simulate, against the Liberty tables."""
+    timing = ch.sabl_and2()
+    vdd = float(env["SIGNOFF_VDD"])
+    slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
+    measured, tabled = {}, {}
+    for arc in timing.arcs:
+        if arc.kind != "data":
+            continue
+        levels = dict(arc.state)
+        levels["CLK"] = ch._pulse(0.5, 0.02, 8.0, vdd)
+        levels[arc.related] = ch._ramp(2.0, slew, vdd, True)
+        key = f"{arc.related}_{arc.output}"
+        found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"sabl_and2 {arc.related} to {arc.output}",
+                         env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                         _sources(timing, levels, vdd, load) + [f".tran {ch.STEP_PS}p 7n 0 {ch.STEP_PS}p"],
+                         [f"meas tran delay trig v({arc.related}) val={vdd / 2} rise=1 "
+                          f"targ v({arc.output}) val={vdd / 2} rise=1"], ["delay"])
+        measured[key] = found["delay"]
+        tabled[key] = _table(env["SIGNOFF_CORNER"], "sabl_and2", arc.output, arc.related)
+    figures = {f"{key}_ps": value * 1e12 for key, value in measured.items()}
+    figures["margin_ps"] = worst_margin(measured, tabled) * 1e12
+    return figures
+
+
+# spgal_and2
+def discharge(env):
+    """Residual on the high output after recovery, and DIS clearing it, for each input state."""
+    timing = ch.spgal_and2()
+    vdd = float(env["SIGNOFF_VDD"])
+    slew, load = ch.DIS_SLEWS[MIDDLE], ch.LOADS[MIDDLE]
+    start = ch.PC_START + 3 * clock.QUARTER + 2.0
+    residuals, falls, measured, tabled = [], [], {}, {}
+    for arc in (a for a in timing.arcs if a.kind == "edge"):
+        levels = dict(arc.state)
+        levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd, fall=True)
+        levels["DIS"] = (f"PWL(0 {vdd} 1n {vdd} 1.5n 0 {start}n 0 {start + slew / ch.RAMP}n {vdd})")
+        name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
+        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"spgal_and2 discharge, state {name}",
+                         env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                         _sources(timing, levels, vdd, load) +
+                         [f".tran {ch.SLOW_STEP_PS}p {start + 4}n 0 {ch.SLOW_STEP_PS}p"],
+                         [f"meas tran residual find v({arc.output}) at={start}n",
+                          f"meas tran edge when v(DIS)={vdd / 2} rise=1 td={start - 1}n",
+                          f"meas tran cleared when v({arc.output})={0.1 * vdd} fall=1 td={start}n",
+                          f"let half = residual / 2",
+                          f"meas tran halfway when v({arc.output})=$&half fall=1 td={start}n"],
+                         ["residual", "edge", "cleared", "halfway"])
+        residuals.append(found["residual"])
+        falls.append(found["cleared"] - found["edge"])
+        if arc.output == "Y" or name == "00":
+            measured[arc.output] = found["halfway"] - found["edge"]
+            tabled[arc.output] = _table(env["SIGNOFF_CORNER"], "spgal_and2", arc.output, "DIS", kind="cell_fall")
+    return {"residual_v": max(residuals), "residual_share": max(residuals) / vdd,
+            "dis_fall_ns": max(falls) * 1e9, "clear_arc_margin_ps": worst_margin(measured, tabled) * 1e12}
+
+
+def constraints(env):
+    """Each Liberty setup and hold of spgal_and2, tried 0.2 ns on its safe side and 0.3 ns past it."""
+    timing = ch.spgal_and2()
+    vdd = float(env["SIGNOFF_VDD"])
+    path = Path("lib") / f"quflat_{env['SIGNOFF_CORNER']}.lib"
+    values = liberty.read_tables(path)["spgal_and2"]["constraints"]
+    middle = ch.PC_START + clock.QUARTER / 2
+    check = ch.PC_START + 2 * clock.QUARTER - 0.5
+    wrong = 0
+    for pin, state, output in timing.constraints:
+        if pin not in values:
+            raise BenchError(f"{path} has no setup or hold for {pin}")
+        _, setup, hold = values[pin]
+        other = next(name for name in timing.outputs if name != output)
+        trials = [("setup", -setup - 0.2, True), ("setup", -setup + 0.3, False),
+                  ("hold", hold + 0.2, True), ("hold", hold - 0.3, False)]
+        for number, (kind, offset, should_pass) in enumerate(trials):
+            levels = dict(state)
+            levels["DIS"] = f"PWL(0 {vdd} 1n {vdd} 1.5n 0)"
+            levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd)
+            at = middle + offset
+            if kind == "setup":
+                levels[pin] = f"PWL(0 0 {at}n 0 {at + 0.1}n {vdd})"
+            else:
+                levels[pin] = f"PWL(0 0 0.5n 0 0.6n {vdd} {at}n {vdd} {at + 0.1}n 0)"
+            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{number}", f"spgal_and2 {pin} {kind}",
+                             env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                             _sources(timing, levels, vdd, ch.LOADS[MIDDLE]) +
+                             [f".tran {ch.SLOW_STEP_PS}p {check + 0.5}n 0 {ch.SLOW_STEP_PS}p"],
+                             [f"meas tran good find v({output}) at={check}n",
+                              f"meas tran bad max v({other}) from={ch.PC_START}n to={check}n"],
+                             ["good", "bad"])
+            passed = found["good"] > 0.9 * vdd and found["bad"] < 0.1 * vdd
+            if passed != should_pass:
+                wrong += 1
+    return {"trials_against_liberty": wrong}
+
+
+BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "discharge": discharge, "constraints": constraints}
+
+
+def run(name):
+    if name not in BENCHES:
+        raise BenchError(f"unknown bench {name}; known: {', '.join(BENCHES)}")
+    figures = BENCHES[name](environment())
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return figures

@@ -32,7 +32,7 @@ make test   # unit tests
 | spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.68 × 3.78 | 29.03 |
 | sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and both pass the logic check at both corners. sabl_and2 also passes liberty and arcs, and spgal_and2 has no Liberty yet. The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and both pass logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
