@@ -61,13 +61,12 @@ def simulate(folder, title, header, netlist, body, meas_lines, names):
     return measures(output, names)
 
 
-def _sources(timing, levels, vdd, loads):
+def _sources(timing, levels, vdd, load, output):
     lines = [f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     for pin in timing.inputs:
         value = levels[pin]
         lines.append(f"V{pin} {pin} 0 {value if isinstance(value, str) else value * vdd}")
-    for output in timing.outputs:
-        lines.append(f"C{output} {output} 0 {loads}p")
+    lines.append(f"C{output} {output} 0 {load}p")
     lines.append(f"XDUT {' '.join(timing.ports)} {timing.cell}")
     return lines
 
@@ -91,21 +90,28 @@ def _table(corner, cell, output, related, when="", kind="cell_rise"):
     raise BenchError(f"{path} has no {related} to {output} arc {when}")
 
 
-# sabl_and2
-def asymmetry(env):
-    """CLK to Y_N rising delay of the states 01 and 10 of sabl_and2."""
-    timing = ch.sabl_and2()
+def _timing(cell):
+    if cell not in ch.CELLS:
+        raise BenchError(f"no timing description for {cell}; known: {', '.join(ch.CELLS)}")
+    return ch.CELLS[cell]()
+
+
+# SABL cells
+def asymmetry(env, cell):
+    """CLK to output rising delay of the states 01 and 10 of a SABL cell."""
+    timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
     delays = {}
-    for arc in timing.arcs[1:3]:
+    for arc in (a for a in timing.arcs if a.kind == "clock" and a.state["A"] != a.state["B"]):
         name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
         levels = dict(arc.state)
         levels["CLK"] = ch._pulse(1.0, slew, 4.0, vdd)
-        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"sabl_and2 state {name}",
+        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} state {name}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         _sources(timing, levels, vdd, load) + [f".tran {ch.STEP_PS}p 8n 0 {ch.STEP_PS}p"],
-                         [f"meas tran delay trig v(CLK) val={vdd / 2} rise=1 targ v(Y_N) val={vdd / 2} rise=1"],
+                         _sources(timing, levels, vdd, load, arc.output) + [f".tran {ch.STEP_PS}p 8n 0 {ch.STEP_PS}p"],
+                         [f"meas tran delay trig v(CLK) val={vdd / 2} rise=1 "
+                          f"targ v({arc.output}) val={vdd / 2} rise=1"],
                          ["delay"])
         delays[name] = found["delay"]
     difference = delays["01"] - delays["10"]
@@ -113,9 +119,9 @@ def asymmetry(env):
             "difference_ps": difference * 1e12, "difference_pct": difference / delays["01"] * 100}
 
 
-def data_arcs(env):
-    """The data arcs of sabl_and2, which signoff does not simulate, against the Liberty tables."""
-    timing = ch.sabl_and2()
+def data_arcs(env, cell):
+    """The data arcs of a SABL cell, which signoff does not simulate, against the Liberty tables."""
+    timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
     measured, tabled = {}, {}
@@ -126,22 +132,53 @@ def data_arcs(env):
         levels["CLK"] = ch._pulse(0.5, 0.02, 8.0, vdd)
         levels[arc.related] = ch._ramp(2.0, slew, vdd, True)
         key = f"{arc.related}_{arc.output}"
-        found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"sabl_and2 {arc.related} to {arc.output}",
+        found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"{cell} {arc.related} to {arc.output}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         _sources(timing, levels, vdd, load) + [f".tran {ch.STEP_PS}p 7n 0 {ch.STEP_PS}p"],
+                         _sources(timing, levels, vdd, load, arc.output) + [f".tran {ch.STEP_PS}p 7n 0 {ch.STEP_PS}p"],
                          [f"meas tran delay trig v({arc.related}) val={vdd / 2} rise=1 "
                           f"targ v({arc.output}) val={vdd / 2} rise=1"], ["delay"])
         measured[key] = found["delay"]
-        tabled[key] = _table(env["SIGNOFF_CORNER"], "sabl_and2", arc.output, arc.related)
+        tabled[key] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related)
     figures = {f"{key}_ps": value * 1e12 for key, value in measured.items()}
     figures["margin_ps"] = worst_margin(measured, tabled) * 1e12
     return figures
 
 
-# spgal_and2
-def discharge(env):
+# adiabatic cells
+def pc_arcs(env, cell):
+    """The power clock's rising arcs, delay and transition at the middle ramp and two loads, against the
+    Liberty tables, from the operating point with DIS low as the characteriser starts them."""
+    timing = _timing(cell)
+    vdd = float(env["SIGNOFF_VDD"])
+    slew = ch.PC_SLEWS[MIDDLE]
+    measured, tabled = {}, {}
+    for arc in (a for a in timing.arcs if a.kind == "edge"):
+        for column in (MIDDLE, len(ch.LOADS) - 1):
+            load = ch.LOADS[column]
+            levels = dict(arc.state, DIS=0)
+            levels["PC"] = ch._power_clock(slew, vdd)
+            name = "".join(str(arc.state[pin]) for pin in ("A", "B")) + f"_{column}"
+            low, high = vdd * ch.SLEW_LOW / 100, vdd * ch.SLEW_HIGH / 100
+            found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} PC arc, state {name}",
+                             env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                             _sources(timing, levels, vdd, load, arc.output) +
+                             [f".tran {ch.SLOW_STEP_PS}p {ch.PC_START + slew / ch.RAMP + 5}n 0 {ch.SLOW_STEP_PS}p"],
+                             [f"meas tran delay trig v(PC) val={vdd / 2} rise=1 targ v({arc.output}) val={vdd / 2} rise=1",
+                              f"meas tran transition trig v({arc.output}) val={low} rise=1 "
+                              f"targ v({arc.output}) val={high} rise=1"],
+                             ["delay", "transition"])
+            path = Path("lib") / f"quflat_{env['SIGNOFF_CORNER']}.lib"
+            for kind, value in (("cell_rise", found["delay"]), ("rise_transition", found["transition"])):
+                measured[(name, kind)] = value
+                for output, related, when, tables, _ in liberty.read_tables(path)[cell]["arcs"]:
+                    if (output, related, when) == (arc.output, "PC", arc.when):
+                        tabled[(name, kind)] = tables[kind][MIDDLE][column] * 1e-9
+    return {"margin_ps": worst_margin(measured, tabled) * 1e12}
+
+
+def discharge(env, cell):
     """Residual on the high output after recovery, and DIS clearing it, for each input state."""
-    timing = ch.spgal_and2()
+    timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     slew, load = ch.DIS_SLEWS[MIDDLE], ch.LOADS[MIDDLE]
     start = ch.PC_START + 3 * clock.QUARTER + 2.0
@@ -151,9 +188,9 @@ def discharge(env):
         levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd, fall=True)
         levels["DIS"] = (f"PWL(0 {vdd} 1n {vdd} 1.5n 0 {start}n 0 {start + slew / ch.RAMP}n {vdd})")
         name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
-        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"spgal_and2 discharge, state {name}",
+        found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} discharge, state {name}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         _sources(timing, levels, vdd, load) +
+                         _sources(timing, levels, vdd, load, arc.output) +
                          [f".tran {ch.SLOW_STEP_PS}p {start + 4}n 0 {ch.SLOW_STEP_PS}p"],
                          [f"meas tran residual find v({arc.output}) at={start}n",
                           f"meas tran edge when v(DIS)={vdd / 2} rise=1 td={start - 1}n",
@@ -163,19 +200,20 @@ def discharge(env):
                          ["residual", "edge", "cleared", "halfway"])
         residuals.append(found["residual"])
         falls.append(found["cleared"] - found["edge"])
-        if arc.output == "Y" or name == "00":
+        clear = next(a for a in timing.arcs if a.kind == "clear" and a.output == arc.output)
+        if clear.state == arc.state:
             measured[arc.output] = found["halfway"] - found["edge"]
-            tabled[arc.output] = _table(env["SIGNOFF_CORNER"], "spgal_and2", arc.output, "DIS", kind="cell_fall")
+            tabled[arc.output] = _table(env["SIGNOFF_CORNER"], cell, arc.output, "DIS", kind="cell_fall")
     return {"residual_v": max(residuals), "residual_share": max(residuals) / vdd,
             "dis_fall_ns": max(falls) * 1e9, "clear_arc_margin_ps": worst_margin(measured, tabled) * 1e12}
 
 
-def constraints(env):
-    """Each Liberty setup and hold of spgal_and2, tried 0.2 ns on its safe side and 0.3 ns past it."""
-    timing = ch.spgal_and2()
+def constraints(env, cell):
+    """Each Liberty setup and hold of an adiabatic cell, tried 0.2 ns on its safe side and 0.3 ns past it."""
+    timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     path = Path("lib") / f"quflat_{env['SIGNOFF_CORNER']}.lib"
-    values = liberty.read_tables(path)["spgal_and2"]["constraints"]
+    values = liberty.read_tables(path)[cell]["constraints"]
     middle = ch.PC_START + clock.QUARTER / 2
     check = ch.PC_START + 2 * clock.QUARTER - 0.5
     wrong = 0
@@ -195,9 +233,9 @@ def constraints(env):
                 levels[pin] = f"PWL(0 0 {at}n 0 {at + 0.1}n {vdd})"
             else:
                 levels[pin] = f"PWL(0 0 0.5n 0 0.6n {vdd} {at}n {vdd} {at + 0.1}n 0)"
-            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{number}", f"spgal_and2 {pin} {kind}",
+            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{number}", f"{cell} {pin} {kind}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                             _sources(timing, levels, vdd, ch.LOADS[MIDDLE]) +
+                             _sources(timing, levels, vdd, ch.LOADS[MIDDLE], output) +
                              [f".tran {ch.SLOW_STEP_PS}p {check + 0.5}n 0 {ch.SLOW_STEP_PS}p"],
                              [f"meas tran good find v({output}) at={check}n",
                               f"meas tran bad max v({other}) from={ch.PC_START}n to={check}n"],
@@ -208,13 +246,14 @@ def constraints(env):
     return {"trials_against_liberty": wrong}
 
 
-BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "discharge": discharge, "constraints": constraints}
+BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "pc_arcs": pc_arcs, "discharge": discharge,
+           "constraints": constraints}
 
 
-def run(name):
+def run(name, cell):
     if name not in BENCHES:
         raise BenchError(f"unknown bench {name}; known: {', '.join(BENCHES)}")
-    figures = BENCHES[name](environment())
+    figures = BENCHES[name](environment(), cell)
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return figures

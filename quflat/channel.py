@@ -28,6 +28,10 @@ STRIPE_LOW = 400               # short stripes grow to the Metal1 area rule
 STRIPE_HIGH = 3380
 METAL2_LENGTH = 720            # M2.d for a 0.2 um riser
 PIN_LENGTH = 600               # a Metal1 pin spans at least one Metal2 track
+PIN_TOP = 3600                 # Metal2 pins stop inside the cell, so flipped rows never join them
+RAIL_VIA_Y = 105               # Via1 on the VSS rail, its Metal2 clear of the cell's lower edge
+METAL2_SPACE = tech.METAL2_SPACE
+STRAP_CANDIDATES = 8
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
 
 
@@ -69,6 +73,7 @@ class Terminal:
     index: float          # column; half columns are gates
     kind: str             # "diffusion" or "gate"
     row: str              # "n" or "p"
+    strap: bool = False   # a Metal2 pin strip or rail drop, placed by the router
 
 
 @dataclass
@@ -81,6 +86,9 @@ class Plan:
     nmos_start: int = 0
     sites: int = 0
     tie_high: list = field(default_factory=list)    # gate nets drawn straight up to the VDD rail
+    tie_low: list = field(default_factory=list)     # gate nets whose trunk drops to the VSS rail on Metal2
+    up_pins: list = field(default_factory=list)     # PMOS diffusion nets that leave upwards as a Metal2 pin
+    metal2_pins: list = field(default_factory=list) # nets whose pin is a Metal2 strip rising from their trunk
     forced: dict = field(default_factory=dict)      # net -> track
 
 
@@ -133,7 +141,7 @@ def _needs_trunk(members, ports, net):
 
 
 def route(plan):
-    """Chooses a track for every net and returns {net: track}, or raises when none fits."""
+    """Chooses a track for every net, and a column for every strap, or raises when none fits."""
     found, nmos, pmos, last = terminals(plan)
     ys, under = tracks(plan)
     nets = {}
@@ -142,32 +150,80 @@ def route(plan):
     pmos_left = column(plan.pmos_start) - 300 if pmos else None
     pmos_right = column(max(index for _, index in pmos) + 1) + 300 if pmos else None
     tie_columns = [column(index + 0.5) for transistor, index in nmos if transistor.gate in plan.tie_high]
+    if pmos:
+        activ_left = column(plan.pmos_start) - tech.CONT_ACTIV_ENCLOSURE - tech.CONT_SIZE // 2
+        activ_right = column(max(index for _, index in pmos) + 1) + tech.CONT_ACTIV_ENCLOSURE + tech.CONT_SIZE // 2
+        clearance = POLY_PAD_HALF + tech.POLY_ACTIV_SPACE
+        for x in tie_columns:
+            if activ_left - clearance < x < activ_right + clearance:
+                raise LayoutError(f"{plan.name}: the tie to VDD at x={x} runs into the PMOS row")
+    pmos_via_bottom = min((PMOS_TOP - round(t.device.w * 1000) + tech.CONT_ACTIV_ENCLOSURE
+                           for t, _ in pmos), default=tech.ROW_HEIGHT)
 
-    routed = sorted((net for net in nets if _needs_trunk(nets[net], plan.ports, net)),
-                    key=lambda net: -(_span(nets[net], net in plan.ports)[1] - _span(nets[net], net in plan.ports)[0]))
-    spans = {net: _span(nets[net], net in plan.ports) for net in routed}
+    # power clock pins
+    up_columns = set()
+    for net in plan.up_pins:
+        members = nets.get(net, [])
+        if not members or any(t.row != "p" or t.kind != "diffusion" for t in members):
+            raise LayoutError(f"{plan.name}: {net} must be PMOS diffusion only to leave upwards")
+        if len({t.index for t in members}) != 1:
+            raise LayoutError(f"{plan.name}: {net} must use one PMOS column to leave upwards")
+        up_columns |= {t.index for t in members}
+
+    # strap candidates
+    n_columns = {t.index for t in found if t.kind == "diffusion" and t.row == "n"}
+    p_columns = {t.index for t in found if t.kind == "diffusion" and t.row == "p"}
+    strap_row = {net: "p" for net in plan.metal2_pins}
+    strap_row.update({net: "n" for net in plan.tie_low})
+    candidates = {}
+    for net, row in strap_row.items():
+        if net not in nets:
+            raise LayoutError(f"{plan.name}: {net} has no terminal to strap")
+        taken = p_columns if row == "p" else n_columns
+        centre = sum(t.index for t in nets[net]) / len(nets[net])
+        columns = [c for c in range(0, last + 1) if c not in taken and c not in up_columns]
+        candidates[net] = sorted(columns, key=lambda c: (abs(c - centre), c))[:STRAP_CANDIDATES]
+
+    routed = [net for net in nets if net not in plan.up_pins and
+              (net in strap_row or _needs_trunk(nets[net], plan.ports, net))]
+    straps = {}
+
+    def members(net):
+        return nets[net] + ([straps[net]] if net in straps else [])
+
+    def span(net):
+        return _span(members(net), net in plan.ports and net not in plan.metal2_pins)
+
+    routed.sort(key=lambda net: (net not in strap_row, -(span(net)[1] - span(net)[0])))
 
     def allowed(net, track):
-        left, right = spans[net]
+        left, right = span(net)
         if net in plan.forced and plan.forced[net] != track:
             return False
         if track >= under and pmos and right > pmos_left and left < pmos_right:
             return False
         if track == len(ys) - 1 and any(left - 350 < x < right + 350 for x in tie_columns):
             return False
-        for terminal in nets[net]:
-            if terminal.row == "p" and track >= under:
+        for terminal in members(net):
+            if terminal.row == "p" and not terminal.strap and track >= under:
                 return False
+            if terminal.row == "n" and terminal.index in up_columns and terminal.kind == "diffusion":
+                if ys[track] + VIA_HALF + METAL2_SPACE > pmos_via_bottom - tech.VIA1_SIZE // 2:
+                    return False
         return True
 
     def clash(net, track, other, other_track):
         if track == other_track:
-            a, b = spans[net], spans[other]
+            a, b = span(net), span(other)
             if a[0] < b[1] + METAL1_SPACE and b[0] < a[1] + METAL1_SPACE:
                 return True
-        for mine in nets[net]:
-            for theirs in nets[other]:
-                if mine.index != theirs.index or mine.kind != theirs.kind or mine.row == theirs.row:
+        for mine in members(net):
+            for theirs in members(other):
+                if mine.index != theirs.index or mine.kind != theirs.kind:
+                    continue
+                if mine.row == theirs.row:
+                    if mine.strap or theirs.strap:
+                        return True
                     continue
                 low, high = (track, other_track) if mine.row == "n" else (other_track, track)
                 if ys[high] - ys[low] < RISER_GAP:
@@ -180,29 +236,36 @@ def route(plan):
         if position == len(routed):
             return True
         net = routed[position]
-        for track in range(len(ys)):
-            if not allowed(net, track):
-                continue
-            if any(clash(net, track, other, choice[other]) for other in choice):
-                continue
-            choice[net] = track
-            if place(position + 1):
-                return True
-            del choice[net]
+        for strap in candidates.get(net, [None]):
+            if strap is not None:
+                straps[net] = Terminal(net, strap, "diffusion", strap_row[net], strap=True)
+            for track in range(len(ys)):
+                if not allowed(net, track):
+                    continue
+                if any(clash(net, track, other, choice[other]) for other in choice):
+                    continue
+                choice[net] = track
+                if place(position + 1):
+                    return True
+                del choice[net]
+            straps.pop(net, None)
         return False
 
     # risers of nets without a trunk still meet other nets' risers end to end
-    for net, members in nets.items():
-        if net in routed:
+    for net, members_of in nets.items():
+        if net in routed or net in plan.up_pins:
             continue
-        rows = {t.row for t in members}
+        rows = {t.row for t in members_of}
         if len(rows) == 2:
             for other in routed:
                 for theirs in nets[other]:
-                    if any(t.index == theirs.index and t.kind == theirs.kind for t in members):
+                    if any(t.index == theirs.index and t.kind == theirs.kind for t in members_of):
                         raise LayoutError(f"{plan.name}: {net} runs through column {theirs.index} of {other}")
     if not place(0):
         raise LayoutError(f"{plan.name}: no track assignment fits nets {', '.join(routed)}")
+    for net, strap in straps.items():
+        nets[net] = nets[net] + [strap]
+    spans = {net: span(net) for net in routed}
     return choice, nets, spans, nmos, pmos, last, ys
 
 
@@ -245,7 +308,7 @@ def draw(plan):
         left, right = spans[net]
         y = ys[track]
         box = cell.rect(tech.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF, net)
-        if net in plan.ports:
+        if net in plan.ports and net not in plan.metal2_pins:
             cell.pin(net, tech.METAL1, box)
 
     # risers
@@ -254,17 +317,35 @@ def draw(plan):
         track = choice.get(net)
         by_place = {}
         for terminal in members:
-            by_place.setdefault((terminal.index, terminal.kind), []).append(terminal)
-        for (index, kind), group in by_place.items():
+            by_place.setdefault((terminal.index, terminal.kind, terminal.strap), []).append(terminal)
+        if track is None and net not in plan.up_pins and len(by_place) == 1:
+            continue
+        for (index, kind, strap), group in by_place.items():
             rows = {t.row for t in group}
             x = column(index)
-            if kind == "diffusion":
+            if strap:
+                _strap(cell, net, x, ys[track], group[0].row)
+            elif net in plan.up_pins:
+                y = _activ_centre(devices, nmos, pmos, index, "p")
+                cell.via1(x, y, net)
+                cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, y - VIA_HALF, x + 100, PIN_TOP, net))
+            elif kind == "diffusion":
                 centres = {row: _activ_centre(devices, nmos, pmos, index, row) for row in rows}
                 _diffusion_riser(cell, net, x, centres, None if track is None else ys[track])
             else:
                 activ = {row: _activ_edge(devices, nmos, pmos, index, row) for row in rows}
                 _gate_riser(cell, net, x, activ, None if track is None else ys[track])
     return cell
+
+
+def _strap(cell, net, x, track, row):
+    """A Metal2 pin rising from a trunk (row p), or a drop from a trunk to the VSS rail (row n)."""
+    cell.via1(x, track, net, horizontal_metal1=True)
+    if row == "p":
+        cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, track - VIA_HALF, x + 100, PIN_TOP, net))
+    else:
+        cell.via1(x, RAIL_VIA_Y, net, horizontal_metal1=True, horizontal_metal2=True)
+        cell.rect(tech.METAL2, x - 100, RAIL_VIA_Y - 100, x + 100, track + VIA_HALF, net)
 
 
 def _activ_edge(devices, nmos, pmos, index, row):

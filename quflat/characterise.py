@@ -4,7 +4,7 @@ import os
 import shutil
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,11 +18,11 @@ LOADS = [0.001, 0.004, 0.016]      # pF
 PC_SLEWS = [11.4, 12.0, 12.6]
 DIS_SLEWS = [0.3, 0.6, 1.2]
 TEMPLATES = {"clock": SLEWS, "data": SLEWS, "edge": PC_SLEWS, "clear": DIS_SLEWS}
-BISECTIONS = 8                     # 26 ns window down to 0.1 ns
+BISECTIONS = 7                     # an 8 ns window down to 0.06 ns
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
-STEP_PS = 2
-SLOW_STEP_PS = 10                  # runs that follow the 20 ns power clock
+STEP_PS = 5
+SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
 
 
 class CharacteriseError(RuntimeError):
@@ -64,55 +64,91 @@ def corners(path=LIMITS):
     return {corner["name"]: corner for corner in found}
 
 
+STATES = {
+    "00": {"A": 0, "A_N": 1, "B": 0, "B_N": 1},
+    "01": {"A": 0, "A_N": 1, "B": 1, "B_N": 0},
+    "10": {"A": 1, "A_N": 0, "B": 0, "B_N": 1},
+    "11": {"A": 1, "A_N": 0, "B": 1, "B_N": 0},
+}
+
+
+def _rising(function, values):
+    """The output that rises for input values: Y where the true function holds, else Y_N."""
+    return "Y" if function(values["A"], values["B"]) else "Y_N"
+
+
+def _data_arcs(function):
+    """An arc from every input rail to each output it raises, in each state of the other pair where
+    the rail decides which output rises."""
+    arcs = []
+    for pin in ("A", "A_N", "B", "B_N"):
+        pair = pin[0]
+        other = "B" if pair == "A" else "A"
+        level = 0 if pin.endswith("_N") else 1
+        for other_level in (1, 0):
+            output = _rising(function, {pair: level, other: other_level})
+            if output == _rising(function, {pair: 1 - level, other: other_level}):
+                continue
+            state = {other: other_level, other + "_N": 1 - other_level}
+            state[pair if pin.endswith("_N") else pair + "_N"] = 0
+            arcs.append(Arc(output, pin, state, kind="data"))
+    return arcs
+
+
+def sabl(name, function, liberty_functions):
+    arcs = [Arc(_rising(function, state), "CLK", state, when=_when(state)) for state in STATES.values()]
+    arcs += _data_arcs(function)
+    return Timing(name, ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"],
+                  ["A", "A_N", "B", "B_N", "CLK"], liberty_functions, "CLK", arcs, STATES["00"])
+
+
 def sabl_and2():
-    states = {
-        "00": {"A": 0, "A_N": 1, "B": 0, "B_N": 1},
-        "01": {"A": 0, "A_N": 1, "B": 1, "B_N": 0},
-        "10": {"A": 1, "A_N": 0, "B": 0, "B_N": 1},
-        "11": {"A": 1, "A_N": 0, "B": 1, "B_N": 0},
-    }
-    arcs = []
-    for name, state in states.items():
-        output = "Y" if name == "11" else "Y_N"
-        arcs.append(Arc(output, "CLK", state, when=_when(state)))
-    arcs += [
-        Arc("Y", "A", {"A_N": 0, "B": 1, "B_N": 0}, kind="data"),
-        Arc("Y", "B", {"A": 1, "A_N": 0, "B_N": 0}, kind="data"),
-        Arc("Y_N", "A_N", {"A": 0, "B": 1, "B_N": 0}, kind="data"),
-        Arc("Y_N", "B_N", {"A": 1, "A_N": 0, "B": 0}, kind="data"),
-    ]
-    return Timing("sabl_and2", ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"],
-                  ["A", "A_N", "B", "B_N", "CLK"], {"Y": "CLK&A&B", "Y_N": "CLK&(A_N|B_N)"}, "CLK", arcs,
-                  states["00"])
+    return sabl("sabl_and2", lambda a, b: a & b, {"Y": "CLK&A&B", "Y_N": "CLK&(A_N|B_N)"})
 
 
-def spgal_and2():
-    states = {
-        "00": {"A": 0, "A_N": 1, "B": 0, "B_N": 1},
-        "01": {"A": 0, "A_N": 1, "B": 1, "B_N": 0},
-        "10": {"A": 1, "A_N": 0, "B": 0, "B_N": 1},
-        "11": {"A": 1, "A_N": 0, "B": 1, "B_N": 0},
-    }
-    arcs = []
-    for name, state in states.items():
-        output = "Y" if name == "11" else "Y_N"
-        arcs.append(Arc(output, "PC", state, when=_when(state), kind="edge"))
-    for name in ("11", "00"):
-        output = "Y" if name == "11" else "Y_N"
-        arcs.append(Arc(output, "DIS", states[name], kind="clear"))
-    timing = Timing("spgal_and2", ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"],
-                    ["A", "A_N", "B", "B_N", "DIS", "PC"], {"Y": "A&B", "Y_N": "A_N|B_N"}, "PC", arcs,
-                    {"A": 0, "A_N": 1, "B": 0, "B_N": 1, "DIS": 0})
+def sabl_xor2():
+    return sabl("sabl_xor2", lambda a, b: a ^ b,
+                {"Y": "CLK&((A&B_N)|(A_N&B))", "Y_N": "CLK&((A&B)|(A_N&B_N))"})
+
+
+def spgal(name, function, next_states):
+    arcs = [Arc(_rising(function, state), "PC", state, when=_when(state), kind="edge")
+            for state in STATES.values()]
+    for output in ("Y", "Y_N"):
+        state = next(s for s in STATES.values() if _rising(function, s) == output)
+        arcs.append(Arc(output, "DIS", state, kind="clear"))
+    timing = Timing(name, ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"],
+                    ["A", "A_N", "B", "B_N", "DIS", "PC"], dict(next_states), "PC", arcs,
+                    dict(STATES["00"], DIS=0))
     # set-only: a risen output holds on PC until DIS clears it, and never falls at a PC edge
-    timing.sequential = [("YS", "YS|(A&B)"), ("NS", "NS|A_N|B_N")]
+    timing.sequential = [("YS", f"YS|({next_states['Y']})"), ("NS", f"NS|({next_states['Y_N']})")]
     timing.functions = {"Y": "YS", "Y_N": "NS"}
     timing.discharge = "DIS"
-    timing.constraints = [("A", states["11"], "Y"), ("A_N", states["01"], "Y_N"),
-                          ("B", states["11"], "Y"), ("B_N", states["10"], "Y_N")]
+    for pin in ("A", "A_N", "B", "B_N"):
+        pair = pin[0]
+        other = "B" if pair == "A" else "A"
+        level = 0 if pin.endswith("_N") else 1
+        # held in a state where the pin decides the output
+        for other_level in (1, 0):
+            values = {pair: level, other: other_level}
+            flipped = {pair: 1 - level, other: other_level}
+            if _rising(function, values) != _rising(function, flipped):
+                state = STATES[f"{values['A']}{values['B']}"]
+                timing.constraints.append((pin, state, _rising(function, values)))
+                break
     return timing
 
 
-CELLS = {"sabl_and2": sabl_and2, "spgal_and2": spgal_and2}
+def spgal_and2():
+    return spgal("spgal_and2", lambda a, b: a & b, {"Y": "A&B", "Y_N": "A_N|B_N"})
+
+
+def cpo_spgal_and2():
+    return spgal("cpo_spgal_and2", lambda a, b: a & b, {"Y": "A&B", "Y_N": "A_N|B_N"})
+
+
+CELLS = {"spgal_and2": spgal_and2, "cpo_spgal_and2": cpo_spgal_and2, "sabl_and2": sabl_and2,
+         "sabl_xor2": sabl_xor2}
 
 
 def _when(state):
@@ -143,7 +179,7 @@ def _pulse(start, slew, width, vdd):
             f"{start + 2 * full + width:.4f}n 0)")
 
 
-def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_PS):
+def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_PS, capped=True):
     vdd = corner["vdd"]
     pdk = tech.pdk_root()
     lines = [f"* {title}",
@@ -152,10 +188,12 @@ def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_
              f".temp {corner['temp']}",
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     lines += _sources(timing, levels, vdd)
+    # only the measured output is loaded, as signoff loads it
     for output in timing.outputs:
-        lines.append(f"C{output} {output} 0 {loads.get(output, LOADS[0])}p")
+        if loads.get(output, LOADS[0]):
+            lines.append(f"C{output} {output} 0 {loads.get(output, LOADS[0])}p")
     lines.append(f"XDUT {' '.join(timing.ports)} {timing.cell}")
-    lines.append(f".tran {step}p {stop:.4f}n 0 {step}p")
+    lines.append(f".tran {step}p {stop:.4f}n" + (f" 0 {step}p" if capped else ""))
     lines += [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -184,18 +222,18 @@ def _clock_arc(timing, arc, corner, netlist, slew, load, folder):
     start, width = 1.0, 4.0
     levels = dict(arc.state)
     levels[timing.clock] = _pulse(start, slew, width, vdd)
-    loads = {output: load for output in timing.outputs}
+    loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + width + 2 * slew / RAMP + 4.0
     names = [f"v({timing.clock})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
     wave = run_deck(folder, text, names)
     time, source, target = wave["time"], wave[names[0]], wave[names[1]]
     edge = start * 1e-9
-    rise, moment = measure.delay(time, source, target, vdd, True, True, after=edge)
-    rise_slew = measure.slew(time, target, vdd, True, moment, SLEW_LOW, SLEW_HIGH)
+    rise, _ = measure.delay(time, source, target, vdd, True, True, after=edge)
+    rise_slew = measure.slew(time, target, vdd, True, edge, SLEW_LOW, SLEW_HIGH)
     falling_edge = (start + slew / RAMP + width) * 1e-9
-    fall, moment = measure.delay(time, source, target, vdd, False, False, after=falling_edge)
-    fall_slew = measure.slew(time, target, vdd, False, moment, SLEW_LOW, SLEW_HIGH)
+    fall, _ = measure.delay(time, source, target, vdd, False, False, after=falling_edge)
+    fall_slew = measure.slew(time, target, vdd, False, falling_edge, SLEW_LOW, SLEW_HIGH)
     return {"cell_rise": rise, "rise_transition": rise_slew, "cell_fall": fall, "fall_transition": fall_slew}
 
 
@@ -205,14 +243,14 @@ def _data_arc(timing, arc, corner, netlist, slew, load, folder):
     levels[timing.clock] = _pulse(0.5, 0.02, 8.0, vdd)
     start = 2.0
     levels[arc.related] = _ramp(start, slew, vdd, True)
-    loads = {output: load for output in timing.outputs}
+    loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + 4.0
     names = [f"v({arc.related})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
     wave = run_deck(folder, text, names)
     time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    rise, moment = measure.delay(time, source, target, vdd, True, True, after=start * 1e-9)
-    rise_slew = measure.slew(time, target, vdd, True, moment, SLEW_LOW, SLEW_HIGH)
+    rise, _ = measure.delay(time, source, target, vdd, True, True, after=start * 1e-9)
+    rise_slew = measure.slew(time, target, vdd, True, start * 1e-9, SLEW_LOW, SLEW_HIGH)
     return {"cell_rise": rise, "rise_transition": rise_slew}
 
 
@@ -237,19 +275,23 @@ def _power_clock(slew, vdd, fall=False):
 
 
 def _edge_arc(timing, arc, corner, netlist, slew, load, folder):
+    """The power clock's rising arc, from the operating point with DIS low and the inputs set. In
+    operation DIS falls just before PC rises and leaves the low rails some 40 mV below VSS, which
+    slows the arc by several percent, and charge left on inner nodes by earlier cycles moves it
+    too; a table holds neither (doc/characterisation.rst)."""
     vdd = corner["vdd"]
     levels = dict(arc.state)
-    _discharge_then(levels, timing, vdd)
+    levels[timing.discharge] = 0
     levels[timing.clock] = _power_clock(slew, vdd)
-    loads = {output: load for output in timing.outputs}
+    loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = PC_START + slew / RAMP + 5.0
     names = [f"v({timing.clock})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
                 step=SLOW_STEP_PS)
     wave = run_deck(folder, text, names)
     time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    rise, moment = measure.delay(time, source, target, vdd, True, True, after=PC_START * 1e-9)
-    rise_slew = measure.slew(time, target, vdd, True, moment, SLEW_LOW, SLEW_HIGH)
+    rise, _ = measure.delay(time, source, target, vdd, True, True, after=PC_START * 1e-9)
+    rise_slew = measure.slew(time, target, vdd, True, PC_START * 1e-9, SLEW_LOW, SLEW_HIGH)
     return {"cell_rise": rise, "rise_transition": rise_slew}
 
 
@@ -264,7 +306,7 @@ def _clear_arc(timing, arc, corner, netlist, slew, load, folder):
     start = PC_START + 3 * clock.QUARTER + 2.0
     levels[arc.related] = (f"PWL(0 {vdd:.4f} 1n {vdd:.4f} 1.5n 0 {start:.4f}n 0 "
                            f"{start + slew / RAMP:.4f}n {vdd:.4f})")
-    loads = {output: load for output in timing.outputs}
+    loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + 3.0
     names = [f"v({arc.related})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
@@ -291,7 +333,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
     middle = PC_START + clock.QUARTER / 2
     check = PC_START + 2 * clock.QUARTER - 0.5
     found = {}
-    for kind, (low, high) in (("setup", (-8.0, 18.0)), ("hold", (-8.0, 18.0))):
+    for kind, (low, high) in (("setup", (-4.0, 4.0)), ("hold", (-4.0, 4.0))):
         levels = dict(state)
         _discharge_then(levels, timing, vdd)
         levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
@@ -301,7 +343,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
         else:
             levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({at})*1e-9}} {vdd:.4f} "
                            f"{{({at}+0.1)*1e-9}} 0)")
-        loads = {name: LOADS[1] for name in timing.outputs}
+        loads = {name: (LOADS[1] if name == output else 0) for name in timing.outputs}
         text = deck(timing, corner, netlist, levels, loads, check + 0.5, [], f"{timing.cell} {pin} {kind}",
                     step=SLOW_STEP_PS)
         # a late setup edge passes while an early hold edge fails, so the senses are opposite
@@ -400,8 +442,12 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
                              (timing, pin, corner, netlist, base / f"cap_{pin}")))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(key, pool.submit(function, *arguments)) for key, function, arguments in jobs]
-        for key, future in futures:
-            timings[key[0]].results[key[1:]] = future.result()
+    # processes, not threads: measuring the waveforms is Python work that would queue on one lock
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [(key, pool.submit(function, *arguments), arguments[-1]) for key, function, arguments in jobs]
+        for key, future, folder in futures:
+            try:
+                timings[key[0]].results[key[1:]] = future.result()
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{folder}: {error}") from None
     return timings, known

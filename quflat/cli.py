@@ -21,6 +21,7 @@ def main(argv=None):
     timing.add_argument("--verilog", default="build/verilog")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
+    bench.add_argument("cell")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -33,7 +34,7 @@ def main(argv=None):
     if args.command == "bench":
         from . import bench as benches
         try:
-            benches.run(args.name)
+            benches.run(args.name, args.cell)
         except (benches.BenchError, tech.KitError, ValueError) as error:
             print(f"quflat: {error}", file=sys.stderr)
             return 1

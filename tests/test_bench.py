@@ -60,4 +60,4 @@ def test_outside_signoff_the_bench_stops(monkeypatch):
 
 def test_unknown_bench_is_named():
     with pytest.raises(BenchError, match="known: asymmetry"):
-        bench.run("nokit")
+        bench.run("nokit", "sabl_and2")

@@ -15,6 +15,6 @@ module sabl_and2 (A, A_N, B, B_N, CLK, Y, Y_N);
     if (~A & A_N & B & ~B_N) (CLK => Y_N) = (0.3582, 0.1908);
     if (A & ~A_N & ~B & B_N) (CLK => Y_N) = (0.2960, 0.1905);
     (A_N => Y_N) = (0.3322, 0.3322);
-    (B_N => Y_N) = (0.2807, 0.2807);
+    (B_N => Y_N) = (0.2806, 0.2806);
   endspecify
 endmodule

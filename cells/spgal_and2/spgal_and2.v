@@ -14,20 +14,20 @@ module spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
     if (DIS)
       NS <= 1'b0;
     else
-      NS <= NS | A_N | B_N;
+      NS <= NS | (A_N | B_N);
   assign Y = YS;
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4276, 1.4276);
-    (posedge DIS => (Y -: 1'b0)) = (0.1373, 0.1373);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.3935, 1.3935);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5622, 1.5622);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6695, 1.6695);
-    (posedge DIS => (Y_N -: 1'b0)) = (0.1375, 0.1375);
-    $setuphold(posedge PC, A, -0.6328, -0.3828);
-    $setuphold(posedge PC, A_N, 0.2812, -0.5859);
-    $setuphold(posedge PC, B, -0.7344, -0.9922);
-    $setuphold(posedge PC, B_N, 0.2812, -0.1797);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3566, 1.3566);
+    (posedge DIS => (Y -: 1'b0)) = (0.1352, 0.1352);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.3278, 1.3278);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4118, 1.4118);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5319, 1.5319);
+    (posedge DIS => (Y_N -: 1'b0)) = (0.1339, 0.1339);
+    $setuphold(posedge PC, A, 0.6875, 0.7500);
+    $setuphold(posedge PC, A_N, 1.0000, 1.4375);
+    $setuphold(posedge PC, B, 0.3125, 1.1875);
+    $setuphold(posedge PC, B_N, 1.0000, 1.7500);
   endspecify
 endmodule

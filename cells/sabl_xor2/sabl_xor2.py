@@ -1,0 +1,46 @@
+"""sabl_xor2 layout: XOR/XNOR network and footer on the left, sense amplifier and inverters on the right."""
+
+from quflat.channel import Plan, Transistor, draw
+from quflat.devices import Device
+
+PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"]
+
+NMOS = Device("sg13_lv_nmos", 0.40, top_contact=False)
+PMOS = Device("sg13_lv_pmos", 0.42, top_contact=False)
+
+# fully connected XOR/XNOR network: A and A_N steer nt and nf onto m1 and m2, B and B_N close to w
+NETWORK = [
+    [
+        Transistor("M7", NMOS, "m1", "A", "nt"),
+        Transistor("M8", NMOS, "nt", "A_N", "m2"),
+        Transistor("M10", NMOS, "m2", "A", "nf"),
+        Transistor("M9", NMOS, "nf", "A_N", "m1"),
+    ],
+    [
+        Transistor("M17", NMOS, "m1", "B_N", "w"),
+        Transistor("M18", NMOS, "w", "B", "m2"),
+    ],
+    [Transistor("M11", NMOS, "nt", "VDD", "nf")],
+    [Transistor("M12", NMOS, "VSS", "CLK", "w")],
+]
+
+# sense amplifier and output inverters, each NMOS below the PMOS of its net
+SENSE = [
+    [Transistor("M14", NMOS, "Y", "x_n", "VSS")],
+    [Transistor("M5", NMOS, "x", "x_n", "nf")],
+    [Transistor("M6", NMOS, "x_n", "x", "nt")],
+    [Transistor("M16", NMOS, "Y_N", "x", "VSS")],
+]
+PULL_UP = [[
+    Transistor("M13", PMOS, "Y", "x_n", "VDD"),
+    Transistor("M1", PMOS, "VDD", "CLK", "x"),
+    Transistor("M3", PMOS, "x", "x_n", "VDD"),
+    Transistor("M2", PMOS, "VDD", "CLK", "x_n"),
+    Transistor("M4", PMOS, "x_n", "x", "VDD"),
+    Transistor("M15", PMOS, "VDD", "x", "Y_N"),
+]]
+
+
+def layout():
+    plan = Plan("sabl_xor2", PORTS, NETWORK + SENSE, PULL_UP, pmos_start=12, tie_high=["VDD"])
+    return draw(plan)
