@@ -19,6 +19,8 @@ def main(argv=None):
     timing.add_argument("names", nargs="*", help="cells to characterise (default: all described)")
     timing.add_argument("--lib", default="build/lib")
     timing.add_argument("--verilog", default="build/verilog")
+    study = commands.add_parser("paths", help="energy per transition and discharge paths of adiabatic cells")
+    study.add_argument("names", nargs="*", default=["spgal_and2", "cpo_spgal_and2"])
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
@@ -31,6 +33,8 @@ def main(argv=None):
     start = time.monotonic()
     if args.command == "characterise":
         return _characterise(args, start)
+    if args.command == "paths":
+        return _paths(args, start)
     if args.command == "bench":
         from . import bench as benches
         try:
@@ -48,6 +52,36 @@ def main(argv=None):
         print(f"quflat: {error}", file=sys.stderr)
         return 1
     print(f"cells built in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def _paths(args, start):
+    from pathlib import Path
+
+    from . import characterise, measure, paths
+
+    corners = characterise.corners()
+    try:
+        for name in args.names:
+            netlist = Path("build/extracted") / f"{name}.spice"
+            if not netlist.is_file():
+                raise paths.PathError(f"no extracted netlist {netlist}; run signoff extract first")
+            for corner_name, corner in corners.items():
+                energies, found = paths.study(name, corner, netlist.resolve(),
+                                              Path("build/paths") / name / corner_name)
+                names = paths.schematic_names(paths.devices(netlist, name), Path("cells") / name / f"{name}.cdl")
+                print(f"{name} {corner_name}: energy from PC per cycle, fJ")
+                for (before, after), energy in energies:
+                    print(f"  {before} -> {after}  {energy * 1e15:.3f}")
+                print(f"  spread {paths.spread(e for _, e in energies):.2f}%")
+                for state, (low, routes) in found.items():
+                    text = "; ".join(f"{'-'.join(names[d] for d in route)} ({depth}, {carried * 1e15:.2f} fC"
+                                     f"{'' if busy else ', idle'})" for route, depth, carried, busy in routes)
+                    print(f"  state {state}, {low} held low: {text}")
+    except (paths.PathError, characterise.CharacteriseError, measure.MeasureError) as error:
+        print(f"quflat: {error}", file=sys.stderr)
+        return 1
+    print(f"paths study in {time.monotonic() - start:.1f} s")
     return 0
 
 

@@ -146,3 +146,24 @@ def test_missing_and_empty_files_fail(tmp_path):
 def test_no_crossing_fails():
     with pytest.raises(MeasureError, match="no rising crossing"):
         measure.crossing([0.0, 1.0], [0.0, 0.1], 0.6, True)
+
+
+def test_energy_of_a_step_into_rc_is_cv_squared(tmp_path):
+    deck = """* rc step
+VIN in 0 PWL(0 0 1n 0 1.001n 1.2)
+R1 in out 1k
+C1 out 0 100f
+.tran 1p 3n 0 1p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(in) i(vin)
+.endc
+.end
+"""
+    wave = characterise.run_deck(tmp_path / "step", deck, ["v(in)", "i(vin)"])
+    power = [-v * i for v, i in zip(wave["v(in)"], wave["i(vin)"])]
+    energy = measure.charge(wave["time"], power, 0.0, wave["time"][-1])
+    assert energy == pytest.approx(100e-15 * VDD ** 2, rel=0.01)
