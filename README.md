@@ -29,14 +29,16 @@ make test   # unit tests
 
 | Cell | Style | Function | Pins | Size (um) | Area (um²) |
 |---|---|---|---|---|---|
-| spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.68 × 3.78 | 29.03 |
+| spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.20 × 3.78 | 27.22 |
+| cpo_spgal_and2 | CPO-SPGAL | as spgal_and2 | as spgal_and2 | 9.60 × 3.78 | 36.29 |
 | sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
+| sabl_xor2 | SABL | Y = A⊕B, Y_N its complement | as sabl_and2 | 10.56 × 3.78 | 39.92 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Both cells pass the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and both pass logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), but for three slews of the power-clocked cells that stand open in `signoff/pending`. The dummy section of cpo_spgal_and2 equalises its discharge paths but not its energy (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
-The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and in sabl_and2 the gates rise in poly to the same tracks, so the two kinds of riser never meet. The power clock PC and the discharge DIS of spgal_and2 each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
+The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
 
 ## Folders
 
@@ -47,5 +49,5 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, device sizing, characterisation |
+| doc/ | design review, device sizing, characterisation, the paths and energy study |
 | tests/ | unit tests, and the planted fault patches in tests/faults |
