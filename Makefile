@@ -3,8 +3,8 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-CELLS := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2
-TIMED := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2
+CELLS := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
+TIMED := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 .PHONY: all cells extract lib views signoff test clean

@@ -220,7 +220,8 @@ def constraints(env, cell):
     for pin, state, output in timing.constraints:
         if pin not in values:
             raise BenchError(f"{path} has no setup or hold for {pin}")
-        _, setup, hold = values[pin]
+        _, checks = values[pin]
+        setup, hold = checks[("setup", "rise")], checks[("hold", "fall")]
         other = next(name for name in timing.outputs if name != output)
         trials = [("setup", -setup - 0.2, True), ("setup", -setup + 0.3, False),
                   ("hold", hold + 0.2, True), ("hold", hold - 0.3, False)]

@@ -5,7 +5,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2"]
+CELLS = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
 
 
 class CellError(RuntimeError):

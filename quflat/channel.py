@@ -26,6 +26,7 @@ METAL1_SPACE = tech.METAL1_SPACE
 RISER_GAP = 500                # least distance of two track centres where risers of two nets meet end to end
 STRIPE_LOW = 400               # short stripes grow to the Metal1 area rule
 STRIPE_HIGH = 3380
+STRIPE_GROW = 30               # widest growth that keeps 0.18 um to a neighbour's via
 METAL2_LENGTH = 720            # M2.d for a 0.2 um riser
 PIN_LENGTH = 600               # a Metal1 pin spans at least one Metal2 track
 PIN_TOP = 3600                 # Metal2 pins stop inside the cell, so flipped rows never join them
@@ -289,10 +290,14 @@ def draw(plan):
             rail = "VSS" if row == "n" else "VDD"
             for net, stripe in ((transistor.left, device.left), (transistor.right, device.right)):
                 if net != rail:
-                    if row == "n":
-                        cell.rect(tech.METAL1, stripe.left, STRIPE_LOW, stripe.right, stripe.top)
-                    else:
-                        cell.rect(tech.METAL1, stripe.left, stripe.bottom, stripe.right, STRIPE_HIGH)
+                    low, high = (STRIPE_LOW, stripe.top) if row == "n" else (stripe.bottom, STRIPE_HIGH)
+                    # a narrow device's stripe is widened until it meets the Metal1 area rule
+                    grow = 0
+                    while (stripe.width() + 2 * grow) * (high - low) < tech.METAL1_MIN_AREA:
+                        grow += 5
+                    if grow > STRIPE_GROW:
+                        raise LayoutError(f"{transistor.name}: a stripe of {net} is too short for the Metal1 area")
+                    cell.rect(tech.METAL1, stripe.left - grow, low, stripe.right + grow, high)
                     continue
                 if row == "n":
                     cell.rect(tech.METAL1, stripe.left, 0, stripe.right, stripe.top, "VSS")

@@ -17,11 +17,12 @@ LOADS = [0.001, 0.004, 0.016]      # pF
 # The power clock always ramps over 20 ns, so its index is a narrow band around that ramp's 12 ns.
 PC_SLEWS = [11.4, 12.0, 12.6]
 DIS_SLEWS = [0.3, 0.6, 1.2]
-TEMPLATES = {"clock": SLEWS, "data": SLEWS, "edge": PC_SLEWS, "clear": DIS_SLEWS}
+TEMPLATES = {"clock": SLEWS, "data": SLEWS, "edge": PC_SLEWS, "clear": DIS_SLEWS, "flop": SLEWS}
 BISECTIONS = 7                     # an 8 ns window down to 0.06 ns
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
 STEP_PS = 5
+MIDDLE = 1
 SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
 
 
@@ -53,6 +54,7 @@ class Timing:
     sequential: list = field(default_factory=list)    # Liberty ff groups, (state, next_state)
     functions: dict = field(default_factory=dict)     # output -> state variable, where sequential
     constraints: list = field(default_factory=list)   # data pins held against the power clock
+    flop_constraints: list = field(default_factory=list)   # data pins of a flip-flop, both edges
     discharge: str = ""
 
 
@@ -147,8 +149,18 @@ def cpo_spgal_and2():
     return spgal("cpo_spgal_and2", lambda a, b: a & b, {"Y": "A&B", "Y_N": "A_N|B_N"})
 
 
+def saff():
+    arcs = [Arc("Q", "CLK", {}, kind="flop"), Arc("Q_N", "CLK", {}, kind="flop")]
+    timing = Timing("saff", ["D", "D_N", "Q", "Q_N", "CLK", "VDD", "VSS"], ["D", "D_N", "CLK"],
+                    {"Q": "IQ", "Q_N": "IQ_N"}, "CLK", arcs, {"D": 0, "D_N": 1})
+    timing.sequential = [("IQ", "D")]
+    timing.functions = {"Q": "IQ", "Q_N": "IQ_N"}
+    timing.flop_constraints = ["D", "D_N"]
+    return timing
+
+
 CELLS = {"spgal_and2": spgal_and2, "cpo_spgal_and2": cpo_spgal_and2, "sabl_and2": sabl_and2,
-         "sabl_xor2": sabl_xor2}
+         "sabl_xor2": sabl_xor2, "saff": saff}
 
 
 def _when(state):
@@ -385,6 +397,109 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
     return found
 
 
+FLOP_EDGE = 1.0                    # first CLK rise, which stores the opposite level
+FLOP_SECOND = 5.0                  # the CLK rise that is measured
+FLOP_SETTLE = 2.0                  # time after the edge at which a flip-flop must hold its level
+PUSHOUT = 0.1                      # clock-to-output delay growth that still counts as storing
+CONSTRAINT_SLEW = 0.05             # ns, clock and data edges of the scalar constraints
+
+
+def _flop_levels(timing, vdd, slew, stored):
+    """D and D_N stored as `stored` at the first edge and as the other level at the second."""
+    full = SLEWS[MIDDLE] / RAMP
+    change = (FLOP_EDGE + FLOP_SECOND) / 2
+    first, second = (vdd, 0.0) if stored == "one" else (0.0, vdd)
+    levels = {"D": f"PWL(0 {first} {change}n {first} {change + full}n {second})",
+              "D_N": f"PWL(0 {second} {change}n {second} {change + full}n {first})"}
+    clock_full = slew / RAMP
+    levels[timing.clock] = (f"PWL(0 0 {FLOP_EDGE}n 0 {FLOP_EDGE + clock_full}n {vdd} {FLOP_EDGE + 2}n {vdd} "
+                            f"{FLOP_EDGE + 2 + clock_full}n 0 {FLOP_SECOND}n 0 {FLOP_SECOND + clock_full}n {vdd})")
+    return levels
+
+
+def _flop_arc(timing, arc, corner, netlist, slew, load, folder):
+    """CLK to an output of the flip-flop: rising where the second edge stores the level that raises it."""
+    vdd = corner["vdd"]
+    results = {}
+    for stored, kind in (("zero", "rise"), ("one", "fall")):
+        levels = _flop_levels(timing, vdd, slew, stored if arc.output == "Q" else
+                              ("one" if stored == "zero" else "zero"))
+        loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
+        stop = FLOP_SECOND + slew / RAMP + FLOP_SETTLE
+        names = [f"v({timing.clock})", f"v({arc.output})"]
+        text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} CLK to {arc.output} {kind}")
+        wave = run_deck(folder / kind, text, names)
+        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+        edge = FLOP_SECOND * 1e-9
+        delay, _ = measure.delay(time, source, target, vdd, True, kind == "rise", after=edge)
+        results[f"cell_{kind}"] = delay
+        results[f"{kind}_transition"] = measure.slew(time, target, vdd, kind == "rise", edge, SLEW_LOW, SLEW_HIGH)
+    return results
+
+
+def _flop_constraint(timing, pin, corner, netlist, folder):
+    """Setup and hold of a flip-flop data pin for both of its edges, each by bisection in one ngspice
+    process. A run passes when, FLOP_SETTLE after the measured CLK edge, Q and Q_N hold the stored
+    level within 10% of the rails, and the output that rises does so no more than PUSHOUT later than
+    with the data long settled."""
+    vdd = corner["vdd"]
+    edge = FLOP_SECOND + CONSTRAINT_SLEW / RAMP / 2
+    check = FLOP_SECOND + FLOP_SETTLE
+    full = CONSTRAINT_SLEW / RAMP
+    found = {}
+    for kind in ("setup", "hold"):
+        for direction in ("rise", "fall"):
+            # the level the measured edge stores in Q, from the sense of the pin's own edge
+            stores_one = (direction == "rise") == (kind == "setup")
+            if pin == "D_N":
+                stores_one = not stores_one
+            stored = vdd if stores_one else 0.0
+            start = vdd - stored
+            change = (FLOP_EDGE + FLOP_SECOND) / 2
+            if kind == "setup":
+                at = f"{edge}-offset"
+                wave = [("0", start), (f"{{({at}-{full / 2})*1e-9}}", start), (f"{{({at}+{full / 2})*1e-9}}", stored)]
+            else:
+                at = f"{edge}+offset"
+                wave = [("0", start), (f"{change}n", start), (f"{change + full}n", stored),
+                        (f"{{({at}-{full / 2})*1e-9}}", stored), (f"{{({at}+{full / 2})*1e-9}}", start)]
+            levels = {timing.clock: _flop_levels(timing, vdd, CONSTRAINT_SLEW, "zero")[timing.clock],
+                      "D": "PWL(" + " ".join(f"{t} {v:.4f}" for t, v in wave) + ")",
+                      "D_N": "PWL(" + " ".join(f"{t} {vdd - v:.4f}" for t, v in wave) + ")"}
+            good, bad = ("Q", "Q_N") if stores_one else ("Q_N", "Q")
+            loads = {name: LOADS[MIDDLE] for name in timing.outputs}
+            text = deck(timing, corner, netlist, levels, loads, check + 0.2, [], f"{timing.cell} {pin} {kind}")
+            delay = (f"meas tran delay trig v({timing.clock}) val={vdd / 2} rise=2 "
+                     f"targ v({good}) val={vdd / 2} rise=1 td={FLOP_SECOND}n")
+            control = [".param offset=0", ".control", "set num_threads=1",
+                       "let low = -0.5", "let high = 1.5", "let count = 0",
+                       "alterparam offset = 1.5", "reset", "run",
+                       f"meas tran good find v({good}) at={check}n",
+                       f"meas tran bad find v({bad}) at={check}n", delay,
+                       f"if good < {0.9 * vdd:.4f} or bad > {0.1 * vdd:.4f}",
+                       "  echo bound_fails", "  quit 1", "end",
+                       f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
+                       f"while count < {BISECTIONS + 3}",
+                       "  setplot const", "  let middle = (low + high) / 2",
+                       "  alterparam offset = $&middle", "  reset", "  run",
+                       f"  meas tran good find v({good}) at={check}n",
+                       f"  meas tran bad find v({bad}) at={check}n", "  " + delay,
+                       "  set passed = 0",
+                       f"  if good > {0.9 * vdd:.4f} and bad < {0.1 * vdd:.4f} and delay <= $limit",
+                       "    set passed = 1", "  end",
+                       "  setplot const",
+                       "  if $passed = 1", "    let high = middle", "  else", "    let low = middle", "  end",
+                       "  let count = count + 1", "end",
+                       "echo boundary $&low $&high", ".endc", ".end", ""]
+            text = text[:text.index(".control")] + "\n".join(control)
+            output_text = _run_text(folder / f"{kind}_{direction}", text)
+            lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
+            if "bound_fails" in output_text or len(lines) != 1:
+                raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: no passing bound in {folder}")
+            found[f"{kind}_{direction}"] = float(lines[0].split()[2]) * 1e-9
+    return found
+
+
 def _run_text(folder, text):
     folder = Path(folder)
     if folder.exists():
@@ -429,13 +544,17 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
         timings[name] = timing
         for corner_name, corner in known.items():
             base = Path(build).resolve() / name / corner_name
-            runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc}
+            runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc,
+                    "flop": _flop_arc}
             for number, arc in enumerate(timing.arcs):
                 for i, slew in enumerate(TEMPLATES[arc.kind]):
                     for j, load in enumerate(LOADS):
                         folder = base / f"arc{number}_{i}_{j}"
                         jobs.append(((name, corner_name, "arc", number, i, j), runs[arc.kind],
                                      (timing, arc, corner, netlist, slew, load, folder)))
+            for pin in timing.flop_constraints:
+                jobs.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
+                             (timing, pin, corner, netlist, base / f"flop_{pin}")))
             for pin, state, output in timing.constraints:
                 jobs.append(((name, corner_name, "constraint", pin), _constraint,
                              (timing, pin, state, output, corner, netlist, base / f"constraint_{pin}")))

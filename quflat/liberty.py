@@ -9,9 +9,10 @@ from . import tech
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TEMPLATE_INDEX = {"delay_template": ch.SLEWS, "power_clock_template": ch.PC_SLEWS, "discharge_template": ch.DIS_SLEWS}
 TEMPLATE_OF = {"clock": "delay_template", "data": "delay_template", "edge": "power_clock_template",
-               "clear": "discharge_template"}
+               "clear": "discharge_template", "flop": "delay_template"}
 TIMING_TYPE = {"clock": ("combinational", "positive_unate"), "data": ("combinational", "positive_unate"),
-               "edge": ("rising_edge", "positive_unate"), "clear": ("clear", "negative_unate")}
+               "edge": ("rising_edge", "positive_unate"), "clear": ("clear", "negative_unate"),
+               "flop": ("rising_edge", "non_unate")}
 
 
 def _values(rows):
@@ -80,10 +81,21 @@ def _cell(timing, corner_name):
                       "      timing () {", f"        related_pin : \"{timing.clock}\";",
                       "        timing_type : hold_rising;",
                       f"        fall_constraint (scalar) {{ values (\"{found['hold']:.4f}\"); }}", "      }"]
+        if (corner_name, "flop_constraint", pin) in timing.results:
+            found = timing.results[(corner_name, "flop_constraint", pin)]
+            for kind in ("setup", "hold"):
+                lines += ["      timing () {", f"        related_pin : \"{timing.clock}\";",
+                          f"        timing_type : {kind}_rising;",
+                          f"        rise_constraint (scalar) {{ values (\"{found[kind + '_rise'] * 1e9:.4f}\"); }}",
+                          f"        fall_constraint (scalar) {{ values (\"{found[kind + '_fall'] * 1e9:.4f}\"); }}",
+                          "      }"]
         lines.append("    }")
     for state, next_state in timing.sequential:
         lines += [f"    ff ({state}, {state}_N) {{", f"      clocked_on : \"{timing.clock}\";",
-                  f"      next_state : \"{next_state}\";", f"      clear : \"{timing.discharge}\";", "    }"]
+                  f"      next_state : \"{next_state}\";"]
+        if timing.discharge:
+            lines.append(f"      clear : \"{timing.discharge}\";")
+        lines.append("    }")
     for output, function in timing.outputs.items():
         function = timing.functions.get(output, function)
         lines += [f"    pin ({output}) {{", "      direction : output;", f"      function : \"{function}\";",
@@ -139,11 +151,17 @@ def read_tables(path):
             function = re.search(r'function : "([^"]+)"', pin_body)
             if not function:
                 entry["inputs"].append(pin_name)
-                setup = re.search(r'timing_type : setup_rising;\s*rise_constraint \(scalar\) \{ values \("([^"]+)"\)', pin_body)
-                hold = re.search(r'timing_type : hold_rising;\s*fall_constraint \(scalar\) \{ values \("([^"]+)"\)', pin_body)
                 related = re.search(r'related_pin : "(\w+)"', pin_body)
-                if setup and hold:
-                    entry["constraints"][pin_name] = (related.group(1), float(setup.group(1)), float(hold.group(1)))
+                checks = {}
+                for kind in ("setup", "hold"):
+                    group = re.search(rf"timing_type : {kind}_rising;(.*?)\n      \}}", pin_body, re.S)
+                    if group:
+                        for sense in ("rise", "fall"):
+                            value = re.search(rf'{sense}_constraint \(scalar\) \{{ values \("([^"]+)"\)', group.group(1))
+                            if value:
+                                checks[(kind, sense)] = float(value.group(1))
+                if checks:
+                    entry["constraints"][pin_name] = (related.group(1), checks)
                 continue
             entry["functions"][pin_name] = function.group(1)
             for arc in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
@@ -182,15 +200,24 @@ def verilog_text(name, entry, source):
     if entry["ff"]:
         lines.append(f"  reg {', '.join(sorted(states))};")
     for state, clocked_on, next_state, clear in entry["ff"]:
-        lines += [f"  always @(posedge {clocked_on} or posedge {clear})",
-                  f"    if ({clear})", f"      {state} <= 1'b0;", "    else",
-                  f"      {state} <= {_spaced(next_state)};"]
+        if clear:
+            lines += [f"  always @(posedge {clocked_on} or posedge {clear})",
+                      f"    if ({clear})", f"      {state} <= 1'b0;", "    else",
+                      f"      {state} <= {_spaced(next_state)};"]
+        else:
+            lines += [f"  always @(posedge {clocked_on})", f"    {state} <= {_spaced(next_state)};"]
     for output, function in entry["functions"].items():
+        for state in states:
+            function = re.sub(rf"\b{state}_N\b", f"!{state}", function)
         lines.append(f"  assign {output} = {_spaced(function)};")
     lines += ["", "  specify"]
     for output, related, when, tables, timing_type in entry["arcs"]:
         condition = f"if ({_spaced(when)}) " if when else ""
-        if timing_type == "rising_edge":
+        if timing_type == "rising_edge" and "cell_fall" in tables:
+            rise = _middle(tables, "cell_rise", "cell_rise")
+            fall = _middle(tables, "cell_fall", "cell_fall")
+            lines.append(f"    {condition}(posedge {related} => ({output} : 1'b1)) = ({rise:.4f}, {fall:.4f});")
+        elif timing_type == "rising_edge":
             rise = _middle(tables, "cell_rise", "cell_rise")
             lines.append(f"    {condition}(posedge {related} => ({output} +: 1'b1)) = ({rise:.4f}, {rise:.4f});")
         elif timing_type == "clear":
@@ -200,8 +227,14 @@ def verilog_text(name, entry, source):
             rise = _middle(tables, "cell_rise", "cell_rise")
             fall = _middle(tables, "cell_fall", "cell_rise")
             lines.append(f"    {condition}({related} => {output}) = ({rise:.4f}, {fall:.4f});")
-    for pin, (related, setup, hold) in entry["constraints"].items():
-        lines.append(f"    $setuphold(posedge {related}, {pin}, {setup:.4f}, {hold:.4f});")
+    for pin, (related, checks) in entry["constraints"].items():
+        if ("setup", "fall") in checks and ("hold", "rise") in checks:
+            for sense, edge in (("rise", "posedge"), ("fall", "negedge")):
+                lines.append(f"    $setuphold(posedge {related}, {edge} {pin}, {checks[('setup', sense)]:.4f}, "
+                             f"{checks[('hold', sense)]:.4f});")
+        else:
+            lines.append(f"    $setuphold(posedge {related}, {pin}, {checks[('setup', 'rise')]:.4f}, "
+                         f"{checks[('hold', 'fall')]:.4f});")
     lines += ["  endspecify", "endmodule", ""]
     return "\n".join(lines)
 

@@ -8,8 +8,10 @@ from quflat.layout import Cell, LayoutError
 
 ADIABATIC = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
 SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]
-SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": ADIABATIC, "sabl_and2": SABL, "sabl_xor2": SABL}
-METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS"], "sabl_and2": [], "sabl_xor2": []}
+SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": ADIABATIC, "sabl_and2": SABL, "sabl_xor2": SABL,
+           "saff": ["D", "D_N", "Q", "Q_N", "CLK"]}
+METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS"], "sabl_and2": [], "sabl_xor2": [],
+               "saff": []}
 RAIL_HALF = tech.RAIL_WIDTH // 2
 
 

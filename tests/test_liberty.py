@@ -47,7 +47,7 @@ def test_rise_and_fall_are_not_swapped(tmp_path):
 
 
 def test_unknown_cell_fails():
-    with pytest.raises(CharacteriseError, match="known: spgal_and2, cpo_spgal_and2, sabl_and2, sabl_xor2"):
+    with pytest.raises(CharacteriseError, match="known: spgal_and2, cpo_spgal_and2, sabl_and2, sabl_xor2, saff"):
         characterise.characterise(["nokit_cell"])
 
 
