@@ -88,9 +88,11 @@ names the part of the project that will bring it.
        CLK falls. Operand registers stay on the inverted clock. The hold
        margin is checked from one reference edge, clock path included, on the
        routed netlist at the slow corner.
-     - The hold check on the routed demonstrator at the slow corner, and the
-       setup and hold arcs of saff. Not built yet. The arcs come with the
-       characterisation of saff and the hold check with the demonstrator.
+     - The setup and hold arcs of saff, which ``signoff`` simulates, and the
+       margins of doc/clocking.rst from the cell tables: the SCLK scheme holds
+       by 4.9 ns at both corners, and the inverted clock would miss hold by
+       0.14 ns (typical) and 0.17 ns (slow). The hold check on the routed
+       demonstrator, clock tree included, comes with the demonstrator.
    * - R6
      - ngspice is deterministic, so a repeated run differs only by rounding
        (about 1e-9) and says nothing about accuracy. The net adiabatic energy

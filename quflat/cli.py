@@ -21,6 +21,7 @@ def main(argv=None):
     timing.add_argument("--verilog", default="build/verilog")
     study = commands.add_parser("paths", help="energy per transition and discharge paths of adiabatic cells")
     study.add_argument("names", nargs="*", default=["spgal_and2", "cpo_spgal_and2"])
+    commands.add_parser("margins", help="setup and hold margins of the SABL capture clocking")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
@@ -33,6 +34,19 @@ def main(argv=None):
     start = time.monotonic()
     if args.command == "characterise":
         return _characterise(args, start)
+    if args.command == "margins":
+        from . import margins
+        try:
+            rows = margins.report()
+        except (margins.MarginError, ValueError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        names = ["setup", "hold", "evaluate", "first_fall", "inverter", "SCLK setup", "SCLK hold",
+                 "inverted clock setup", "inverted clock hold"]
+        print("figure (ns) | " + " | ".join(rows))
+        for name in names:
+            print(f"{name} | " + " | ".join(f"{values[name]:.3f}" for values in rows.values()))
+        return 0
     if args.command == "paths":
         return _paths(args, start)
     if args.command == "bench":

@@ -33,6 +33,7 @@ make test   # unit tests
 | cpo_spgal_and2 | CPO-SPGAL | as spgal_and2 | as spgal_and2 | 9.60 × 3.78 | 36.29 |
 | sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
 | sabl_xor2 | SABL | Y = A⊕B, Y_N its complement | as sabl_and2 | 10.56 × 3.78 | 39.92 |
+| saff | sense-amplifier flip-flop | Q = D at the rising CLK | D D_N Q Q_N CLK on Metal1 | 10.08 × 3.78 | 38.10 (sg13g2_dfrbp_1: 52.6) |
 
 The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), but for three slews of the power-clocked cells that stand open in `signoff/pending`. The dummy section of cpo_spgal_and2 equalises its discharge paths but not its energy (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
 
@@ -49,5 +50,5 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, device sizing, characterisation, the paths and energy study |
+| doc/ | design review, device sizing, characterisation, the paths and energy study, SABL clocking |
 | tests/ | unit tests, and the planted fault patches in tests/faults |
