@@ -7,7 +7,7 @@ CELLS := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
 TIMED := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all cells extract lib views signoff test clean
+.PHONY: all cells extract lib block views signoff test clean
 
 all: signoff
 
@@ -32,7 +32,15 @@ views: lib
 	for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	for corner in $(CORNERS); do cp build/lib/quflat_$$corner.lib lib/; done
 
-signoff: lib
+# the library block, placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform
+block: cells
+	$(PY) -m quflat block
+	rm -rf build/library/work
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/library/config.mk QUFLAT=$(CURDIR) \
+		NUM_CORES=$$(nproc) > build/library/flow.log 2>&1 || (tail -30 build/library/flow.log; exit 1)
+	@echo "library block routed, log in build/library/flow.log"
+
+signoff: lib block
 	signoff run signoff/quflat.toml
 
 test: $(STAMP)

@@ -99,6 +99,16 @@ passes when the output is above 90% of VDD at the end of the hold quarter and
 the other output has stayed below 10% since PC began to rise, because a
 receiver would take a glitch on the other rail for data.
 
+``signoff`` times the PC arcs at the end of its own sequence of cycles, so
+the charge that earlier cycles leave on the inner nodes and on the rails enters
+its figures. The PC to Y_N arc of spgal_and2 in state 01 moved from 1238 to
+1505 ps with the state of the cycle before (typical corner, a two-cycle run of
+the characteriser's deck), so no single table fits every history. Our tables
+start from the operating point with DIS low, and where they differ from the
+arcs check by more than 5% the items stand in ``signoff/pending`` with a
+'tool:' reason. The bench pc_arcs holds every PC arc table against a ``.meas``
+simulation from the same start.
+
 The DIS clear arc cannot be taken between 50% points, because the output holds
 only the residual when DIS rises. Its delay runs from DIS at 50% to the output
 at half its residual, and its transition from 80% to 20% of the residual. A

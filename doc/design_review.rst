@@ -31,10 +31,9 @@ names the part of the project that will bring it.
        sign-off, with the five central cells at first and all nine later. The
        SABL rewrite merges two cascaded XOR2 gates into one sabl_xor3 where
        the inner gate has a single fan-out.
-     - The routed item of ``signoff run`` on the library block, and a rewrite
-       test that counts the sabl_xor3 cells in the SABL demonstrator. Not
-       built yet. The library block brings the first and the demonstrator the
-       second.
+     - The routed item of ``signoff run`` on the library block passes (DRC
+       and LVS of the routed GDS with all five central cells). The rewrite
+       test that counts the sabl_xor3 cells comes with the demonstrator.
    * - R2
      - A CLK arc without a ``when`` condition carries the slowest input
        state. Swapping A and B exchanges the states 01 and 10 but leaves the

@@ -33,6 +33,10 @@ PIN_TOP = 3600                 # Metal2 pins stop inside the cell, so flipped ro
 RAIL_VIA_Y = 105               # Via1 on the VSS rail, its Metal2 clear of the cell's lower edge
 METAL2_SPACE = tech.METAL2_SPACE
 STRAP_CANDIDATES = 8
+ACCESS_CLEAR = 410               # a router's Via1 pad from another net's 0.2 um Metal2
+ACCESS_REACH = 355               # Metal2 that far above or below a pin's centre still blocks its via
+ACCESS_WINDOW = 480              # one Metal2 pitch, so that some track lands in the window
+ACCESS_EDGE = 250                # via centres this far inside the cell, clear of a neighbour's Metal2
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
 
 
@@ -134,6 +138,19 @@ def _span(members, pin):
     return left, right
 
 
+def _cut(intervals, low, high):
+    result = []
+    for a, b in intervals:
+        if high <= a or low >= b:
+            result.append((a, b))
+            continue
+        if a < low:
+            result.append((a, low))
+        if high < b:
+            result.append((high, b))
+    return result
+
+
 def _needs_trunk(members, ports, net):
     if net in ports:
         return True
@@ -232,9 +249,78 @@ def route(plan):
         return False
 
     choice = {}
+    extended = {}
+    n_via = NMOS_BOTTOM + max((round(t.device.w * 1000) for t, _ in nmos), default=0) \
+        - tech.CONT_ACTIV_ENCLOSURE - VIA_HALF
+    p_via = pmos_via_bottom + VIA_HALF
+    width = column(last) + COLUMN_ZERO
+
+    def metal2():
+        """Every vertical Metal2 piece as (net, x, bottom, top), from the current choice."""
+        pieces = []
+        for net, members_of in nets.items():
+            places = {}
+            for terminal in members_of + ([straps[net]] if net in straps else []):
+                if terminal.kind == "diffusion":
+                    places.setdefault((terminal.index, terminal.strap), []).append(terminal)
+            track = ys[choice[net]] if net in choice else None
+            for (index, strap), group in places.items():
+                ends = []
+                for terminal in group:
+                    if strap:
+                        ends.append(PIN_TOP if terminal.row == "p" else RAIL_VIA_Y)
+                    else:
+                        ends.append(n_via if terminal.row == "n" else p_via)
+                if net in plan.up_pins:
+                    ends.append(PIN_TOP)
+                if track is not None:
+                    ends.append(track)
+                if len(ends) > 1:
+                    pieces.append((net, column(index), min(ends) - VIA_HALF, max(ends) + VIA_HALF))
+        return pieces
+
+    def accessible():
+        """Each Metal1 pin keeps a stretch, at least one Metal2 pitch long, where a router's Via1 clears
+        every other net's Metal2; a pin that has none is stretched along its track to the nearest one."""
+        pieces = metal2()
+        found = {}
+        for net in routed:
+            if net not in plan.ports or net in plan.metal2_pins or net in ("VDD", "VSS"):
+                continue
+            y = ys[choice[net]]
+            free = [(ACCESS_EDGE, width - ACCESS_EDGE)]
+            for other, x, bottom, top in pieces:
+                if other == net or top < y - ACCESS_REACH or bottom > y + ACCESS_REACH:
+                    continue
+                free = _cut(free, x - ACCESS_CLEAR, x + ACCESS_CLEAR)
+            windows = [(a, b) for a, b in free if b - a >= ACCESS_WINDOW]
+            if not windows:
+                return None
+            left, right = span(net)
+            inside = [(a, b) for a, b in windows if min(b, right - VIA_HALF) - max(a, left + VIA_HALF) >= ACCESS_WINDOW]
+            if inside:
+                continue
+            # stretch towards the nearest window
+            def growth(window):
+                a, b = window
+                if b - ACCESS_WINDOW < left + VIA_HALF:
+                    return (b - ACCESS_WINDOW - VIA_HALF, right)
+                return (left, max(right, a + ACCESS_WINDOW + VIA_HALF))
+            grown = min((growth(w) for w in windows), key=lambda g: g[1] - g[0])
+            for other, track in choice.items():
+                if other != net and track == choice[net]:
+                    o = found.get(other, extended.get(other, span(other)))
+                    if grown[0] < o[1] + METAL1_SPACE and o[0] < grown[1] + METAL1_SPACE:
+                        return None
+            found[net] = grown
+        return found
 
     def place(position):
         if position == len(routed):
+            grown = accessible()
+            if grown is None:
+                return False
+            extended.update(grown)
             return True
         net = routed[position]
         for strap in candidates.get(net, [None]):
@@ -266,7 +352,7 @@ def route(plan):
         raise LayoutError(f"{plan.name}: no track assignment fits nets {', '.join(routed)}")
     for net, strap in straps.items():
         nets[net] = nets[net] + [strap]
-    spans = {net: span(net) for net in routed}
+    spans = {net: extended.get(net, span(net)) for net in routed}
     return choice, nets, spans, nmos, pmos, last, ys
 
 

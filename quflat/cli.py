@@ -22,6 +22,8 @@ def main(argv=None):
     study = commands.add_parser("paths", help="energy per transition and discharge paths of adiabatic cells")
     study.add_argument("names", nargs="*", default=["spgal_and2", "cpo_spgal_and2"])
     commands.add_parser("margins", help="setup and hold margins of the SABL capture clocking")
+    netlist = commands.add_parser("block", help="write the library block's netlist")
+    netlist.add_argument("--out", default="build/library/library_block.v")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
@@ -34,6 +36,14 @@ def main(argv=None):
     start = time.monotonic()
     if args.command == "characterise":
         return _characterise(args, start)
+    if args.command == "block":
+        from . import block
+        try:
+            print(f"wrote {block.write(args.out)}")
+        except block.BlockError as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "margins":
         from . import margins
         try:

@@ -55,14 +55,24 @@ def lef_text(cell, generator="quflat.lef"):
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", f"      LAYER {LAYER_NAMES[layer]} ;"]
         lines += _rect_lines([polygon for polygon, net in cell.pieces[layer] if net == port], "        ")
+        # a signal pin also offers the Metal2 that joins its Metal1 pieces, where a router can reach it
+        risers = [polygon for polygon, net in cell.pieces[tech.METAL2] if net == port]
+        if layer == tech.METAL1 and port not in ("VDD", "VSS") and risers:
+            lines += [f"      LAYER {LAYER_NAMES[tech.METAL2]} ;"] + _rect_lines(risers, "        ")
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
     for layer in (tech.METAL1, tech.METAL2):
         blocked = [polygon for polygon, net in cell.pieces[layer]
-                   if not (net in cell.pin_layers and cell.pin_layers[net] == layer)]
+                   if not (net in cell.pin_layers and (cell.pin_layers[net] == layer or
+                                                     (layer == tech.METAL2 and net not in ("VDD", "VSS"))))]
         if blocked:
             lines.append(f"    LAYER {LAYER_NAMES[layer]} ;")
             lines += _rect_lines(blocked, "      ")
+    # the cell's own Via1 cuts, so that a router's cut never lands on one of them
+    cuts = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*tech.VIA1))).merged()
+    if not cuts.is_empty():
+        lines.append("    LAYER Via1 ;")
+        lines += _rect_lines(list(cuts.each()), "      ")
     lines += ["  END", f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

@@ -19,15 +19,15 @@ module cpo_spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3857, 1.3857);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3858, 1.3858);
     (posedge DIS => (Y -: 1'b0)) = (0.1321, 0.1321);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5063, 1.5063);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6259, 1.6259);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6813, 1.6813);
-    (posedge DIS => (Y_N -: 1'b0)) = (0.0688, 0.0688);
-    $setuphold(posedge PC, A, -1.6250, 0.9375);
-    $setuphold(posedge PC, A_N, 2.1875, 1.3750);
-    $setuphold(posedge PC, B, -1.6250, 0.4375);
-    $setuphold(posedge PC, B_N, 1.6875, 1.9375);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4979, 1.4979);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6115, 1.6115);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6549, 1.6549);
+    (posedge DIS => (Y_N -: 1'b0)) = (0.0683, 0.0683);
+    $setuphold(posedge PC, A, -1.7500, 1.1250);
+    $setuphold(posedge PC, A_N, 2.1875, 1.3125);
+    $setuphold(posedge PC, B, -2.0000, 0.8750);
+    $setuphold(posedge PC, B_N, 1.6875, 1.8750);
   endspecify
 endmodule

@@ -11,11 +11,11 @@ module saff (D, D_N, CLK, Q, Q_N);
   assign Q_N = ~IQ;
 
   specify
-    (posedge CLK => (Q : 1'b1)) = (0.3356, 0.4017);
-    (posedge CLK => (Q_N : 1'b1)) = (0.4310, 0.3148);
-    $setuphold(posedge CLK, posedge D, -0.0469, 0.1953);
-    $setuphold(posedge CLK, negedge D, 0.1211, 0.1660);
-    $setuphold(posedge CLK, posedge D_N, 0.1211, 0.1660);
-    $setuphold(posedge CLK, negedge D_N, -0.0469, 0.1953);
+    (posedge CLK => (Q : 1'b1)) = (0.3356, 0.4026);
+    (posedge CLK => (Q_N : 1'b1)) = (0.4319, 0.3148);
+    $setuphold(posedge CLK, posedge D, -0.0449, 0.2070);
+    $setuphold(posedge CLK, negedge D, 0.1543, 0.1602);
+    $setuphold(posedge CLK, posedge D_N, 0.1543, 0.1602);
+    $setuphold(posedge CLK, negedge D_N, -0.0449, 0.2070);
   endspecify
 endmodule

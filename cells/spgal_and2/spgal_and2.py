@@ -37,5 +37,5 @@ NETWORK = [
 
 
 def layout():
-    plan = Plan("spgal_and2", PORTS, NETWORK, HOLD, pmos_start=8, up_pins=["PC"], metal2_pins=["DIS"])
+    plan = Plan("spgal_and2", PORTS, NETWORK, HOLD, pmos_start=10, up_pins=["PC"], metal2_pins=["DIS"])
     return draw(plan)

@@ -19,15 +19,15 @@ module spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3566, 1.3566);
-    (posedge DIS => (Y -: 1'b0)) = (0.1352, 0.1352);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.3278, 1.3278);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4118, 1.4118);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5319, 1.5319);
-    (posedge DIS => (Y_N -: 1'b0)) = (0.1339, 0.1339);
-    $setuphold(posedge PC, A, 0.6875, 0.7500);
-    $setuphold(posedge PC, A_N, 1.0000, 1.4375);
-    $setuphold(posedge PC, B, 0.3125, 1.1875);
-    $setuphold(posedge PC, B_N, 1.0000, 1.7500);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3685, 1.3685);
+    (posedge DIS => (Y -: 1'b0)) = (0.1412, 0.1412);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.3479, 1.3479);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4693, 1.4693);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4309, 1.4309);
+    (posedge DIS => (Y_N -: 1'b0)) = (0.1438, 0.1438);
+    $setuphold(posedge PC, A, -0.3750, 1.0625);
+    $setuphold(posedge PC, A_N, 1.5000, 1.0000);
+    $setuphold(posedge PC, B, -0.8750, 1.0625);
+    $setuphold(posedge PC, B_N, 1.0625, 1.4375);
   endspecify
 endmodule

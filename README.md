@@ -11,17 +11,18 @@ make        # build the cells and run signoff on them
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| `signoff` | sign-off of every cell: DRC, LVS, abutment, extraction, LEF, and later the models and the routed block |
+| `signoff` | sign-off of every cell: DRC, LVS, abutment, extraction, LEF, the models against ngspice, and the routed block |
 | Magic 8.3 | the kit's device generators, run in batch |
 | KLayout (the klayout Python module) | placing and wiring the devices |
 | ngspice | sizing benches and characterisation |
 | IHP SG13G2 in `$PDK_ROOT` | rules, models and the standard cells the rows abut |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, OpenROAD | placing and routing the library block |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed with its reason in `signoff/pending`, which also lists every cell, study and fault of the specification that is not built yet. CI prints that list.
 
@@ -35,11 +36,11 @@ make test   # unit tests
 | sabl_xor2 | SABL | Y = A⊕B, Y_N its complement | as sabl_and2 | 10.56 × 3.78 | 39.92 |
 | saff | sense-amplifier flip-flop | Q = D at the rising CLK | D D_N Q Q_N CLK on Metal1 | 10.08 × 3.78 | 38.10 (sg13g2_dfrbp_1: 52.6) |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), but for three slews of the power-clocked cells that stand open in `signoff/pending`. The dummy section of cpo_spgal_and2 equalises its discharge paths but not its energy (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), but for delays and slews of the power-clock arcs that stand open in `signoff/pending` with a 'tool:' reason. The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths but not its energy (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
-The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
+The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net, and keeps on every Metal1 pin a stretch where a router's Via1 clears all other Metal2. A signal pin's LEF port also lists the Metal2 riser that joins its Metal1 pieces, so that the router can reach it there. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
 
 ## Folders
 
@@ -49,6 +50,7 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
+| flow/library/ | OpenROAD-flow-scripts settings and constraints of the library block |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, device sizing, characterisation, the paths and energy study, SABL clocking |
 | tests/ | unit tests, and the planted fault patches in tests/faults |
