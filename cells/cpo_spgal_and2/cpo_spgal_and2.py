@@ -2,16 +2,14 @@
 
 from quflat.channel import Plan, Transistor, draw
 from quflat.devices import Device
+from quflat.frames import spgal_hold
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 
 NMOS = Device("sg13_lv_nmos", 0.50, top_contact=False)
 PMOS = Device("sg13_lv_pmos", 0.50, top_contact=False)
 
-HOLD = [[
-    Transistor("M1", PMOS, "Y", "Y_N", "PC"),
-    Transistor("M2", PMOS, "PC", "Y", "Y_N"),
-]]
+HOLD = spgal_hold(PMOS)
 
 NETWORK = [
     [

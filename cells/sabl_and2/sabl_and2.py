@@ -2,27 +2,14 @@
 
 from quflat.channel import Plan, Transistor, draw
 from quflat.devices import Device
+from quflat.frames import sabl_sense
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"]
 
 NMOS = Device("sg13_lv_nmos", 0.40, top_contact=False)
 PMOS = Device("sg13_lv_pmos", 0.42, top_contact=False)
 
-# sense amplifier and output inverters, each NMOS below the PMOS of its net
-SENSE = [
-    [Transistor("M14", NMOS, "Y", "x_n", "VSS")],
-    [Transistor("M5", NMOS, "x", "x_n", "nf")],
-    [Transistor("M6", NMOS, "x_n", "x", "nt")],
-    [Transistor("M16", NMOS, "Y_N", "x", "VSS")],
-]
-PULL_UP = [[
-    Transistor("M13", PMOS, "Y", "x_n", "VDD"),
-    Transistor("M1", PMOS, "VDD", "CLK", "x"),
-    Transistor("M3", PMOS, "x", "x_n", "VDD"),
-    Transistor("M2", PMOS, "VDD", "CLK", "x_n"),
-    Transistor("M4", PMOS, "x_n", "x", "VDD"),
-    Transistor("M15", PMOS, "VDD", "x", "Y_N"),
-]]
+SENSE, PULL_UP = sabl_sense(NMOS, PMOS)
 
 # footer, AND/NAND network and the always-on bridge M11
 NETWORK = [
