@@ -7,7 +7,7 @@ Every cell is generated from source. Python writes a Tcl script that calls Magic
 ## Use
 
 ```
-make        # build the cells and run signoff on them
+make        # build and characterise the cells, route the library block, run signoff
 make test   # unit tests
 ```
 
@@ -46,7 +46,7 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, wiring, channel router, LEF writer |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the library block |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
