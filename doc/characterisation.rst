@@ -50,17 +50,17 @@ of ours holds them yet (listed in ``signoff/pending``).
 The states 01 and 10 of sabl_and2 discharge the false side through different
 paths. In 01, x falls through A_N and B in series, and in 10 through B_N
 alone, so 01 is always the slower. The table gives the CLK to Y_N rising delay
-from ``make lib``.
+from ``make lib`` of the commit that routed the library block.
 
 =================  ============  ======  ======  ==========  ===========
 Corner             Point         01      10      Difference  Share of 01
 =================  ============  ======  ======  ==========  ===========
-slow_1p08V_125C    0.02 ns 1 fF  487 ps  384 ps  103 ps      21%
-slow_1p08V_125C    0.08 ns 4 fF  583 ps  476 ps  107 ps      18%
-slow_1p08V_125C    0.3 ns 16 fF  857 ps  742 ps  115 ps      13%
-typ_1p20V_25C      0.02 ns 1 fF  289 ps  230 ps  59 ps       20%
-typ_1p20V_25C      0.08 ns 4 fF  358 ps  296 ps  62 ps       17%
-typ_1p20V_25C      0.3 ns 16 fF  547 ps  485 ps  62 ps       11%
+slow_1p08V_125C    0.02 ns 1 fF  483 ps  381 ps  102 ps      21%
+slow_1p08V_125C    0.08 ns 4 fF  578 ps  472 ps  106 ps      18%
+slow_1p08V_125C    0.3 ns 16 fF  851 ps  738 ps  113 ps      13%
+typ_1p20V_25C      0.02 ns 1 fF  287 ps  228 ps  59 ps       21%
+typ_1p20V_25C      0.08 ns 4 fF  355 ps  294 ps  61 ps       17%
+typ_1p20V_25C      0.3 ns 16 fF  544 ps  483 ps  61 ps       11%
 =================  ============  ======  ======  ==========  ===========
 
 The difference exceeds 5% and 2 ps at every table point of both corners, so
@@ -101,9 +101,9 @@ receiver would take a glitch on the other rail for data.
 
 ``signoff`` times the PC arcs at the end of its own sequence of cycles, so
 the charge that earlier cycles leave on the inner nodes and on the rails enters
-its figures. The PC to Y_N arc of spgal_and2 in state 01 moved from 1238 to
-1505 ps with the state of the cycle before (typical corner, a two-cycle run of
-the characteriser's deck), so no single table fits every history. Our tables
+its figures. The PC to Y_N arc of spgal_and2 in state 01 moves from 1334 to
+1527 ps with the state of the cycle before (typical corner,
+``benches/pc_history.py``), so no single table fits every history. Our tables
 start from the operating point with DIS low, and where they differ from the
 arcs check by more than 5% the items stand in ``signoff/pending`` with a
 'tool:' reason. The bench pc_arcs holds every PC arc table against a ``.meas``
@@ -114,16 +114,16 @@ only the residual when DIS rises. Its delay runs from DIS at 50% to the output
 at half its residual, and its transition from 80% to 20% of the residual. A
 comment in the Liberty file says so.
 
-Figures at the middle table point, from ``make lib``:
+Figures of spgal_and2 at the middle table point, from ``make lib`` of the commit that routed the library block:
 
 ====================  ========  ==============  ===============
 Arc                   State     typ_1p20V_25C   slow_1p08V_125C
 ====================  ========  ==============  ===============
-PC to Y rise          11        1428 ps         2289 ps
-PC to Y_N rise        00        1394 ps         2250 ps
-PC to Y_N rise        01        1562 ps         2442 ps
-PC to Y_N rise        10        1670 ps         2564 ps
-DIS to Y clear        11        137 ps          211 ps
+PC to Y rise          11        1368 ps         2171 ps
+PC to Y_N rise        00        1348 ps         2108 ps
+PC to Y_N rise        01        1469 ps         2350 ps
+PC to Y_N rise        10        1431 ps         2305 ps
+DIS to Y clear        11        141 ps          216 ps
 ====================  ========  ==============  ===============
 
 Own benches
@@ -148,8 +148,11 @@ constraints   setup and hold pass 0.2 ns inside and       spgal_and2
               fail 0.3 ns outside the Liberty value
 ============  ==========================================  =================
 
-In the run of ``signoff run signoff/quflat.toml`` that closed the
-characterisation, the residual was at most 0.44 V (36% of VDD) at the typical
-corner and 0.41 V (38%) at the slow one, and DIS cleared it within 0.20 ns and
-0.29 ns. The asymmetry bench found the same delays as the characteriser to
-within 0.1 ps.
+In the ``signoff run signoff/quflat.toml`` of the commit that routed the
+library block, the residual was at most 0.44 V (37% of VDD) at the typical
+corner and 0.41 V (38%) at the slow one, for both adiabatic cells, and DIS
+cleared it within 0.20 ns and 0.29 ns. The asymmetry bench found 01 slower
+than 10 by 61 ps (17%) typical and 106 ps (18%) slow, the same delays as the
+characteriser to within 1 ps. The least margins of the tables against the
+benches were 14 ps (data arcs), 3 ps (clear arcs) and 67 ps (PC arcs), and
+every setup and hold trial behaved as its Liberty value says.

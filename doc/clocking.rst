@@ -17,7 +17,8 @@ SCLK    35 ns  55 ns  capture saffs
 ======  =====  =====  ================
 
 The margins below come from ``python -m quflat margins``, which reads the
-Liberty files of ``make lib`` and runs one ngspice deck. The setup and hold of
+Liberty files of ``make lib`` (the commit that routed the library block) and
+runs one ngspice deck. The setup and hold of
 saff are the largest over D and D_N and both edges. The evaluation time is the
 slowest CLK-to-output rise of sabl_and2 over its whole tables, and the first
 fall is the fastest CLK-to-output fall, the moment a SABL output can start to
@@ -28,22 +29,22 @@ rejected scheme would clock the capture flip-flops.
 ======================  ==============  ===============
 Figure (ns)             typ_1p20V_25C   slow_1p08V_125C
 ======================  ==============  ===============
-saff setup              0.121           0.199
-saff hold               0.195           0.285
-SABL evaluation         0.561           0.886
+saff setup              0.154           0.240
+saff hold               0.207           0.303
+SABL evaluation         0.558           0.882
 SABL first fall         0.145           0.227
-inverter delay          0.085           0.113
-SCLK setup margin       34.318          33.915
-SCLK hold margin        4.950           4.942
-inverted setup margin   39.403          39.028
-inverted hold margin    -0.135          -0.171
+inverter delay          0.085           0.114
+SCLK setup margin       34.288          33.878
+SCLK hold margin        4.938           4.924
+inverted setup margin   39.373          38.992
+inverted hold margin    -0.147          -0.190
 ======================  ==============  ===============
 
 The SCLK scheme holds with about 5 ns to spare at both corners, because SCLK
 samples while the block is still evaluating. Sampling on the inverted clock
 would miss hold at both corners even with this fast inverter, because the
 first SABL output starts to fall 0.15 to 0.23 ns after CLK falls while saff
-needs its data 0.20 to 0.29 ns after its own edge. That is why the plan gives
+needs its data 0.21 to 0.30 ns after its own edge. That is why the plan gives
 the capture flip-flops their own clock. The margins here are taken from the
 cell tables alone. The hold check on the routed demonstrator, with its clock
 tree and skew, is still to come.

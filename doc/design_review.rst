@@ -45,8 +45,8 @@ names the part of the project that will bring it.
        at both corners. The fault patch keeps the pin shapes, and its build
        regenerates only sabl_and2.
      - The asymmetry bench of ``signoff/quflat.toml`` holds the difference
-       above 5% and 2 ps at both corners (17% and 62 ps typical, 18% and
-       107 ps slow, doc/characterisation.rst), and the fault entry for the A/B
+       above 5% and 2 ps at both corners (17% and 61 ps typical, 18% and
+       106 ps slow, doc/characterisation.rst), and the fault entry for the A/B
        swap is caught by the arcs check.
    * - R3
      - With AB = 11, Y follows PC down only to the PMOS threshold, about 0.4
@@ -90,7 +90,7 @@ names the part of the project that will bring it.
      - The setup and hold arcs of saff, which ``signoff`` simulates, and the
        margins of doc/clocking.rst from the cell tables: the SCLK scheme holds
        by 4.9 ns at both corners, and the inverted clock would miss hold by
-       0.14 ns (typical) and 0.17 ns (slow). The hold check on the routed
+       0.15 ns (typical) and 0.19 ns (slow). The hold check on the routed
        demonstrator, clock tree included, comes with the demonstrator.
    * - R6
      - ngspice is deterministic, so a repeated run differs only by rounding

@@ -37,15 +37,16 @@ Energy
 
 In both cells the energy of a cycle depends only on the state it evaluates,
 to the fourth digit, because DIS empties the outputs every cycle. The table
-gives the energy from PC per cycle in fJ, from ``python -m quflat paths``.
+gives the energy from PC per cycle in fJ, from ``python -m quflat paths`` on
+the layouts of the commit that routed the library block.
 
 ===================  ====  ====  ====  ====  ======
 Cell and corner      00    01    10    11    Spread
 ===================  ====  ====  ====  ====  ======
-spgal_and2 typ       3.91  5.06  5.63  3.49  38.1%
-spgal_and2 slow      3.65  4.63  5.14  3.33  35.2%
-cpo_spgal_and2 typ   5.47  6.22  7.14  3.34  53.2%
-cpo_spgal_and2 slow  5.09  5.78  6.56  3.22  51.0%
+spgal_and2 typ       4.13  5.41  5.07  3.55  34.4%
+spgal_and2 slow      3.87  4.98  4.70  3.42  31.2%
+cpo_spgal_and2 typ   5.46  6.04  6.93  3.33  51.9%
+cpo_spgal_and2 slow  5.07  5.62  6.37  3.20  49.7%
 ===================  ====  ====  ====  ====  ======
 
 The spread is (largest - least) / largest. The dummy section does not do
