@@ -530,7 +530,7 @@ def _capacitance(timing, pin, corner, netlist, folder):
 
 
 def characterise(names, build="build/characterise", extracted="build/extracted", workers=None):
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     known = corners()
     timings = {}
     jobs = []

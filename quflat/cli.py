@@ -137,7 +137,7 @@ def _characterise(args, start):
     except (characterise.CharacteriseError, measure.MeasureError, tech.KitError) as error:
         print(f"quflat: {error}", file=sys.stderr)
         return 1
-    print(f"characterised {len(names)} cells at {len(corners)} corners on {os.cpu_count()} cores "
+    print(f"characterised {len(names)} cells at {len(corners)} corners on {len(os.sched_getaffinity(0))} cores "
           f"in {time.monotonic() - start:.1f} s")
     return 0
 
