@@ -7,12 +7,10 @@ figures as "name = number".
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, liberty, tech
+from . import clock, liberty, spice
 
 MIDDLE = 1                      # the middle point of every table
 SLACK_PCT = 5.0
@@ -46,17 +44,10 @@ def measures(text, names):
 
 
 def simulate(folder, title, header, netlist, body, meas_lines, names):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     text = "\n".join([f"* {title}", f".include {header}", f".include {netlist}"] + body +
                      [".control", "set num_threads=1", "run"] + meas_lines + [".endc", ".end", ""])
-    (folder / "deck.sp").write_text(text)
-    shutil.copy(tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0:
+    status, output = spice.run(folder, text)
+    if status != 0:
         raise BenchError(f"ngspice failed in {folder}")
     return measures(output, names)
 

@@ -1,7 +1,6 @@
 """The cell list and the loader of each cell's layout generator."""
 
 import importlib.util
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -6,7 +6,6 @@ whose only members stand above one another is joined by a single riser.
 """
 
 from dataclasses import dataclass, field
-from itertools import product
 
 from . import tech
 from .devices import Device

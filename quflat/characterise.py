@@ -1,14 +1,12 @@
 """Liberty and Verilog timing from ngspice runs on the netlists that `signoff extract` writes."""
 
 import os
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import clock, measure, tech
+from . import clock, measure, spice, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "quflat.limits.toml"
@@ -212,20 +210,10 @@ def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_
 
 
 def run_deck(folder, text, names):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    spiceinit = tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower().replace("reltol", ""):
-        raise CharacteriseError(f"ngspice failed in {folder}, see {folder / 'ngspice.out'}")
-    return measure.read_wrdata(folder / "wave.txt", names)
+    status, output = spice.run(folder, text)
+    if status != 0 or "error" in output.lower().replace("reltol", ""):
+        raise CharacteriseError(f"ngspice failed in {folder}, see {Path(folder) / 'ngspice.out'}")
+    return measure.read_wrdata(Path(folder) / "wave.txt", names)
 
 
 # runs
@@ -385,7 +373,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                    "  end", "  let count = count + 1", "end",
                    "echo boundary $&low $&high", ".endc", ".end", ""]
         text = text[:text.index(".control")] + "\n".join(control)
-        output_text = _run_text(folder / kind, text)
+        output_text = spice.run(folder / kind, text)[1]
         lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
         if "bound_fails" in output_text or len(lines) != 1:
             raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {folder / kind}")
@@ -492,27 +480,12 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
                        "  let count = count + 1", "end",
                        "echo boundary $&low $&high", ".endc", ".end", ""]
             text = text[:text.index(".control")] + "\n".join(control)
-            output_text = _run_text(folder / f"{kind}_{direction}", text)
+            output_text = spice.run(folder / f"{kind}_{direction}", text)[1]
             lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
             if "bound_fails" in output_text or len(lines) != 1:
                 raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: no passing bound in {folder}")
             found[f"{kind}_{direction}"] = float(lines[0].split()[2]) * 1e-9
     return found
-
-
-def _run_text(folder, text):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(text)
-    shutil.copy(tech.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    return output
 
 
 def _capacitance(timing, pin, corner, netlist, folder):

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import devices, tech
-from .tech import um
 
 
 class LayoutError(RuntimeError):

@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 from . import characterise as ch
-from . import tech
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TEMPLATE_INDEX = {"delay_template": ch.SLEWS, "power_clock_template": ch.PC_SLEWS, "discharge_template": ch.DIS_SLEWS}

@@ -1,12 +1,9 @@
 """Setup and hold margins of the SABL capture clocking, from the Liberty files and one inverter run."""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, liberty, measure, tech
+from . import clock, liberty, measure, spice, tech
 
 CLOCK_PINS = 12              # saff clock pins that one inverter drives in the demonstrator
 
@@ -53,9 +50,6 @@ def margins(evaluate, first_fall, setup, hold, inverter):
 def inverter_delay(corner, load_pf, folder, cell="sg13g2_inv_4"):
     """Delay in ns from a falling CLK to the rising output of a kit inverter that drives the load."""
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     pdk = tech.pdk_root()
     vdd = corner["vdd"]
     full = ch.SLEWS[1] / ch.RAMP
@@ -69,12 +63,8 @@ def inverter_delay(corner, load_pf, folder, cell="sg13g2_inv_4"):
         f"X1 Y A VDD VSS {cell}", f"CL Y 0 {load_pf}p",
         ".tran 2p 4n 0 2p", ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
         "wrdata wave.txt v(A) v(Y)", ".endc", ".end", ""])
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(pdk / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    status, _ = spice.run(folder, deck)
+    if status != 0:
         raise MarginError(f"ngspice failed in {folder}")
     wave = measure.read_wrdata(folder / "wave.txt", ["v(A)", "v(Y)"])
     delay, _ = measure.delay(wave["time"], wave["v(A)"], wave["v(Y)"], vdd, False, True, after=0.5e-9)

@@ -100,7 +100,3 @@ def stdcell_gds():
 def tech_lef():
     return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
-
-def um(value):
-    """Micrometres to database units, rounded to the 5 nm grid."""
-    return int(round(value / DBU / 5)) * 5
