@@ -26,8 +26,9 @@ Tables and thresholds
 Delays run from 50% of the input edge to 50% of the output edge, and
 transitions are the 20% to 80% times. The input is a straight ramp whose 20%
 to 80% time is the table's input transition. Each table has three input
-transitions (0.02, 0.08 and 0.3 ns) and three loads (1, 4 and 16 fF), and the
-same load sits on both outputs. Waveforms are written with ``wrdata`` and
+transitions (0.02, 0.08 and 0.3 ns) and three loads (1, 4 and 16 fF). The
+load sits on the measured output only, and the other output is left open.
+Waveforms are written with ``wrdata`` and
 measured by ``quflat.measure``, which is held to a hand calculation of an RC
 low-pass driven by a ramp (within 1%, ``tests/test_measure.py``). Input
 capacitance is the charge drawn from the pin's source over a 0 to VDD ramp,

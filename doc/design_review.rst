@@ -68,8 +68,9 @@ names the part of the project that will bring it.
        not foresee (doc/characterisation.rst). Each later adiabatic cell
        brings its own arcs item.
    * - R4
-     - The 1 ns DIS edge draws about 0.7 to 1.2 uA against 0.3 uA from PC,
-       so it sets the peak current of every cycle. Its constant 0.9 to 1.4 fJ
+     - The 1 ns DIS edge draws more current than PC (4.9 to 5.4 uA against
+       3.7 to 4.2 uA on the extracted spgal_and2, corrected after R14), so it
+       sets the peak current of every cycle. Its constant 0.9 to 1.4 fJ
        halves NED and NSD_E, so the goal could be met by constant overhead.
      - medium
      - The four figures are taken from the PC phases (adiabatic cells) or VDD
@@ -100,8 +101,9 @@ names the part of the project that will bring it.
        which is the size of the spreads to be resolved.
      - medium
      - The floor is the largest change in energy when a run is repeated with
-       reltol ten times tighter, a capped time step and the stimulus shifted
-       by a fraction of a step. A reference case with zero spread (two
+       reltol ten times tighter and a capped time step. The plan first also
+       shifted the stimulus by a fraction of a step, which probes nothing
+       (see the note after R14). A reference case with zero spread (two
        identical capacitors) must report NED below that floor.
      - The floor run in the cell study and the reference-case test. Not built
        yet, both come with the cell study.
@@ -206,3 +208,109 @@ stands as a row of the pending list until it is.
        follow the operand pair through the pipeline and sum the phases per
        transition. A two-stage chain tests the method.
      - Not built yet. It comes with the cell study and the block study.
+
+Review of the changes after the first cells
+-------------------------------------------
+
+Once the five central cells existed, the plan changed in four places.
+cpo_spgal_and2 is now held to an energy figure rather than to a device list,
+a cell must not carry charge from one cycle into the next, every rail pair
+must be balanced, and the cell study drives same-style receivers and adds
+the kit's cells, a memory figure and mismatch. A reviewer who had no part in
+the change worked cases through the changed parts of the plan, and each fix
+below is now in it. None eases a requirement. Nothing here is built yet
+except the copy of the demonstrator's locked limits, so the last column names
+the part that brings each test, and each part stands in
+``signoff/pending`` until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 33 7 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that will cover it
+   * - R10
+     - Every per-cell figure is a stretch row, so the drawn cpo_spgal_and2
+       passes CI with an NED of 51.9% against a target of a quarter of
+       spgal_and2's 34.4% (8.6%). A memory figure taken on energy alone
+       cannot see the memory either: the energy per cycle of spgal_and2
+       follows the evaluated state to the fourth digit, while its PC-to-Y_N
+       delay in state 01 moves by 14% with the state before.
+     - high
+     - The quarter is a binding ``[[goal]]`` for each corner in the
+       library's configuration, a formula of both cells' NED from the same
+       run, and stays pending until met. A spread that is not resolved above
+       ten times its noise floor fails the goal unless the floor itself lies
+       below the bar. The memory figure is taken on energy, peak current and
+       PC-to-output delay, and a cell that clears its inner nodes must keep
+       the delay within 5% or 2 ps over every previous state, so that one
+       Liberty table fits every history.
+     - The goals item of ``signoff run`` and the memory rows of the cell
+       study. The goal comes with the new dummy section of cpo_spgal_and2,
+       the memory rows with the cell study.
+   * - R11
+     - A spgal_and2 receiver loads Y_N 1.09 fF more than Y (A_N 3.46 fF
+       against A 2.37 fF), and Y_N rises in three of the four states. At
+       0.75 to 1 fJ per fF the NED of spgal_and2 then rises from 34.4% to 43
+       to 45%, which loosens the cpo bar to about 11%. Driving the receiver's
+       B pair instead gives 35 to 36%, so the bar depends on which pin pair is
+       wired.
+     - high
+     - The bar and every comparison between cells use one fixed load, 4 fF
+       on each output. The same-style receiver is a separate in-context row,
+       which names the pin pair it drives and the state of the receiver's
+       other input.
+     - The two load rows of the cell study, which comes with that study.
+   * - R12
+     - The 5% rail balance cannot be measured from Liberty. The pin
+       capacitance there is taken with the other inputs in one state (A=0
+       A_N=1 B=0 B_N=1), so A and B are ramped while their own complement is
+       high, which never happens in operation, and ``signoff`` holds pin
+       capacitance only within a factor of 1.35. On that measure spgal_and2
+       differs by 46% on A, and cpo_spgal_and2 by 10% and 13%.
+     - medium
+     - A bench of ours measures the charge each rail draws at the operating
+       point, over the driver's whole cycle, for each legal state of the
+       other pair and with the receiver's PC and DIS as in a block. It judges
+       the worst case against 5%, with tests just past 5% in both orders,
+       and reads the wiring of Y and Y_N per net from the extracted netlist.
+       Where the topology of spgal_and2 itself sets the imbalance, the miss is
+       listed with its reason and the topology is left alone.
+     - The spec rows of the balance bench, which comes with the balanced
+       rail pairs of the new cpo_spgal_and2.
+   * - R13
+     - A command bench runs once for each corner and sample, so 30 mismatch
+       samples add about 30 CPU minutes (15 minutes on two cores) to a plan of
+       55 minutes. Samples also repeat one mismatch unless the bench takes
+       the seed and header that ``signoff`` hands it.
+     - high
+     - Mismatch runs in a bench of its own on the central dual-rail cells,
+       with 8 samples at the typical corner in CI and more in a make target,
+       and reads ``$SIGNOFF_SEED`` and ``$SIGNOFF_HEADER``. The budget gives it
+       5 minutes, and the cell study is timed again with its receivers.
+     - The step times that CI prints, once the mismatch bench and the cell
+       study land.
+   * - R14
+     - The lock held only the library's limits. A configuration must include
+       a locked limits file of its own name, so the binding NSD_E comparison
+       of the demonstrator would have stood in a file the project can edit.
+     - high
+     - The lock now holds ``signoff/gf16.limits.toml`` with the two corners
+       and three binding rows (each dual-rail version's NSD_E over the
+       baseline's at most 1, figures of the bench gf16_study). The project
+       copies it at once, and ``signoff/gf16.toml`` comes with the
+       demonstrator, with a pending row for each item not built yet.
+     - The lock item of both ``signoff run`` configurations. The copy is in
+       the project and ``signoff lock`` passes on it. The three spec rows come
+       with the routed and measured demonstrator.
+
+A measurement written apart from the project's code corrected two figures of
+the first review after the cells existed. The DIS source of the extracted
+spgal_and2 peaks at 4.9 to 5.4 uA against 3.7 to 4.2 uA from PC, where R4 had
+0.7 to 1.2 uA against 0.3 uA, which makes R4's fix more necessary, not less.
+A shifted stimulus also moves ngspice's time grid with it, because the grid
+follows the PWL breakpoints, so R6's floor rests on the tighter reltol and the
+capped time step alone.

@@ -6,9 +6,9 @@ its current through the same set of paths and charge the same set of nodes.
 ``python -m quflat paths`` checks both on the netlists that ``signoff
 extract`` writes. It drives each cell through 17 power-clock cycles whose input
 states visit every ordered pair of the four states once (a de Bruijn order
-after one settling cycle), with the inputs as trapezoids from the phase
-before, PC as the 80 ns trapezoid of phase 0, DIS in the idle quarter and 4 fF
-on each output. The energy of a cycle is the integral of v·i of the PC source
+after one settling cycle), with the inputs as trapezoids of phase 0, PC as
+the 80 ns trapezoid of phase 1, DIS in the idle quarter of phase 1 and 4 fF on
+each output. All three waves come from ``quflat.clock``. The energy of a cycle is the integral of v·i of the PC source
 from its rise to the next one, so energy returned during recovery counts as
 negative. A 0 V source in the drain of every NMOS gives its current, and a
 discharge path is a chain of devices whose gates are high from the output held
@@ -38,7 +38,9 @@ Energy
 In both cells the energy of a cycle depends only on the state it evaluates,
 to the fourth digit, because DIS empties the outputs every cycle. The table
 gives the energy from PC per cycle in fJ, from ``python -m quflat paths`` on
-the layouts of the commit that routed the library block.
+the layouts of the commit that routed the library block. The run was repeated
+after the stimulus was moved onto ``quflat.clock``, which writes each PWL time
+once, and every figure came out the same.
 
 ===================  ====  ====  ====  ====  ======
 Cell and corner      00    01    10    11    Spread

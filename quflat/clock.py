@@ -33,19 +33,19 @@ def discharge(phase):
     return (start + DIS_RISE, start + DIS_FALL)
 
 
-def pwl(points, amplitude, periods, offset=0.0):
-    """A periodic PWL source text: points are (time in ns, share of amplitude) over one period."""
-    if not points:
-        raise ValueError("a PWL source needs points")
+def pwl(points, levels):
+    """A PWL source text: one period of (time in ns, share) points, repeated once for each level."""
+    if not points or not levels:
+        raise ValueError("a PWL source needs points and at least one period")
     pairs = []
     last = None
-    for period in range(periods):
+    for period, level in enumerate(levels):
         for time, share in points:
-            moment = period * PERIOD + time + offset
+            moment = period * PERIOD + time
             if last is not None and moment <= last:
                 raise ValueError(f"PWL times must rise, got {moment} after {last}")
             last = moment
-            pairs.append(f"{moment:.4f}n {share * amplitude:.4f}")
+            pairs.append(f"{moment:.4f}n {share * level:.4f}")
     return "PWL(" + " ".join(pairs) + ")"
 
 
@@ -63,17 +63,13 @@ def discharge_points(phase):
     return _wrap(shape)
 
 
-def clock_points(rise=CLK_RISE, fall=CLK_FALL):
-    shape = [(rise, 0.0), (rise + EDGE, 1.0), (fall, 1.0), (fall + EDGE, 0.0)]
-    return _wrap(shape)
-
-
 def _wrap(shape):
     """Folds a shape into one period, with points at 0 and 80 ns that keep it continuous."""
+    folded = sorted((t % PERIOD, v) for t, v in shape)
+    extended = [(t - PERIOD, v) for t, v in folded] + folded + [(t + PERIOD, v) for t, v in folded]
+
     def level(time):
         time %= PERIOD
-        extended = [(t - PERIOD, v) for t, v in shape] + shape + [(t + PERIOD, v) for t, v in shape]
-        extended.sort()
         for (t0, v0), (t1, v1) in zip(extended, extended[1:]):
             if t0 <= time <= t1:
                 return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)

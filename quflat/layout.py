@@ -233,7 +233,10 @@ class Cell:
 
     def write(self, path):
         layout = self.build()
-        layout.write(str(path))
+        # no BGNLIB and BGNSTR dates, so that a rebuilt cell is byte-equal to the last one
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
         return path
 
 

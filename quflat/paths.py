@@ -93,30 +93,17 @@ def probed_netlist(netlist, cell, nmos, path):
 
 
 def stimulus(vdd):
-    """Inputs as trapezoids from the phase before, PC of phase 0, and DIS in its idle quarter."""
-    period, quarter = clock.PERIOD, clock.QUARTER
-    offset = quarter
+    """Inputs as trapezoids of phase 0, PC of phase 1, and DIS in the idle quarter of phase 1."""
+    cycles = len(ORDER)
     sources = {}
     for pin in ("A", "A_N", "B", "B_N"):
-        points = [(0.0, 0.0)]
-        for cycle, name in enumerate(ORDER):
-            level = ch.STATES[name][pin] * vdd
-            start = offset + cycle * period - quarter
-            points += [(start, 0.0), (start + quarter, level), (start + 2 * quarter, level),
-                       (start + 3 * quarter, 0.0)]
-        sources[pin] = _pwl(points)
-    pc, dis = [(0.0, 0.0)], [(0.0, vdd), (offset - 3, vdd), (offset - 2, 0.0)]
-    for cycle in range(len(ORDER)):
-        start = offset + cycle * period
-        pc += [(start, 0.0), (start + quarter, vdd), (start + 2 * quarter, vdd), (start + 3 * quarter, 0.0)]
-        dis += [(start + clock.DIS_RISE, 0.0), (start + clock.DIS_RISE + clock.DIS_EDGE, vdd),
-                (start + clock.DIS_FALL, vdd), (start + clock.DIS_FALL + clock.DIS_EDGE, 0.0)]
-    sources["PC"], sources["DIS"] = _pwl(pc), _pwl(dis)
-    return sources, offset, offset + len(ORDER) * period
-
-
-def _pwl(points):
-    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
+        levels = [ch.STATES[name][pin] * vdd for name in ORDER]
+        sources[pin] = clock.pwl(clock.power_clock_points(0), levels)
+    sources["PC"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
+    # one more period, so that the last cycle is discharged too; the first pulse empties the cell before PC rises
+    sources["DIS"] = clock.pwl(clock.discharge_points(1), [vdd] * (cycles + 1))
+    start = clock.power_clock(1)["rise"][0]
+    return sources, start, start + cycles * clock.PERIOD
 
 
 def study(cell, corner, netlist, folder, load=ch.LOADS[1]):

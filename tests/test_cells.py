@@ -1,3 +1,5 @@
+import time
+
 import klayout.db as db
 import pytest
 
@@ -125,3 +127,12 @@ def test_chain_disagrees_on_shared_net():
     ]], pmos=[])
     with pytest.raises(LayoutError, match="M2"):
         channel.route(plan)
+
+
+def test_rebuilt_gds_is_byte_equal(tmp_path, monkeypatch):
+    # a second apart, so that a written date would differ
+    monkeypatch.chdir(tmp_path)
+    first = cells.build("spgal_and2", out=tmp_path / "first")[1].read_bytes()
+    time.sleep(1.1)
+    second = cells.build("spgal_and2", out=tmp_path / "second")[1].read_bytes()
+    assert first == second
