@@ -6,7 +6,7 @@ from quflat.bench import BenchError
 
 def test_measures_are_read():
     text = "delay               =  3.58171e-10 targ=  1.3e-09 trig=  1.0e-09\nother = 1\n"
-    assert bench.measures(text, ["delay"]) == {"delay": pytest.approx(3.58171e-10)}
+    assert bench.measures(text, ["delay"])["delay"] * 1e12 == pytest.approx(358.171)
 
 
 def test_a_failed_measure_stops_the_bench():

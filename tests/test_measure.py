@@ -49,8 +49,8 @@ def test_rc_delay_and_slew_match_hand_calculation(rc_wave):
     expected_delay = solve(VDD / 2) - (START + RAMP / 2)
     expected_slew = solve(0.8 * VDD) - solve(0.2 * VDD)
     measured, _ = measure.delay(time, source, target, VDD, True, True)
-    assert measured == pytest.approx(expected_delay, rel=0.01)
-    assert measure.slew(time, target, VDD, True) == pytest.approx(expected_slew, rel=0.01)
+    assert measured * 1e12 == pytest.approx(expected_delay * 1e12, rel=0.01)
+    assert measure.slew(time, target, VDD, True) * 1e12 == pytest.approx(expected_slew * 1e12, rel=0.01)
 
 
 def test_ngspice_rc_matches_hand_calculation(tmp_path):
@@ -70,9 +70,9 @@ wrdata wave.txt v(in) v(out)
 """
     wave = characterise.run_deck(tmp_path / "rc", deck, ["v(in)", "v(out)"])
     measured, _ = measure.delay(wave["time"], wave["v(in)"], wave["v(out)"], VDD, True, True)
-    assert measured == pytest.approx(solve(VDD / 2) - (START + RAMP / 2), rel=0.01)
+    assert measured * 1e12 == pytest.approx((solve(VDD / 2) - (START + RAMP / 2)) * 1e12, rel=0.01)
     rising = measure.slew(wave["time"], wave["v(out)"], VDD, True)
-    assert rising == pytest.approx(solve(0.8 * VDD) - solve(0.2 * VDD), rel=0.01)
+    assert rising * 1e12 == pytest.approx((solve(0.8 * VDD) - solve(0.2 * VDD)) * 1e12, rel=0.01)
 
 
 def test_falling_edge_is_not_taken_for_a_rising_one(rc_wave):
@@ -98,7 +98,7 @@ def test_slew_just_past_the_limits_fails(rc_wave):
 def test_charge_of_a_constant_current():
     time = [0.0, 1e-9, 2e-9, 3e-9]
     current = [2e-6] * 4
-    assert measure.charge(time, current, 0.5e-9, 2.5e-9) == pytest.approx(4e-15)
+    assert measure.charge(time, current, 0.5e-9, 2.5e-9) * 1e15 == pytest.approx(4.0)
 
 
 def test_charge_window_outside_the_wave_fails():
@@ -166,4 +166,5 @@ wrdata wave.txt v(in) i(vin)
     wave = characterise.run_deck(tmp_path / "step", deck, ["v(in)", "i(vin)"])
     power = [-v * i for v, i in zip(wave["v(in)"], wave["i(vin)"])]
     energy = measure.charge(wave["time"], power, 0.0, wave["time"][-1])
-    assert energy == pytest.approx(100e-15 * VDD ** 2, rel=0.01)
+    # compared in fJ, because pytest.approx also allows 1e-12 absolute, far above an energy in J
+    assert energy * 1e15 == pytest.approx(100 * VDD ** 2, rel=0.01)
