@@ -220,11 +220,11 @@ def constraints(env, cell):
             levels = dict(state)
             levels["DIS"] = f"PWL(0 {vdd} 1n {vdd} 1.5n 0)"
             levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd)
-            at = middle + offset
+            begin, end = middle + offset - ch.DATA_EDGE / 2, middle + offset + ch.DATA_EDGE / 2
             if kind == "setup":
-                levels[pin] = f"PWL(0 0 {at}n 0 {at + 0.1}n {vdd})"
+                levels[pin] = f"PWL(0 0 {begin}n 0 {end}n {vdd})"
             else:
-                levels[pin] = f"PWL(0 0 0.5n 0 0.6n {vdd} {at}n {vdd} {at + 0.1}n 0)"
+                levels[pin] = f"PWL(0 0 0.5n 0 0.6n {vdd} {begin}n {vdd} {end}n 0)"
             found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{number}", f"{cell} {pin} {kind}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                              _sources(timing, levels, vdd, ch.LOADS[MIDDLE], output) +

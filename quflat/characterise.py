@@ -261,7 +261,7 @@ def _discharge_then(levels, timing, vdd):
 
 
 PC_START = 2.0
-PC_RAMP = clock.QUARTER
+DATA_EDGE = 0.1                    # ns, full data edge of the setup and hold runs against PC
 
 
 def _power_clock(slew, vdd, fall=False):
@@ -337,12 +337,13 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
         levels = dict(state)
         _discharge_then(levels, timing, vdd)
         levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
-        at = f"{middle}+offset"
+        # the data edge is centred on the offset, so that setup and hold run between 50% points
+        begin, end = f"{middle}+offset-{DATA_EDGE / 2}", f"{middle}+offset+{DATA_EDGE / 2}"
         if kind == "setup":
-            levels[pin] = (f"PWL(0 0 {{({at})*1e-9}} 0 {{({at}+0.1)*1e-9}} {vdd:.4f})")
+            levels[pin] = (f"PWL(0 0 {{({begin})*1e-9}} 0 {{({end})*1e-9}} {vdd:.4f})")
         else:
-            levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({at})*1e-9}} {vdd:.4f} "
-                           f"{{({at}+0.1)*1e-9}} 0)")
+            levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({begin})*1e-9}} {vdd:.4f} "
+                           f"{{({end})*1e-9}} 0)")
         loads = {name: (LOADS[1] if name == output else 0) for name in timing.outputs}
         text = deck(timing, corner, netlist, levels, loads, check + 0.5, [], f"{timing.cell} {pin} {kind}",
                     step=SLOW_STEP_PS)

@@ -79,11 +79,11 @@ def cycle_energy(capacitance, resistance, ramp=20e-9):
     return 2 * (ramp_loss + capacitance * lag ** 2 / 2)
 
 
-# setup and hold of sample.spice: PC rises from 2 ns over 20 ns and the data edge takes 0.1 ns from
+# setup and hold of sample.spice: PC rises from 2 ns over 20 ns and the data edge is centred on
 # 12 ns + offset. A rail that rises after the early sample makes the other output glitch, and one that
 # falls before the late sample leaves its output at half swing.
-SETUP = 12.05 - (2 + 20 * EARLY_SAMPLE)
-HOLD = (2 + 20 * LATE_SAMPLE) - 12.05
+SETUP = 12 - (2 + 20 * EARLY_SAMPLE)
+HOLD = (2 + 20 * LATE_SAMPLE) - 12
 RESOLUTION = 8 / 2 ** 7
 
 

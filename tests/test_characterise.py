@@ -1,0 +1,170 @@
+"""Error paths of the characteriser's runs, and how characterise() files its results."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from quflat import bench, spice
+from quflat import characterise as ch
+from quflat.bench import BenchError
+from quflat.characterise import CharacteriseError
+from quflat.measure import MeasureError
+
+CORNER = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
+
+
+class Ngspice:
+    """Takes the place of quflat.spice.run with a fixed exit status and printout."""
+
+    def __init__(self, status=0, printed=""):
+        self.status, self.printed = status, printed
+
+    def __call__(self, folder, text):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        return self.status, self.printed
+
+
+# error paths
+NO_BOUNDARY = ["Note: no compatibility mode selected\n",
+               "bound_fails\n",
+               "bound_fails\nboundary -1 1\n",
+               "boundary -1 1\nboundary -0.5 0\n"]
+
+
+@pytest.mark.parametrize("printed", NO_BOUNDARY)
+def test_spgal_bisection_without_one_boundary_names_its_run_folder(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    timing = ch.spgal_and2()
+    pin, state, output = timing.constraints[0]
+    folder = tmp_path / "constraint_A"
+    with pytest.raises(CharacteriseError) as error:
+        ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", folder)
+    assert str(folder) in str(error.value)
+
+
+@pytest.mark.parametrize("printed", NO_BOUNDARY)
+def test_saff_bisection_without_one_boundary_names_its_run_folder(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    folder = tmp_path / "flop_D"
+    with pytest.raises(CharacteriseError) as error:
+        ch._flop_constraint(ch.saff(), "D", CORNER, tmp_path / "cell.spice", folder)
+    assert str(folder) in str(error.value)
+
+
+@pytest.mark.parametrize("status, printed", [(1, ""), (0, "Error: unknown subckt: xdut\n")])
+def test_failed_ngspice_stops_run_deck(monkeypatch, tmp_path, status, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(status, printed))
+    with pytest.raises(CharacteriseError, match="ngspice failed") as error:
+        ch.run_deck(tmp_path / "run", "* deck\n.end\n", ["v(Y)"])
+    assert str(tmp_path / "run") in str(error.value)
+
+
+def test_a_clean_run_deck_reads_its_wave(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", Ngspice(0, "Note: No compatibility mode selected!\n"))
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "wave.txt").write_text("time v(Y)\n0 0\n1e-9 1.08\n")
+    assert ch.run_deck(tmp_path / "run", "* deck\n.end\n", ["v(Y)"]) == {"time": [0.0, 1e-9], "v(Y)": [0.0, 1.08]}
+
+
+def test_failed_ngspice_stops_a_bench(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", Ngspice(1, "delay = 1e-10\n"))
+    with pytest.raises(BenchError, match="ngspice failed") as error:
+        bench.simulate(tmp_path / "state01", "title", "header.sp", "cell.spice", [], [], ["delay"])
+    assert str(tmp_path / "state01") in str(error.value)
+
+
+def test_a_failed_measurement_names_its_run_folder(monkeypatch, tmp_path):
+    def unmeasured(timing, arc, corner, netlist, slew, load, folder):
+        raise MeasureError("no rising crossing of 0.54 V after 1e-09 s")
+
+    for kind in ("clock", "data", "edge", "clear", "flop"):
+        monkeypatch.setattr(ch, f"_{kind}_arc", unmeasured)
+    for name in ("_constraint", "_flop_constraint", "_capacitance"):
+        monkeypatch.setattr(ch, name, lambda *arguments: {})
+    monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
+    (tmp_path / "saff.spice").write_text("")
+    with pytest.raises(CharacteriseError, match="no rising crossing") as error:
+        ch.characterise(["saff"], build=tmp_path / "characterise", extracted=tmp_path, workers=1)
+    assert str((tmp_path / "characterise" / "saff" / "typ_1p20V_25C" / "arc0_0_0").resolve()) in str(error.value)
+
+
+# filing of results
+@pytest.fixture
+def characterised(monkeypatch, tmp_path):
+    """characterise() over every cell, each run replaced by one that returns its own arguments."""
+    calls = []
+
+    def record(kind, timing, corner, netlist, folder, **found):
+        result = dict(kind=kind, cell=timing.cell, corner=corner["name"], netlist=Path(netlist), folder=Path(folder),
+                      **found)
+        calls.append(result)
+        return result
+
+    def arc_run(kind):
+        def run(timing, arc, corner, netlist, slew, load, folder):
+            number = next(index for index, each in enumerate(timing.arcs) if each is arc)
+            return record(kind, timing, corner, netlist, folder, arc=number, slew=slew, load=load)
+        return run
+
+    for kind in ("clock", "data", "edge", "clear", "flop"):
+        monkeypatch.setattr(ch, f"_{kind}_arc", arc_run(kind))
+    monkeypatch.setattr(ch, "_constraint", lambda timing, pin, state, output, corner, netlist, folder:
+                        record("constraint", timing, corner, netlist, folder, pin=pin, output=output))
+    monkeypatch.setattr(ch, "_flop_constraint", lambda timing, pin, corner, netlist, folder:
+                        record("flop_constraint", timing, corner, netlist, folder, pin=pin))
+    monkeypatch.setattr(ch, "_capacitance", lambda timing, pin, corner, netlist, folder:
+                        record("cap", timing, corner, netlist, folder, pin=pin))
+    monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
+
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for name in ch.CELLS:
+        (extracted / f"{name}.spice").write_text("")
+    build = (tmp_path / "characterise").resolve()
+    extracted = extracted.resolve()
+    timings, known = ch.characterise(list(ch.CELLS), build=build, extracted=extracted, workers=3)
+    return timings, known, calls, extracted, build
+
+
+def test_characterise_files_every_result_under_its_own_cell_and_corner(characterised):
+    timings, known, _, extracted, build = characterised
+    assert list(known) == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert list(timings) == list(ch.CELLS)
+    for name, timing in timings.items():
+        assert timing.cell == name
+        netlist = extracted / f"{name}.spice"
+        expected = {}
+        for corner in known:
+            base = build / name / corner
+            common = {"cell": name, "corner": corner, "netlist": netlist}
+            for number, arc in enumerate(timing.arcs):
+                for i, slew in enumerate(ch.TEMPLATES[arc.kind]):
+                    for j, load in enumerate(ch.LOADS):
+                        expected[(corner, "arc", number, i, j)] = dict(
+                            common, kind=arc.kind, arc=number, slew=slew, load=load,
+                            folder=base / f"arc{number}_{i}_{j}")
+            for pin, _, output in timing.constraints:
+                expected[(corner, "constraint", pin)] = dict(common, kind="constraint", pin=pin, output=output,
+                                                             folder=base / f"constraint_{pin}")
+            for pin in timing.flop_constraints:
+                expected[(corner, "flop_constraint", pin)] = dict(common, kind="flop_constraint", pin=pin,
+                                                                  folder=base / f"flop_{pin}")
+            for pin in timing.inputs:
+                expected[(corner, "cap", pin)] = dict(common, kind="cap", pin=pin, folder=base / f"cap_{pin}")
+        assert timing.results == expected, name
+
+
+def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(characterised):
+    timings, _, calls, _, _ = characterised
+    # 3 slews by 3 loads for each arc, at each corner. SABL cells have 4 CLK arcs and a data arc where a rail
+    # decides the output, once for each AND2 rail and twice for each XOR2 rail.
+    arcs = {"spgal_and2": 6, "cpo_spgal_and2": 6, "sabl_and2": 8, "sabl_xor2": 12, "saff": 2}
+    points = [(call["cell"], call["corner"], call["arc"], call["slew"], call["load"])
+              for call in calls if "arc" in call]
+    assert len(points) == len(set(points)) == 9 * 2 * sum(arcs.values())
+    for name, count in arcs.items():
+        assert len(timings[name].arcs) == count
+    folders = [call["folder"] for call in calls]
+    assert len(folders) == len(set(folders))
+    assert len(calls) == sum(len(timing.results) for timing in timings.values())
