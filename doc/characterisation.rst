@@ -95,7 +95,14 @@ sabl_and2. Its index is a narrow band around the 20 ns ramp (20% to 80% times
 of 11.4, 12 and 12.6 ns). The output follows PC with a lag of about the PMOS
 threshold, so the output transition is almost as slow as PC itself. DIS carries
 a clear arc to each output, and the data pins carry a scalar setup and hold
-against the rising PC, each found by bisection in one ngspice process. A run
+against the rising PC, each found by bisection in one ngspice process. Both
+are taken between the 50% points of PC and of the 0.1 ns data edge. The
+Liberty files before the deck tests started that edge at the trial time
+instead of centring it there, which made setup 50 ps too long and hold 50 ps
+too short. With the edge centred, 15 of the 16 setup and hold values of
+spgal_and2 and cpo_spgal_and2 at the typical corner and 11 of 16 at the slow
+corner moved by one bisection step (62.5 ps), every setup shorter and every
+hold longer, and the others stayed (``make views`` of that change). A run
 passes when the output is above 90% of VDD at the end of the hold quarter and
 the other output has stayed below 10% since PC began to rise, because a
 receiver would take a glitch on the other rail for data.

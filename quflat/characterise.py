@@ -211,7 +211,7 @@ def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_
 
 def run_deck(folder, text, names):
     status, output = spice.run(folder, text)
-    if status != 0 or "error" in output.lower().replace("reltol", ""):
+    if status != 0 or "error" in output.lower():
         raise CharacteriseError(f"ngspice failed in {folder}, see {Path(folder) / 'ngspice.out'}")
     return measure.read_wrdata(Path(folder) / "wave.txt", names)
 

@@ -25,9 +25,9 @@ module cpo_spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
     if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6115, 1.6115);
     if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6549, 1.6549);
     (posedge DIS => (Y_N -: 1'b0)) = (0.0683, 0.0683);
-    $setuphold(posedge PC, A, -1.7500, 1.1250);
-    $setuphold(posedge PC, A_N, 2.1875, 1.3125);
-    $setuphold(posedge PC, B, -2.0000, 0.8750);
-    $setuphold(posedge PC, B_N, 1.6875, 1.8750);
+    $setuphold(posedge PC, A, -1.8125, 1.1875);
+    $setuphold(posedge PC, A_N, 2.1875, 1.3750);
+    $setuphold(posedge PC, B, -2.0625, 0.9375);
+    $setuphold(posedge PC, B_N, 1.6250, 1.9375);
   endspecify
 endmodule

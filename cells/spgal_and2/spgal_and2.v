@@ -25,9 +25,9 @@ module spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
     if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4693, 1.4693);
     if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4309, 1.4309);
     (posedge DIS => (Y_N -: 1'b0)) = (0.1438, 0.1438);
-    $setuphold(posedge PC, A, -0.3750, 1.0625);
-    $setuphold(posedge PC, A_N, 1.5000, 1.0000);
-    $setuphold(posedge PC, B, -0.8750, 1.0625);
-    $setuphold(posedge PC, B_N, 1.0625, 1.4375);
+    $setuphold(posedge PC, A, -0.4375, 1.1250);
+    $setuphold(posedge PC, A_N, 1.4375, 1.0625);
+    $setuphold(posedge PC, B, -0.9375, 1.1250);
+    $setuphold(posedge PC, B_N, 1.0000, 1.5000);
   endspecify
 endmodule
