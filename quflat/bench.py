@@ -121,7 +121,7 @@ def data_arcs(env, cell):
             continue
         levels = dict(arc.state)
         levels["CLK"] = ch._pulse(0.5, 0.02, 8.0, vdd)
-        levels[arc.related] = ch._ramp(2.0, slew, vdd, True)
+        levels[arc.related] = ch._ramp(2.0, slew, vdd)
         key = f"{arc.related}_{arc.output}"
         found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"{cell} {arc.related} to {arc.output}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],

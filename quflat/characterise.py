@@ -177,10 +177,10 @@ def _sources(timing, levels, vdd):
     return lines
 
 
-def _ramp(start, slew, vdd, rising):
+def _ramp(start, slew, vdd):
+    """A rising ramp from 0 V to VDD."""
     full = slew / RAMP
-    low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    return f"PWL(0 {low:.4f} {start:.4f}n {low:.4f} {start + full:.4f}n {high:.4f})"
+    return f"PWL(0 0.0000 {start:.4f}n 0.0000 {start + full:.4f}n {vdd:.4f})"
 
 
 def _pulse(start, slew, width, vdd):
@@ -242,7 +242,7 @@ def _data_arc(timing, arc, corner, netlist, slew, load, folder):
     levels = dict(arc.state)
     levels[timing.clock] = _pulse(0.5, 0.02, 8.0, vdd)
     start = 2.0
-    levels[arc.related] = _ramp(start, slew, vdd, True)
+    levels[arc.related] = _ramp(start, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + 4.0
     names = [f"v({arc.related})", f"v({arc.output})"]
@@ -494,7 +494,7 @@ def _capacitance(timing, pin, corner, netlist, folder):
     vdd = corner["vdd"]
     levels = {p: timing.capacitance_state.get(p, 0) for p in timing.inputs}
     start, slew = 1.0, 0.08
-    levels[pin] = _ramp(start, slew, vdd, True)
+    levels[pin] = _ramp(start, slew, vdd)
     stop = start + slew / RAMP + 2.0
     names = [f"i(v{pin})"]
     text = deck(timing, corner, netlist, levels, {}, stop, names, f"{timing.cell} {pin} capacitance")

@@ -132,14 +132,19 @@ def study(cell, corner, netlist, folder, load=ch.LOADS[1]):
         charges = {device: measure.charge(time, [abs(i) for i in wave[f"i(v.xdut.v{device.lower()})"]], begin,
                                           begin + 2 * clock.QUARTER * 1e-9) for device, *_ in nmos}
         low = "Y_N" if timing_rises(timing, state) == "Y" else "Y"
-        on = conducting(nmos, state)
-        busiest = max(charges.values())
-        routes = []
-        for route in paths(on, low):
-            carried = min(charges[device] for device in route)
-            routes.append((route, len(route), carried, carried >= THRESHOLD * busiest))
-        found[name] = (low, routes)
+        found[name] = (low, routes(conducting(nmos, state), low, charges))
     return energies, found
+
+
+def routes(on, low, charges):
+    """Each path from the low output to VSS as (devices, depth, charge carried, busy), where a path
+    carries its least device charge and is busy from THRESHOLD of the busiest device's charge."""
+    busiest = max(charges.values())
+    found = []
+    for route in paths(on, low):
+        carried = min(charges[device] for device in route)
+        found.append((route, len(route), carried, carried >= THRESHOLD * busiest))
+    return found
 
 
 def timing_rises(timing, state):

@@ -74,6 +74,31 @@ def test_failed_ngspice_stops_a_bench(monkeypatch, tmp_path):
     assert str(tmp_path / "state01") in str(error.value)
 
 
+def clear_wave(share):
+    """DIS rises at 64 ns, when the output holds `share` of the 2% of VDD that a clear arc needs."""
+    def wave(folder, text, names):
+        return {"time": [0.0, 64e-9, 90e-9], names[0]: [0.0, 0.0, 1.08], names[1]: [0.0, share * 0.02 * 1.08, 0.0]}
+    return wave
+
+
+def test_a_clear_arc_without_a_residual_stops(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch, "run_deck", clear_wave(0.99))
+    timing = ch.spgal_and2()
+    arc = next(arc for arc in timing.arcs if arc.kind == "clear")
+    folder = tmp_path / "arc4_1_1"
+    with pytest.raises(CharacteriseError, match="no residual") as error:
+        ch._clear_arc(timing, arc, CORNER, tmp_path / "cell.spice", 0.6, 0.004, folder)
+    assert str(folder) in str(error.value)
+
+
+def test_a_clear_arc_just_above_the_least_residual_is_measured(monkeypatch, tmp_path):
+    monkeypatch.setattr(ch, "run_deck", clear_wave(1.01))
+    timing = ch.spgal_and2()
+    arc = next(arc for arc in timing.arcs if arc.kind == "clear")
+    found = ch._clear_arc(timing, arc, CORNER, tmp_path / "cell.spice", 0.6, 0.004, tmp_path / "arc4_1_1")
+    assert found["residual"] * 1e3 == pytest.approx(1.01 * 0.02 * 1080)
+
+
 def test_a_failed_measurement_names_its_run_folder(monkeypatch, tmp_path):
     def unmeasured(timing, arc, corner, netlist, slew, load, folder):
         raise MeasureError("no rising crossing of 0.54 V after 1e-09 s")
@@ -168,3 +193,11 @@ def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(charact
     folders = [call["folder"] for call in calls]
     assert len(folders) == len(set(folders))
     assert len(calls) == sum(len(timing.results) for timing in timings.values())
+
+
+def test_the_power_clock_index_is_a_narrow_band_around_its_fixed_ramp():
+    # PC always ramps over one quarter, so the middle index is that ramp's 20% to 80% time
+    low, middle, high = ch.PC_SLEWS
+    assert middle == pytest.approx(ch.clock.QUARTER * ch.RAMP)
+    assert low + high == pytest.approx(2 * middle)
+    assert 0 < high - middle <= 0.1 * middle

@@ -521,6 +521,16 @@ def test_bench_pwl_times_never_fall(benches):
                 assert never_fall(deck.wave(net)), f"{net} in {deck.folder}"
 
 
+def test_every_source_swings_between_the_rails(arcs, bisections, capacitances, benches):
+    decks = characteriser_decks(arcs, bisections, capacitances)
+    decks += [deck for name in BENCH_CELLS for deck in benches(name)]
+    for deck in decks:
+        for offset in offsets(deck):
+            for net in deck.sources:
+                levels = {round(value, 4) for _, value in deck.wave(net, offset)}
+                assert levels <= {0.0, VDD}, f"{net} in {deck.folder} at {sorted(levels)} V"
+
+
 def test_paths_stimulus_times_rise_strictly():
     sources, _, _ = paths.stimulus(VDD)
     assert set(sources) == {"A", "A_N", "B", "B_N", "PC", "DIS"}

@@ -1,7 +1,12 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from quflat import clock, margins
+from quflat import characterise, clock, margins, tech
 from quflat.margins import MarginError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def entry(checks):
@@ -37,3 +42,41 @@ def test_a_flop_without_constraints_fails():
 def test_a_cell_without_clock_arcs_fails():
     with pytest.raises(MarginError):
         margins.clock_edges({"arcs": []})
+
+
+def kit_table(corner, cell, kind):
+    """index_1, index_2 and values of the first `kind` table of a kit cell, from the kit's own Liberty."""
+    text = (tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib").read_text()
+    body = text[text.index(f"cell ({cell})"):]
+    table = body[body.index(f"{kind} ("):]
+    first, second = (list(map(float, re.search(rf'index_{n} \("([^"]+)"\)', table).group(1).split(","))) for n in (1, 2))
+    block = table[table.index("values"):]
+    rows = re.findall(r'"([^"]+)"', block[:block.index(");")])
+    return first, second, [list(map(float, row.split(","))) for row in rows]
+
+
+def test_inverter_delay_against_the_kit_liberty(monkeypatch, tmp_path):
+    # on a grid point of the kit's table (0.0966 ns, 93.6 fF); our run has no wiring, so it is faster
+    slews, loads, values = kit_table("typ_1p20V_25C", "sg13g2_inv_4", "cell_rise")
+    monkeypatch.setattr(characterise, "SLEWS", [0.02, slews[1], 0.3])
+    corner = characterise.corners()["typ_1p20V_25C"]
+    delay = margins.inverter_delay(corner, loads[1], tmp_path)
+    assert delay == pytest.approx(values[1][1], rel=0.2)
+
+
+def test_report_drives_twelve_clock_pins_of_saff(monkeypatch, tmp_path):
+    driven = {}
+
+    def inverter(corner, load_pf, folder, cell="sg13g2_inv_4"):
+        driven[corner["name"]] = load_pf
+        return 0.2
+
+    monkeypatch.setattr(margins, "inverter_delay", inverter)
+    rows = margins.report(lib_folder=ROOT / "lib", build=tmp_path)
+    for corner, row in rows.items():
+        text = (ROOT / "lib" / f"quflat_{corner}.lib").read_text()
+        saff = text[text.index("cell (saff)"):]
+        capacitance = float(re.search(r"pin \(CLK\) \{\s*direction : input;\s*capacitance : ([0-9.]+);", saff).group(1))
+        assert driven[corner] * 1e3 == pytest.approx(12 * capacitance * 1e3)
+        assert row["inverter"] == 0.2
+        assert row["inverted clock hold"] == pytest.approx(row["first_fall"] - 0.2 - row["hold"])

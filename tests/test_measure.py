@@ -168,3 +168,15 @@ wrdata wave.txt v(in) i(vin)
     energy = measure.charge(wave["time"], power, 0.0, wave["time"][-1])
     # compared in fJ, because pytest.approx also allows 1e-12 absolute, far above an energy in J
     assert energy * 1e15 == pytest.approx(100 * VDD ** 2, rel=0.01)
+
+
+def test_crossing_in_the_first_segment():
+    assert measure.crossing([0.0, 1e-9, 2e-9], [0.0, 1.2, 1.2], 0.3, True) * 1e12 == pytest.approx(250.0)
+    assert measure.crossing([0.0, 1e-9, 2e-9], [1.2, 0.0, 0.0], 0.3, False) * 1e12 == pytest.approx(750.0)
+
+
+def test_charge_of_a_ramp_between_sample_points():
+    # i = t (1 uA per ns), so the charge from 0.5 to 2.5 ns is (2.5^2 - 0.5^2) / 2 = 3 fC
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    current = [0.0, 1e-6, 2e-6, 3e-6]
+    assert measure.charge(time, current, 0.5e-9, 2.5e-9) * 1e15 == pytest.approx(3.0)

@@ -1,6 +1,6 @@
 import pytest
 
-from quflat import paths
+from quflat import characterise, paths
 from quflat.paths import PathError
 
 NMOS = [("X1", "Y", "A", "p"), ("X2", "p", "B", "VSS"), ("X3", "Y", "B_N", "VSS"), ("X4", "Y", "DIS", "VSS")]
@@ -46,3 +46,32 @@ def test_parallel_devices_share_a_name(tmp_path):
     schematic = tmp_path / "cell.cdl"
     schematic.write_text("M11 Y DIS VSS VSS sg13_lv_nmos w=0.5u\nM15 VSS DIS Y VSS sg13_lv_nmos w=0.5u\n")
     assert paths.schematic_names([NMOS[3]], schematic) == {"X4": "M11/M15"}
+
+
+def test_route_carries_its_least_device_charge_and_is_busy_from_the_threshold():
+    on = [("X1", "Y", "A", "p"), ("X2", "p", "B", "VSS"), ("X3", "Y", "B_N", "VSS")]
+    busiest = 4e-15
+    for share, busy in ((paths.THRESHOLD * 1.01, True), (paths.THRESHOLD * 0.99, False)):
+        charges = {"X1": busiest, "X2": share * busiest, "X3": 2e-15}
+        found = {tuple(route): (depth, carried, flag) for route, depth, carried, flag in paths.routes(on, "Y", charges)}
+        assert found[("X3",)] == (1, 2e-15, True)
+        depth, carried, flag = found[("X1", "X2")]
+        assert (depth, carried * 1e15, flag) == (2, pytest.approx(share * 4), busy)
+
+
+def test_the_output_that_rises_is_taken_from_the_pc_arcs():
+    timing = characterise.spgal_and2()
+    rises = {name: paths.timing_rises(timing, state) for name, state in characterise.STATES.items()}
+    assert rises == {"00": "Y_N", "01": "Y_N", "10": "Y_N", "11": "Y"}
+    with pytest.raises(PathError, match="no PC arc"):
+        paths.timing_rises(timing, {"A": 1, "A_N": 1, "B": 0, "B_N": 1})
+
+
+def test_probes_are_zero_volt_sources_in_the_drains(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell Y A VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nC0 Y VSS 1f\n.ends\n"
+                       "X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n")
+    nmos = paths.devices(netlist, "cell")
+    lines = paths.probed_netlist(netlist, "cell", nmos, tmp_path / "probed.spice").read_text().splitlines()
+    assert lines[1:4] == ["X0 probe_X0 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "VX0 Y probe_X0 0", "C0 Y VSS 1f"]
+    assert lines[-1] == "X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "a device outside the cell was probed"
