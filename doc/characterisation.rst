@@ -34,6 +34,18 @@ low-pass driven by a ramp (within 1%, ``tests/test_measure.py``). Input
 capacitance is the charge drawn from the pin's source over a 0 to VDD ramp,
 divided by VDD.
 
+The runs themselves are tested the same way. ``tests/test_sabl_figures.py``
+and ``tests/test_adiabatic_figures.py`` run each kind of characteriser run and
+each own bench in ngspice on a stand-in cell with the real cell's name and
+ports, built from delay lines, resistors, capacitors, switches and
+behavioural sources, whose delays, transitions, residual, setup and hold,
+capacitance and energy per cycle follow from a formula in the test. For
+example, the clear arc of a stand-in whose DIS drains a fixed residual
+through a conductance that follows DIS must come out where the closed form of
+that discharge puts it. ``tests/test_decks.py`` replaces ngspice
+with a stub and reads every deck back: thresholds, edge times and slews
+against the table index, loads, DIS levels and PWL times.
+
 The specify block of each model takes its delays from the typical Liberty
 file, at the middle table point (0.08 ns, 4 fF).
 

@@ -53,4 +53,4 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 | flow/library/ | OpenROAD-flow-scripts settings and constraints of the library block |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, device sizing, characterisation, the paths and energy study, SABL clocking |
-| tests/ | unit tests, and the planted fault patches in tests/faults |
+| tests/ | unit tests, the stand-in netlists of the measurement tests in tests/cases, and the planted fault patches in tests/faults |
