@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from handcalc import ramp_into_rc, time_to
 from quflat import bench, characterise, liberty, paths
 
 CASES = Path(__file__).resolve().parent / "cases" / "adiabatic"
@@ -28,25 +29,8 @@ def state_name(state):
 
 
 # hand calculations
-def ramp_response(time, ramp, tau):
-    """RC low-pass output for a 0 to VDD ramp of `ramp` seconds that starts at time 0."""
-    if time <= 0:
-        return 0.0
-    if time <= ramp:
-        return VDD / ramp * (time - tau * (1 - math.exp(-time / tau)))
-    at_end = VDD / ramp * (ramp - tau * (1 - math.exp(-ramp / tau)))
-    return VDD - (VDD - at_end) * math.exp(-(time - ramp) / tau)
-
-
 def ramp_response_time(level, ramp, tau):
-    low, high = 0.0, ramp + 40 * tau
-    for _ in range(200):
-        middle = (low + high) / 2
-        if ramp_response(middle, ramp, tau) < level:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return time_to(lambda time: ramp_into_rc(time, ramp, tau), level / VDD, ramp + 40 * tau)
 
 
 def follower_arc(slew_ns, tau):

@@ -1,7 +1,6 @@
-import math
-
 import pytest
 
+from handcalc import ramp_into_rc, time_to
 from quflat import characterise, measure
 from quflat.measure import MeasureError
 
@@ -13,13 +12,7 @@ START = 1e-9
 
 def rc_output(time):
     """An RC low-pass driven by a 0 to VDD ramp of RAMP seconds starting at START."""
-    t = time - START
-    if t <= 0:
-        return 0.0
-    if t <= RAMP:
-        return VDD / RAMP * (t - TAU * (1 - math.exp(-t / TAU)))
-    at_end = VDD / RAMP * (RAMP - TAU * (1 - math.exp(-RAMP / TAU)))
-    return VDD - (VDD - at_end) * math.exp(-(t - RAMP) / TAU)
+    return VDD * ramp_into_rc(time - START, RAMP, TAU)
 
 
 def rc_input(time):
@@ -27,14 +20,7 @@ def rc_input(time):
 
 
 def solve(level):
-    low, high = START, START + 20 * TAU
-    for _ in range(200):
-        middle = (low + high) / 2
-        if rc_output(middle) < level:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return START + time_to(lambda time: ramp_into_rc(time, RAMP, TAU), level / VDD, 20 * TAU)
 
 
 @pytest.fixture

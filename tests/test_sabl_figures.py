@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from handcalc import ramp_into_rc, time_to
 from quflat import bench, characterise, liberty
 
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
@@ -113,16 +114,6 @@ def netlists(tmp_path_factory):
 
 
 # hand calculations
-def ramp_into_rc(time, length, tau):
-    """Output share of an RC low-pass whose input ramps from 0 to 1 over `length` from time 0."""
-    if time <= 0:
-        return 0.0
-    if time <= length:
-        return (time - tau * (1 - math.exp(-time / tau))) / length
-    at_end = (length - tau * (1 - math.exp(-length / tau))) / length
-    return 1 - (1 - at_end) * math.exp(-(time - length) / tau)
-
-
 def two_poles(time, first, second):
     """Step response of two buffered RC sections."""
     if time <= 0:
@@ -130,23 +121,16 @@ def two_poles(time, first, second):
     return 1 - (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
 
 
-def time_to(response, share):
-    low, high = 0.0, 10e-9
-    for _ in range(200):
-        middle = (low + high) / 2
-        if response(middle) < share:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def time_to_share(response, share):
+    return time_to(response, share, 10e-9)
 
 
 def rc_delay(length, tau):
-    return time_to(lambda t: ramp_into_rc(t, length, tau), 0.5)
+    return time_to_share(lambda t: ramp_into_rc(t, length, tau), 0.5)
 
 
 def rc_slew(length, tau):
-    return time_to(lambda t: ramp_into_rc(t, length, tau), 0.8) - time_to(lambda t: ramp_into_rc(t, length, tau), 0.2)
+    return time_to_share(lambda t: ramp_into_rc(t, length, tau), 0.8) - time_to_share(lambda t: ramp_into_rc(t, length, tau), 0.2)
 
 
 def edge_length(slew):
@@ -219,8 +203,8 @@ def test_flop_clock_to_output_is_line_and_two_poles(netlists, tmp_path, output, 
     # ngspice closes the switch within half a 5 ps step of that point, so we allow 3 ps.
     slave = SLAVE_RESISTANCE * SLAVE_CAPACITANCE
     load = OUTPUT_RESISTANCE * LOAD * 1e-12
-    half = time_to(lambda t: two_poles(t, slave, load), 0.5)
-    slew = time_to(lambda t: two_poles(t, slave, load), 0.8) - time_to(lambda t: two_poles(t, slave, load), 0.2)
+    half = time_to_share(lambda t: two_poles(t, slave, load), 0.5)
+    slew = time_to_share(lambda t: two_poles(t, slave, load), 0.8) - time_to_share(lambda t: two_poles(t, slave, load), 0.2)
     assert found["cell_rise"] == pytest.approx(late + half, abs=3 * PS)
     assert found["cell_fall"] == pytest.approx(early + half, abs=3 * PS)
     assert found["rise_transition"] == pytest.approx(slew, abs=1 * PS)
