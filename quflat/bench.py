@@ -232,8 +232,7 @@ def constraints(env, cell):
                              [f"meas tran good find v({output}) at={check}n",
                               f"meas tran bad max v({other}) from={ch.PC_START}n to={check}n"],
                              ["good", "bad"])
-            passed = found["good"] > 0.9 * vdd and found["bad"] < 0.1 * vdd
-            if passed != should_pass:
+            if ch.data_stored(found["good"], found["bad"], vdd) != should_pass:
                 wrong += 1
     return {"trials_against_liberty": wrong}
 

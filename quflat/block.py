@@ -3,6 +3,8 @@
 import tomllib
 from pathlib import Path
 
+from . import clock
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # how each cell is chained: its dual-rail inputs and outputs, and its clock pins
@@ -17,7 +19,6 @@ KINDS = {
     "sabl_xor3": ("sabl", ["A", "B", "C"], "Y"),
     "saff": ("flop", ["D"], "Q"),
 }
-PHASES = 4
 
 
 class BlockError(RuntimeError):
@@ -57,7 +58,7 @@ def netlist(cells, name="library_block"):
         previous = pair("ad_in")
         ports += [("input", net) for net in previous]
         for number, cell in enumerate(adiabatic):
-            phase = number % PHASES
+            phase = number % clock.PHASES
             _, inputs, output = KINDS[cell]
             connections = {"PC": f"PC{phase}", "DIS": f"DIS{phase}"}
             connections.update(zip(pair(inputs[0]), previous))
@@ -69,8 +70,8 @@ def netlist(cells, name="library_block"):
             wires += previous
             connections.update(zip(pair(output), previous))
             instances.append((cell, f"u_ad{number}", connections))
-        ports += [("input", f"PC{phase}") for phase in range(min(PHASES, len(adiabatic)))]
-        ports += [("input", f"DIS{phase}") for phase in range(min(PHASES, len(adiabatic)))]
+        ports += [("input", f"PC{phase}") for phase in range(min(clock.PHASES, len(adiabatic)))]
+        ports += [("input", f"DIS{phase}") for phase in range(min(clock.PHASES, len(adiabatic)))]
         ports += [("output", net) for net in pair("ad_out")]
         _rename(instances, wires, previous, pair("ad_out"))
 

@@ -262,6 +262,7 @@ def _discharge_then(levels, timing, vdd):
 
 PC_START = 2.0
 DATA_EDGE = 0.1                    # ns, full data edge of the setup and hold runs against PC
+GOOD, BAD = 0.9, 0.1               # shares of VDD: a stored output above GOOD, the other one below BAD
 
 
 def _power_clock(slew, vdd, fall=False):
@@ -323,6 +324,12 @@ def _clear_arc(timing, arc, corner, netlist, slew, load, folder):
     return {"cell_fall": half - edge, "fall_transition": fall_slew, "residual": residual}
 
 
+def data_stored(good, bad, vdd):
+    """Whether a setup or hold run stored its data: the output that should rise is above GOOD and the
+    other one stayed below BAD."""
+    return good > GOOD * vdd and bad < BAD * vdd
+
+
 def _constraint(timing, pin, state, output, corner, netlist, folder):
     """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
     one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
@@ -354,7 +361,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                    f"alterparam offset = {low if kind == 'setup' else high}", "reset", "run",
                    f"meas tran good find v({output}) at={check}n",
                    f"meas tran bad max v({other}) from={PC_START}n to={check}n",
-                   f"if good < {0.9 * vdd:.4f} or bad > {0.1 * vdd:.4f}",
+                   f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                    "  echo bound_fails", "  quit 1", "end",
                    f"while count < {BISECTIONS}",
                    "  setplot const",
@@ -363,7 +370,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                    f"  meas tran good find v({output}) at={check}n",
                    f"  meas tran bad max v({other}) from={PC_START}n to={check}n",
                    "  set passed = 0",
-                   f"  if good > {0.9 * vdd:.4f} and bad < {0.1 * vdd:.4f}",
+                   f"  if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}",
                    "    set passed = 1",
                    "  end",
                    "  setplot const",
@@ -465,7 +472,7 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
                        "alterparam offset = 1.5", "reset", "run",
                        f"meas tran good find v({good}) at={check}n",
                        f"meas tran bad find v({bad}) at={check}n", delay,
-                       f"if good < {0.9 * vdd:.4f} or bad > {0.1 * vdd:.4f}",
+                       f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                        "  echo bound_fails", "  quit 1", "end",
                        f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
                        f"while count < {BISECTIONS + 3}",
@@ -474,7 +481,7 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
                        f"  meas tran good find v({good}) at={check}n",
                        f"  meas tran bad find v({bad}) at={check}n", "  " + delay,
                        "  set passed = 0",
-                       f"  if good > {0.9 * vdd:.4f} and bad < {0.1 * vdd:.4f} and delay <= $limit",
+                       f"  if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit",
                        "    set passed = 1", "  end",
                        "  setplot const",
                        "  if $passed = 1", "    let high = middle", "  else", "    let low = middle", "  end",

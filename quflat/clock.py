@@ -13,19 +13,12 @@ DIS_EDGE = 1.0
 CLK_RISE = 0.0
 CLK_FALL = 40.0
 SCLK_RISE = 35.0
-SCLK_FALL = 55.0
-EDGE = 0.1
 
 
 def power_clock(phase):
-    """Corner times of phase k's trapezoid over one period: rise, high, fall, low."""
+    """Start and end of phase k's rise and fall in one period; it is high between them."""
     start = phase * QUARTER
-    return {
-        "rise": (start, start + QUARTER),
-        "high": (start + QUARTER, start + 2 * QUARTER),
-        "fall": (start + 2 * QUARTER, start + 3 * QUARTER),
-        "low": (start + 3 * QUARTER, start + 4 * QUARTER),
-    }
+    return {"rise": (start, start + QUARTER), "fall": (start + 2 * QUARTER, start + 3 * QUARTER)}
 
 
 def discharge(phase):
@@ -34,7 +27,8 @@ def discharge(phase):
 
 
 def pwl(points, levels):
-    """A PWL source text: one period of (time in ns, share) points, repeated once for each level."""
+    """A PWL source text: one period of (time in ns, share) points from 0 ns, repeated once for each
+    level, and closed at the end of the last period."""
     if not points or not levels:
         raise ValueError("a PWL source needs points and at least one period")
     pairs = []
@@ -42,10 +36,11 @@ def pwl(points, levels):
     for period, level in enumerate(levels):
         for time, share in points:
             moment = period * PERIOD + time
-            if last is not None and moment <= last:
-                raise ValueError(f"PWL times must rise, got {moment} after {last}")
+            if last is not None and moment <= last or time >= PERIOD:
+                raise ValueError(f"PWL times must rise within each period, got {moment} after {last}")
             last = moment
             pairs.append(f"{moment:.4f}n {share * level:.4f}")
+    pairs.append(f"{len(levels) * PERIOD:.4f}n {points[0][1] * levels[-1]:.4f}")
     return "PWL(" + " ".join(pairs) + ")"
 
 
@@ -64,7 +59,7 @@ def discharge_points(phase):
 
 
 def _wrap(shape):
-    """Folds a shape into one period, with points at 0 and 80 ns that keep it continuous."""
+    """Folds a shape into one period, from a point at 0 ns."""
     folded = sorted((t % PERIOD, v) for t, v in shape)
     extended = [(t - PERIOD, v) for t, v in folded] + folded + [(t + PERIOD, v) for t, v in folded]
 
@@ -76,6 +71,4 @@ def _wrap(shape):
         raise ValueError(f"time {time} outside the shape")
 
     times = sorted({t % PERIOD for t, _ in shape} | {0.0})
-    points = [(t, level(t)) for t in times]
-    points.append((PERIOD - 1e-3, level(PERIOD - 1e-3)))
-    return points
+    return [(t, level(t)) for t in times]

@@ -13,11 +13,13 @@ VDD = 1.2
 
 # stand-in values, as in tests/cases/adiabatic
 FOLLOW_RESISTANCE = {"Y": 100e3, "Y_N": 250e3}          # edge.spice
-RESIDUAL = {"Y": 0.4, "Y_N": 0.3}                       # clear.spice
+RESIDUAL = {"Y": 0.4, "Y_N": 0.3}                       # clear.spice, in the states of the clear arcs
+STATE_01_RESIDUAL = 0.35                                # Y_N in state 01, which no clear arc uses
 DRAIN_RESISTANCE = {"Y": 400e3, "Y_N": 750e3}
 EARLY_SAMPLE, LATE_SAMPLE = 0.4, 0.55                   # sample.spice, shares of VDD on PC
 LOAD_RESISTANCE = 50e3 + 1                              # energy.spice, with the switch
 OWN_CAPACITANCE = {"Y": 6e-15, "Y_N": 16e-15}
+HELD_RESISTANCE = {"Y": 1e6, "Y_N": 2e6}               # held.spice
 
 
 def timing_arcs(kind):
@@ -178,7 +180,9 @@ def test_discharge_bench_takes_the_worst_state(signoff):
     ramp, load = 1e-9, 0.004e-12
     tau = {output: resistance * load for output, resistance in DRAIN_RESISTANCE.items()}
     # DIS at 50% is half way up its ramp; cleared is 10% of VDD
-    falls = {output: drained(0.1 * VDD / RESIDUAL[output], ramp, tau[output]) - ramp / 2 for output in tau}
+    # the slowest state is 01, which leaves the most on Y_N
+    worst = {"Y": RESIDUAL["Y"], "Y_N": STATE_01_RESIDUAL}
+    falls = {output: drained(0.1 * VDD / worst[output], ramp, tau[output]) - ramp / 2 for output in tau}
     halves = {output: drained(0.5, ramp, tau[output]) - ramp / 2 for output in tau}
     table = {}
     for number, arc in timing_arcs("clear"):
@@ -206,11 +210,24 @@ def test_constraint_bench_counts_the_liberty_values_that_are_wrong(signoff):
 
 
 def test_energy_per_cycle_is_the_rc_loss_of_the_output_that_rises(tmp_path):
+    # the study's own load, 4 fF on each output
     load = 0.004
-    energies, _ = paths.study("spgal_and2", CORNER, CASES / "energy.spice", tmp_path, load=load)
+    energies, _ = paths.study("spgal_and2", CORNER, CASES / "energy.spice", tmp_path)
     expected = {output: cycle_energy(capacitance + load * 1e-12, LOAD_RESISTANCE)
                 for output, capacitance in OWN_CAPACITANCE.items()}
-    assert len(energies) == len(paths.ORDER) - 1
+    assert sorted(transition for transition, _ in energies) == sorted(
+        (before, after) for before in characterise.STATES for after in characterise.STATES)
     for (_, state), energy in energies:
         output = "Y" if state == "11" else "Y_N"
         assert energy * 1e15 == pytest.approx(expected[output] * 1e15, rel=0.01), state
+
+
+def test_paths_carry_the_charge_that_pc_pushes_through_the_low_output(tmp_path):
+    # every output is held low by an always-on NMOS, so each window's charge is the PC integral over
+    # evaluate and hold (20 ns ramp and 20 ns high, 30 V ns) through that output's resistor
+    _, found = paths.study("spgal_and2", CORNER, CASES / "held.spice", tmp_path)
+    for state, (low, routes) in found.items():
+        device, resistance = ("X1", HELD_RESISTANCE["Y_N"]) if state == "11" else ("X0", HELD_RESISTANCE["Y"])
+        assert low == ("Y_N" if state == "11" else "Y"), state
+        assert [(route, depth, busy) for route, depth, _, busy in routes] == [([device], 1, True)], state
+        assert routes[0][2] * 1e15 == pytest.approx(VDD * 30e-9 / resistance * 1e15, rel=0.02), state

@@ -201,3 +201,23 @@ def test_the_power_clock_index_is_a_narrow_band_around_its_fixed_ramp():
     assert middle == pytest.approx(ch.clock.QUARTER * ch.RAMP)
     assert low + high == pytest.approx(2 * middle)
     assert 0 < high - middle <= 0.1 * middle
+
+
+@pytest.mark.parametrize("cell", ["sabl_and2", "sabl_xor2"])
+def test_data_arcs_ramp_one_rail_while_its_complement_is_low_and_the_other_pair_is_legal(cell):
+    timing = ch.CELLS[cell]()
+    arcs = [arc for arc in timing.arcs if arc.kind == "data"]
+    assert {arc.related for arc in arcs} == {"A", "A_N", "B", "B_N"}
+    for arc in arcs:
+        complement = arc.related[:-2] if arc.related.endswith("_N") else arc.related + "_N"
+        other = "B" if arc.related[0] == "A" else "A"
+        assert arc.state[complement] == 0, arc
+        assert arc.related not in arc.state, arc
+        assert {arc.state[other], arc.state[other + "_N"]} == {0, 1}, arc
+
+
+def test_a_run_stores_only_above_good_and_below_bad():
+    vdd = 1.08
+    assert ch.data_stored(0.9 * vdd * 1.001, 0.1 * vdd * 0.999, vdd)
+    assert not ch.data_stored(0.9 * vdd * 0.999, 0.1 * vdd * 0.999, vdd)
+    assert not ch.data_stored(0.9 * vdd * 1.001, 0.1 * vdd * 1.001, vdd)

@@ -6,6 +6,7 @@ from quflat import clock
 
 
 def level(points, time):
+    points = points + [(points[0][0] + clock.PERIOD, points[0][1])] if points[-1][0] < clock.PERIOD else points
     for (t0, v0), (t1, v1) in zip(points, points[1:]):
         if t0 <= time <= t1:
             return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
@@ -48,6 +49,15 @@ def test_pwl_repeats_one_period_at_each_level():
     assert level(points, 30) == pytest.approx(1.2)
     assert level(points, 110) == 0.0
     assert level(points, 190) == pytest.approx(1.08)
+    assert points[-1] == (240.0, 0.0)
+
+
+def test_pwl_closes_the_last_period():
+    # phase 1 falls from 60 to 80 ns, phase 3 rises from 60 to 80 ns
+    falling = pairs(clock.pwl(clock.power_clock_points(1), [1.2, 1.2]))
+    assert falling[-2:] == [(140.0, 1.2), (160.0, 0.0)]
+    rising = pairs(clock.pwl(clock.power_clock_points(3), [1.2, 1.2]))
+    assert rising[-2:] == [(140.0, 0.0), (160.0, 1.2)]
 
 
 def test_pwl_without_points_or_periods_fails():

@@ -474,6 +474,19 @@ def test_capacitance_ramps_one_pin_and_reads_its_charge(capacitances):
         held = {net: wave(value)[0][1] for net, value in deck.sources.items() if net != pin}
         assert held == pytest.approx(expected), deck.folder
         assert transient(deck) == (5, pytest.approx(1 + 0.08 / 0.6 + 2, abs=1e-4), True), deck.folder
+        # no table load here, so each output carries the smallest one
+        assert deck.loads == pytest.approx({"Y": FEMTOFARADS[0], "Y_N": FEMTOFARADS[0]}), deck.folder
+
+
+def test_flop_capacitance_holds_the_other_rail_opposite(tmp_path, monkeypatch):
+    stub = Ngspice()
+    monkeypatch.setattr(spice, "run", stub)
+    timing = ch.saff()
+    for pin in timing.inputs:
+        ch._capacitance(timing, pin, CORNER, tmp_path / "cell.spice", tmp_path / f"cap_{pin}")
+    held = [{net: wave(value)[0][1] for net, value in deck.sources.items() if net not in (pin, "VDD", "VSS")}
+            for pin, deck in zip(timing.inputs, stub.decks)]
+    assert held == [{"D_N": VDD, "CLK": 0.0}, {"D": 0.0, "CLK": 0.0}, {"D": 0.0, "D_N": VDD}]
 
 
 def test_dis_is_held_low_through_the_pc_arcs(arcs, benches):

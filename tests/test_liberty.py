@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from quflat import characterise, liberty
@@ -203,3 +205,12 @@ def test_sequential_models_hold_the_ff_groups(sequential):
     start = saff.index("  reg IQ;")
     assert saff[start:start + 5] == ["  reg IQ;", "  always @(posedge CLK)", "    IQ <= D;", "  assign Q = IQ;",
                                      "  assign Q_N = ~IQ;"]
+
+
+def test_only_the_clock_pin_is_marked_as_a_clock(sequential):
+    text, _, _ = sequential
+    clocks = {}
+    for cell, body in re.findall(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
+        clocks[cell] = [pin for pin, pin_body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S)
+                        if "clock : true;" in pin_body]
+    assert clocks == {"spgal_and2": ["PC"], "saff": ["CLK"]}

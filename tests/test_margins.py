@@ -31,17 +31,28 @@ def test_margins_against_a_hand_calculation():
     assert found["SCLK setup"] == pytest.approx(35 - 0.5 - 0.1)
     assert found["SCLK hold"] == pytest.approx(5 + 0.2 - 0.25)
     assert found["inverted clock hold"] == pytest.approx(0.2 - 0.15 - 0.25)
+    assert found["inverted clock setup"] == pytest.approx(40 + 0.15 - 0.5 - 0.1)
     assert clock.CLK_FALL - clock.SCLK_RISE == pytest.approx(5.0)
 
 
 def test_a_flop_without_constraints_fails():
     with pytest.raises(MarginError):
         margins.flop_limits(entry({}))
+    with pytest.raises(MarginError):
+        margins.flop_limits(entry({"D": {("setup", "rise"): 0.1}}))
+    with pytest.raises(MarginError):
+        margins.flop_limits(entry({"D": {("hold", "rise"): 0.1}}))
 
 
 def test_a_cell_without_clock_arcs_fails():
     with pytest.raises(MarginError):
         margins.clock_edges({"arcs": []})
+    rising_only = ("Y", "CLK", "", {"cell_rise": [[0.2]]}, "combinational")
+    with pytest.raises(MarginError):
+        margins.clock_edges({"arcs": [rising_only]})
+    falling_only = ("Y", "CLK", "", {"cell_fall": [[0.2]]}, "combinational")
+    with pytest.raises(MarginError):
+        margins.clock_edges({"arcs": [falling_only]})
 
 
 def kit_table(corner, cell, kind):

@@ -166,3 +166,25 @@ def test_charge_of_a_ramp_between_sample_points():
     time = [0.0, 1e-9, 2e-9, 3e-9]
     current = [0.0, 1e-6, 2e-6, 3e-6]
     assert measure.charge(time, current, 0.5e-9, 2.5e-9) * 1e15 == pytest.approx(3.0)
+
+
+def test_charge_of_a_ramp_on_an_offset_between_sample_points():
+    # i = 1 uA + t (1 uA per ns): from 0.5 to 2.5 ns that is 2 fC + 3 fC
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    current = [1e-6, 2e-6, 3e-6, 4e-6]
+    assert measure.charge(time, current, 0.5e-9, 2.5e-9) * 1e15 == pytest.approx(5.0)
+
+
+def test_time_that_stalls_once_fails(tmp_path):
+    path = write(tmp_path / "wave.txt", " time v(a)\n 0 0\n 0 0.6\n 1e-9 1.2\n")
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.read_wrdata(path, ["v(a)"])
+
+
+def test_slew_thresholds_just_inside_the_limits_are_taken(rc_wave):
+    time, _, target = rc_wave
+    assert measure.slew(time, target, VDD, True, lower_pct=1, upper_pct=99) > 0
+    with pytest.raises(MeasureError, match="thresholds"):
+        measure.slew(time, target, VDD, True, lower_pct=20, upper_pct=100)
+    with pytest.raises(MeasureError, match="thresholds"):
+        measure.slew(time, target, VDD, True, lower_pct=0, upper_pct=80)

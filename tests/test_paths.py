@@ -75,3 +75,45 @@ def test_probes_are_zero_volt_sources_in_the_drains(tmp_path):
     lines = paths.probed_netlist(netlist, "cell", nmos, tmp_path / "probed.spice").read_text().splitlines()
     assert lines[1:4] == ["X0 probe_X0 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "VX0 Y probe_X0 0", "C0 Y VSS 1f"]
     assert lines[-1] == "X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u", "a device outside the cell was probed"
+
+
+def test_devices_are_read_as_drain_gate_source(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell Y A VSS VDD\nX0 Y A p VSS sg13_lv_nmos w=0.5u l=0.13u\n"
+                    "X1 Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u\nC0 Y VSS 1f\n.ends\n")
+    assert paths.devices(path, "cell") == [("X0", "Y", "A", "p")]
+
+
+def test_schematic_names_match_gate_and_both_channel_nets(tmp_path):
+    schematic = tmp_path / "cell.cdl"
+    schematic.write_text(".subckt cell Y A B p VSS\n* a comment\nM1 Y A p VSS sg13_lv_nmos w=0.5u\n"
+                         "M2 Y A VSS VSS sg13_lv_nmos w=0.5u\nM3 Y B p VSS sg13_lv_nmos w=0.5u\n"
+                         "M4 Y A p VDD sg13_lv_pmos w=0.5u\n.ends\n")
+    assert paths.schematic_names([("X1", "p", "A", "Y")], schematic) == {"X1": "M1"}
+
+
+def test_devices_gated_by_vss_or_an_inner_net_never_conduct():
+    nmos = [("X1", "Y", "VDD", "p"), ("X2", "Y", "VSS", "VSS"), ("X3", "Y", "q", "VSS"), ("X4", "Y", "A_N", "VSS")]
+    on = paths.conducting(nmos, {"A": 1, "A_N": 0, "B": 1, "B_N": 0})
+    assert [device[0] for device in on] == ["X1"]
+
+
+def test_spread_of_energies_in_joules():
+    assert paths.spread([4e-15, 2e-15, 3e-15]) == pytest.approx(50.0)
+
+
+def pwl_points(text):
+    values = text[len("PWL("):-1].split()
+    return [(float(time.rstrip("n")), float(value)) for time, value in zip(values[::2], values[1::2])]
+
+
+def test_stimulus_swings_between_the_rails_and_discharges_after_every_cycle():
+    vdd = 1.08
+    sources, start, stop = paths.stimulus(vdd)
+    for net, text in sources.items():
+        assert {value for _, value in pwl_points(text)} <= {0.0, vdd}, net
+    dis = pwl_points(sources["DIS"])
+    rises = [time for (time, value), (_, after) in zip(dis, dis[1:]) if value == 0.0 and after == vdd]
+    # one pulse before the first PC rise, then one in the idle quarter after each cycle, all before the end
+    assert rises == [start - 18 + cycle * 80 for cycle in range(len(paths.ORDER) + 1)]
+    assert dis[-1][0] < stop + 80 and stop - start == len(paths.ORDER) * 80
