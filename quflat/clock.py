@@ -61,7 +61,7 @@ def discharge_points(phase):
 def _wrap(shape):
     """Folds a shape into one period, from a point at 0 ns."""
     folded = sorted((t % PERIOD, v) for t, v in shape)
-    extended = [(t - PERIOD, v) for t, v in folded] + folded + [(t + PERIOD, v) for t, v in folded]
+    extended = [(t - PERIOD, v) for t, v in folded] + folded
 
     def level(time):
         time %= PERIOD

@@ -223,8 +223,9 @@ def test_energy_per_cycle_is_the_rc_loss_of_the_output_that_rises(tmp_path):
 
 
 def test_paths_carry_the_charge_that_pc_pushes_through_the_low_output(tmp_path):
-    # every output is held low by an always-on NMOS, so each window's charge is the PC integral over
-    # evaluate and hold (20 ns ramp and 20 ns high, 30 V ns) through that output's resistor
+    # PC feeds only the output that the state holds low, where an always-on NMOS takes the current, so
+    # each window's charge is the PC integral over evaluate and hold (20 ns ramp and 20 ns high, 30 V ns)
+    # through that output's resistor
     _, found = paths.study("spgal_and2", CORNER, CASES / "held.spice", tmp_path)
     for state, (low, routes) in found.items():
         device, resistance = ("X1", HELD_RESISTANCE["Y_N"]) if state == "11" else ("X0", HELD_RESISTANCE["Y"])

@@ -56,8 +56,8 @@ def test_pwl_closes_the_last_period():
     # phase 1 falls from 60 to 80 ns, phase 3 rises from 60 to 80 ns
     falling = pairs(clock.pwl(clock.power_clock_points(1), [1.2, 1.2]))
     assert falling[-2:] == [(140.0, 1.2), (160.0, 0.0)]
-    rising = pairs(clock.pwl(clock.power_clock_points(3), [1.2, 1.2]))
-    assert rising[-2:] == [(140.0, 0.0), (160.0, 1.2)]
+    rising = pairs(clock.pwl(clock.power_clock_points(3), [1.2, 1.08]))
+    assert rising[-2:] == [(140.0, 0.0), (160.0, 1.08)]
 
 
 def test_pwl_without_points_or_periods_fails():

@@ -169,10 +169,10 @@ def test_charge_of_a_ramp_between_sample_points():
 
 
 def test_charge_of_a_ramp_on_an_offset_between_sample_points():
-    # i = 1 uA + t (1 uA per ns): from 0.5 to 2.5 ns that is 2 fC + 3 fC
-    time = [0.0, 1e-9, 2e-9, 3e-9]
+    # i = t (1 uA per ns) from 1 ns on: from 1.5 to 3.5 ns that is (3.5^2 - 1.5^2) / 2 = 5 fC
+    time = [1e-9, 2e-9, 3e-9, 4e-9]
     current = [1e-6, 2e-6, 3e-6, 4e-6]
-    assert measure.charge(time, current, 0.5e-9, 2.5e-9) * 1e15 == pytest.approx(5.0)
+    assert measure.charge(time, current, 1.5e-9, 3.5e-9) * 1e15 == pytest.approx(5.0)
 
 
 def test_time_that_stalls_once_fails(tmp_path):
