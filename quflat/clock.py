@@ -37,7 +37,7 @@ def pwl(points, levels):
         for time, share in points:
             moment = period * PERIOD + time
             if last is not None and moment <= last or time >= PERIOD:
-                raise ValueError(f"PWL times must rise within each period, got {moment} after {last}")
+                raise ValueError(f"PWL times must rise and stay within each period, got {moment} after {last}")
             last = moment
             pairs.append(f"{moment:.4f}n {share * level:.4f}")
     pairs.append(f"{len(levels) * PERIOD:.4f}n {points[0][1] * levels[-1]:.4f}")

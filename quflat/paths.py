@@ -100,7 +100,7 @@ def stimulus(vdd):
         levels = [ch.STATES[name][pin] * vdd for name in ORDER]
         sources[pin] = clock.pwl(clock.power_clock_points(0), levels)
     sources["PC"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
-    # one more period, so that the last cycle is discharged too; the first pulse empties the cell before PC rises
+    # One period more, so that DIS also clears the last cycle. The first pulse empties the cell before PC rises.
     sources["DIS"] = clock.pwl(clock.discharge_points(1), [vdd] * (cycles + 1))
     start = clock.power_clock(1)["rise"][0]
     return sources, start, start + cycles * clock.PERIOD
