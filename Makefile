@@ -6,8 +6,10 @@ STAMP := $(VENV)/.installed
 CELLS := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
 TIMED := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+# the kit's cells that the cell study runs as the plain-CMOS reference
+KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 
-.PHONY: all cells extract lib block views signoff test clean
+.PHONY: all cells extract lib block views signoff study mismatch test clean
 
 all: signoff
 
@@ -22,6 +24,7 @@ cells: $(STAMP)
 
 extract: cells
 	signoff extract signoff/quflat.toml
+	signoff extract signoff/quflat.toml $(KIT_CELLS) --out build/signoff/kit
 
 lib: extract
 	$(PY) -m quflat characterise
@@ -42,6 +45,16 @@ block: cells
 
 signoff: lib block
 	signoff run signoff/quflat.toml
+	$(PY) -m quflat study table
+
+# the cell study on its own, every cell at both corners (signoff runs it as benches)
+study: extract
+	$(PY) -m quflat study cells
+
+# NSD_E over 30 mismatch samples of each central dual-rail cell (CI runs 8)
+mismatch: extract
+	for cell in spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2; do \
+		signoff sim signoff/quflat.toml mismatch_$$cell --samples 30 || exit 1; done
 
 test: $(STAMP)
 	$(PY) -m pytest -q

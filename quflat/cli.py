@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import cells, devices, layout, tech
 
@@ -24,6 +25,12 @@ def main(argv=None):
     commands.add_parser("margins", help="setup and hold margins of the SABL capture clocking")
     netlist = commands.add_parser("block", help="write the library block's netlist")
     netlist.add_argument("--out", default="build/library/library_block.v")
+    cells_study = commands.add_parser("study", help="the cell study: energy and current of every transition")
+    cells_study.add_argument("action", choices=["cells", "bench", "mismatch", "table"],
+                             help="cells: run at both corners; bench: one cell as signoff runs it; "
+                                  "mismatch: one mismatch sample as signoff runs it; "
+                                  "table: the table of the last signoff run")
+    cells_study.add_argument("names", nargs="*")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
@@ -59,6 +66,8 @@ def main(argv=None):
         return 0
     if args.command == "paths":
         return _paths(args, start)
+    if args.command == "study":
+        return _study(args, start)
     if args.command == "bench":
         from . import bench as benches
         try:
@@ -80,8 +89,6 @@ def main(argv=None):
 
 
 def _paths(args, start):
-    from pathlib import Path
-
     from . import characterise, measure, paths
 
     corners = characterise.corners()
@@ -109,9 +116,39 @@ def _paths(args, start):
     return 0
 
 
+def _study(args, start):
+    import os
+
+    from . import spread, study
+
+    try:
+        if args.action in ("bench", "mismatch"):
+            if len(args.names) != 1:
+                raise study.StudyError(f"study {args.action} takes one cell")
+            (study.bench if args.action == "bench" else study.mismatch)(args.names[0])
+            return 0
+        if args.action == "table":
+            results = study.collected("build/signoff/quflat/spec")
+        else:
+            unknown = [name for name in args.names if name not in study.SUBJECTS]
+            if unknown:
+                raise study.StudyError(f"unknown {', '.join(unknown)}; known: {', '.join(study.SUBJECTS)}")
+            results = study.study(args.names or study.SUBJECTS)
+    except (study.StudyError, spread.SpreadError, tech.KitError, OSError) as error:
+        print(f"quflat: {error}", file=sys.stderr)
+        return 1
+    text = study.table(results)
+    print(text)
+    if args.action == "cells":
+        Path("build/study").mkdir(parents=True, exist_ok=True)
+        Path("build/study/table.md").write_text(text + "\n")
+        print(f"cell study of {len(results)} cells and corners on {len(os.sched_getaffinity(0))} cores "
+              f"in {time.monotonic() - start:.1f} s")
+    return 0
+
+
 def _characterise(args, start):
     import os
-    from pathlib import Path
 
     from . import characterise, liberty, measure
 

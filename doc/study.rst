@@ -1,0 +1,149 @@
+Cell study
+==========
+
+The cell study measures how much each cell's supply energy and current depend
+on its data. Every cell runs through all ordered pairs of its input states
+(16 transitions for a two-input cell, 4 for saff) in a de Bruijn order, at
+12.5 MHz, on the netlist that ``signoff extract`` writes, at both locked
+corners. The kit's sg13g2_and2_1 with sg13g2_nand2_1 on the same inputs, and
+sg13g2_xor2_1, run through the same order on their extracted netlists as the
+plain-CMOS answer. ``python -m quflat study cells`` (``make study``) runs every
+cell at both corners and prints the table below, and ``signoff run`` runs the
+same code as one bench per cell and corner (``study_CELL``).
+
+Stimulus and windows
+--------------------
+
+====================  ==========================================  ===================================
+Cell                  Supplies and inputs                         Window of a transition (80 ns)
+====================  ==========================================  ===================================
+spgal_and2,           PC of phase 1 from ``quflat.clock``, inputs  from the PC rise
+cpo_spgal_and2        as phase-0 trapezoids, DIS in the idle
+                      quarter of phase 1
+sabl_and2, sabl_xor2  VDD and CLK (high from 20 to 60 ns of each  from the CLK fall that launches the
+                      period), inputs changing 10 ns after CLK    inputs, so precharge then evaluate
+                      falls, 0.1 ns edges
+saff                  as the SABL cells, D and D_N as the inputs  as the SABL cells
+kit cells             VDD, inputs A and B launched as above        as the SABL cells
+====================  ==========================================  ===================================
+
+Each output carries 4 fF in every row that compares cells. The in-context row
+instead drives the A pair of a second copy of the same cell with Y and Y_N, and
+holds the receiver's B pair at B=1 (a phase-1 trapezoid for the adiabatic
+cells, a static level for SABL). The receiver runs on its own PC2 and DIS2, or
+on its own VDD, so only the driver's supply is counted. A receiver whose rail
+pins load Y and Y_N unequally shows up there as the driver's data-dependent
+energy.
+
+Definitions
+-----------
+
+The energy of a transition is the integral of v·i over the window for every
+supply that evaluates the cell: PC1 for the adiabatic cells and VDD for the
+others. Energy that returns to PC during recovery counts as negative. DIS and
+CLK are left out of the four figures and printed in a column of their own.
+The current figure is the largest sum of the supplies' current magnitudes in
+the window (the peak supply current), because the short paper does not define
+its own.
+
+The four figures follow "Current Pass Optimized Symmetric Pass Gate Adiabatic
+Logic for Cryptographic Circuits" (Section 4):
+
+==========  ================================================
+NED         (E_max - E_min) / E_max × 100%
+NCD         (I_max - I_min) / I_max × 100%
+NSD_E       σ_E / mean × 100%, with σ over n
+NSD_I       σ_I / mean × 100%, with σ over n
+Memory      largest difference between transitions into the same state from
+            different states before, in % of the mean over all transitions
+            (energy, peak current, and PC or CLK to output delay)
+==========  ================================================
+
+``quflat.spread`` computes the figures from the raw waveforms that ngspice
+writes with ``wrdata``. It shares no code with the deck writer or with
+``quflat.measure``. The study measures each energy a second way, with a 1 pF
+integrator that the supplies' power charges, read at every window edge by
+``.meas``. The two must agree within 0.1% of the run's largest transition
+energy, or the run stops. A share of a transition's own energy is not used,
+because a kit cell held in one state draws next to nothing.
+
+Noise floor
+-----------
+
+ngspice is deterministic, so each run is repeated with reltol ten times
+tighter (1e-7) and the time step capped at 10 ps. The floor of a figure comes
+from the largest change of one transition's value between the two runs: twice
+that change over the largest value for NED and NCD, once over the mean for
+NSD_E and NSD_I, and twice over the mean for the memory figures. A figure
+below ten times its floor is printed as "not resolved" (or "below floor" for
+memory) and left out of the bench's printout, so no number stands for it.
+
+The study runs at reltol 1e-6, not the 1e-5 of the plan. At 1e-5 the
+integrator and the trapezoid of ``quflat.spread`` were 0.4% apart on the
+sharp VDD current of the SABL cells, and the tight run moved their energies
+by as much. At 1e-6 they agree within 0.02% there.
+
+Results
+-------
+
+From ``python -m quflat study cells`` on the layouts of the commit that brought
+the study (147 s on 8 cores). ``signoff run`` prints the same figures as
+stretch rows, and CI prints this table after its run.
+
+::
+
+   | Cell | Corner | NED % | NCD % | NSD_E % | NSD_I % | Mean energy fJ | with DIS or CLK fJ | NED in context % | Memory E / I / delay % | Paper (Table 1) NED / NCD / NSD_E / NSD_I % |
+   |---|---|---|---|---|---|---|---|---|---|---|
+   | spgal_and2 | typ_1p20V_25C | 34.35 | 12.46 | 16.27 | 6.18 | 4.541 | 4.633 | 49.45 | below floor (0.001) / below floor (0.019) / below floor (0.010) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | spgal_and2 | slow_1p08V_125C | 31.24 | 12.37 | 14.69 | 6.11 | 4.244 | 4.351 | 47.08 | below floor (0.001) / below floor (0.014) / below floor (0.002) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 51.93 | 24.30 | 24.37 | 10.70 | 5.440 | 5.642 | 65.89 | below floor (0.009) / below floor (0.020) / below floor (0.006) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 49.72 | 24.60 | 23.10 | 10.83 | 5.068 | 5.270 | 64.03 | below floor (0.006) / below floor (0.020) / below floor (0.002) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.887) | 1.21 | not resolved (floor 0.957) | 26.317 | 28.670 | 4.18 | 2.10 / below floor (1.913) / 0.89 | n/a |
+   | sabl_and2 | slow_1p08V_125C | 4.10 | not resolved (floor 2.233) | 1.20 | not resolved (floor 1.143) | 21.480 | 23.447 | 4.07 | 2.04 / below floor (2.285) / below floor (0.083) | n/a |
+   | sabl_xor2 | typ_1p20V_25C | 3.72 | not resolved (floor 1.525) | 1.14 | not resolved (floor 0.777) | 26.731 | 28.098 | 4.03 | 2.20 / below floor (1.555) / 1.49 | n/a |
+   | sabl_xor2 | slow_1p08V_125C | 3.66 | not resolved (floor 1.549) | 1.14 | not resolved (floor 0.783) | 21.748 | 22.904 | 3.96 | 2.21 / below floor (1.567) / 1.43 | n/a |
+   | saff | typ_1p20V_25C | 55.72 | 44.29 | 33.50 | 26.89 | 34.696 | 36.805 | n/a | 70.95 / 54.36 / n/a | n/a |
+   | saff | slow_1p08V_125C | 55.26 | 27.68 | 33.05 | 14.39 | 28.068 | 29.845 | n/a | 70.11 / 29.00 / n/a | n/a |
+   | kit_and2 | typ_1p20V_25C | 115.14 | 100.00 | 141.28 | 121.00 | 5.622 | 5.622 | n/a | 419.73 / 397.94 / n/a | n/a |
+   | kit_and2 | slow_1p08V_125C | 114.18 | 100.00 | 137.48 | 125.80 | 4.696 | 4.696 | n/a | 404.54 / 459.56 / n/a | n/a |
+   | kit_xor2 | typ_1p20V_25C | 118.53 | 100.00 | 120.71 | 91.53 | 5.239 | 5.239 | n/a | 297.31 / 314.87 / n/a | n/a |
+   | kit_xor2 | slow_1p08V_125C | 114.68 | 100.00 | 114.98 | 92.81 | 4.350 | 4.350 | n/a | 280.08 / 350.34 / n/a | n/a |
+
+The short paper's figures are for a whole GF(2^4) multiplier at 0.18 um and
+1.8 V, so they are a comparison, never a pass mark.
+
+Both adiabatic cells do far worse than their paper counterparts. spgal_and2
+has an NED of 34% at the typical corner against 10.7% for the paper's SPGAL
+multiplier, and cpo_spgal_and2 52% against 2.5%. The drawn dummy section of
+cpo_spgal_and2 makes its spread larger than that of spgal_and2, not smaller
+(doc/paths.rst gives the reason), and the in-context row makes both worse
+again (49% and 66%), because the receiver's A_N pin loads Y_N more than A
+loads Y. The SABL cells spread their energy by about 4% (NED) and 1.2%
+(NSD_E), far less than the adiabatic cells, and their peak current is not
+resolved against its floor. The kit cells are the plain-CMOS answer. Their NED lies
+above 100%, because a transition whose inputs rise without switching an output
+gives charge back to VDD (−3.4 fJ for 00 to 01 of sg13g2_and2_1 with
+sg13g2_nand2_1 at the typical corner), energy that the input sources
+supplied. Their NCD is 100%, because a transition that holds its state draws
+no current at all.
+Every dual-rail cell spreads its energy far less than the kit cells, and the
+SABL cells far less than the adiabatic ones.
+
+NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
+``signoff run`` of the same commit, with the seed and header that ``signoff``
+gives each sample) ranges from 11.8 to 18.8% for spgal_and2, 22.7 to 27.2%
+for cpo_spgal_and2, 1.02 to 1.32% for sabl_and2 and 1.02 to 1.33% for
+sabl_xor2, against 16.3%, 24.4%, 1.21% and 1.14% without mismatch. The balance
+of the SABL cells holds with real devices, and mismatch does not close the gap
+of the adiabatic cells. ``make mismatch`` runs 30 samples of each.
+
+The adiabatic cells show no memory at all in this sequence. The energy, the
+peak current and the PC-to-output delay of a transition into a state are the
+same, within the floor, whatever the state before, because DIS empties the
+outputs in every idle quarter and the inputs are low then. The 14% delay
+memory that ``benches/pc_history.py`` found for spgal_and2 does not appear in
+the operating sequence of this study. The SABL cells keep about 2% of energy
+memory and up to 1.5% of delay memory (sabl_and2 at the slow corner stays
+below its floor). saff and the kit cells have large
+memory figures by construction, because a static cell spends energy on a
+change of state, not on the state.

@@ -11,7 +11,7 @@ make        # build and characterise the cells, route the library block, run sig
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 
 ## Tools
 
@@ -46,11 +46,11 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the library block |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the library block |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
 | flow/library/ | OpenROAD-flow-scripts settings and constraints of the library block |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, device sizing, characterisation, the paths and energy study, SABL clocking |
+| doc/ | design review, device sizing, characterisation, the paths and energy study, the cell study, SABL clocking |
 | tests/ | unit tests, the stand-in netlists of the measurement tests in tests/cases, and the planted fault patches in tests/faults |
