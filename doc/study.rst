@@ -78,10 +78,11 @@ NSD_E and NSD_I, and twice over the mean for the memory figures. A figure
 below ten times its floor is printed as "not resolved" (or "below floor" for
 memory) and left out of the bench's printout, so no number stands for it.
 
-The study runs at reltol 1e-6, not the 1e-5 of the plan. At 1e-5 the
-integrator and the trapezoid of ``quflat.spread`` were 0.4% apart on the
-sharp VDD current of the SABL cells, and the tight run moved their energies
-by as much. At 1e-6 they agree within 0.02% there.
+The study runs at reltol 1e-6, not the 1e-5 of the plan. At 1e-5 the tight
+run moved the SABL energies by about 0.3%, which left their 4% NED below ten
+times its floor, and ngspice's own ``.meas`` integral stood 0.4% from the
+trapezoid of ``quflat.spread`` on their sharp VDD current. At 1e-6 the tight
+run moves them by at most 0.03% of their mean.
 
 Results
 -------

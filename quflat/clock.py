@@ -49,16 +49,16 @@ def power_clock_points(phase):
     corners = power_clock(phase)
     shape = [(corners["rise"][0], 0.0), (corners["rise"][1], 1.0), (corners["fall"][0], 1.0),
              (corners["fall"][1], 0.0)]
-    return _wrap(shape)
+    return wrap(shape)
 
 
-def discharge_points(phase):
+def discharge_points(phase, edge=DIS_EDGE):
     rise, fall = discharge(phase)
-    shape = [(rise, 0.0), (rise + DIS_EDGE, 1.0), (fall, 1.0), (fall + DIS_EDGE, 0.0)]
-    return _wrap(shape)
+    shape = [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
+    return wrap(shape)
 
 
-def _wrap(shape):
+def wrap(shape):
     """Folds a shape into one period, from a point at 0 ns."""
     folded = sorted((t % PERIOD, v) for t, v in shape)
     extended = [(t - PERIOD, v) for t, v in folded] + folded

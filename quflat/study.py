@@ -2,8 +2,9 @@
 
 Each cell runs through a de Bruijn order of its input states at 12.5 MHz on its extracted netlist.
 Adiabatic cells evaluate on PC of phase 1 with inputs from phase 0 and DIS in the idle quarter; SABL
-cells, saff and the kit's cells run on VDD with the inputs launched 10 ns after CLK falls. ngspice
-.meas gives the study's own energies, and quflat.spread recomputes them from the raw waveforms.
+cells, saff and the kit's cells run on VDD with the inputs launched 10 ns after CLK falls. An
+integrator in the deck gives the study's own energies, and quflat.spread recomputes them from the raw
+waveforms.
 """
 
 import json
@@ -17,7 +18,7 @@ from . import characterise as ch
 from . import clock, spice, spread, tech
 
 LOAD = 0.004                       # pF on each output in every comparison between cells
-RELTOL = 1e-6                      # 1e-5 leaves .meas and the trapezoid of quflat.spread 0.4% apart on SABL edges
+RELTOL = 1e-6                      # at 1e-5 SABL energies move 0.3% against the floor run, over a tenth of their NED
 STEP_PS = 20
 CAP_PS = 10                        # largest step of the floor run
 EDGE = 0.1                         # ns, input and CLK edges of the runs on VDD
@@ -25,9 +26,8 @@ LAUNCH = 10.0                      # ns after CLK falls, when the inputs of a ru
 AGREEMENT = 0.1                    # % of the largest energy, between the study's and quflat.spread's
 RESOLVED = 10                      # a spread counts only from this many times its floor
 
-# kit cells that stand for plain CMOS, with the outputs they drive
-KIT = {"kit_and2": [("sg13g2_and2_1", "X", "Y"), ("sg13g2_nand2_1", "Y", "Y_N")],
-       "kit_xor2": [("sg13g2_xor2_1", "X", "Y")]}
+# kit cells that stand for plain CMOS, with the net that each output drives
+KIT = {"kit_and2": [("sg13g2_and2_1", "Y"), ("sg13g2_nand2_1", "Y_N")], "kit_xor2": [("sg13g2_xor2_1", "Y")]}
 ADIABATIC = ["spgal_and2", "cpo_spgal_and2"]
 SABL = ["sabl_and2", "sabl_xor2"]
 SUBJECTS = ADIABATIC + SABL + ["saff"] + list(KIT)
@@ -66,7 +66,6 @@ def de_bruijn(symbols):
 @dataclass
 class Run:
     subject: str
-    style: str                     # adiabatic, sabl, flop or kit
     order: list                    # state names, the first one settles
     sources: dict                  # net -> source value
     supplies: dict                 # name -> (net, source) whose energy makes the figures
@@ -108,12 +107,12 @@ def adiabatic(subject, vdd, context=False, dis_edge=clock.DIS_EDGE):
     sources = {pin: clock.pwl(clock.power_clock_points(0), [states[name][pin] * vdd for name in order])
                for pin in ("A", "A_N", "B", "B_N")}
     sources["PC1"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
-    sources["DIS1"] = clock.pwl(_discharge_points(1, dis_edge), [vdd] * (cycles + 1))
+    sources["DIS1"] = clock.pwl(clock.discharge_points(1, dis_edge), [vdd] * (cycles + 1))
     sources["VDD"], sources["VSS"] = f"{vdd}", "0"
     instances = [_instance("XDUT", subject, {"PC": "PC1", "DIS": "DIS1"})]
     if context:
         sources["PC2"] = clock.pwl(clock.power_clock_points(2), [vdd] * cycles)
-        sources["DIS2"] = clock.pwl(_discharge_points(2, dis_edge), [vdd] * (cycles + 1))
+        sources["DIS2"] = clock.pwl(clock.discharge_points(2, dis_edge), [vdd] * (cycles + 1))
         sources["RB"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
         sources["RB_N"] = "0"
         instances.append(_instance("XRCV", subject, {"A": "Y", "A_N": "Y_N", "B": "RB", "B_N": "RB_N",
@@ -124,13 +123,8 @@ def adiabatic(subject, vdd, context=False, dis_edge=clock.DIS_EDGE):
     start = clock.power_clock(1)["rise"][0]
     windows = [(start + cycle * clock.PERIOD, start + (cycle + 1) * clock.PERIOD) for cycle in range(1, len(order))]
     delays = [("PC1", 0.5, _rising(subject, states[name]), begin) for name, (begin, _) in zip(order[1:], windows)]
-    return Run(subject, "adiabatic", order, sources, {"PC1": ("PC1", "VPC1")}, {"DIS1": ("DIS1", "VDIS1")},
+    return Run(subject, order, sources, {"PC1": ("PC1", "VPC1")}, {"DIS1": ("DIS1", "VDIS1")},
                instances, windows, delays, windows[-1][1] + 1)
-
-
-def _discharge_points(phase, edge):
-    rise, fall = clock.discharge(phase)
-    return clock._wrap([(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)])
 
 
 def _launched(order, states, pin, vdd):
@@ -147,7 +141,7 @@ def _clock(periods, vdd):
     """CLK high from 20 ns to 60 ns of every period, so each run starts in precharge."""
     high = [(clock.QUARTER + clock.CLK_RISE, 0.0), (clock.QUARTER + clock.CLK_RISE + EDGE, 1.0),
             (clock.QUARTER + clock.CLK_FALL, 1.0), (clock.QUARTER + clock.CLK_FALL + EDGE, 0.0)]
-    return clock.pwl(clock._wrap(high), [vdd] * periods)
+    return clock.pwl(clock.wrap(high), [vdd] * periods)
 
 
 def on_vdd(subject, vdd, context=False):
@@ -162,7 +156,7 @@ def on_vdd(subject, vdd, context=False):
     if style == "kit":
         # every kit cell here has the ports of its output, A, B, VDD and VSS in that order
         instances = []
-        for cell, _, net in KIT[subject]:
+        for cell, net in KIT[subject]:
             instances += [f"X{cell} {net} A B VDD VSS {cell}", f"C{net} {net} 0 {LOAD}p"]
     else:
         sources["CLK"] = _clock(len(order), vdd)
@@ -183,7 +177,7 @@ def on_vdd(subject, vdd, context=False):
     if style == "sabl":
         delays = [("CLK", 0.5, _rising(subject, states[name]), begin + 2 * clock.QUARTER)
                   for name, (begin, _) in zip(order[1:], windows)]
-    return Run(subject, style, order, sources, {"VDD": ("VDD", "VVDD")}, extra, instances, windows, delays,
+    return Run(subject, order, sources, {"VDD": ("VDD", "VVDD")}, extra, instances, windows, delays,
                windows[-1][1] + clock.QUARTER)
 
 
@@ -309,7 +303,7 @@ def resolved(figures, name):
 
 
 def netlists_for(subject, extracted):
-    cells = [cell for cell, _, _ in KIT[subject]] if subject in KIT else [subject]
+    cells = [cell for cell, _ in KIT[subject]] if subject in KIT else [subject]
     paths = [Path(extracted).resolve() / f"{cell}.spice" for cell in cells]
     for path in paths:
         if not path.is_file():
