@@ -14,18 +14,27 @@ same code as one bench per cell and corner (``study_CELL``).
 Stimulus and windows
 --------------------
 
-====================  ==========================================  ===================================
-Cell                  Supplies and inputs                         Window of a transition (80 ns)
-====================  ==========================================  ===================================
-spgal_and2,           PC of phase 1 from ``quflat.clock``, inputs  from the PC rise
-cpo_spgal_and2        as phase-0 trapezoids, DIS in the idle
-                      quarter of phase 1
-sabl_and2, sabl_xor2  VDD and CLK (high from 20 to 60 ns of each  from the CLK fall that launches the
-                      period), inputs changing 10 ns after CLK    inputs, so precharge then evaluate
-                      falls, 0.1 ns edges
-saff                  as the SABL cells, D and D_N as the inputs  as the SABL cells
-kit cells             VDD, inputs A and B launched as above        as the SABL cells
-====================  ==========================================  ===================================
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Cell
+     - Supplies and inputs
+     - Window of a transition (80 ns)
+   * - spgal_and2, cpo_spgal_and2
+     - PC of phase 1 from ``quflat.clock``, inputs as phase-0 trapezoids, DIS
+       in the idle quarter of phase 1
+     - from the PC rise
+   * - sabl_and2, sabl_xor2
+     - VDD and CLK (high from 20 to 60 ns of each period), inputs changing
+       10 ns after CLK falls, 0.1 ns edges
+     - from the CLK fall that launches the inputs, so precharge then evaluate
+   * - saff
+     - as the SABL cells, with D and D_N as the inputs
+     - as the SABL cells
+   * - kit cells
+     - VDD, inputs A and B launched as above
+     - as the SABL cells
 
 Each output carries 4 fF in every row that compares cells. The in-context row
 instead drives the A pair of a second copy of the same cell with Y and Y_N, and
@@ -109,6 +118,48 @@ stretch rows, and CI prints this table after its run.
    | kit_and2 | slow_1p08V_125C | 114.18 | 100.00 | 137.48 | 125.80 | 4.696 | 4.696 | n/a | 404.54 / 459.56 / n/a | n/a |
    | kit_xor2 | typ_1p20V_25C | 118.53 | 100.00 | 120.71 | 91.53 | 5.239 | 5.239 | n/a | 297.31 / 314.87 / n/a | n/a |
    | kit_xor2 | slow_1p08V_125C | 114.68 | 100.00 | 114.98 | 92.81 | 4.350 | 4.350 | n/a | 280.08 / 350.34 / n/a | n/a |
+
+The noise floors, and the mean energy into each evaluated state, come from the
+``signoff run`` of the same commit (``python -m quflat study table`` reads
+them from its bench folders), and its spread figures equal those above.
+
+::
+
+   | Cell | Corner | NED floor % | NCD floor % | NSD_E floor % | NSD_I floor % | Memory floors E / I / delay % |
+   |---|---|---|---|---|---|---|
+   | spgal_and2 | typ_1p20V_25C | 0.0011 | 0.0176 | 0.0006 | 0.0094 | 0.001 / 0.019 / 0.010 |
+   | spgal_and2 | slow_1p08V_125C | 0.0005 | 0.0129 | 0.0003 | 0.0069 | 0.001 / 0.014 / 0.002 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 0.0074 | 0.0180 | 0.0047 | 0.0100 | 0.009 / 0.020 / 0.006 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 0.0047 | 0.0182 | 0.0030 | 0.0101 | 0.006 / 0.020 / 0.002 |
+   | sabl_and2 | typ_1p20V_25C | 0.0543 | 1.8872 | 0.0274 | 0.9566 | 0.055 / 1.913 / 0.065 |
+   | sabl_and2 | slow_1p08V_125C | 0.0435 | 2.2330 | 0.0220 | 1.1427 | 0.044 / 2.285 / 0.083 |
+   | sabl_xor2 | typ_1p20V_25C | 0.0500 | 1.5249 | 0.0254 | 0.7773 | 0.051 / 1.555 / 0.051 |
+   | sabl_xor2 | slow_1p08V_125C | 0.0422 | 1.5494 | 0.0214 | 0.7833 | 0.043 / 1.567 / 0.054 |
+   | saff | typ_1p20V_25C | 0.0682 | 0.5330 | 0.0461 | 0.3435 | 0.092 / 0.687 / n/a |
+   | saff | slow_1p08V_125C | 0.0649 | 0.6771 | 0.0438 | 0.3938 | 0.088 / 0.788 / n/a |
+   | kit_and2 | typ_1p20V_25C | 0.0560 | 0.6802 | 0.1106 | 1.3534 | 0.221 / 2.707 / n/a |
+   | kit_and2 | slow_1p08V_125C | 0.0540 | 0.5579 | 0.1040 | 1.2820 | 0.208 / 2.564 / n/a |
+   | kit_xor2 | typ_1p20V_25C | 0.1176 | 0.8988 | 0.1750 | 1.4151 | 0.350 / 2.830 / n/a |
+   | kit_xor2 | slow_1p08V_125C | 0.1080 | 1.9277 | 0.1522 | 3.3767 | 0.304 / 6.753 / n/a |
+
+::
+
+   | Cell | Corner | Energy into each state, fJ |
+   |---|---|---|
+   | spgal_and2 | typ_1p20V_25C | 00: 4.128, 01: 5.413, 10: 5.068, 11: 3.553 |
+   | spgal_and2 | slow_1p08V_125C | 00: 3.875, 01: 4.979, 10: 4.696, 11: 3.424 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 00: 5.457, 01: 6.039, 10: 6.931, 11: 3.332 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 00: 5.074, 01: 5.623, 10: 6.372, 11: 3.204 |
+   | sabl_and2 | typ_1p20V_25C | 00: 26.459, 01: 26.445, 10: 26.491, 11: 25.873 |
+   | sabl_and2 | slow_1p08V_125C | 00: 21.598, 01: 21.572, 10: 21.626, 11: 21.123 |
+   | sabl_xor2 | typ_1p20V_25C | 00: 26.876, 01: 26.480, 10: 26.627, 11: 26.939 |
+   | sabl_xor2 | slow_1p08V_125C | 00: 21.860, 01: 21.555, 10: 21.668, 11: 21.909 |
+   | saff | typ_1p20V_25C | 0: 36.294, 1: 33.099 |
+   | saff | slow_1p08V_125C | 0: 29.365, 1: 26.771 |
+   | kit_and2 | typ_1p20V_25C | 00: 7.506, 01: 3.916, 10: 4.893, 11: 6.172 |
+   | kit_and2 | slow_1p08V_125C | 00: 6.095, 01: 3.254, 10: 4.051, 11: 5.386 |
+   | kit_xor2 | typ_1p20V_25C | 00: 9.309, 01: 6.891, 10: 5.621, 11: -0.865 |
+   | kit_xor2 | slow_1p08V_125C | 00: 7.419, 01: 5.661, 10: 4.673, 11: -0.353 |
 
 The short paper's figures are for a whole GF(2^4) multiplier at 0.18 um and
 1.8 V, so they are a comparison, never a pass mark.
