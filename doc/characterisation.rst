@@ -119,15 +119,28 @@ passes when the output is above 90% of VDD at the end of the hold quarter and
 the other output has stayed below 10% since PC began to rise, because a
 receiver would take a glitch on the other rail for data.
 
-``signoff`` times the PC arcs at the end of its own sequence of cycles, so
-the charge that earlier cycles leave on the inner nodes and on the rails enters
-its figures. The PC to Y_N arc of spgal_and2 in state 01 moves from 1334 to
-1527 ps with the state of the cycle before (typical corner,
-``benches/pc_history.py``), so no single table fits every history. Our tables
-start from the operating point with DIS low, and where they differ from the
-arcs check by more than 5% the items stand in ``signoff/pending`` with a
-'tool:' reason. The bench pc_arcs holds every PC arc table against a ``.meas``
-simulation from the same start.
+Each PC arc starts as in the four-phase clock. The inputs are set while DIS is
+high, DIS falls over 1 ns, and PC starts to rise 2 ns later. When DIS falls it
+leaves the low outputs some 40 mV below VSS, which slows the arc by several
+percent against a start with DIS long low. The tables first started with DIS
+long low, and ten PC-arc items of the arcs check then differed from them by
+5.6 to 9.2%. They stood in ``signoff/pending`` under a 'tool:' reason that
+blamed the charge that earlier cycles of the check's own sequence leave on
+the inner nodes. That reason was wrong. With the start of the four-phase
+clock, every arcs item passes (178 of 178 in ``signoff run --only
+logic,liberty,arcs,rebuilt`` after ``make views`` of that change), with the
+sign-off vectors that apply the inputs while DIS is high and also with the
+earlier ones that apply them as DIS falls. The
+bench pc_arcs holds every PC arc table against a ``.meas`` simulation from the
+same start.
+
+spgal_and2 does keep charge on its inner nodes when DIS falls before the new
+inputs rise. ``benches/pc_history.py`` does that, and there the PC to Y_N
+delay of state 01 moves from 1334 to 1527 ps with the state of the cycle before
+(typical corner). In the four-phase clock DIS falls while the inputs of the
+next cycle are already up, so it also empties the inner nodes that those
+inputs join to the outputs, and the cell study finds no memory within its
+floor (``doc/study.rst``).
 
 The DIS clear arc cannot be taken between 50% points, because the output holds
 only the residual when DIS rises. Its delay runs from DIS at 50% to the output

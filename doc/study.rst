@@ -191,10 +191,11 @@ of the adiabatic cells. ``make mismatch`` runs 30 samples of each.
 
 The adiabatic cells show no memory at all in this sequence. The energy, the
 peak current and the PC-to-output delay of a transition into a state are the
-same, within the floor, whatever the state before, because DIS empties the
-outputs in every idle quarter and the inputs are low then. The 14% delay
-memory that ``benches/pc_history.py`` found for spgal_and2 does not appear in
-the operating sequence of this study. The SABL cells keep about 2% of energy
+same, within the floor, whatever the state before. DIS falls while the inputs
+of the next cycle are already rising, so it empties the outputs and every
+inner node that those inputs join to them. The 14% delay memory that
+``benches/pc_history.py`` finds for spgal_and2 needs DIS to fall before the
+new inputs rise, which the four-phase clock never does. The SABL cells keep about 2% of energy
 memory and up to 1.5% of delay memory (sabl_and2 at the slow corner stays
 below its floor). saff and the kit cells have large
 memory figures by construction, because a static cell spends energy on a

@@ -138,7 +138,7 @@ def data_arcs(env, cell):
 # adiabatic cells
 def pc_arcs(env, cell):
     """The power clock's rising arcs, delay and transition at the middle ramp and two loads, against the
-    Liberty tables, from the operating point with DIS low as the characteriser starts them."""
+    Liberty tables, started as the characteriser starts them (characterise.edge_levels)."""
     timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     slew = ch.PC_SLEWS[MIDDLE]
@@ -146,14 +146,13 @@ def pc_arcs(env, cell):
     for arc in (a for a in timing.arcs if a.kind == "edge"):
         for column in (MIDDLE, len(ch.LOADS) - 1):
             load = ch.LOADS[column]
-            levels = dict(arc.state, DIS=0)
-            levels["PC"] = ch._power_clock(slew, vdd)
+            levels = ch.edge_levels(timing, arc.state, slew, vdd)
             name = "".join(str(arc.state[pin]) for pin in ("A", "B")) + f"_{column}"
             low, high = vdd * ch.SLEW_LOW / 100, vdd * ch.SLEW_HIGH / 100
             found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} PC arc, state {name}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                              _sources(timing, levels, vdd, load, arc.output) +
-                             [f".tran {ch.SLOW_STEP_PS}p {ch.PC_START + slew / ch.RAMP + 5}n 0 {ch.SLOW_STEP_PS}p"],
+                             [f".tran {ch.SLOW_STEP_PS}p {ch.EDGE_START + slew / ch.RAMP + 5}n 0 {ch.SLOW_STEP_PS}p"],
                              [f"meas tran delay trig v(PC) val={vdd / 2} rise=1 targ v({arc.output}) val={vdd / 2} rise=1",
                               f"meas tran transition trig v({arc.output}) val={low} rise=1 "
                               f"targ v({arc.output}) val={high} rise=1"],

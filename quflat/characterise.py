@@ -265,34 +265,44 @@ DATA_EDGE = 0.1                    # ns, full data edge of the setup and hold ru
 GOOD, BAD = 0.9, 0.1               # shares of VDD: a stored output above GOOD, the other one below BAD
 
 
-def _power_clock(slew, vdd, fall=False):
-    """The power clock from PC_START: a rise of slew/RAMP, then high, then optionally the fall quarter."""
+def _power_clock(slew, vdd, fall=False, start=PC_START):
+    """The power clock from `start`: a rise of slew/RAMP, then high, then optionally the fall quarter."""
     rise = slew / RAMP
-    points = [(0, 0), (PC_START, 0), (PC_START + rise, vdd)]
+    points = [(0, 0), (start, 0), (start + rise, vdd)]
     if fall:
-        high_end = PC_START + rise + clock.QUARTER
+        high_end = start + rise + clock.QUARTER
         points += [(high_end, vdd), (high_end + clock.QUARTER, 0)]
     return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")"
 
 
+EDGE_START = 4.0                                            # PC of the edge arcs, after DIS has fallen
+DIS_LEAD = clock.PERIOD - clock.DIS_FALL - clock.DIS_EDGE   # ns from the end of DIS to the rise of PC
+
+
+def edge_levels(timing, state, slew, vdd):
+    """The inputs set while DIS is high, and DIS falling DIS_LEAD before PC rises, as in the four-phase
+    clock. DIS leaves the low outputs some 40 mV below VSS when it falls, which slows the arc by
+    several percent against a start with DIS long low."""
+    fall = EDGE_START - DIS_LEAD - clock.DIS_EDGE
+    levels = dict(state)
+    levels[timing.discharge] = f"PWL(0 {vdd:.4f} {fall:.4f}n {vdd:.4f} {fall + clock.DIS_EDGE:.4f}n 0)"
+    levels[timing.clock] = _power_clock(slew, vdd, start=EDGE_START)
+    return levels
+
+
 def _edge_arc(timing, arc, corner, netlist, slew, load, folder):
-    """The power clock's rising arc, from the operating point with DIS low and the inputs set. In
-    operation DIS falls just before PC rises and leaves the low rails some 40 mV below VSS, which
-    slows the arc by several percent, and charge left on inner nodes by earlier cycles moves it
-    too; a table holds neither (doc/characterisation.rst)."""
+    """The power clock's rising arc, started as in operation (edge_levels)."""
     vdd = corner["vdd"]
-    levels = dict(arc.state)
-    levels[timing.discharge] = 0
-    levels[timing.clock] = _power_clock(slew, vdd)
+    levels = edge_levels(timing, arc.state, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
-    stop = PC_START + slew / RAMP + 5.0
+    stop = EDGE_START + slew / RAMP + 5.0
     names = [f"v({timing.clock})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
                 step=SLOW_STEP_PS)
     wave = run_deck(folder, text, names)
     time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    rise, _ = measure.delay(time, source, target, vdd, True, True, after=PC_START * 1e-9)
-    rise_slew = measure.slew(time, target, vdd, True, PC_START * 1e-9, SLEW_LOW, SLEW_HIGH)
+    rise, _ = measure.delay(time, source, target, vdd, True, True, after=EDGE_START * 1e-9)
+    rise_slew = measure.slew(time, target, vdd, True, EDGE_START * 1e-9, SLEW_LOW, SLEW_HIGH)
     return {"cell_rise": rise, "rise_transition": rise_slew}
 
 

@@ -388,7 +388,8 @@ def arc_ramps(kind, arc, slew, folder):
         return {"CLK": expect((0.5 + short / 2, 0.02, True), (0.5 + short + 8 + short / 2, 0.02, False)),
                 arc.related: expect((2 + full / 2, slew, True))}
     if kind == "edge":
-        return {"PC": expect((2 + full / 2, slew, True))}
+        # DIS falls over 1 ns from 1 ns, and PC starts 2 ns later, as in the four-phase clock
+        return {"DIS": expect((1.5, 0.6, False)), "PC": expect((4 + full / 2, slew, True))}
     if kind == "clear":
         # DIS empties the cell from 1 to 1.5 ns, PC ramps over 20 ns from 2 ns, DIS rises 2 ns after PC is low
         return {"DIS": expect((1.25, 0.3, False), (64 + full / 2, slew, True)),
@@ -448,7 +449,7 @@ def test_arc_runs_step_finely_and_end_after_the_last_edge(arcs, kind):
     for run in arcs(kind):
         full = ch.TEMPLATES[kind][run.slew] / 0.6
         # the end of the last input ramp, and the time allowed after it
-        stop = {"clock": 1 + full + 4 + full + 4, "data": 2 + full + 4, "edge": 2 + full + 5,
+        stop = {"clock": 1 + full + 4 + full + 4, "data": 2 + full + 4, "edge": 4 + full + 5,
                 "clear": 64 + full + 3, "flop": 5 + full + 2}[kind]
         step = 20 if kind in ("edge", "clear") else 5
         for deck in run.decks:
@@ -489,10 +490,13 @@ def test_flop_capacitance_holds_the_other_rail_opposite(tmp_path, monkeypatch):
     assert held == [{"D_N": VDD, "CLK": 0.0}, {"D": 0.0, "CLK": 0.0}, {"D": 0.0, "D_N": VDD}]
 
 
-def test_dis_is_held_low_through_the_pc_arcs(arcs, benches):
+def test_dis_has_fallen_two_nanoseconds_before_the_pc_arcs(arcs, benches):
     decks = [deck for run in arcs("edge") for deck in run.decks] + benches("pc_arcs")
     for deck in decks:
-        assert deck.wave("DIS") == [(0.0, 0.0)], deck.folder
+        dis, pc = deck.wave("DIS"), deck.wave("PC")
+        start = first_rise(pc).start
+        assert dis[0][1] == pytest.approx(VDD), deck.folder
+        assert dis[-1][1] == 0.0 and start - dis[-1][0] == pytest.approx(2 * NS, abs=LOOSE), deck.folder
 
 
 def test_runs_from_empty_outputs_start_with_dis_high(arcs, bisections, benches):
@@ -563,7 +567,7 @@ def bench_ramps(name, deck):
         return {"CLK": expect((0.5 + short / 2, 0.02, True), (0.5 + short + 8 + short / 2, 0.02, False)),
                 deck.title.split()[1]: expect((2 + middle / 2, 0.08, True))}
     if name == "pc_arcs":
-        return {"PC": expect((12, 12, True))}
+        return {"DIS": expect((1.5, 0.6, False)), "PC": expect((14, 12, True))}
     if name == "discharge":
         # DIS rises over 1 ns (0.6 ns from 20% to 80%) 2 ns after the PC cycle ends at 62 ns
         return {"DIS": expect((1.25, 0.3, False), (64.5, 0.6, True)), "PC": expect((12, 12, True), (52, 12, False))}
@@ -574,8 +578,8 @@ def bench_ramps(name, deck):
 def test_bench_ramps_have_the_middle_slew_at_their_edge_times(benches, name):
     decks = benches(name)
     assert decks
-    # PC rises over 20 ns from 2 ns in pc_arcs, and DIS rises over 1 ns from 64 ns in discharge
-    stop = {"asymmetry": 8, "data_arcs": 7, "pc_arcs": 27, "discharge": 68, "constraints": 42}[name]
+    # PC rises over 20 ns from 4 ns in pc_arcs, and DIS rises over 1 ns from 64 ns in discharge
+    stop = {"asymmetry": 8, "data_arcs": 7, "pc_arcs": 29, "discharge": 68, "constraints": 42}[name]
     step = 20 if name in ("pc_arcs", "discharge", "constraints") else 5
     for deck in decks:
         assert transient(deck) == (step, pytest.approx(stop), True), deck.folder

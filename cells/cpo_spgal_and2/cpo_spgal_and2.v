@@ -19,11 +19,11 @@ module cpo_spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3858, 1.3858);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4081, 1.4081);
     (posedge DIS => (Y -: 1'b0)) = (0.1321, 0.1321);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4979, 1.4979);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6115, 1.6115);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6549, 1.6549);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5899, 1.5899);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.7420, 1.7420);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.7845, 1.7845);
     (posedge DIS => (Y_N -: 1'b0)) = (0.0683, 0.0683);
     $setuphold(posedge PC, A, -1.8125, 1.1875);
     $setuphold(posedge PC, A_N, 2.1875, 1.3750);

@@ -19,11 +19,11 @@ module spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.3685, 1.3685);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4221, 1.4221);
     (posedge DIS => (Y -: 1'b0)) = (0.1412, 0.1412);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.3479, 1.3479);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4693, 1.4693);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4309, 1.4309);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4145, 1.4145);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6039, 1.6039);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5709, 1.5709);
     (posedge DIS => (Y_N -: 1'b0)) = (0.1438, 0.1438);
     $setuphold(posedge PC, A, -0.4375, 1.1250);
     $setuphold(posedge PC, A_N, 1.4375, 1.0625);
