@@ -147,15 +147,15 @@ only the residual when DIS rises. Its delay runs from DIS at 50% to the output
 at half its residual, and its transition from 80% to 20% of the residual. A
 comment in the Liberty file says so.
 
-Figures of spgal_and2 at the middle table point, from ``make lib`` of the commit that routed the library block:
+Figures of spgal_and2 at the middle table point, from ``make views`` of the commit that started the PC arcs as in the four-phase clock:
 
 ====================  ========  ==============  ===============
 Arc                   State     typ_1p20V_25C   slow_1p08V_125C
 ====================  ========  ==============  ===============
-PC to Y rise          11        1368 ps         2171 ps
-PC to Y_N rise        00        1348 ps         2108 ps
-PC to Y_N rise        01        1469 ps         2350 ps
-PC to Y_N rise        10        1431 ps         2305 ps
+PC to Y rise          11        1422 ps         2284 ps
+PC to Y_N rise        00        1415 ps         2275 ps
+PC to Y_N rise        01        1604 ps         2491 ps
+PC to Y_N rise        10        1571 ps         2454 ps
 DIS to Y clear        11        141 ps          216 ps
 ====================  ========  ==============  ===============
 
