@@ -279,8 +279,9 @@ stands in ``signoff/pending`` until it lands.
        and reads the wiring of Y and Y_N per net from the extracted netlist.
        Where the topology of spgal_and2 itself sets the imbalance, the miss is
        listed with its reason and the topology is left alone.
-     - The spec rows of the balance bench, which comes with the balanced
-       rail pairs of the new cpo_spgal_and2.
+     - The spec rows of the balance bench (``balance_CELL``). The bench is
+       in, and every row that misses 5% stands in ``signoff/pending`` with
+       its figures until the layouts are balanced.
    * - R13
      - A command bench runs once for each corner and sample, so 30 mismatch
        samples add about 30 CPU minutes (15 minutes on two cores) to a plan of

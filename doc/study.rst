@@ -200,3 +200,35 @@ memory and up to 1.5% of delay memory (sabl_and2 at the slow corner stays
 below its floor). saff and the kit cells have large
 memory figures by construction, because a static cell spends energy on a
 change of state, not on the state.
+
+Rail-pair balance
+-----------------
+
+A driver whose two rails see unequal pins pays for the heavier one only when
+it carries the data, so an unbalanced pair becomes the driver's
+data-dependent energy. ``python -m quflat balance CELL`` (the bench
+``balance_CELL`` of ``signoff run``) runs the same stimulus as the cell study
+and integrates the current of each input rail's source while the rail rises
+and holds: for the adiabatic cells from the start of its phase-0 rise to the
+end of PC1's rise, for the others from the launch of a rising rail to the end
+of the window. It takes the mean over the transitions in which the rail
+rises, for each level of the other pair, and the worst difference of the two
+rails of a pair, in % of the larger. The outputs are compared by the sum of
+the capacitors on Y and on Y_N (Q and Q_N) in the extracted netlist. The
+specification holds both within 5% at the typical corner, and the slow corner
+is printed.
+
+The figures below come from ``signoff run --only spec,goals`` of the commit
+that brought the bench, at the typical corner. Only the two rail pairs of
+sabl_xor2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
+Every miss stands in ``signoff/pending`` with its figures.
+
+==============  ========  ========  ====================
+Cell            A pair    B pair    Outputs (wiring)
+==============  ========  ========  ====================
+spgal_and2      35.1%     16.4%     12.1% (4.01/3.52 fF)
+cpo_spgal_and2  25.9%     16.7%     22.2% (4.72/3.67 fF)
+sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
+sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
+saff            27.6%     none      25.8% (3.26/2.42 fF)
+==============  ========  ========  ====================

@@ -31,6 +31,8 @@ def main(argv=None):
                                   "mismatch: one mismatch sample as signoff runs it; "
                                   "table: the table of the last signoff run")
     cells_study.add_argument("names", nargs="*")
+    pairs = commands.add_parser("balance", help="rail-pair balance of one cell, as signoff runs it")
+    pairs.add_argument("cell")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
@@ -68,6 +70,14 @@ def main(argv=None):
         return _paths(args, start)
     if args.command == "study":
         return _study(args, start)
+    if args.command == "balance":
+        from . import balance
+        try:
+            balance.bench(args.cell)
+        except (balance.BalanceError, tech.KitError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "bench":
         from . import bench as benches
         try:

@@ -181,7 +181,7 @@ def on_vdd(subject, vdd, context=False):
                windows[-1][1] + clock.QUARTER)
 
 
-def deck(run, header, netlists, vdd, tight=False):
+def deck(run, header, netlists, vdd, tight=False, probes=()):
     """The deck of one run. The study's own energy is the voltage of a 1 pF integrator that the supplies'
     power charges, read at every window edge, a second way beside quflat.spread's trapezoid."""
     lines = [f"* cell study of {run.subject}", f".include {header}"]
@@ -204,7 +204,7 @@ def deck(run, header, netlists, vdd, tight=False):
     for number, (trigger, share, target, start) in enumerate(run.delays):
         lines.append(f"meas tran d{number} trig v({trigger}) val={share * vdd:.4f} td={start:.4f}n rise=1 "
                      f"targ v({target}) val={share * vdd:.4f} td={start:.4f}n rise=1")
-    columns = [f"v({net}) i({source})" for net, source in {**run.supplies, **run.extra}.values()]
+    columns = [f"v({net}) i({source})" for net, source in {**run.supplies, **run.extra}.values()] + list(probes)
     # 16 digits: the steps at PWL corners of a tight run are shorter than the default digits resolve
     lines += ["set numdgt=15", "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(columns)}",
               ".endc", ".end", ""]

@@ -46,7 +46,7 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the library block |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
