@@ -289,6 +289,8 @@ def summary(normal, tight, context=None):
         delays = [entry["delay"] for entry in normal]
         figures["memory_delay_pct"] = spread.memory([k + (d,) for k, d in zip(keyed, delays)])
         figures["memory_delay_floor_pct"] = 2 * floor(normal, tight, "delay") / (sum(delays) / len(delays)) * 100
+        # what the delay memory can be at most: the figure where it is resolved, else ten times its floor
+        figures["memory_delay_bound_pct"] = max(figures["memory_delay_pct"], RESOLVED * figures["memory_delay_floor_pct"])
     if context:
         energies = [entry["energy"] for entry in context]
         figures["context_ned_pct"] = spread.ned(energies)

@@ -119,6 +119,7 @@ def test_summary_against_a_hand_calculation():
     assert figures["energy_0_fj"] == pytest.approx(2.0) and figures["energy_1_fj"] == pytest.approx(4.0)
     # into 1: 1.0 and 1.2 ns against a mean of 1.075 ns
     assert figures["memory_delay_pct"] == pytest.approx(0.2 / 1.075 * 100)
+    assert figures["memory_delay_bound_pct"] == pytest.approx(0.2 / 1.075 * 100)
     assert figures["extra_energy_fj"] == pytest.approx(0.1)
 
 
@@ -243,3 +244,12 @@ def test_the_table_of_a_signoff_run_keeps_the_order_of_cells_and_corners(tmp_pat
         (folder / "study.json").write_text(json.dumps({"subject": subject, "corner": corner, "figures": {}}))
     assert list(study.collected(tmp_path)) == [("spgal_and2", "typ_1p20V_25C"), ("spgal_and2", "slow_1p08V_125C"),
                                                ("saff", "slow_1p08V_125C")]
+
+
+def test_an_unresolved_delay_memory_is_bounded_by_ten_times_its_floor():
+    # every delay into a state is equal, and the tight run moves one by 1 ps of a 1 ns mean
+    normal = transitions([2e-15] * 4, [1e-5] * 4, [1e-9] * 4)
+    tight = transitions([2e-15] * 4, [1e-5] * 4, [1.001e-9, 1e-9, 1e-9, 1e-9])
+    figures = study.summary(normal, tight)
+    assert figures["memory_delay_pct"] == 0.0
+    assert figures["memory_delay_bound_pct"] == pytest.approx(10 * 2 * 0.1)
