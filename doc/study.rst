@@ -189,6 +189,11 @@ sabl_xor2, against 16.3%, 24.4%, 1.21% and 1.14% without mismatch. The balance
 of the SABL cells holds with real devices, and mismatch does not close the gap
 of the adiabatic cells. ``make mismatch`` runs 30 samples of each.
 
+cpo_spgal_and2 must keep its PC-to-output delay memory within 5%, so that
+one Liberty table fits every history. A memory below its floor prints no
+figure, so the binding row takes the figure where it is resolved and ten
+times its floor where it is not (``memory_delay_bound_pct``).
+
 The adiabatic cells show no memory at all in this sequence. The energy, the
 peak current and the PC-to-output delay of a transition into a state are the
 same, within the floor, whatever the state before. DIS falls while the inputs
