@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, measure, spice, study
+from . import clock, measure, study
 
 LIMIT = 5.0                        # % between the two rails of a pair
 
@@ -102,19 +102,16 @@ def pair_figures(charges):
 
 def measure_cell(cell, corner, header, netlist, folder):
     vdd = float(corner["vdd"])
-    make = study.adiabatic if cell in study.ADIABATIC else study.on_vdd
-    run = make(cell, vdd)
+    run = study.stimulus(cell, vdd)
     run.delays = []
     states = study._states(cell)
-    pins = list(next(iter(states.values())))
-    probes = [f"i(v{pin})" for pin in pins]
-    text = study.deck(run, header, [netlist], vdd, probes=probes)
-    status, output = spice.run(folder, text)
-    if status != 0 or re.search(r"\berror\b", output, re.I):
-        raise BalanceError(f"ngspice failed in {folder}, see {Path(folder) / 'ngspice.out'}")
+    probes = [f"i(v{pin})".lower() for pin in next(iter(states.values()))]
     names = [item.lower() for net, source in {**run.supplies, **run.extra}.values()
              for item in (f"v({net})", f"i({source})")]
-    wave = measure.read_wrdata(Path(folder) / "wave.txt", names + [probe.lower() for probe in probes])
+    try:
+        wave = ch.run_deck(folder, study.deck(run, header, [netlist], vdd, probes=probes), names + probes)
+    except (ch.CharacteriseError, measure.MeasureError) as error:
+        raise BalanceError(str(error)) from None
     charges = rail_charges(run, wave, states, cell in study.ADIABATIC)
     figures = pair_figures(charges)
     for (pin, level), value in sorted(charges.items()):

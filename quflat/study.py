@@ -181,6 +181,11 @@ def on_vdd(subject, vdd, context=False):
                windows[-1][1] + clock.QUARTER)
 
 
+def stimulus(subject, vdd, context=False):
+    """The run of a subject: on the power clock for the adiabatic cells, on VDD for the others."""
+    return (adiabatic if subject in ADIABATIC else on_vdd)(subject, vdd, context=context)
+
+
 def deck(run, header, netlists, vdd, tight=False, probes=()):
     """The deck of one run. The study's own energy is the voltage of a 1 pF integrator that the supplies'
     power charges, read at every window edge, a second way beside quflat.spread's trapezoid."""
@@ -316,13 +321,12 @@ def netlists_for(subject, extracted):
 def run_subject(subject, corner, header, netlists, folder):
     """Normal, tight and, for the dual-rail gates, in-context runs of one subject at one corner."""
     vdd = float(corner["vdd"])
-    make = adiabatic if subject in ADIABATIC else on_vdd
     folder = Path(folder)
-    normal = simulate(make(subject, vdd), header, netlists, vdd, folder / "normal")
-    tight = simulate(make(subject, vdd), header, netlists, vdd, folder / "tight", tight=True)
+    normal = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "normal")
+    tight = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "tight", tight=True)
     context = None
     if subject in ADIABATIC + SABL:
-        context = simulate(make(subject, vdd, context=True), header, netlists, vdd, folder / "context")
+        context = simulate(stimulus(subject, vdd, context=True), header, netlists, vdd, folder / "context")
     return summary(normal, tight, context)
 
 
@@ -377,8 +381,7 @@ def mismatch(subject):
     """NSD_E and NED of one mismatch sample: the header that signoff gives carries its seed."""
     corner, header, netlists, folder = _signoff(subject)
     vdd = float(corner["vdd"])
-    make = adiabatic if subject in ADIABATIC else on_vdd
-    transitions = simulate(make(subject, vdd), header, netlists, vdd, folder / "sample")
+    transitions = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "sample")
     energies = [entry["energy"] for entry in transitions]
     figures = {"nsd_e_pct": spread.nsd(energies), "ned_pct": spread.ned(energies)}
     for name, value in figures.items():
