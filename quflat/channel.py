@@ -3,6 +3,12 @@
 Source and drain columns rise on Metal2 and gates rise in GatPoly to Metal1
 tracks, so the two kinds of riser never meet. Each net gets one track; a net
 whose only members stand above one another is joined by a single riser.
+
+A net of NMOS diffusion only may instead run as a Metal2 bus at one of two
+levels above the channel's middle: its risers climb straight to it, and no
+other net's Metal2 may come within the Metal2 space of the bus or its risers,
+so nets under a bus keep to the lower tracks there. A bus frees a Metal1 track
+where the row needs more than six; the LEF blocks its Metal2.
 """
 
 from dataclasses import dataclass, field
@@ -37,6 +43,8 @@ ACCESS_REACH = 355               # Metal2 that far above or below a pin's centre
 ACCESS_WINDOW = 480              # one Metal2 pitch, so that some track lands in the window
 ACCESS_EDGE = 250                # via centres this far inside the cell, clear of a neighbour's Metal2
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
+BUS_HALF = 100
+BUS_LEVELS = (PIN_TOP - 200, PIN_TOP - 610)   # a bus under the top one ends its risers 0.21 um below it
 
 
 def column(index):
@@ -94,6 +102,8 @@ class Plan:
     up_pins: list = field(default_factory=list)     # PMOS diffusion nets that leave upwards as a Metal2 pin
     metal2_pins: list = field(default_factory=list) # nets whose pin is a Metal2 strip rising from their trunk
     forced: dict = field(default_factory=dict)      # net -> track
+    buses: list = field(default_factory=list)       # NMOS diffusion nets joined by a Metal2 bus above the channel
+    reach: dict = field(default_factory=dict)       # net -> (first, last) column that its trunk spans at least
 
 
 def _chain_columns(chains, start):
@@ -150,6 +160,19 @@ def _cut(intervals, low, high):
     return result
 
 
+def _bus_extent(plan, net, xs):
+    """Left and right edge of a bus's run: its risers, or the columns that plan.reach names."""
+    first, last = plan.reach.get(net, (None, None))
+    left = min(xs[0], column(first)) if first is not None else xs[0]
+    right = max(xs[-1], column(last)) if last is not None else xs[-1]
+    return left - 100, right + 100
+
+
+def _near(a, b, space):
+    """Whether two rectangles of different nets come closer than space."""
+    return a[0] < b[2] + space and b[0] < a[2] + space and a[1] < b[3] + space and b[1] < a[3] + space
+
+
 def _needs_trunk(members, ports, net):
     if net in ports:
         return True
@@ -201,25 +224,39 @@ def route(plan):
         columns = [c for c in range(0, last + 1) if c not in taken and c not in up_columns]
         candidates[net] = sorted(columns, key=lambda c: (abs(c - centre), c))[:STRAP_CANDIDATES]
 
+    for net in plan.buses:
+        if net not in nets or any(t.row != "n" or t.kind != "diffusion" for t in nets[net]):
+            raise LayoutError(f"{plan.name}: {net} must be NMOS diffusion only to run as a Metal2 bus")
+        if net in plan.ports or net in strap_row or net in plan.up_pins:
+            raise LayoutError(f"{plan.name}: {net} is a pin and cannot run as a Metal2 bus")
     routed = [net for net in nets if net not in plan.up_pins and
-              (net in strap_row or _needs_trunk(nets[net], plan.ports, net))]
+              (net in strap_row or net in plan.buses or _needs_trunk(nets[net], plan.ports, net))]
     straps = {}
 
     def members(net):
         return nets[net] + ([straps[net]] if net in straps else [])
 
     def span(net):
-        return _span(members(net), net in plan.ports and net not in plan.metal2_pins)
+        left, right = _span(members(net), net in plan.ports and net not in plan.metal2_pins)
+        if net in plan.reach:
+            first, last_column = plan.reach[net]
+            left, right = min(left, column(first) - VIA_HALF), max(right, column(last_column) + VIA_HALF)
+        return left, right
 
     routed.sort(key=lambda net: (net not in strap_row, -(span(net)[1] - span(net)[0])))
 
-    def allowed(net, track):
-        left, right = span(net)
-        if net in plan.forced and plan.forced[net] != track:
-            return False
+    def clear(track, left, right):
+        """Whether a trunk from left to right on this track keeps clear of the PMOS row and the ties."""
         if track >= under and pmos and right > pmos_left and left < pmos_right:
             return False
-        if track == len(ys) - 1 and any(left - 350 < x < right + 350 for x in tie_columns):
+        return not (track == len(ys) - 1 and any(left - 350 < x < right + 350 for x in tie_columns))
+
+    def allowed(net, track):
+        if net in plan.buses:
+            return track < len(BUS_LEVELS)
+        if net in plan.forced and plan.forced[net] != track:
+            return False
+        if not clear(track, *span(net)):
             return False
         for terminal in members(net):
             if terminal.row == "p" and not terminal.strap and track >= under:
@@ -230,6 +267,8 @@ def route(plan):
         return True
 
     def clash(net, track, other, other_track):
+        if net in plan.buses or other in plan.buses:
+            return any(_near(a, b, METAL2_SPACE) for a in metal2_of(net, track) for b in metal2_of(other, other_track))
         if track == other_track:
             a, b = span(net), span(other)
             if a[0] < b[1] + METAL1_SPACE and b[0] < a[1] + METAL1_SPACE:
@@ -254,10 +293,46 @@ def route(plan):
     p_via = pmos_via_bottom + VIA_HALF
     width = column(last) + COLUMN_ZERO
 
+    def metal2_of(net, track):
+        """The Metal2 rectangles (left, bottom, right, top) that net draws on the given track or bus level."""
+        if net in plan.buses:
+            y = BUS_LEVELS[track]
+            xs = sorted({column(t.index) for t in nets[net]})
+            rects = [(x - 100, n_via - VIA_HALF, x + 100, y + BUS_HALF) for x in xs]
+            left, right = _bus_extent(plan, net, xs)
+            return rects + [(left, y - BUS_HALF, right, y + BUS_HALF)]
+        places = {}
+        for terminal in members(net):
+            if terminal.kind == "diffusion":
+                places.setdefault((terminal.index, terminal.strap), []).append(terminal)
+        rects = []
+        for (index, strap), group in places.items():
+            ends = [track_y for track_y in ([ys[track]] if track is not None else [])]
+            for terminal in group:
+                if strap:
+                    ends.append(PIN_TOP if terminal.row == "p" else RAIL_VIA_Y)
+                else:
+                    ends.append(n_via if terminal.row == "n" else p_via)
+            if net in plan.up_pins:
+                ends.append(PIN_TOP)
+            if strap and group[0].row == "p":
+                ends.append(PIN_TOP - METAL2_LENGTH + VIA_HALF)     # a short pin grows down to the Metal2 area
+            if len(ends) > 1:
+                rects.append((column(index) - 100, min(ends) - VIA_HALF, column(index) + 100, max(ends) + VIA_HALF))
+        return rects
+
     def metal2():
-        """Every vertical Metal2 piece as (net, x, bottom, top), from the current choice."""
+        """Every vertical Metal2 piece as (net, x, bottom, top), from the current choice; a bus adds its
+        risers, and its horizontal run as one piece per column it passes."""
         pieces = []
+        for net in plan.buses:
+            if net in choice:
+                for left, bottom, right, top in metal2_of(net, choice[net]):
+                    for x in range(left + 100, right - 99, PITCH // 2):
+                        pieces.append((net, x, bottom, top))
         for net, members_of in nets.items():
+            if net in plan.buses:
+                continue
             places = {}
             for terminal in members_of + ([straps[net]] if net in straps else []):
                 if terminal.kind == "diffusion":
@@ -274,6 +349,8 @@ def route(plan):
                     ends.append(PIN_TOP)
                 if track is not None:
                     ends.append(track)
+                if strap and group[0].row == "p":
+                    ends.append(PIN_TOP - METAL2_LENGTH + VIA_HALF)
                 if len(ends) > 1:
                     pieces.append((net, column(index), min(ends) - VIA_HALF, max(ends) + VIA_HALF))
         return pieces
@@ -306,6 +383,8 @@ def route(plan):
                     return (b - ACCESS_WINDOW - VIA_HALF, right)
                 return (left, max(right, a + ACCESS_WINDOW + VIA_HALF))
             grown = min((growth(w) for w in windows), key=lambda g: g[1] - g[0])
+            if not clear(choice[net], *grown):
+                return None
             for other, track in choice.items():
                 if other != net and track == choice[net]:
                     o = found.get(other, extended.get(other, span(other)))
@@ -393,8 +472,13 @@ def draw(plan):
             device.gate_net = transistor.gate
             device.row = row
 
-    # trunks
+    # trunks, and the Metal2 runs of buses
     for net, track in choice.items():
+        if net in plan.buses:
+            left, right = _bus_extent(plan, net, sorted({column(t.index) for t in nets[net]}))
+            y = BUS_LEVELS[track]
+            cell.rect(tech.METAL2, left, y - BUS_HALF, right, y + BUS_HALF, net)
+            continue
         left, right = spans[net]
         y = ys[track]
         box = cell.rect(tech.METAL1, left, y - TRACK_HALF, right, y + TRACK_HALF, net)
@@ -419,6 +503,10 @@ def draw(plan):
                 y = _activ_centre(devices, nmos, pmos, index, "p")
                 cell.via1(x, y, net)
                 cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, y - VIA_HALF, x + 100, PIN_TOP, net))
+            elif net in plan.buses:
+                y = _activ_centre(devices, nmos, pmos, index, "n")
+                cell.via1(x, y, net)
+                cell.rect(tech.METAL2, x - 100, y - VIA_HALF, x + 100, BUS_LEVELS[track] + BUS_HALF, net)
             elif kind == "diffusion":
                 centres = {row: _activ_centre(devices, nmos, pmos, index, row) for row in rows}
                 _diffusion_riser(cell, net, x, centres, None if track is None else ys[track])
@@ -432,7 +520,8 @@ def _strap(cell, net, x, track, row):
     """A Metal2 pin rising from a trunk (row p), or a drop from a trunk to the VSS rail (row n)."""
     cell.via1(x, track, net, horizontal_metal1=True)
     if row == "p":
-        cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, track - VIA_HALF, x + 100, PIN_TOP, net))
+        bottom = min(track - VIA_HALF, PIN_TOP - METAL2_LENGTH)
+        cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, bottom, x + 100, PIN_TOP, net))
     else:
         cell.via1(x, RAIL_VIA_Y, net, horizontal_metal1=True, horizontal_metal2=True)
         cell.rect(tech.METAL2, x - 100, RAIL_VIA_Y - 100, x + 100, track + VIA_HALF, net)
