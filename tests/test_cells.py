@@ -10,9 +10,9 @@ from quflat.layout import Cell, LayoutError
 
 ADIABATIC = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
 SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]
-SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": ADIABATIC, "sabl_and2": SABL, "sabl_xor2": SABL,
-           "saff": ["D", "D_N", "Q", "Q_N", "CLK"]}
-METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS"], "sabl_and2": [], "sabl_xor2": [],
+SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": [net for net in ADIABATIC if net != "A"], "sabl_and2": SABL,
+           "sabl_xor2": SABL, "saff": ["D", "D_N", "Q", "Q_N", "CLK"]}
+METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS", "A"], "sabl_and2": [], "sabl_xor2": [],
                "saff": []}
 RAIL_HALF = tech.RAIL_WIDTH // 2
 
@@ -136,3 +136,63 @@ def test_rebuilt_gds_is_byte_equal(tmp_path, monkeypatch):
     time.sleep(1.1)
     second = cells.build("spgal_and2", out=tmp_path / "second")[1].read_bytes()
     assert first == second
+
+
+NMOS = Device("sg13_lv_nmos", 0.50, top_contact=False)
+PMOS = Device("sg13_lv_pmos", 0.50, top_contact=False)
+
+
+def _bus_plan(nmos, buses, **extra):
+    hold = [[channel.Transistor("M1", PMOS, "Y", "Y_N", "PC"), channel.Transistor("M2", PMOS, "PC", "Y", "Y_N")]]
+    ports = ["A", "A_N", "Y", "Y_N", "PC", "VDD", "VSS"]
+    return channel.Plan("buses", ports, nmos, hold, pmos_start=10, up_pins=["PC"], buses=buses, **extra)
+
+
+def _nested(inner="q", outer="p"):
+    """p at columns 1 and 7, q at 3 and 5 inside it."""
+    t = channel.Transistor
+    return [[t("M3", NMOS, "Y", "A", outer), t("M4", NMOS, outer, "A_N", "VSS"), t("M5", NMOS, "VSS", "A", inner),
+             t("M6", NMOS, inner, "A_N", "Y_N"), t("M7", NMOS, "Y_N", "A", inner), t("M8", NMOS, inner, "A_N", "VSS"),
+             t("M9", NMOS, "VSS", "A", outer), t("M10", NMOS, outer, "A_N", "Y")]]
+
+
+def test_nested_buses_take_two_levels():
+    choice, nets, _, _, _, _, _ = channel.route(_bus_plan(_nested(), ["p", "q"]))
+    # the outer bus must stand above the inner one, whose risers end below it
+    assert channel.BUS_LEVELS[choice["p"]] > channel.BUS_LEVELS[choice["q"]]
+
+
+def test_bus_of_a_pin_is_refused():
+    with pytest.raises(LayoutError, match="Y_N"):
+        channel.route(_bus_plan(_nested(), ["p", "Y_N"]))
+
+
+def test_bus_with_a_gate_is_refused():
+    t = channel.Transistor
+    nmos = [[t("M3", NMOS, "Y", "A", "p"), t("M4", NMOS, "p", "A_N", "VSS")], [t("M5", NMOS, "Y_N", "p", "VSS")]]
+    with pytest.raises(LayoutError, match="p must be NMOS diffusion only"):
+        channel.route(_bus_plan(nmos, ["p"]))
+
+
+def test_bus_is_drawn_on_metal2_at_its_level():
+    cell = channel.draw(_bus_plan(_nested(), ["p", "q"]))
+    cell.build()
+    metal2 = [box for polygon, net in cell.pieces[tech.METAL2] if net == "p" for box in [polygon.bbox()]]
+    top = max(box.top for box in metal2)
+    assert top == max(channel.BUS_LEVELS) + channel.BUS_HALF
+    # the run joins the risers of columns 1 and 7, and no Metal1 trunk stands for p
+    assert min(box.left for box in metal2) == channel.column(1) - 100
+    assert max(box.right for box in metal2) == channel.column(7) + 100
+    assert not [polygon for polygon, net in cell.pieces[tech.METAL1] if net == "p" and polygon.bbox().height() < 300]
+
+
+def test_reach_extends_a_trunk_and_a_bus():
+    plan = _bus_plan(_nested(), ["p", "q"], reach={"Y_N": (0, 8), "q": (2, 6)})
+    _, _, spans, _, _, _, _ = channel.route(plan)
+    assert spans["Y_N"][0] <= channel.column(0) - channel.VIA_HALF
+    assert spans["Y_N"][1] >= channel.column(8) + channel.VIA_HALF
+    cell = channel.draw(plan)
+    cell.build()
+    runs = [polygon.bbox() for polygon, net in cell.pieces[tech.METAL2] if net == "q"]
+    assert min(box.left for box in runs) == channel.column(2) - 100
+    assert max(box.right for box in runs) == channel.column(6) + 100
