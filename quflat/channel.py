@@ -34,7 +34,9 @@ STRIPE_HIGH = 3380
 STRIPE_GROW = 30               # widest growth that keeps 0.18 um to a neighbour's via
 METAL2_LENGTH = 720            # M2.d for a 0.2 um riser
 PIN_LENGTH = 600               # a Metal1 pin spans at least one Metal2 track
-PIN_TOP = 3600                 # Metal2 pins stop inside the cell, so flipped rows never join them
+# Metal2 pins and buses end 0.355 um below the VDD rail's centre: in the routed library block the power grid
+# drops via stacks on the rails whose Metal2 reaches 0.145 um into the cell, and Metal2 keeps 0.21 um from it
+PIN_TOP = 3425
 RAIL_VIA_Y = 105               # Via1 on the VSS rail, its Metal2 clear of the cell's lower edge
 METAL2_SPACE = tech.METAL2_SPACE
 STRAP_CANDIDATES = 8
@@ -44,7 +46,8 @@ ACCESS_WINDOW = 480              # one Metal2 pitch, so that some track lands in
 ACCESS_EDGE = 250                # via centres this far inside the cell, clear of a neighbour's Metal2
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
 BUS_HALF = 100
-BUS_LEVELS = (PIN_TOP - 200, PIN_TOP - 610)   # a bus under the top one ends its risers 0.21 um below it
+UP_PIN_BOTTOM = PIN_TOP - METAL2_LENGTH     # a pin that leaves the PMOS row upwards reaches down to the Metal2 area
+BUS_LEVELS = (PIN_TOP - BUS_HALF, PIN_TOP - 510)   # a bus under the top one ends its risers 0.21 um below it
 
 
 def column(index):
@@ -262,7 +265,7 @@ def route(plan):
             if terminal.row == "p" and not terminal.strap and track >= under:
                 return False
             if terminal.row == "n" and terminal.index in up_columns and terminal.kind == "diffusion":
-                if ys[track] + VIA_HALF + METAL2_SPACE > pmos_via_bottom - tech.VIA1_SIZE // 2:
+                if ys[track] + VIA_HALF + METAL2_SPACE > min(pmos_via_bottom - tech.VIA1_SIZE // 2, UP_PIN_BOTTOM):
                     return False
         return True
 
@@ -314,7 +317,7 @@ def route(plan):
                 else:
                     ends.append(n_via if terminal.row == "n" else p_via)
             if net in plan.up_pins:
-                ends.append(PIN_TOP)
+                ends += [PIN_TOP, UP_PIN_BOTTOM + VIA_HALF]
             if strap and group[0].row == "p":
                 ends.append(PIN_TOP - METAL2_LENGTH + VIA_HALF)     # a short pin grows down to the Metal2 area
             if len(ends) > 1:
@@ -346,7 +349,7 @@ def route(plan):
                     else:
                         ends.append(n_via if terminal.row == "n" else p_via)
                 if net in plan.up_pins:
-                    ends.append(PIN_TOP)
+                    ends += [PIN_TOP, UP_PIN_BOTTOM + VIA_HALF]
                 if track is not None:
                     ends.append(track)
                 if strap and group[0].row == "p":
@@ -502,7 +505,8 @@ def draw(plan):
             elif net in plan.up_pins:
                 y = _activ_centre(devices, nmos, pmos, index, "p")
                 cell.via1(x, y, net)
-                cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, y - VIA_HALF, x + 100, PIN_TOP, net))
+                bottom = min(y - VIA_HALF, UP_PIN_BOTTOM)
+                cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, bottom, x + 100, PIN_TOP, net))
             elif net in plan.buses:
                 y = _activ_centre(devices, nmos, pmos, index, "n")
                 cell.via1(x, y, net)

@@ -16,7 +16,9 @@ LOADS = [0.001, 0.004, 0.016]      # pF
 PC_SLEWS = [11.4, 12.0, 12.6]
 DIS_SLEWS = [0.3, 0.6, 1.2]
 TEMPLATES = {"clock": SLEWS, "data": SLEWS, "edge": PC_SLEWS, "clear": DIS_SLEWS, "flop": SLEWS}
-BISECTIONS = 7                     # an 8 ns window down to 0.06 ns
+WINDOW = 8.0                       # ns either side of the middle of the PC rise, where SPGAL data may change
+BISECTIONS = 8                     # the 16 ns window down to 0.06 ns
+FLOP_BISECTIONS = 10               # the 2 ns window of saff down to 2 ps
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
 STEP_PS = 5
@@ -350,7 +352,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
     middle = PC_START + clock.QUARTER / 2
     check = PC_START + 2 * clock.QUARTER - 0.5
     found = {}
-    for kind, (low, high) in (("setup", (-4.0, 4.0)), ("hold", (-4.0, 4.0))):
+    for kind, (low, high) in (("setup", (-WINDOW, WINDOW)), ("hold", (-WINDOW, WINDOW))):
         levels = dict(state)
         _discharge_then(levels, timing, vdd)
         levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
@@ -366,6 +368,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                     step=SLOW_STEP_PS)
         # a late setup edge passes while an early hold edge fails, so the senses are opposite
         passing_side = "low" if kind == "setup" else "high"
+        # both ends of the window are tried first: a boundary outside it would come out as the window's edge
         control = [".param offset=0", ".control", "set num_threads=1",
                    f"let low = {low}", f"let high = {high}", "let count = 0",
                    f"alterparam offset = {low if kind == 'setup' else high}", "reset", "run",
@@ -373,6 +376,11 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                    f"meas tran bad max v({other}) from={PC_START}n to={check}n",
                    f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                    "  echo bound_fails", "  quit 1", "end",
+                   f"alterparam offset = {high if kind == 'setup' else low}", "reset", "run",
+                   f"meas tran good find v({output}) at={check}n",
+                   f"meas tran bad max v({other}) from={PC_START}n to={check}n",
+                   f"if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}",
+                   "  echo bound_passes", "  quit 1", "end",
                    f"while count < {BISECTIONS}",
                    "  setplot const",
                    "  let middle = (low + high) / 2",
@@ -395,6 +403,8 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
         lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
         if "bound_fails" in output_text or len(lines) != 1:
             raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {folder / kind}")
+        if "bound_passes" in output_text:
+            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in {folder / kind}")
         low_found, high_found = (float(value) for value in lines[0].split()[1:3])
         if kind == "setup":
             found["setup"] = -low_found
@@ -485,7 +495,13 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
                        f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                        "  echo bound_fails", "  quit 1", "end",
                        f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
-                       f"while count < {BISECTIONS + 3}",
+                       # the other end must fail, or the boundary lies outside the window
+                       "alterparam offset = -0.5", "reset", "run",
+                       f"meas tran good find v({good}) at={check}n",
+                       f"meas tran bad find v({bad}) at={check}n", delay,
+                       f"if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit",
+                       "  echo bound_passes", "  quit 1", "end",
+                       f"while count < {FLOP_BISECTIONS}",
                        "  setplot const", "  let middle = (low + high) / 2",
                        "  alterparam offset = $&middle", "  reset", "  run",
                        f"  meas tran good find v({good}) at={check}n",
@@ -502,6 +518,8 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
             lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
             if "bound_fails" in output_text or len(lines) != 1:
                 raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: no passing bound in {folder}")
+            if "bound_passes" in output_text:
+                raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: no failing bound in {folder}")
             found[f"{kind}_{direction}"] = float(lines[0].split()[2]) * 1e-9
     return found
 

@@ -70,7 +70,7 @@ def cycle_energy(capacitance, resistance, ramp=20e-9):
 # falls before the late sample leaves its output at half swing.
 SETUP = 12 - (2 + 20 * EARLY_SAMPLE)
 HOLD = (2 + 20 * LATE_SAMPLE) - 12
-RESOLUTION = 8 / 2 ** 7
+RESOLUTION = 2 * characterise.WINDOW / 2 ** characterise.BISECTIONS
 
 
 # characteriser

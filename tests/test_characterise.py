@@ -29,6 +29,7 @@ class Ngspice:
 NO_BOUNDARY = ["Note: no compatibility mode selected\n",
                "bound_fails\n",
                "bound_fails\nboundary -1 1\n",
+               "bound_passes\nboundary -1 1\n",
                "boundary -1 1\nboundary -0.5 0\n"]
 
 

@@ -19,15 +19,15 @@ module cpo_spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4081, 1.4081);
-    (posedge DIS => (Y -: 1'b0)) = (0.1321, 0.1321);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5899, 1.5899);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.7420, 1.7420);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.7845, 1.7845);
-    (posedge DIS => (Y_N -: 1'b0)) = (0.0683, 0.0683);
-    $setuphold(posedge PC, A, -1.8125, 1.1875);
-    $setuphold(posedge PC, A_N, 2.1875, 1.3750);
-    $setuphold(posedge PC, B, -2.0625, 0.9375);
-    $setuphold(posedge PC, B_N, 1.6250, 1.9375);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (2.0582, 2.0582);
+    (posedge DIS => (Y -: 1'b0)) = (0.1931, 0.1931);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.0940, 2.0940);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1215, 2.1215);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1339, 2.1339);
+    (posedge DIS => (Y_N -: 1'b0)) = (0.1337, 0.1337);
+    $setuphold(posedge PC, A, -3.9375, -0.2500);
+    $setuphold(posedge PC, A_N, 0.6875, 0.0000);
+    $setuphold(posedge PC, B, 0.0625, 0.1875);
+    $setuphold(posedge PC, B_N, 0.6875, 0.6875);
   endspecify
 endmodule
