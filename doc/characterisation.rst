@@ -119,6 +119,22 @@ passes when the output is above 90% of VDD at the end of the hold quarter and
 the other output has stayed below 10% since PC began to rise, because a
 receiver would take a glitch on the other rail for data.
 
+The search runs over 16 ns centred on the middle of the PC rise, in eight
+bisections of 62.5 ps, and first tries both ends of that window: the passing
+end must pass and the far end must fail, or the run stops with an error.
+Until the balanced cpo_spgal_and2 was drawn, the window was 8 ns and only its
+passing end was tried. The setup of A of the new cell at the typical corner
+lies beyond that window's far end, and the search returned the window's edge,
+3.9375 ns, which the constraints bench then found wrong at its trial 0.3 ns
+past it. With both ends tried, a boundary outside the window can no longer
+pass as a figure. The wider window leaves every boundary that lay inside the
+old one where it was, because the bisection reaches the same 62.5 ps steps.
+In ``make views`` of that change three setups moved by one step (B of
+spgal_and2 at both corners, A of cpo_spgal_and2 at the slow corner), and the
+old window run again on the same netlists gives the same three values, so
+they moved with the Metal2 pin ends that the change also shortened, not
+with the window. The setup and hold search of saff tries its far end too.
+
 Each PC arc starts as in the four-phase clock. The inputs are set while DIS is
 high, DIS falls over 1 ns, and PC starts to rise 2 ns later. When DIS falls it
 leaves the low outputs some 40 mV below VSS, which slows the arc by several

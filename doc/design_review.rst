@@ -248,8 +248,10 @@ stands in ``signoff/pending`` until it lands.
        the delay within 5% or 2 ps over every previous state, so that one
        Liberty table fits every history.
      - The goals item of ``signoff run`` and the memory rows of the cell
-       study. Both goals and the memory rows are in, and the goals stay
-       pending until the new dummy section of cpo_spgal_and2 meets them.
+       study. Both are in. The input-gated dummy section in its balanced
+       layout meets both goals (NED 3.8% and 3.7%, 0.111 and 0.118 of
+       spgal_and2's, doc/paths.rst), and its delay memory stays below its
+       floor.
    * - R11
      - A spgal_and2 receiver loads Y_N 1.09 fF more than Y (A_N 3.46 fF
        against A 2.37 fF), and Y_N rises in three of the four states. At
@@ -281,7 +283,9 @@ stands in ``signoff/pending`` until it lands.
        listed with its reason and the topology is left alone.
      - The spec rows of the balance bench (``balance_CELL``). The bench is
        in, and every row that misses 5% stands in ``signoff/pending`` with
-       its figures until the layouts are balanced.
+       its figures. ``benches/balance_devices.py`` runs it on the devices
+       alone: spgal_and2's topology sets its 37% on both pairs, and
+       cpo_spgal_and2's misses come from its wiring.
    * - R13
      - A command bench runs once for each corner and sample, so 30 mismatch
        samples add about 30 CPU minutes (15 minutes on two cores) to a plan of

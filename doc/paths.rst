@@ -35,36 +35,104 @@ State  spgal_and2                   cpo_spgal_and2
 Energy
 ------
 
-In both cells the energy of a cycle depends only on the state it evaluates,
-to the fourth digit, because DIS empties the outputs every cycle. The table
-gives the energy from PC per cycle in fJ, from ``python -m quflat paths`` on
-the layouts of the commit that routed the library block. The run was repeated
-after the stimulus was moved onto ``quflat.clock``, which writes each PWL time
-once, and every figure came out the same.
+In both cells the energy of a cycle depends only on the state it evaluates, to
+the fourth digit, because DIS empties the outputs every cycle. The table gives
+the energy from PC per cycle in fJ, from ``python -m quflat paths`` on the
+layouts of commit a25291b, which drew the balanced cpo_spgal_and2 (168.7 s on
+8 cores).
 
-===================  ====  ====  ====  ====  ======
-Cell and corner      00    01    10    11    Spread
-===================  ====  ====  ====  ====  ======
-spgal_and2 typ       4.13  5.41  5.07  3.55  34.4%
-spgal_and2 slow      3.87  4.98  4.70  3.42  31.2%
-cpo_spgal_and2 typ   5.46  6.04  6.93  3.33  51.9%
-cpo_spgal_and2 slow  5.07  5.62  6.37  3.20  49.7%
-===================  ====  ====  ====  ====  ======
+===================  =====  =====  =====  =====  ======
+Cell and corner      00     01     10     11     Spread
+===================  =====  =====  =====  =====  ======
+spgal_and2 typ       4.11   5.40   5.05   3.53   34.5%
+spgal_and2 slow      3.86   4.96   4.68   3.40   31.4%
+cpo_spgal_and2 typ   10.48  10.53  10.90  10.81  3.8%
+cpo_spgal_and2 slow  9.54   9.59   9.91   9.70   3.7%
+===================  =====  =====  =====  =====  ======
 
-The spread is (largest - least) / largest. The dummy section does not do
-what it is for. Equal paths do not give equal energy, because the energy
-follows the nodes that ride up with the rising output, not the depth of the
-path that holds the other one low. In state 01 the node q rises with Y_N
-through M7, in state 10 the node p through M3, and in 00 and 11 no inner node
-rises. The two dummies M15 and M16 give Y_N as many drains as Y, which the
-plan expected to balance the outputs, but they only make Y_N heavier, so the
-states that raise Y_N now cost more and the spread grows.
+The spread is (largest - least) / largest. The cell study's NED over its 16
+transitions, from the ``signoff run`` of the same commit, is 34.54% and 31.41%
+for spgal_and2 and 3.84% and 3.71% for cpo_spgal_and2 at the typical and slow
+corners. The two goals of the library's configuration hold the NED of
+cpo_spgal_and2 to a quarter of spgal_and2's at each corner; the run gives
+shares of 0.111 at the typical corner and 0.118 at the slow one, against the
+bar of 0.25.
 
-What was tried
---------------
+The dummy section
+-----------------
 
-``benches/cpo_variants.py`` runs the same study on plain schematics at the
-typical corner for a series of dummy sections.
+The energy that a state draws from PC follows the nodes that rise with the
+output, not the depth of the path that holds the other output low. In state
+01 the node q rises with Y_N through M7, in state 10 the node p through M3,
+and in 00 and 11 no inner node of spgal_and2 rises. The drawn section adds
+four inner nodes, each on a pair of devices gated by the two rails of one
+input: r and t hang off Y_N through A_N and B_N and are emptied through A and
+B, and u and v hang off Y through A and B and are emptied through A_N and
+B_N. Every state then raises exactly two inner nodes with its output (00: r
+and t, 01: q and r, 10: p and t, 11: u and v). No pair conducts from an
+output to VSS, so the discharge paths stay as in the table above. M23 on DIS
+gives Y_N one more drain, and the always-on cascodes M13 and M14 stay.
+
+Two things of the layout decide whether that balance survives extraction.
+
+* The six inner nodes must weigh the same. p and q join a single column of
+  one device to a column shared by two, so each of r, t, u and v is drawn
+  the same way: its two devices stand in two chains with a VSS column
+  between them, and every inner node climbs on Metal2 to one bus level above
+  the channel (``quflat.channel``, ``buses``). With every capacitor taken
+  out of the extracted netlist, so that only the devices as drawn remain,
+  the two rails of each input of cpo_spgal_and2 draw the same charge within
+  0.7%, against 37% for spgal_and2 (``benches/balance_devices.py`` at the
+  typical corner), so the devices are balanced before any wire is.
+* The output that rises must couple to the falling input rails alike in
+  every state. The inputs of phase 0 fall during the hold quarter of PC1, and
+  a rising output that lies beside a falling rail has PC make good the
+  charge that the rail pulls out of it. Y_N rises in three states, in each of
+  which one rail of B falls, so Y_N runs on the track between B and B_N. Y
+  rises only in 11, where A and B fall, so Y runs on the lowest track beside
+  B alone. A and A_N keep to the top tracks, A with a Metal2 pin because the
+  buses leave no place where a router's via can reach a Metal1 pin there.
+
+The order of the blocks sets how far Y and Y_N run beside the rails of B.
+Each layout below was tried with the cell study's own deck on its extracted
+netlist at both corners (the study's normal run only, without its floor and
+in-context runs, and with the buses 0.175 um higher than drawn now). The NED
+is over the 16 transitions.
+
+=====================================================  =========  =========
+Layout                                                 NED typ    NED slow
+=====================================================  =========  =========
+r, t, u, v in one column each, tracks as the router    22.0%      19.4%
+chose them
+Y_N between B and B_N, Y between A_N and B             11.7%      11.7%
+as above with every inner node in two columns and Y    4.8%       4.6%
+stretched to the length of Y_N (commit f9c3ba9)
+cascodes first, Y beside B only                        16.8%      15.1%
+drawn: u v, network, r t, cascodes, discharge pair     3.8%       3.7%
+=====================================================  =========  =========
+
+The third layout failed the setup search of the characteriser: A_N lay
+beside Y for 2.83 fF, and its rising edge lifted the floating Y to 0.125 V,
+above the 10% of VDD that the search allows the other output, at every
+offset at both corners, and B did the same to Y_N at the slow corner. An
+input rail lifts an output only where its rising edge must leave that output
+low (A_N and B_N for Y, A and B for Y_N). In the drawn cell the only such
+neighbour is B beside Y_N, at 1.53 fF, and every setup and hold search
+passes.
+
+The balance costs area and input charge. The cell is 17.76 um wide against
+9.60 um for the section it replaces, and each input pin now loads its
+driver with 7.5 to 8.9 fF in Liberty, about three times as much as before,
+because every input gates five devices and runs beside an output for most
+of the cell's width. The rail pairs are therefore not balanced at the
+operating point (doc/study.rst, rail-pair balance).
+
+Schematic trials
+----------------
+
+``benches/cpo_variants.py`` runs the paths study on plain schematics at the
+typical corner for a series of dummy sections. It chose the section above
+before any of it was drawn.
 
 =============================================  ====  ====  ====  ====  ======
 Variant                                        00    01    10    11    Spread
@@ -78,12 +146,6 @@ cascodes, nodes r t u v                        4.35  4.66  4.66  4.71  7.6%
 cascodes, r t u v, one DIS dummy on Y_N        4.72  5.03  5.03  4.72  6.2%
 =============================================  ====  ====  ====  ====  ======
 
-The nodes r and t hang off Y_N through A_N and B_N and are emptied through A
-and B, and u and v hang off Y through A and B and are emptied through A_N and
-B_N. With all four, every state raises exactly two inner nodes with its output,
-and the spread falls from 42% to about 7%. That section has eight more
-devices, each gated by one of the four inputs, and it does not fit the cell's
-row: the four input nets, Y and Y_N then span the whole cell and take all six
-Metal1 tracks of the channel, leaving none for p, q and DIS. The drawn
-cpo_spgal_and2 therefore keeps the cascodes and the two drain dummies, and the
-miss stands in ``signoff/pending``.
+The drawn cell is the last row. The schematic figures carry no junction or
+wiring capacitance, so they chose the section but do not predict the drawn
+cell: on the first layout the same section spread its energy by 22%.

@@ -96,18 +96,22 @@ run moves them by at most 0.03% of their mean.
 Results
 -------
 
-From ``python -m quflat study cells`` on the layouts of the commit that brought
-the study (147 s on 8 cores). ``signoff run`` prints the same figures as
-stretch rows, and CI prints this table after its run.
+The rows of spgal_and2 and cpo_spgal_and2 come from the ``signoff run`` of the
+commit that drew the balanced cpo_spgal_and2 and shortened the Metal2 pins of
+both cells (``python -m quflat study table`` reads them from its bench
+folders). The other rows come from ``python -m quflat study cells`` on the
+layouts of the commit that brought the study (147 s on 8 cores), and the
+later run gave them again to the last digit. ``signoff run`` prints the same
+figures as stretch rows, and CI prints this table after its run.
 
 ::
 
    | Cell | Corner | NED % | NCD % | NSD_E % | NSD_I % | Mean energy fJ | with DIS or CLK fJ | NED in context % | Memory E / I / delay % | Paper (Table 1) NED / NCD / NSD_E / NSD_I % |
    |---|---|---|---|---|---|---|---|---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 34.35 | 12.46 | 16.27 | 6.18 | 4.541 | 4.633 | 49.45 | below floor (0.001) / below floor (0.019) / below floor (0.010) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
-   | spgal_and2 | slow_1p08V_125C | 31.24 | 12.37 | 14.69 | 6.11 | 4.244 | 4.351 | 47.08 | below floor (0.001) / below floor (0.014) / below floor (0.002) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 51.93 | 24.30 | 24.37 | 10.70 | 5.440 | 5.642 | 65.89 | below floor (0.009) / below floor (0.020) / below floor (0.006) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 49.72 | 24.60 | 23.10 | 10.83 | 5.068 | 5.270 | 64.03 | below floor (0.006) / below floor (0.020) / below floor (0.002) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | spgal_and2 | typ_1p20V_25C | 34.54 | 12.50 | 16.37 | 6.20 | 4.522 | 4.612 | 49.54 | below floor (0.002) / below floor (0.017) / below floor (0.011) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | spgal_and2 | slow_1p08V_125C | 31.41 | 12.40 | 14.78 | 6.14 | 4.226 | 4.332 | 47.18 | below floor (0.001) / below floor (0.012) / below floor (0.002) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 3.84 | 5.98 | 1.67 | 2.41 | 10.680 | 10.981 | 6.12 | below floor (0.002) / below floor (0.013) / below floor (0.004) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 3.71 | 5.87 | 1.47 | 2.36 | 9.686 | 9.979 | 7.67 | below floor (0.002) / below floor (0.010) / below floor (0.000) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
    | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.887) | 1.21 | not resolved (floor 0.957) | 26.317 | 28.670 | 4.18 | 2.10 / below floor (1.913) / 0.89 | n/a |
    | sabl_and2 | slow_1p08V_125C | 4.10 | not resolved (floor 2.233) | 1.20 | not resolved (floor 1.143) | 21.480 | 23.447 | 4.07 | 2.04 / below floor (2.285) / below floor (0.083) | n/a |
    | sabl_xor2 | typ_1p20V_25C | 3.72 | not resolved (floor 1.525) | 1.14 | not resolved (floor 0.777) | 26.731 | 28.098 | 4.03 | 2.20 / below floor (1.555) / 1.49 | n/a |
@@ -120,17 +124,17 @@ stretch rows, and CI prints this table after its run.
    | kit_xor2 | slow_1p08V_125C | 114.68 | 100.00 | 114.98 | 92.81 | 4.350 | 4.350 | n/a | 280.08 / 350.34 / n/a | n/a |
 
 The noise floors, and the mean energy into each evaluated state, come from the
-``signoff run`` of the same commit (``python -m quflat study table`` reads
+``signoff run`` of the same commits (``python -m quflat study table`` reads
 them from its bench folders), and its spread figures equal those above.
 
 ::
 
    | Cell | Corner | NED floor % | NCD floor % | NSD_E floor % | NSD_I floor % | Memory floors E / I / delay % |
    |---|---|---|---|---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 0.0011 | 0.0176 | 0.0006 | 0.0094 | 0.001 / 0.019 / 0.010 |
-   | spgal_and2 | slow_1p08V_125C | 0.0005 | 0.0129 | 0.0003 | 0.0069 | 0.001 / 0.014 / 0.002 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 0.0074 | 0.0180 | 0.0047 | 0.0100 | 0.009 / 0.020 / 0.006 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 0.0047 | 0.0182 | 0.0030 | 0.0101 | 0.006 / 0.020 / 0.002 |
+   | spgal_and2 | typ_1p20V_25C | 0.0015 | 0.0157 | 0.0009 | 0.0084 | 0.002 / 0.017 / 0.011 |
+   | spgal_and2 | slow_1p08V_125C | 0.0005 | 0.0113 | 0.0003 | 0.0060 | 0.001 / 0.012 / 0.002 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 0.0022 | 0.0126 | 0.0011 | 0.0065 | 0.002 / 0.013 / 0.004 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 0.0022 | 0.0099 | 0.0011 | 0.0050 | 0.002 / 0.010 / 0.000 |
    | sabl_and2 | typ_1p20V_25C | 0.0543 | 1.8872 | 0.0274 | 0.9566 | 0.055 / 1.913 / 0.065 |
    | sabl_and2 | slow_1p08V_125C | 0.0435 | 2.2330 | 0.0220 | 1.1427 | 0.044 / 2.285 / 0.083 |
    | sabl_xor2 | typ_1p20V_25C | 0.0500 | 1.5249 | 0.0254 | 0.7773 | 0.051 / 1.555 / 0.051 |
@@ -146,10 +150,10 @@ them from its bench folders), and its spread figures equal those above.
 
    | Cell | Corner | Energy into each state, fJ |
    |---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 00: 4.128, 01: 5.413, 10: 5.068, 11: 3.553 |
-   | spgal_and2 | slow_1p08V_125C | 00: 3.875, 01: 4.979, 10: 4.696, 11: 3.424 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 00: 5.457, 01: 6.039, 10: 6.931, 11: 3.332 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 00: 5.074, 01: 5.623, 10: 6.372, 11: 3.204 |
+   | spgal_and2 | typ_1p20V_25C | 00: 4.109, 01: 5.397, 10: 5.049, 11: 3.533 |
+   | spgal_and2 | slow_1p08V_125C | 00: 3.857, 01: 4.964, 10: 4.679, 11: 3.405 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 00: 10.485, 01: 10.526, 10: 10.903, 11: 10.806 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 00: 9.544, 01: 9.589, 10: 9.912, 11: 9.701 |
    | sabl_and2 | typ_1p20V_25C | 00: 26.459, 01: 26.445, 10: 26.491, 11: 25.873 |
    | sabl_and2 | slow_1p08V_125C | 00: 21.598, 01: 21.572, 10: 21.626, 11: 21.123 |
    | sabl_xor2 | typ_1p20V_25C | 00: 26.876, 01: 26.480, 10: 26.627, 11: 26.939 |
@@ -164,13 +168,17 @@ them from its bench folders), and its spread figures equal those above.
 The short paper's figures are for a whole GF(2^4) multiplier at 0.18 um and
 1.8 V, so they are a comparison, never a pass mark.
 
-Both adiabatic cells do far worse than their paper counterparts. spgal_and2
-has an NED of 34% at the typical corner against 10.7% for the paper's SPGAL
-multiplier, and cpo_spgal_and2 52% against 2.5%. The drawn dummy section of
-cpo_spgal_and2 makes its spread larger than that of spgal_and2, not smaller
-(doc/paths.rst gives the reason), and the in-context row makes both worse
-again (49% and 66%), because the receiver's A_N pin loads Y_N more than A
-loads Y. The SABL cells spread their energy by about 4% (NED) and 1.2%
+spgal_and2 does far worse than the paper's SPGAL multiplier, with an NED of
+35% at the typical corner against 10.7%. cpo_spgal_and2, with the
+input-gated dummy section in its balanced layout (doc/paths.rst), spreads its
+energy by 3.8% at the typical corner and 3.7% at the slow one, a ninth and an
+eighth of spgal_and2's, against 2.5% for the paper's CPO-SPGAL multiplier; its
+NSD_E of 1.5 to 1.7% is ten times smaller than spgal_and2's. It pays with
+2.4 times the mean energy. Under the first drawn section the cell spread its
+energy by 52%, more than spgal_and2. In context both get worse (spgal_and2 47 to 50%,
+cpo_spgal_and2 6.1 to 7.7%): a spgal_and2 receiver loads Y_N through A_N more than Y through
+A, and a cpo_spgal_and2 receiver's A and A_N pins differ by 16% at the
+operating point (rail-pair balance below). The SABL cells spread their energy by about 4% (NED) and 1.2%
 (NSD_E), far less than the adiabatic cells, and their peak current is not
 resolved against its floor. The kit cells are the plain-CMOS answer. Their NED lies
 above 100%, because a transition whose inputs rise without switching an output
@@ -183,11 +191,13 @@ SABL cells far less than the adiabatic ones.
 
 NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
 ``signoff run`` of the same commit, with the seed and header that ``signoff``
-gives each sample) ranges from 11.8 to 18.8% for spgal_and2, 22.7 to 27.2%
+gives each sample) ranges from 11.9 to 18.8% for spgal_and2, 1.5 to 3.5%
 for cpo_spgal_and2, 1.02 to 1.32% for sabl_and2 and 1.02 to 1.33% for
-sabl_xor2, against 16.3%, 24.4%, 1.21% and 1.14% without mismatch. The balance
-of the SABL cells holds with real devices, and mismatch does not close the gap
-of the adiabatic cells. ``make mismatch`` runs 30 samples of each.
+sabl_xor2, against 16.4%, 1.7%, 1.21% and 1.14% without mismatch (the
+``signoff run`` of the balanced cpo_spgal_and2 for the two adiabatic cells).
+The balance of the SABL cells holds with real devices. Mismatch spreads
+cpo_spgal_and2 over 1.5 to 3.5%, at worst twice its nominal figure, and it
+stays far below spgal_and2. ``make mismatch`` runs 30 samples of each.
 
 cpo_spgal_and2 must keep its PC-to-output delay memory within 5%, so that
 one Liberty table fits every history. A memory below its floor prints no
@@ -223,17 +233,28 @@ the capacitors on Y and on Y_N (Q and Q_N) in the extracted netlist. The
 specification holds both within 5% at the typical corner, and the slow corner
 is printed.
 
-The figures below come from ``signoff run --only spec,goals`` of the commit
-that brought the bench, at the typical corner. Only the two rail pairs of
-sabl_xor2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
+The figures below are at the typical corner. Those of spgal_and2 and
+cpo_spgal_and2 come from the ``signoff run`` of the commit that drew the
+balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
+the commit that brought the bench. Only the two rail pairs of sabl_xor2 and
+the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
 Every miss stands in ``signoff/pending`` with its figures.
 
 ==============  ========  ========  ====================
 Cell            A pair    B pair    Outputs (wiring)
 ==============  ========  ========  ====================
-spgal_and2      35.1%     16.4%     12.1% (4.01/3.52 fF)
-cpo_spgal_and2  25.9%     16.7%     22.2% (4.72/3.67 fF)
+spgal_and2      35.0%     16.4%     12.0% (4.03/3.54 fF)
+cpo_spgal_and2  16.4%     36.5%     3.0% (7.21/7.44 fF)
 sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
 sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
 saff            27.6%     none      25.8% (3.26/2.42 fF)
 ==============  ========  ========  ====================
+
+``benches/balance_devices.py`` runs the same bench on the extracted netlist
+with every capacitor taken out, so that only the devices as drawn remain. At
+the typical corner the devices of spgal_and2 alone differ by 37.3% on both
+pairs, so its topology sets its imbalance, and spgal_and2 keeps that
+topology as the paper's reference. Those of cpo_spgal_and2 differ by 0.7%,
+so its misses come from the wiring: the track order that flattens its energy
+runs B between Y and Y_N, which DIS holds at VSS while B rises, and B_N
+between Y_N and A_N.

@@ -19,13 +19,13 @@ module cpo_spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (2.0582, 2.0582);
-    (posedge DIS => (Y -: 1'b0)) = (0.1931, 0.1931);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.0940, 2.0940);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1215, 2.1215);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1339, 2.1339);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (2.0577, 2.0577);
+    (posedge DIS => (Y -: 1'b0)) = (0.1932, 0.1932);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.0934, 2.0934);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1210, 2.1210);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (2.1333, 2.1333);
     (posedge DIS => (Y_N -: 1'b0)) = (0.1337, 0.1337);
-    $setuphold(posedge PC, A, -3.9375, -0.2500);
+    $setuphold(posedge PC, A, -4.7500, -0.2500);
     $setuphold(posedge PC, A_N, 0.6875, 0.0000);
     $setuphold(posedge PC, B, 0.0625, 0.1875);
     $setuphold(posedge PC, B_N, 0.6875, 0.6875);

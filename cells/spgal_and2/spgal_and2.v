@@ -19,15 +19,15 @@ module spgal_and2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
   assign Y_N = NS;
 
   specify
-    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4221, 1.4221);
-    (posedge DIS => (Y -: 1'b0)) = (0.1412, 0.1412);
-    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4145, 1.4145);
-    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6039, 1.6039);
-    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5709, 1.5709);
-    (posedge DIS => (Y_N -: 1'b0)) = (0.1438, 0.1438);
+    if (A & ~A_N & B & ~B_N) (posedge PC => (Y +: 1'b1)) = (1.4215, 1.4215);
+    (posedge DIS => (Y -: 1'b0)) = (0.1413, 0.1413);
+    if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.4140, 1.4140);
+    if (~A & A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.6033, 1.6033);
+    if (A & ~A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.5704, 1.5704);
+    (posedge DIS => (Y_N -: 1'b0)) = (0.1439, 0.1439);
     $setuphold(posedge PC, A, -0.4375, 1.1250);
     $setuphold(posedge PC, A_N, 1.4375, 1.0625);
-    $setuphold(posedge PC, B, -0.9375, 1.1250);
+    $setuphold(posedge PC, B, -0.8750, 1.1250);
     $setuphold(posedge PC, B_N, 1.0000, 1.5000);
   endspecify
 endmodule

@@ -31,16 +31,16 @@ make test   # unit tests
 | Cell | Style | Function | Pins | Size (um) | Area (um²) |
 |---|---|---|---|---|---|
 | spgal_and2 | SPGAL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N on Metal1, PC DIS on Metal2 | 7.20 × 3.78 | 27.22 |
-| cpo_spgal_and2 | CPO-SPGAL | as spgal_and2 | as spgal_and2 | 9.60 × 3.78 | 36.29 |
+| cpo_spgal_and2 | CPO-SPGAL with an input-gated dummy section | as spgal_and2 | A_N B B_N Y Y_N on Metal1, A PC DIS on Metal2 | 17.76 × 3.78 | 67.13 |
 | sabl_and2 | SABL | Y = A·B, Y_N its complement | A A_N B B_N Y Y_N CLK on Metal1 | 8.64 × 3.78 | 32.66 |
 | sabl_xor2 | SABL | Y = A⊕B, Y_N its complement | as sabl_and2 | 10.56 × 3.78 | 39.92 |
 | saff | sense-amplifier flip-flop | Q = D at the rising CLK | D D_N Q Q_N CLK on Metal1 | 10.08 × 3.78 | 38.10 (sg13g2_dfrbp_1: 52.6) |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths but not its energy (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
-The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net, and keeps on every Metal1 pin a stretch where a router's Via1 clears all other Metal2. A signal pin's LEF port also lists the Metal2 riser that joins its Metal1 pieces, so that the router can reach it there. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails.
+The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net, and keeps on every Metal1 pin a stretch where a router's Via1 clears all other Metal2. A signal pin's LEF port also lists the Metal2 riser that joins its Metal1 pieces, so that the router can reach it there. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails. Every Metal2 shape of a cell ends 0.355 um below the VDD rail's centre, so that it keeps the Metal2 space from the via stacks that the block's power grid drops on the rails. An inner node may run as a Metal2 bus above the channel instead of on a Metal1 track (cpo_spgal_and2 does so for its six inner nodes); the LEF blocks that Metal2.
 
 ## Folders
 
