@@ -3,13 +3,20 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-CELLS := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
-TIMED := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
+# the central cells are built and judged first; the cells that follow have Liberty files of their own
+CENTRAL := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
+NEXT := spgal_xor2 dr_buf
+CELLS := $(CENTRAL) $(NEXT)
+LIBRARIES := quflat quflat_next
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+# the configuration that the library block and the extraction follow
+CONFIG ?= signoff/quflat.toml
+# the checks of the first stage: every check of the central cells but the study, the goals and the faults
+CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt
 # the kit's cells that the cell study runs as the plain-CMOS reference
 KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 
-.PHONY: all cells extract lib block views signoff study mismatch test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch test clean
 
 all: signoff
 
@@ -23,8 +30,8 @@ cells: $(STAMP)
 	$(PY) -m quflat cells
 
 extract: cells
-	signoff extract signoff/quflat.toml
-	signoff extract signoff/quflat.toml $(KIT_CELLS) --out build/signoff/kit
+	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_CELLS) --out build/signoff/kit
 
 lib: extract
 	$(PY) -m quflat characterise
@@ -32,12 +39,15 @@ lib: extract
 # copy rebuilt LEF, Liberty and Verilog over the committed views after a change
 views: lib
 	for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
-	for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
-	for corner in $(CORNERS); do cp build/lib/quflat_$$corner.lib lib/; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for library in $(LIBRARIES); do for corner in $(CORNERS); do cp build/lib/$${library}_$$corner.lib lib/; done; done
 
 # the library block, placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform
-block: cells
-	$(PY) -m quflat block
+block: cells route
+
+# the block of the cells that CONFIG lists, from the cells already built
+route: $(STAMP)
+	$(PY) -m quflat block --config $(CONFIG)
 	rm -rf build/library/work
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/library/config.mk QUFLAT=$(CURDIR) \
 		NUM_CORES=$$(nproc) > build/library/flow.log 2>&1 || (tail -30 build/library/flow.log; exit 1)
@@ -46,6 +56,23 @@ block: cells
 signoff: lib block
 	signoff run signoff/quflat.toml
 	$(PY) -m quflat study table
+
+# CI's first stage: the central cells alone, characterised, routed in a block of their own and judged
+central: $(STAMP)
+	rm -rf build
+	$(PY) -m quflat cells $(CENTRAL)
+	signoff extract signoff/central.toml
+	signoff extract signoff/central.toml $(KIT_CELLS) --out build/signoff/kit
+	$(PY) -m quflat characterise $(CENTRAL)
+	$(MAKE) route CONFIG=signoff/central.toml
+	signoff run signoff/central.toml --only $(CENTRAL_CHECKS)
+
+# CI's second stage: the cells that follow, then the library block of every cell
+next: $(STAMP)
+	$(PY) -m quflat cells $(NEXT)
+	signoff extract signoff/quflat.toml
+	$(PY) -m quflat characterise $(NEXT)
+	$(MAKE) route CONFIG=signoff/quflat.toml
 
 # the cell study on its own, every cell at both corners (signoff runs it as benches)
 study: extract

@@ -135,6 +135,12 @@ old window run again on the same netlists gives the same three values, so
 they moved with the Metal2 pin ends that the change also shortened, not
 with the window. The setup and hold search of saff tries its far end too.
 
+spgal_xor2 and dr_buf are characterised in the same way, in Liberty files of
+their own (``lib/quflat_next_CORNER.lib``), so that the central cells' files
+are made and judged without them. dr_buf has one pair: a PC arc to Y in the
+state A=1 and to Y_N in A=0, a DIS arc to each output, and a setup and hold
+of A against the PC that raises Y and of A_N against the PC that raises Y_N.
+
 Each PC arc starts as in the four-phase clock. The inputs are set while DIS is
 high, DIS falls over 1 ns, and PC starts to rise 2 ns later. When DIS falls it
 leaves the low outputs some 40 mV below VSS, which slows the arc by several

@@ -96,8 +96,10 @@ run moves them by at most 0.03% of their mean.
 Results
 -------
 
-The rows of spgal_and2 and cpo_spgal_and2 come from the ``signoff run`` of the
-commit that drew the balanced cpo_spgal_and2 and shortened the Metal2 pins of
+The rows of spgal_xor2 and dr_buf come from the ``signoff run`` of the commit
+that brought them (read by ``python -m quflat study table``). The rows of
+spgal_and2 and cpo_spgal_and2 come from the ``signoff run`` of the commit that
+drew the balanced cpo_spgal_and2 and shortened the Metal2 pins of
 both cells (``python -m quflat study table`` reads them from its bench
 folders). The other rows come from ``python -m quflat study cells`` on the
 layouts of the commit that brought the study (147 s on 8 cores), and the
@@ -112,6 +114,10 @@ figures as stretch rows, and CI prints this table after its run.
    | spgal_and2 | slow_1p08V_125C | 31.41 | 12.40 | 14.78 | 6.14 | 4.226 | 4.332 | 47.18 | below floor (0.001) / below floor (0.012) / below floor (0.002) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
    | cpo_spgal_and2 | typ_1p20V_25C | 3.84 | 5.98 | 1.67 | 2.41 | 10.680 | 10.981 | 6.12 | below floor (0.002) / below floor (0.013) / below floor (0.004) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
    | cpo_spgal_and2 | slow_1p08V_125C | 3.71 | 5.87 | 1.47 | 2.36 | 9.686 | 9.979 | 7.67 | below floor (0.002) / below floor (0.010) / below floor (0.000) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | spgal_xor2 | typ_1p20V_25C | 22.66 | 8.34 | 10.78 | 3.81 | 8.137 | 8.168 | 39.00 | below floor (0.002) / below floor (0.009) / below floor (0.004) | n/a |
+   | spgal_xor2 | slow_1p08V_125C | 21.68 | 8.70 | 10.31 | 4.02 | 7.419 | 7.458 | 38.33 | below floor (0.003) / below floor (0.014) / below floor (0.000) | n/a |
+   | dr_buf | typ_1p20V_25C | 15.82 | 7.57 | 8.59 | 3.93 | 2.708 | 2.796 | 30.66 | below floor (0.004) / below floor (0.019) / below floor (0.018) | n/a |
+   | dr_buf | slow_1p08V_125C | 15.61 | 7.89 | 8.47 | 4.11 | 2.582 | 2.680 | 29.39 | below floor (0.002) / below floor (0.016) / below floor (0.003) | n/a |
    | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.887) | 1.21 | not resolved (floor 0.957) | 26.317 | 28.670 | 4.18 | 2.10 / below floor (1.913) / 0.89 | n/a |
    | sabl_and2 | slow_1p08V_125C | 4.10 | not resolved (floor 2.233) | 1.20 | not resolved (floor 1.143) | 21.480 | 23.447 | 4.07 | 2.04 / below floor (2.285) / below floor (0.083) | n/a |
    | sabl_xor2 | typ_1p20V_25C | 3.72 | not resolved (floor 1.525) | 1.14 | not resolved (floor 0.777) | 26.731 | 28.098 | 4.03 | 2.20 / below floor (1.555) / 1.49 | n/a |
@@ -189,6 +195,14 @@ no current at all.
 Every dual-rail cell spreads its energy far less than the kit cells, and the
 SABL cells far less than the adiabatic ones.
 
+spgal_xor2 spreads its energy by 22.7% at the typical corner and dr_buf by
+15.8%, although neither topology favours a state: every state of spgal_xor2
+holds its low output through two paths of two devices and raises one inner
+node of each of its two networks with its high output, and both rails of
+each input of either cell draw the same charge when the wiring capacitors
+are taken out (``benches/balance_devices.py``). Their spread is the wiring's,
+as that of cpo_spgal_and2 was before its layout was balanced (doc/paths.rst).
+
 NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
 ``signoff run`` of the same commit, with the seed and header that ``signoff``
 gives each sample) ranges from 11.9 to 18.8% for spgal_and2, 1.5 to 3.5%
@@ -233,11 +247,12 @@ the capacitors on Y and on Y_N (Q and Q_N) in the extracted netlist. The
 specification holds both within 5% at the typical corner, and the slow corner
 is printed.
 
-The figures below are at the typical corner. Those of spgal_and2 and
-cpo_spgal_and2 come from the ``signoff run`` of the commit that drew the
-balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
-the commit that brought the bench. Only the two rail pairs of sabl_xor2 and
-the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
+The figures below are at the typical corner. Those of spgal_xor2 and dr_buf
+come from the ``signoff run`` of the commit that brought them, those of
+spgal_and2 and cpo_spgal_and2 from the ``signoff run`` of the commit that drew
+the balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
+the commit that brought the bench. Only the two rail pairs of sabl_xor2, the
+rail pair of dr_buf and the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
 Every miss stands in ``signoff/pending`` with its figures.
 
 ==============  ========  ========  ====================
@@ -245,6 +260,8 @@ Cell            A pair    B pair    Outputs (wiring)
 ==============  ========  ========  ====================
 spgal_and2      35.0%     16.4%     12.0% (4.03/3.54 fF)
 cpo_spgal_and2  16.4%     36.5%     3.0% (7.21/7.44 fF)
+spgal_xor2      31.9%     18.1%     20.0% (5.20/6.50 fF)
+dr_buf          4.2%      none      18.6% (1.99/2.44 fF)
 sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
 sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
 saff            27.6%     none      25.8% (3.26/2.42 fF)
@@ -257,4 +274,5 @@ pairs, so its topology sets its imbalance, and spgal_and2 keeps that
 topology as the paper's reference. Those of cpo_spgal_and2 differ by 0.7%,
 so its misses come from the wiring: the track order that flattens its energy
 runs B between Y and Y_N, which DIS holds at VSS while B rises, and B_N
-between Y_N and A_N.
+between Y_N and A_N. The devices of spgal_xor2 and dr_buf alone are balanced
+to 0.0%, so theirs come from the wiring too.

@@ -43,6 +43,11 @@ def measures(text, names):
     return found
 
 
+def state_name(state):
+    """The levels of the true rails of a state, in pin order, such as 01 for A=0 B=1 or 1 for A=1."""
+    return "".join(str(state[pin]) for pin in sorted(state) if not pin.endswith("_N"))
+
+
 def simulate(folder, title, header, netlist, body, meas_lines, names):
     text = "\n".join([f"* {title}", f".include {header}", f".include {netlist}"] + body +
                      [".control", "set num_threads=1", "run"] + meas_lines + [".endc", ".end", ""])
@@ -74,7 +79,7 @@ def worst_margin(measured, tabled):
 
 
 def _table(corner, cell, output, related, when="", kind="cell_rise"):
-    path = Path("lib") / f"quflat_{corner}.lib"
+    path = liberty.path_of(cell, corner)
     for arc_output, arc_related, arc_when, tables, _ in liberty.read_tables(path)[cell]["arcs"]:
         if (arc_output, arc_related, arc_when) == (output, related, when):
             return tables[kind][MIDDLE][MIDDLE] * 1e-9
@@ -147,7 +152,7 @@ def pc_arcs(env, cell):
         for column in (MIDDLE, len(ch.LOADS) - 1):
             load = ch.LOADS[column]
             levels = ch.edge_levels(timing, arc.state, slew, vdd)
-            name = "".join(str(arc.state[pin]) for pin in ("A", "B")) + f"_{column}"
+            name = state_name(arc.state) + f"_{column}"
             low, high = vdd * ch.SLEW_LOW / 100, vdd * ch.SLEW_HIGH / 100
             found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} PC arc, state {name}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
@@ -157,7 +162,7 @@ def pc_arcs(env, cell):
                               f"meas tran transition trig v({arc.output}) val={low} rise=1 "
                               f"targ v({arc.output}) val={high} rise=1"],
                              ["delay", "transition"])
-            path = Path("lib") / f"quflat_{env['SIGNOFF_CORNER']}.lib"
+            path = liberty.path_of(cell, env["SIGNOFF_CORNER"])
             for kind, value in (("cell_rise", found["delay"]), ("rise_transition", found["transition"])):
                 measured[(name, kind)] = value
                 for output, related, when, tables, _ in liberty.read_tables(path)[cell]["arcs"]:
@@ -177,7 +182,7 @@ def discharge(env, cell):
         levels = dict(arc.state)
         levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd, fall=True)
         levels["DIS"] = (f"PWL(0 {vdd} 1n {vdd} 1.5n 0 {start}n 0 {start + slew / ch.RAMP}n {vdd})")
-        name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
+        name = state_name(arc.state)
         found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} discharge, state {name}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          _sources(timing, levels, vdd, load, arc.output) +
@@ -202,7 +207,7 @@ def constraints(env, cell):
     """Each Liberty setup and hold of an adiabatic cell, tried 0.2 ns on its safe side and 0.3 ns past it."""
     timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
-    path = Path("lib") / f"quflat_{env['SIGNOFF_CORNER']}.lib"
+    path = liberty.path_of(cell, env["SIGNOFF_CORNER"])
     values = liberty.read_tables(path)[cell]["constraints"]
     middle = ch.PC_START + clock.QUARTER / 2
     check = ch.PC_START + 2 * clock.QUARTER - 0.5

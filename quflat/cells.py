@@ -4,7 +4,20 @@ import importlib.util
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
+# the central cells come first, and CI judges them before it builds the cells that follow
+CENTRAL = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
+NEXT = ["spgal_xor2", "dr_buf"]
+CELLS = CENTRAL + NEXT
+# each group has Liberty files of its own, so that the central ones are made without the others
+LIBRARIES = {"quflat": CENTRAL, "quflat_next": NEXT}
+
+
+def library_of(name):
+    """The Liberty library that holds a cell."""
+    for library, members in LIBRARIES.items():
+        if name in members:
+            return library
+    raise CellError(f"unknown cell {name}; known cells: {', '.join(CELLS)}")
 
 
 class CellError(RuntimeError):

@@ -149,6 +149,29 @@ def cpo_spgal_and2():
     return spgal("cpo_spgal_and2", lambda a, b: a & b, {"Y": "A&B", "Y_N": "A_N|B_N"})
 
 
+def spgal_xor2():
+    return spgal("spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
+
+
+BUFFER_STATES = {"0": {"A": 0, "A_N": 1}, "1": {"A": 1, "A_N": 0}}
+
+
+def dr_buf():
+    """The SPGAL buffer: Y follows A on PC, set-only like the two-input cells, and cleared by DIS."""
+    states = BUFFER_STATES
+    arcs = [Arc("Y" if state["A"] else "Y_N", "PC", state, when=_when(state), kind="edge")
+            for state in states.values()]
+    arcs += [Arc("Y", "DIS", states["1"], kind="clear"), Arc("Y_N", "DIS", states["0"], kind="clear")]
+    timing = Timing("dr_buf", ["A", "A_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"], ["A", "A_N", "DIS", "PC"],
+                    {"Y": "A", "Y_N": "A_N"}, "PC", arcs, dict(states["0"], DIS=0))
+    timing.sequential = [("YS", "YS|(A)"), ("NS", "NS|(A_N)")]
+    timing.functions = {"Y": "YS", "Y_N": "NS"}
+    timing.discharge = "DIS"
+    # each rail decides which output rises, so each is held against PC in the state it raises
+    timing.constraints = [("A", states["1"], "Y"), ("A_N", states["0"], "Y_N")]
+    return timing
+
+
 def saff():
     arcs = [Arc("Q", "CLK", {}, kind="flop"), Arc("Q_N", "CLK", {}, kind="flop")]
     timing = Timing("saff", ["D", "D_N", "Q", "Q_N", "CLK", "VDD", "VSS"], ["D", "D_N", "CLK"],
@@ -160,7 +183,8 @@ def saff():
 
 
 CELLS = {"spgal_and2": spgal_and2, "cpo_spgal_and2": cpo_spgal_and2, "sabl_and2": sabl_and2,
-         "sabl_xor2": sabl_xor2, "saff": saff}
+         "sabl_xor2": sabl_xor2, "saff": saff, "spgal_xor2": spgal_xor2,
+         "dr_buf": dr_buf}
 
 
 def _when(state):

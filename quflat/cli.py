@@ -25,6 +25,7 @@ def main(argv=None):
     commands.add_parser("margins", help="setup and hold margins of the SABL capture clocking")
     netlist = commands.add_parser("block", help="write the library block's netlist")
     netlist.add_argument("--out", default="build/library/library_block.v")
+    netlist.add_argument("--config", default="signoff/quflat.toml", help="the configuration whose cells it chains")
     cells_study = commands.add_parser("study", help="the cell study: energy and current of every transition")
     cells_study.add_argument("action", choices=["cells", "bench", "mismatch", "table"],
                              help="cells: run at both corners; bench: one cell as signoff runs it; "
@@ -48,7 +49,7 @@ def main(argv=None):
     if args.command == "block":
         from . import block
         try:
-            print(f"wrote {block.write(args.out)}")
+            print(f"wrote {block.write(args.out, args.config)}")
         except block.BlockError as error:
             print(f"quflat: {error}", file=sys.stderr)
             return 1
@@ -171,16 +172,19 @@ def _characterise(args, start):
             timing.area = cell.width * tech.ROW_HEIGHT * tech.DBU * tech.DBU
         Path(args.lib).mkdir(parents=True, exist_ok=True)
         Path(args.verilog).mkdir(parents=True, exist_ok=True)
-        for corner_name, corner in corners.items():
-            path = Path(args.lib) / f"quflat_{corner_name}.lib"
-            path.write_text(liberty.library_text(timings, corner_name, corner))
-            print(f"wrote {path}")
         typical = next(name for name in corners if name.startswith("typ"))
-        source = Path(args.lib) / f"quflat_{typical}.lib"
-        for name, entry in liberty.read_tables(source).items():
-            path = Path(args.verilog) / f"{name}.v"
-            path.write_text(liberty.verilog_text(name, entry, f"lib/quflat_{typical}.lib"))
-            print(f"wrote {path}")
+        # one Liberty file a corner for each library whose cells were characterised
+        for library in dict.fromkeys(cells.library_of(name) for name in timings):
+            members = {name: timing for name, timing in timings.items() if cells.library_of(name) == library}
+            for corner_name, corner in corners.items():
+                path = Path(args.lib) / f"{library}_{corner_name}.lib"
+                path.write_text(liberty.library_text(members, corner_name, corner, library))
+                print(f"wrote {path}")
+            source = Path(args.lib) / f"{library}_{typical}.lib"
+            for name, entry in liberty.read_tables(source).items():
+                path = Path(args.verilog) / f"{name}.v"
+                path.write_text(liberty.verilog_text(name, entry, f"lib/{library}_{typical}.lib"))
+                print(f"wrote {path}")
     except (characterise.CharacteriseError, measure.MeasureError, tech.KitError) as error:
         print(f"quflat: {error}", file=sys.stderr)
         return 1

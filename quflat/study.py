@@ -28,7 +28,7 @@ RESOLVED = 10                      # a spread counts only from this many times i
 
 # kit cells that stand for plain CMOS, with the net that each output drives
 KIT = {"kit_and2": [("sg13g2_and2_1", "Y"), ("sg13g2_nand2_1", "Y_N")], "kit_xor2": [("sg13g2_xor2_1", "Y")]}
-ADIABATIC = ["spgal_and2", "cpo_spgal_and2"]
+ADIABATIC = ["spgal_and2", "cpo_spgal_and2", "spgal_xor2", "dr_buf"]
 SABL = ["sabl_and2", "sabl_xor2"]
 SUBJECTS = ADIABATIC + SABL + ["saff"] + list(KIT)
 # the short paper's Table 1, for a GF(2^4) multiplier at 0.18 um and 1.8 V: compared, never judged
@@ -79,6 +79,8 @@ class Run:
 def _states(subject):
     if subject == "saff":
         return {"0": {"D": 0, "D_N": 1}, "1": {"D": 1, "D_N": 0}}
+    if subject == "dr_buf":
+        return ch.BUFFER_STATES
     return ch.STATES
 
 
@@ -100,12 +102,13 @@ def _instance(name, subject, nets):
 
 def adiabatic(subject, vdd, context=False, dis_edge=clock.DIS_EDGE):
     """The cell on PC1, its inputs as phase-0 trapezoids and DIS1 in the idle quarter. In context its
-    outputs drive the A pair of a second copy on PC2, whose B pair holds B=1 from phase 1."""
+    outputs drive the A pair of a second copy on PC2, whose B pair, where it has one, holds B=1 from phase 1."""
     states = _states(subject)
     order = de_bruijn(list(states))
     cycles = len(order)
+    pins = list(next(iter(states.values())))
     sources = {pin: clock.pwl(clock.power_clock_points(0), [states[name][pin] * vdd for name in order])
-               for pin in ("A", "A_N", "B", "B_N")}
+               for pin in pins}
     sources["PC1"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
     sources["DIS1"] = clock.pwl(clock.discharge_points(1, dis_edge), [vdd] * (cycles + 1))
     sources["VDD"], sources["VSS"] = f"{vdd}", "0"
@@ -113,10 +116,12 @@ def adiabatic(subject, vdd, context=False, dis_edge=clock.DIS_EDGE):
     if context:
         sources["PC2"] = clock.pwl(clock.power_clock_points(2), [vdd] * cycles)
         sources["DIS2"] = clock.pwl(clock.discharge_points(2, dis_edge), [vdd] * (cycles + 1))
-        sources["RB"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
-        sources["RB_N"] = "0"
-        instances.append(_instance("XRCV", subject, {"A": "Y", "A_N": "Y_N", "B": "RB", "B_N": "RB_N",
-                                                    "Y": "RY", "Y_N": "RY_N", "PC": "PC2", "DIS": "DIS2"}))
+        receiver = {"A": "Y", "A_N": "Y_N", "Y": "RY", "Y_N": "RY_N", "PC": "PC2", "DIS": "DIS2"}
+        if "B" in pins:
+            sources["RB"] = clock.pwl(clock.power_clock_points(1), [vdd] * cycles)
+            sources["RB_N"] = "0"
+            receiver.update(B="RB", B_N="RB_N")
+        instances.append(_instance("XRCV", subject, receiver))
         instances += [f"CRY RY 0 {LOAD}p", f"CRY_N RY_N 0 {LOAD}p"]
     else:
         instances += [f"CY Y 0 {LOAD}p", f"CY_N Y_N 0 {LOAD}p"]

@@ -11,9 +11,10 @@ from quflat.layout import Cell, LayoutError
 ADIABATIC = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
 SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]
 SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": [net for net in ADIABATIC if net != "A"], "sabl_and2": SABL,
-           "sabl_xor2": SABL, "saff": ["D", "D_N", "Q", "Q_N", "CLK"]}
+           "sabl_xor2": SABL, "saff": ["D", "D_N", "Q", "Q_N", "CLK"],
+           "spgal_xor2": [net for net in ADIABATIC if net != "A"], "dr_buf": ["A", "A_N", "Y", "Y_N"]}
 METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS", "A"], "sabl_and2": [], "sabl_xor2": [],
-               "saff": []}
+               "saff": [], "spgal_xor2": ["PC", "DIS", "A"], "dr_buf": ["PC", "DIS"]}
 RAIL_HALF = tech.RAIL_WIDTH // 2
 
 
@@ -196,3 +197,10 @@ def test_reach_extends_a_trunk_and_a_bus():
     runs = [polygon.bbox() for polygon, net in cell.pieces[tech.METAL2] if net == "q"]
     assert min(box.left for box in runs) == channel.column(2) - 100
     assert max(box.right for box in runs) == channel.column(6) + 100
+
+
+def test_each_cell_has_one_library_and_an_unknown_one_none():
+    assert cells.library_of("saff") == "quflat" and cells.library_of("dr_buf") == "quflat_next"
+    assert sorted(cells.CENTRAL + cells.NEXT) == sorted(cells.CELLS)
+    with pytest.raises(cells.CellError, match="nokit_cell"):
+        cells.library_of("nokit_cell")

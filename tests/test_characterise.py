@@ -184,8 +184,10 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
 def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(characterised):
     timings, _, calls, _, _ = characterised
     # 3 slews by 3 loads for each arc, at each corner. SABL cells have 4 CLK arcs and a data arc where a rail
-    # decides the output, once for each AND2 rail and twice for each XOR2 rail.
-    arcs = {"spgal_and2": 6, "cpo_spgal_and2": 6, "sabl_and2": 8, "sabl_xor2": 12, "saff": 2}
+    # decides the output, once for each AND2 rail and twice for each XOR2 rail. SPGAL cells have a PC arc for
+    # each input state and a DIS arc for each output.
+    arcs = {"spgal_and2": 6, "cpo_spgal_and2": 6, "sabl_and2": 8, "sabl_xor2": 12, "saff": 2, "spgal_xor2": 6,
+            "dr_buf": 4}
     points = [(call["cell"], call["corner"], call["arc"], call["slew"], call["load"])
               for call in calls if "arc" in call]
     assert len(points) == len(set(points)) == 9 * 2 * sum(arcs.values())
@@ -222,3 +224,18 @@ def test_a_run_stores_only_above_good_and_below_bad():
     assert ch.data_stored(0.9 * vdd * 1.001, 0.1 * vdd * 0.999, vdd)
     assert not ch.data_stored(0.9 * vdd * 0.999, 0.1 * vdd * 0.999, vdd)
     assert not ch.data_stored(0.9 * vdd * 1.001, 0.1 * vdd * 1.001, vdd)
+
+
+def test_the_buffer_holds_each_rail_against_pc_in_the_state_it_raises():
+    timing = ch.dr_buf()
+    assert timing.ports == ["A", "A_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
+    edges = {(arc.output, arc.state["A"]) for arc in timing.arcs if arc.kind == "edge"}
+    assert edges == {("Y", 1), ("Y_N", 0)}
+    assert [(pin, state["A"], output) for pin, state, output in timing.constraints] == [("A", 1, "Y"), ("A_N", 0, "Y_N")]
+    assert timing.sequential == [("YS", "YS|(A)"), ("NS", "NS|(A_N)")]
+
+
+def test_spgal_xor2_raises_y_where_the_inputs_differ():
+    timing = ch.spgal_xor2()
+    rising = {f"{arc.state['A']}{arc.state['B']}": arc.output for arc in timing.arcs if arc.kind == "edge"}
+    assert rising == {"00": "Y_N", "01": "Y", "10": "Y", "11": "Y_N"}

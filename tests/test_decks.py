@@ -799,3 +799,13 @@ def test_saff_boundary_becomes_setup_and_hold_in_seconds(bisections):
     expected = {"setup_rise": 0.5625e-9, "setup_fall": 0.6875e-9, "hold_rise": 0.1875e-9, "hold_fall": 0.3125e-9}
     for pin, found, _ in bisections("saff"):
         assert found == pytest.approx(expected, abs=1e-15), pin
+
+
+@pytest.mark.parametrize("state, name", [({"A": 0, "A_N": 1, "B": 1, "B_N": 0}, "01"), ({"A": 1, "A_N": 0}, "1")])
+def test_a_bench_names_a_state_by_its_true_rails(state, name):
+    assert bench.state_name(state) == name
+
+
+@pytest.mark.parametrize("cell, library", [("spgal_and2", "quflat"), ("spgal_xor2", "quflat_next")])
+def test_a_bench_reads_the_liberty_file_of_its_cells_library(cell, library):
+    assert liberty.path_of(cell, "slow_1p08V_125C") == Path(f"lib/{library}_slow_1p08V_125C.lib")

@@ -253,3 +253,22 @@ def test_an_unresolved_delay_memory_is_bounded_by_ten_times_its_floor():
     figures = study.summary(normal, tight)
     assert figures["memory_delay_pct"] == 0.0
     assert figures["memory_delay_bound_pct"] == pytest.approx(10 * 2 * 0.1)
+
+
+def test_the_buffer_runs_through_its_four_transitions_on_its_one_pair():
+    run = study.adiabatic("dr_buf", 1.2)
+    assert sorted(pairs(run.order)) == [("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")]
+    assert len(run.windows) == 4 and {"A", "A_N"} <= set(run.sources) and "B" not in run.sources
+    for (start, _), (_, after) in zip(run.windows, pairs(run.order)):
+        for pin, value in characterise.BUFFER_STATES[after].items():
+            assert level(pwl(run.sources[pin]), start + 10) == pytest.approx(value * 1.2), (after, pin)
+    # the output that rises is Y where A is high, and the delay is taken to it
+    assert [delay[2] for delay in run.delays] == ["Y" if after == "1" else "Y_N" for _, after in pairs(run.order)]
+
+
+def test_a_buffer_in_context_drives_the_one_pair_of_a_second_buffer():
+    run = study.adiabatic("dr_buf", 1.2, context=True)
+    receiver = next(line.split() for line in run.instances if line.startswith("XRCV"))
+    ports = dict(zip(characterise.dr_buf().ports, receiver[1:-1]))
+    assert ports["A"] == "Y" and ports["A_N"] == "Y_N" and ports["PC"] == "PC2"
+    assert "RB" not in run.sources and "RB_N" not in run.sources

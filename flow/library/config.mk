@@ -7,7 +7,7 @@ export WORK_HOME = $(QUFLAT)/build/library/work
 export VERILOG_FILES = $(QUFLAT)/build/library/library_block.v
 export SDC_FILE = $(QUFLAT)/flow/library/constraint.sdc
 export ADDITIONAL_LEFS = $(sort $(wildcard $(QUFLAT)/cells/*/*.lef))
-export ADDITIONAL_LIBS = $(QUFLAT)/lib/quflat_typ_1p20V_25C.lib
+export ADDITIONAL_LIBS = $(wildcard $(QUFLAT)/lib/quflat_typ_1p20V_25C.lib $(QUFLAT)/lib/quflat_next_typ_1p20V_25C.lib)
 # the platform reads only its own typical Liberty, so ours is added here
 export LIB_FILES = $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_LIBS)
 export ADDITIONAL_GDS = $(sort $(wildcard $(QUFLAT)/build/gds/*.gds))
