@@ -328,34 +328,12 @@ def route(plan):
         """Every vertical Metal2 piece as (net, x, bottom, top), from the current choice; a bus adds its
         risers, and its horizontal run as one piece per column it passes."""
         pieces = []
-        for net in plan.buses:
-            if net in choice:
-                for left, bottom, right, top in metal2_of(net, choice[net]):
-                    for x in range(left + 100, right - 99, PITCH // 2):
-                        pieces.append((net, x, bottom, top))
-        for net, members_of in nets.items():
-            if net in plan.buses:
+        for net in nets:
+            if net in plan.buses and net not in choice:
                 continue
-            places = {}
-            for terminal in members_of + ([straps[net]] if net in straps else []):
-                if terminal.kind == "diffusion":
-                    places.setdefault((terminal.index, terminal.strap), []).append(terminal)
-            track = ys[choice[net]] if net in choice else None
-            for (index, strap), group in places.items():
-                ends = []
-                for terminal in group:
-                    if strap:
-                        ends.append(PIN_TOP if terminal.row == "p" else RAIL_VIA_Y)
-                    else:
-                        ends.append(n_via if terminal.row == "n" else p_via)
-                if net in plan.up_pins:
-                    ends += [PIN_TOP, UP_PIN_BOTTOM + VIA_HALF]
-                if track is not None:
-                    ends.append(track)
-                if strap and group[0].row == "p":
-                    ends.append(PIN_TOP - METAL2_LENGTH + VIA_HALF)
-                if len(ends) > 1:
-                    pieces.append((net, column(index), min(ends) - VIA_HALF, max(ends) + VIA_HALF))
+            for left, bottom, right, top in metal2_of(net, choice.get(net)):
+                for x in range(left + 100, right - 99, PITCH // 2):
+                    pieces.append((net, x, bottom, top))
         return pieces
 
     def accessible():
