@@ -46,7 +46,7 @@ ACCESS_WINDOW = 480              # one Metal2 pitch, so that some track lands in
 ACCESS_EDGE = 250                # via centres this far inside the cell, clear of a neighbour's Metal2
 RAIL_CONTACT_Y = 3390          # gate contact of a tie to VDD, just below the rail
 BUS_HALF = 100
-UP_PIN_BOTTOM = PIN_TOP - METAL2_LENGTH     # a pin that leaves the PMOS row upwards reaches down to the Metal2 area
+PIN_BOTTOM = PIN_TOP - METAL2_LENGTH        # a Metal2 pin strip reaches at least this low, for the Metal2 area
 BUS_LEVELS = (PIN_TOP - BUS_HALF, PIN_TOP - 510)   # a bus under the top one ends its risers 0.21 um below it
 
 
@@ -265,7 +265,7 @@ def route(plan):
             if terminal.row == "p" and not terminal.strap and track >= under:
                 return False
             if terminal.row == "n" and terminal.index in up_columns and terminal.kind == "diffusion":
-                if ys[track] + VIA_HALF + METAL2_SPACE > min(pmos_via_bottom - tech.VIA1_SIZE // 2, UP_PIN_BOTTOM):
+                if ys[track] + VIA_HALF + METAL2_SPACE > min(pmos_via_bottom - tech.VIA1_SIZE // 2, PIN_BOTTOM):
                     return False
         return True
 
@@ -310,16 +310,16 @@ def route(plan):
                 places.setdefault((terminal.index, terminal.strap), []).append(terminal)
         rects = []
         for (index, strap), group in places.items():
-            ends = [track_y for track_y in ([ys[track]] if track is not None else [])]
+            ends = [ys[track]] if track is not None else []
             for terminal in group:
                 if strap:
                     ends.append(PIN_TOP if terminal.row == "p" else RAIL_VIA_Y)
                 else:
                     ends.append(n_via if terminal.row == "n" else p_via)
             if net in plan.up_pins:
-                ends += [PIN_TOP, UP_PIN_BOTTOM + VIA_HALF]
+                ends += [PIN_TOP, PIN_BOTTOM + VIA_HALF]
             if strap and group[0].row == "p":
-                ends.append(PIN_TOP - METAL2_LENGTH + VIA_HALF)     # a short pin grows down to the Metal2 area
+                ends.append(PIN_BOTTOM + VIA_HALF)
             if len(ends) > 1:
                 rects.append((column(index) - 100, min(ends) - VIA_HALF, column(index) + 100, max(ends) + VIA_HALF))
         return rects
@@ -483,7 +483,7 @@ def draw(plan):
             elif net in plan.up_pins:
                 y = _activ_centre(devices, nmos, pmos, index, "p")
                 cell.via1(x, y, net)
-                bottom = min(y - VIA_HALF, UP_PIN_BOTTOM)
+                bottom = min(y - VIA_HALF, PIN_BOTTOM)
                 cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, bottom, x + 100, PIN_TOP, net))
             elif net in plan.buses:
                 y = _activ_centre(devices, nmos, pmos, index, "n")
@@ -502,7 +502,7 @@ def _strap(cell, net, x, track, row):
     """A Metal2 pin rising from a trunk (row p), or a drop from a trunk to the VSS rail (row n)."""
     cell.via1(x, track, net, horizontal_metal1=True)
     if row == "p":
-        bottom = min(track - VIA_HALF, PIN_TOP - METAL2_LENGTH)
+        bottom = min(track - VIA_HALF, PIN_BOTTOM)
         cell.pin(net, tech.METAL2, cell.rect(tech.METAL2, x - 100, bottom, x + 100, PIN_TOP, net))
     else:
         cell.via1(x, RAIL_VIA_Y, net, horizontal_metal1=True, horizontal_metal2=True)

@@ -56,6 +56,7 @@ class Timing:
     constraints: list = field(default_factory=list)   # data pins held against the power clock
     flop_constraints: list = field(default_factory=list)   # data pins of a flip-flop, both edges
     discharge: str = ""
+    states: dict = field(default_factory=dict)   # name -> input levels of each legal input state
 
 
 def corners(path=LIMITS):
@@ -101,7 +102,7 @@ def sabl(name, function, liberty_functions):
     arcs = [Arc(_rising(function, state), "CLK", state, when=_when(state)) for state in STATES.values()]
     arcs += _data_arcs(function)
     return Timing(name, ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"],
-                  ["A", "A_N", "B", "B_N", "CLK"], liberty_functions, "CLK", arcs, STATES["00"])
+                  ["A", "A_N", "B", "B_N", "CLK"], liberty_functions, "CLK", arcs, STATES["00"], states=STATES)
 
 
 def sabl_and2():
@@ -121,7 +122,7 @@ def spgal(name, function, next_states):
         arcs.append(Arc(output, "DIS", state, kind="clear"))
     timing = Timing(name, ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"],
                     ["A", "A_N", "B", "B_N", "DIS", "PC"], dict(next_states), "PC", arcs,
-                    dict(STATES["00"], DIS=0))
+                    dict(STATES["00"], DIS=0), states=STATES)
     # set-only: a risen output holds on PC until DIS clears it, and never falls at a PC edge
     timing.sequential = [("YS", f"YS|({next_states['Y']})"), ("NS", f"NS|({next_states['Y_N']})")]
     timing.functions = {"Y": "YS", "Y_N": "NS"}
@@ -153,17 +154,14 @@ def spgal_xor2():
     return spgal("spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
 
 
-BUFFER_STATES = {"0": {"A": 0, "A_N": 1}, "1": {"A": 1, "A_N": 0}}
-
-
 def dr_buf():
     """The SPGAL buffer: Y follows A on PC, set-only like the two-input cells, and cleared by DIS."""
-    states = BUFFER_STATES
+    states = {"0": {"A": 0, "A_N": 1}, "1": {"A": 1, "A_N": 0}}
     arcs = [Arc("Y" if state["A"] else "Y_N", "PC", state, when=_when(state), kind="edge")
             for state in states.values()]
     arcs += [Arc("Y", "DIS", states["1"], kind="clear"), Arc("Y_N", "DIS", states["0"], kind="clear")]
     timing = Timing("dr_buf", ["A", "A_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"], ["A", "A_N", "DIS", "PC"],
-                    {"Y": "A", "Y_N": "A_N"}, "PC", arcs, dict(states["0"], DIS=0))
+                    {"Y": "A", "Y_N": "A_N"}, "PC", arcs, dict(states["0"], DIS=0), states=states)
     timing.sequential = [("YS", "YS|(A)"), ("NS", "NS|(A_N)")]
     timing.functions = {"Y": "YS", "Y_N": "NS"}
     timing.discharge = "DIS"
@@ -175,7 +173,8 @@ def dr_buf():
 def saff():
     arcs = [Arc("Q", "CLK", {}, kind="flop"), Arc("Q_N", "CLK", {}, kind="flop")]
     timing = Timing("saff", ["D", "D_N", "Q", "Q_N", "CLK", "VDD", "VSS"], ["D", "D_N", "CLK"],
-                    {"Q": "IQ", "Q_N": "IQ_N"}, "CLK", arcs, {"D": 0, "D_N": 1})
+                    {"Q": "IQ", "Q_N": "IQ_N"}, "CLK", arcs, {"D": 0, "D_N": 1},
+                    states={"0": {"D": 0, "D_N": 1}, "1": {"D": 1, "D_N": 0}})
     timing.sequential = [("IQ", "D")]
     timing.functions = {"Q": "IQ", "Q_N": "IQ_N"}
     timing.flop_constraints = ["D", "D_N"]
@@ -392,27 +391,25 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
                     step=SLOW_STEP_PS)
         # a late setup edge passes while an early hold edge fails, so the senses are opposite
         passing_side = "low" if kind == "setup" else "high"
+        safe, far = (low, high) if kind == "setup" else (high, low)
+
+        def trial(offset, indent=""):
+            return [f"{indent}alterparam offset = {offset}", f"{indent}reset", f"{indent}run",
+                    f"{indent}meas tran good find v({output}) at={check}n",
+                    f"{indent}meas tran bad max v({other}) from={PC_START}n to={check}n"]
+
+        passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}"
         # both ends of the window are tried first: a boundary outside it would come out as the window's edge
         control = [".param offset=0", ".control", "set num_threads=1",
-                   f"let low = {low}", f"let high = {high}", "let count = 0",
-                   f"alterparam offset = {low if kind == 'setup' else high}", "reset", "run",
-                   f"meas tran good find v({output}) at={check}n",
-                   f"meas tran bad max v({other}) from={PC_START}n to={check}n",
+                   f"let low = {low}", f"let high = {high}", "let count = 0", *trial(safe),
                    f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
-                   "  echo bound_fails", "  quit 1", "end",
-                   f"alterparam offset = {high if kind == 'setup' else low}", "reset", "run",
-                   f"meas tran good find v({output}) at={check}n",
-                   f"meas tran bad max v({other}) from={PC_START}n to={check}n",
-                   f"if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}",
-                   "  echo bound_passes", "  quit 1", "end",
+                   "  echo bound_fails", "  quit 1", "end", *trial(far),
+                   f"if {passed}", "  echo bound_passes", "  quit 1", "end",
                    f"while count < {BISECTIONS}",
                    "  setplot const",
-                   "  let middle = (low + high) / 2",
-                   "  alterparam offset = $&middle", "  reset", "  run",
-                   f"  meas tran good find v({output}) at={check}n",
-                   f"  meas tran bad max v({other}) from={PC_START}n to={check}n",
+                   "  let middle = (low + high) / 2", *trial("$&middle", "  "),
                    "  set passed = 0",
-                   f"  if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}",
+                   f"  if {passed}",
                    "    set passed = 1",
                    "  end",
                    "  setplot const",
@@ -511,27 +508,23 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
             text = deck(timing, corner, netlist, levels, loads, check + 0.2, [], f"{timing.cell} {pin} {kind}")
             delay = (f"meas tran delay trig v({timing.clock}) val={vdd / 2} rise=2 "
                      f"targ v({good}) val={vdd / 2} rise=1 td={FLOP_SECOND}n")
+            def trial(offset, indent=""):
+                return [f"{indent}alterparam offset = {offset}", f"{indent}reset", f"{indent}run",
+                        f"{indent}meas tran good find v({good}) at={check}n",
+                        f"{indent}meas tran bad find v({bad}) at={check}n", indent + delay]
+
+            passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit"
             control = [".param offset=0", ".control", "set num_threads=1",
-                       "let low = -0.5", "let high = 1.5", "let count = 0",
-                       "alterparam offset = 1.5", "reset", "run",
-                       f"meas tran good find v({good}) at={check}n",
-                       f"meas tran bad find v({bad}) at={check}n", delay,
+                       "let low = -0.5", "let high = 1.5", "let count = 0", *trial(1.5),
                        f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                        "  echo bound_fails", "  quit 1", "end",
                        f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
                        # the other end must fail, or the boundary lies outside the window
-                       "alterparam offset = -0.5", "reset", "run",
-                       f"meas tran good find v({good}) at={check}n",
-                       f"meas tran bad find v({bad}) at={check}n", delay,
-                       f"if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit",
-                       "  echo bound_passes", "  quit 1", "end",
+                       *trial(-0.5), f"if {passed}", "  echo bound_passes", "  quit 1", "end",
                        f"while count < {FLOP_BISECTIONS}",
-                       "  setplot const", "  let middle = (low + high) / 2",
-                       "  alterparam offset = $&middle", "  reset", "  run",
-                       f"  meas tran good find v({good}) at={check}n",
-                       f"  meas tran bad find v({bad}) at={check}n", "  " + delay,
+                       "  setplot const", "  let middle = (low + high) / 2", *trial("$&middle", "  "),
                        "  set passed = 0",
-                       f"  if good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit",
+                       f"  if {passed}",
                        "    set passed = 1", "  end",
                        "  setplot const",
                        "  if $passed = 1", "    let high = middle", "  else", "    let low = middle", "  end",

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import characterise as ch
+from .cells import library_of
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TEMPLATE_INDEX = {"delay_template": ch.SLEWS, "power_clock_template": ch.PC_SLEWS, "discharge_template": ch.DIS_SLEWS}
@@ -20,7 +21,6 @@ def _values(rows):
 
 def path_of(cell, corner_name, folder="lib"):
     """The Liberty file of one corner that holds a cell."""
-    from .cells import library_of
     return Path(folder) / f"{library_of(cell)}_{corner_name}.lib"
 
 

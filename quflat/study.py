@@ -77,11 +77,8 @@ class Run:
 
 
 def _states(subject):
-    if subject == "saff":
-        return {"0": {"D": 0, "D_N": 1}, "1": {"D": 1, "D_N": 0}}
-    if subject == "dr_buf":
-        return ch.BUFFER_STATES
-    return ch.STATES
+    """The input states of a subject: its timing description's, and the two-input ones for the kit's cells."""
+    return ch.STATES if subject in KIT else ch.CELLS[subject]().states
 
 
 def _rising(subject, state):

@@ -260,7 +260,7 @@ def test_the_buffer_runs_through_its_four_transitions_on_its_one_pair():
     assert sorted(pairs(run.order)) == [("0", "0"), ("0", "1"), ("1", "0"), ("1", "1")]
     assert len(run.windows) == 4 and {"A", "A_N"} <= set(run.sources) and "B" not in run.sources
     for (start, _), (_, after) in zip(run.windows, pairs(run.order)):
-        for pin, value in characterise.BUFFER_STATES[after].items():
+        for pin, value in characterise.dr_buf().states[after].items():
             assert level(pwl(run.sources[pin]), start + 10) == pytest.approx(value * 1.2), (after, pin)
     # the output that rises is Y where A is high, and the delay is taken to it
     assert [delay[2] for delay in run.delays] == ["Y" if after == "1" else "Y_N" for _, after in pairs(run.order)]
