@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 # the central cells are built and judged first; the cells that follow have Liberty files of their own
 CENTRAL := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
-NEXT := spgal_xor2 dr_buf
+NEXT := spgal_xor2 cpo_spgal_xor2 dr_buf
 CELLS := $(CENTRAL) $(NEXT)
 LIBRARIES := quflat quflat_next
 CORNERS := typ_1p20V_25C slow_1p08V_125C

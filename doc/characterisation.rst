@@ -135,11 +135,28 @@ old window run again on the same netlists gives the same three values, so
 they moved with the Metal2 pin ends that the change also shortened, not
 with the window. The setup and hold search of saff tries its far end too.
 
-spgal_xor2 and dr_buf are characterised in the same way, in Liberty files of
-their own (``lib/quflat_next_CORNER.lib``), so that the central cells' files
-are made and judged without them. dr_buf has one pair: a PC arc to Y in the
-state A=1 and to Y_N in A=0, a DIS arc to each output, and a setup and hold
-of A against the PC that raises Y and of A_N against the PC that raises Y_N.
+spgal_xor2, cpo_spgal_xor2 and dr_buf are characterised in the same way, in
+Liberty files of their own (``lib/quflat_next_CORNER.lib``), so that the
+central cells' files are made and judged without them. dr_buf has one pair: a
+PC arc to Y in the state A=1 and to Y_N in A=0, a DIS arc to each output, and
+a setup and hold of A against the PC that raises Y and of A_N against the PC
+that raises Y_N.
+
+A rail of an AND2 decides the output in one state, and a rail of an XOR2 in
+two (A in 11 and 10, for example). The search runs in each such state, in a
+folder of its own, and Liberty takes the largest setup and the largest hold
+over them. A search whose far end passes as well sets nothing for that state,
+and a pin with no state that bounds a kind stops the run. This came up with
+cpo_spgal_xor2: with A withdrawn early in state 11 both outputs float, and
+the balanced layout lets Y_N win that race, so the hold search of A in 11
+passed at its far end. The first search, which ran one state a pin and
+stopped there, then gave no value at all. The constraints bench follows the
+same rule: the trial 0.2 ns on the safe side must store the data in every
+state, and the trial 0.3 ns past the value must fail in at least one. For
+spgal_xor2 the change moved the values to the worse of its two states (the
+hold of A at the slow corner, for example, from 2.0 ns in state 11 to
+3.44 ns in state 10, in the characterisation that wrote the committed
+Liberty files).
 
 Each PC arc starts as in the four-phase clock. The inputs are set while DIS is
 high, DIS falls over 1 ns, and PC starts to rise 2 ns later. When DIS falls it

@@ -127,6 +127,70 @@ because every input gates five devices and runs beside an output for most
 of the cell's width. The rail pairs are therefore not balanced at the
 operating point (doc/study.rst, rail-pair balance).
 
+cpo_spgal_xor2
+--------------
+
+The network of spgal_xor2 needs no dummy section. Every state holds its low
+output through two paths of two devices and raises one inner node of each
+network with its output (00: Y_N, m1 and m3; 01: Y, m2 and m3; 10: Y, m1 and
+m4; 11: Y_N, m2 and m4), and with every capacitor taken out of its extracted
+netlist the two rails of each input draw the same charge to 0.0%. Yet
+spgal_xor2 spreads its energy by 22.7%, so the spread is the wiring's: Y
+carries 6.5 fF of extracted capacitance against 5.2 fF on Y_N, and Y runs
+beside A for 1.23 fF, so that state 10, in which A falls during the hold
+quarter, draws 9.52 fJ against 8.27 fJ for state 01 (``python -m quflat paths
+spgal_xor2`` on the layout of commit 4497b9a, typical corner).
+
+cpo_spgal_xor2 keeps the network and redraws it.
+
+* Each inner node stands in the middle of a chain of two devices between Y
+  and Y_N, gated by the two rails that join it to the outputs, and at the end
+  of a chain of two devices to VSS beside it, so all four are drawn alike and
+  their Metal2 buses have the same length at the same level.
+* An output that rises is loaded by each falling input rail beside it (the
+  first section of the cpo_spgal_and2 study above). Y rises in 01 (A_N and B
+  fall) and 10 (A and B_N fall), and Y_N in 00 (A_N and B_N) and 11 (A and
+  B). Each output must therefore lie between one rail of each of its two
+  states, over the same length: Y runs between A and B, and Y_N between B
+  and A_N, with A_N drawn as far as B along Y_N.
+* Every rail of an XOR2 is high in a state in which each output stays low, so
+  every rail beside an output can lift it while it floats low in the setup
+  and hold searches. A second discharge pair adds the same capacitance to
+  both outputs, and keeps those kicks below 10% of VDD.
+
+Each layout below was tried with the paths study's deck on its extracted
+netlist at the typical corner, and its setup and hold searched in every state
+at both corners, with trial scripts that were not committed. The spread is
+over the 16 transitions; the figures of spgal_xor2 and of the drawn layout
+are the cell study's at the typical corner in the ``signoff run`` of the
+commit that drew cpo_spgal_xor2, which gives the drawn layout 2.13% at the
+slow corner.
+
+=====================================================  =======  ===========================
+Layout                                                 Spread   Setup and hold search
+=====================================================  =======  ===========================
+spgal_xor2 as drawn                                    22.7%    passes
+spgal_xor2's chains with an empty column between       7.3%     not run
+each, tracks B Y B_N Y_N A A_N
+inner nodes between their output gates, tracks         5.8%     not run
+A Y B Y_N A_N B_N
+as above with A_N and Y drawn further                  3.9%     B in state 11 at the slow
+                                                                corner: B lifts Y to
+                                                                0.1084 V (limit 0.108)
+as above without the empty column between the          5.7%     A in state 11 at the slow
+networks and with the B network's chains turned                 corner
+tracks A Y_N A_N Y B_N B                               7.8 to   not run
+                                                       9.0%
+drawn: the fourth row with a second discharge pair     2.6%     passes; setup at most
+                                                                1.6 ns, hold at most 2.3 ns
+=====================================================  =======  ===========================
+
+The channel router finds no track assignment for the balanced orders in
+spgal_xor2's own column arrangement: its Metal2 risers in almost every column
+leave no place where a router's via reaches the input pins on the lower
+tracks. The drawn arrangement has two empty columns before the discharge
+pairs and Metal2 pins for A and B.
+
 Schematic trials
 ----------------
 

@@ -96,8 +96,10 @@ run moves them by at most 0.03% of their mean.
 Results
 -------
 
-The rows of spgal_xor2 and dr_buf come from the ``signoff run`` of the commit
-that brought them (read by ``python -m quflat study table``). The rows of
+The rows of spgal_xor2, cpo_spgal_xor2 and dr_buf come from the ``signoff
+run`` of the commit that drew cpo_spgal_xor2 (read by ``python -m quflat study
+table``); spgal_xor2 and dr_buf gave the same figures to the last digit in the
+run of the commit that brought them. The rows of
 spgal_and2 and cpo_spgal_and2 come from the ``signoff run`` of the commit that
 drew the balanced cpo_spgal_and2 and shortened the Metal2 pins of
 both cells (``python -m quflat study table`` reads them from its bench
@@ -116,6 +118,8 @@ figures as stretch rows, and CI prints this table after its run.
    | cpo_spgal_and2 | slow_1p08V_125C | 3.71 | 5.87 | 1.47 | 2.36 | 9.686 | 9.979 | 7.67 | below floor (0.002) / below floor (0.010) / below floor (0.000) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
    | spgal_xor2 | typ_1p20V_25C | 22.66 | 8.34 | 10.78 | 3.81 | 8.137 | 8.168 | 39.00 | below floor (0.002) / below floor (0.009) / below floor (0.004) | n/a |
    | spgal_xor2 | slow_1p08V_125C | 21.68 | 8.70 | 10.31 | 4.02 | 7.419 | 7.458 | 38.33 | below floor (0.003) / below floor (0.014) / below floor (0.000) | n/a |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 2.56 | 1.41 | 0.93 | 0.62 | 11.798 | 11.979 | 18.94 | below floor (0.001) / below floor (0.014) / below floor (0.002) | n/a |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 2.13 | 1.43 | 0.78 | 0.62 | 10.719 | 10.907 | 19.24 | below floor (0.001) / below floor (0.004) / below floor (0.000) | n/a |
    | dr_buf | typ_1p20V_25C | 15.82 | 7.57 | 8.59 | 3.93 | 2.708 | 2.796 | 30.66 | below floor (0.004) / below floor (0.019) / below floor (0.018) | n/a |
    | dr_buf | slow_1p08V_125C | 15.61 | 7.89 | 8.47 | 4.11 | 2.582 | 2.680 | 29.39 | below floor (0.002) / below floor (0.016) / below floor (0.003) | n/a |
    | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.887) | 1.21 | not resolved (floor 0.957) | 26.317 | 28.670 | 4.18 | 2.10 / below floor (1.913) / 0.89 | n/a |
@@ -141,6 +145,12 @@ them from its bench folders), and its spread figures equal those above.
    | spgal_and2 | slow_1p08V_125C | 0.0005 | 0.0113 | 0.0003 | 0.0060 | 0.001 / 0.012 / 0.002 |
    | cpo_spgal_and2 | typ_1p20V_25C | 0.0022 | 0.0126 | 0.0011 | 0.0065 | 0.002 / 0.013 / 0.004 |
    | cpo_spgal_and2 | slow_1p08V_125C | 0.0022 | 0.0099 | 0.0011 | 0.0050 | 0.002 / 0.010 / 0.000 |
+   | spgal_xor2 | typ_1p20V_25C | 0.0019 | 0.0082 | 0.0011 | 0.0043 | 0.002 / 0.009 / 0.004 |
+   | spgal_xor2 | slow_1p08V_125C | 0.0027 | 0.0136 | 0.0016 | 0.0071 | 0.003 / 0.014 / 0.000 |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 0.0009 | 0.0139 | 0.0004 | 0.0070 | 0.001 / 0.014 / 0.002 |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 0.0006 | 0.0043 | 0.0003 | 0.0021 | 0.001 / 0.004 / 0.000 |
+   | dr_buf | typ_1p20V_25C | 0.0035 | 0.0186 | 0.0019 | 0.0097 | 0.004 / 0.019 / 0.018 |
+   | dr_buf | slow_1p08V_125C | 0.0018 | 0.0153 | 0.0010 | 0.0079 | 0.002 / 0.016 / 0.003 |
    | sabl_and2 | typ_1p20V_25C | 0.0543 | 1.8872 | 0.0274 | 0.9566 | 0.055 / 1.913 / 0.065 |
    | sabl_and2 | slow_1p08V_125C | 0.0435 | 2.2330 | 0.0220 | 1.1427 | 0.044 / 2.285 / 0.083 |
    | sabl_xor2 | typ_1p20V_25C | 0.0500 | 1.5249 | 0.0254 | 0.7773 | 0.051 / 1.555 / 0.051 |
@@ -160,6 +170,12 @@ them from its bench folders), and its spread figures equal those above.
    | spgal_and2 | slow_1p08V_125C | 00: 3.857, 01: 4.964, 10: 4.679, 11: 3.405 |
    | cpo_spgal_and2 | typ_1p20V_25C | 00: 10.485, 01: 10.526, 10: 10.903, 11: 10.806 |
    | cpo_spgal_and2 | slow_1p08V_125C | 00: 9.544, 01: 9.589, 10: 9.912, 11: 9.701 |
+   | spgal_xor2 | typ_1p20V_25C | 00: 7.364, 01: 8.267, 10: 9.521, 11: 7.395 |
+   | spgal_xor2 | slow_1p08V_125C | 00: 6.732, 01: 7.602, 10: 8.596, 11: 6.747 |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 00: 11.787, 01: 11.825, 10: 11.636, 11: 11.942 |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 00: 10.728, 01: 10.743, 10: 10.588, 11: 10.818 |
+   | dr_buf | typ_1p20V_25C | 0: 2.476, 1: 2.941 |
+   | dr_buf | slow_1p08V_125C | 0: 2.364, 1: 2.801 |
    | sabl_and2 | typ_1p20V_25C | 00: 26.459, 01: 26.445, 10: 26.491, 11: 25.873 |
    | sabl_and2 | slow_1p08V_125C | 00: 21.598, 01: 21.572, 10: 21.626, 11: 21.123 |
    | sabl_xor2 | typ_1p20V_25C | 00: 26.876, 01: 26.480, 10: 26.627, 11: 26.939 |
@@ -202,6 +218,19 @@ node of each of its two networks with its high output, and both rails of
 each input of either cell draw the same charge when the wiring capacitors
 are taken out (``benches/balance_devices.py``). Their spread is the wiring's,
 as that of cpo_spgal_and2 was before its layout was balanced (doc/paths.rst).
+
+cpo_spgal_xor2 keeps the network of spgal_xor2 and balances its wiring
+instead: its input tracks are ordered so that every rail that can kick a
+floating-low output sees the same coupling, and a second discharge pair holds
+the outputs while the inputs of the next cycle rise (doc/paths.rst). It
+spreads its energy by 2.56% at the typical corner and 2.13% at the slow one,
+0.113 and 0.098 of spgal_xor2's, inside the quarter that the specification
+asks of a CPO-SPGAL cell, for 1.45 times the mean energy and 1.16 times the
+area. No state draws more than 1.6% from the mean, and its NSD_E is 0.93% and
+0.78%. Its energy, current and delay memory stay below their floors at both
+corners, so no inner node carries charge from one cycle into the next. In context its NED rises to 18.9 to 19.2%, because a cpo_spgal_xor2
+receiver loads the A pair of its driver unequally (18.5%, rail-pair balance
+below).
 
 NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
 ``signoff run`` of the same commit, with the seed and header that ``signoff``
@@ -247,8 +276,9 @@ the capacitors on Y and on Y_N (Q and Q_N) in the extracted netlist. The
 specification holds both within 5% at the typical corner, and the slow corner
 is printed.
 
-The figures below are at the typical corner. Those of spgal_xor2 and dr_buf
-come from the ``signoff run`` of the commit that brought them, those of
+The figures below are at the typical corner. Those of spgal_xor2, dr_buf and
+cpo_spgal_xor2 come from the ``signoff run`` of the commit that drew
+cpo_spgal_xor2 (spgal_xor2 and dr_buf as in the commit that brought them), those of
 spgal_and2 and cpo_spgal_and2 from the ``signoff run`` of the commit that drew
 the balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
 the commit that brought the bench. Only the two rail pairs of sabl_xor2, the
@@ -261,6 +291,7 @@ Cell            A pair    B pair    Outputs (wiring)
 spgal_and2      35.0%     16.4%     12.0% (4.03/3.54 fF)
 cpo_spgal_and2  16.4%     36.5%     3.0% (7.21/7.44 fF)
 spgal_xor2      31.9%     18.1%     20.0% (5.20/6.50 fF)
+cpo_spgal_xor2  18.5%     25.0%     9.1% (8.15/8.97 fF)
 dr_buf          4.2%      none      18.6% (1.99/2.44 fF)
 sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
 sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
@@ -274,5 +305,10 @@ pairs, so its topology sets its imbalance, and spgal_and2 keeps that
 topology as the paper's reference. Those of cpo_spgal_and2 differ by 0.7%,
 so its misses come from the wiring: the track order that flattens its energy
 runs B between Y and Y_N, which DIS holds at VSS while B rises, and B_N
-between Y_N and A_N. The devices of spgal_xor2 and dr_buf alone are balanced
-to 0.0%, so theirs come from the wiring too.
+between Y_N and A_N. The devices of spgal_xor2, cpo_spgal_xor2 and dr_buf alone are
+balanced to 0.0%, so theirs come from the wiring too. In cpo_spgal_xor2 the
+track order that flattens the energy leaves A 4.03 fC against 3.29 fC for
+A_N with B low, and B 5.33 fC against 4.00 fC for B_N with A low. The
+channel's tracks run A, Y, B, Y_N, A_N, B_N from the bottom up, so B lies
+between Y and Y_N, which DIS holds at VSS while B rises, and B_N on the top
+track beside A_N only.

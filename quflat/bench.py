@@ -204,15 +204,17 @@ def discharge(env, cell):
 
 
 def constraints(env, cell):
-    """Each Liberty setup and hold of an adiabatic cell, tried 0.2 ns on its safe side and 0.3 ns past it."""
+    """Each Liberty setup and hold of an adiabatic cell, tried 0.2 ns on its safe side and 0.3 ns past it in
+    every state in which the rail decides the output: the safe trial must store the data in each of them,
+    and the trial past the value must fail in at least one, since the value is the largest over them."""
     timing = _timing(cell)
     vdd = float(env["SIGNOFF_VDD"])
     path = liberty.path_of(cell, env["SIGNOFF_CORNER"])
     values = liberty.read_tables(path)[cell]["constraints"]
     middle = ch.PC_START + clock.QUARTER / 2
     check = ch.PC_START + 2 * clock.QUARTER - 0.5
-    wrong = 0
-    for pin, state, output in timing.constraints:
+    outcomes = {}
+    for entry, (pin, state, output) in enumerate(timing.constraints):
         if pin not in values:
             raise BenchError(f"{path} has no setup or hold for {pin}")
         _, checks = values[pin]
@@ -220,7 +222,7 @@ def constraints(env, cell):
         other = next(name for name in timing.outputs if name != output)
         trials = [("setup", -setup - 0.2, True), ("setup", -setup + 0.3, False),
                   ("hold", hold + 0.2, True), ("hold", hold - 0.3, False)]
-        for number, (kind, offset, should_pass) in enumerate(trials):
+        for number, (kind, offset, safe) in enumerate(trials):
             levels = dict(state)
             levels["DIS"] = f"PWL(0 {vdd} 1n {vdd} 1.5n 0)"
             levels["PC"] = ch._power_clock(clock.QUARTER * ch.RAMP, vdd)
@@ -229,16 +231,31 @@ def constraints(env, cell):
                 levels[pin] = f"PWL(0 0 {begin}n 0 {end}n {vdd})"
             else:
                 levels[pin] = f"PWL(0 0 0.5n 0 0.6n {vdd} {begin}n {vdd} {end}n 0)"
-            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{number}", f"{cell} {pin} {kind}",
+            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{pin}_{entry}_{number}",
+                             f"{cell} {pin} {kind}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                              _sources(timing, levels, vdd, ch.LOADS[MIDDLE], output) +
                              [f".tran {ch.SLOW_STEP_PS}p {check + 0.5}n 0 {ch.SLOW_STEP_PS}p"],
                              [f"meas tran good find v({output}) at={check}n",
                               f"meas tran bad max v({other}) from={ch.PC_START}n to={check}n"],
                              ["good", "bad"])
-            if ch.data_stored(found["good"], found["bad"], vdd) != should_pass:
-                wrong += 1
-    return {"trials_against_liberty": wrong}
+            outcomes.setdefault((pin, kind, safe), []).append(ch.data_stored(found["good"], found["bad"], vdd))
+    return {"trials_against_liberty": wrong_trials(outcomes)}
+
+
+def wrong_trials(outcomes):
+    """Counts the trials that disagree with Liberty, from {(pin, kind, safe): [stored, ...]} with one entry a
+    state: each safe trial that lost its data, and each pin and kind whose trials past the value all stored
+    it, since then no state needs the value that Liberty gives."""
+    wrong = 0
+    for (pin, kind, safe), stored in outcomes.items():
+        if not stored:
+            raise BenchError(f"no {kind} trial of {pin} was run")
+        if safe:
+            wrong += stored.count(False)
+        elif all(stored):
+            wrong += 1
+    return wrong
 
 
 BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "pc_arcs": pc_arcs, "discharge": discharge,

@@ -131,14 +131,13 @@ def spgal(name, function, next_states):
         pair = pin[0]
         other = "B" if pair == "A" else "A"
         level = 0 if pin.endswith("_N") else 1
-        # held in a state where the pin decides the output
+        # held in every state where the pin decides the output: one for an AND2 rail, two for an XOR2 rail
         for other_level in (1, 0):
             values = {pair: level, other: other_level}
             flipped = {pair: 1 - level, other: other_level}
             if _rising(function, values) != _rising(function, flipped):
                 state = STATES[f"{values['A']}{values['B']}"]
                 timing.constraints.append((pin, state, _rising(function, values)))
-                break
     return timing
 
 
@@ -152,6 +151,10 @@ def cpo_spgal_and2():
 
 def spgal_xor2():
     return spgal("spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
+
+
+def cpo_spgal_xor2():
+    return spgal("cpo_spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
 
 
 def dr_buf():
@@ -183,7 +186,7 @@ def saff():
 
 CELLS = {"spgal_and2": spgal_and2, "cpo_spgal_and2": cpo_spgal_and2, "sabl_and2": sabl_and2,
          "sabl_xor2": sabl_xor2, "saff": saff, "spgal_xor2": spgal_xor2,
-         "dr_buf": dr_buf}
+         "cpo_spgal_xor2": cpo_spgal_xor2, "dr_buf": dr_buf}
 
 
 def _when(state):
@@ -365,11 +368,12 @@ def data_stored(good, bad, vdd):
     return good > GOOD * vdd and bad < BAD * vdd
 
 
-def _constraint(timing, pin, state, output, corner, netlist, folder):
+def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=True):
     """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
     one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
     quarter and the other output has stayed below 10% since PC began to rise, because a receiver
-    would take a glitch on the other rail for data."""
+    would take a glitch on the other rail for data. Where the window's far end passes too, the search
+    has no failing bound: that stops the run, or, with bounded False, gives None for that kind."""
     vdd = corner["vdd"]
     other = next(name for name in timing.outputs if name != output)
     middle = PC_START + clock.QUARTER / 2
@@ -422,16 +426,42 @@ def _constraint(timing, pin, state, output, corner, netlist, folder):
         text = text[:text.index(".control")] + "\n".join(control)
         output_text = spice.run(folder / kind, text)[1]
         lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
-        if "bound_fails" in output_text or len(lines) != 1:
+        if "bound_fails" in output_text:
             raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {folder / kind}")
         if "bound_passes" in output_text:
-            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in {folder / kind}")
+            if bounded or lines:
+                raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in {folder / kind}")
+            found[kind] = None
+            continue
+        if len(lines) != 1:
+            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no boundary in {folder / kind}")
         low_found, high_found = (float(value) for value in lines[0].split()[1:3])
         if kind == "setup":
             found["setup"] = -low_found
         else:
             found["hold"] = high_found
     return found
+
+
+def _pin_constraint(timing, pin, corner, netlist, folder):
+    """Setup and hold of one data rail: the largest of each over the states in which the rail decides
+    the output. A state whose search passes at the window's far end needs the rail for less than the
+    window, so it sets nothing; a kind that no state bounds stops the run. One state runs in the pin's
+    folder, several in a folder each."""
+    entries = [(state, output) for name, state, output in timing.constraints if name == pin]
+    if not entries:
+        raise CharacteriseError(f"{timing.cell}: {pin} is held in no state")
+    found = []
+    for state, output in entries:
+        where = folder if len(entries) == 1 else folder / "".join(str(state[name]) for name in sorted(state))
+        found.append(_constraint(timing, pin, state, output, corner, netlist, where, bounded=False))
+    worst = {}
+    for kind in ("setup", "hold"):
+        values = [each[kind] for each in found if each[kind] is not None]
+        if not values:
+            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in any state, in {folder}")
+        worst[kind] = max(values)
+    return worst
 
 
 FLOP_EDGE = 1.0                    # first CLK rise, which stores the opposite level
@@ -581,9 +611,9 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
             for pin in timing.flop_constraints:
                 jobs.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
                              (timing, pin, corner, netlist, base / f"flop_{pin}")))
-            for pin, state, output in timing.constraints:
-                jobs.append(((name, corner_name, "constraint", pin), _constraint,
-                             (timing, pin, state, output, corner, netlist, base / f"constraint_{pin}")))
+            for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
+                jobs.append(((name, corner_name, "constraint", pin), _pin_constraint,
+                             (timing, pin, corner, netlist, base / f"constraint_{pin}")))
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
                              (timing, pin, corner, netlist, base / f"cap_{pin}")))

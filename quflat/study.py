@@ -28,7 +28,7 @@ RESOLVED = 10                      # a spread counts only from this many times i
 
 # kit cells that stand for plain CMOS, with the net that each output drives
 KIT = {"kit_and2": [("sg13g2_and2_1", "Y"), ("sg13g2_nand2_1", "Y_N")], "kit_xor2": [("sg13g2_xor2_1", "Y")]}
-ADIABATIC = ["spgal_and2", "cpo_spgal_and2", "spgal_xor2", "dr_buf"]
+ADIABATIC = ["spgal_and2", "cpo_spgal_and2", "spgal_xor2", "cpo_spgal_xor2", "dr_buf"]
 SABL = ["sabl_and2", "sabl_xor2"]
 SUBJECTS = ADIABATIC + SABL + ["saff"] + list(KIT)
 # the short paper's Table 1, for a GF(2^4) multiplier at 0.18 um and 1.8 V: compared, never judged

@@ -209,6 +209,28 @@ def test_constraint_bench_counts_the_liberty_values_that_are_wrong(signoff):
     assert figures["trials_against_liberty"] == 3
 
 
+@pytest.mark.parametrize("past", [[True, False], [False, True]])
+def test_a_value_past_which_one_state_of_two_fails_is_right(past):
+    outcomes = {("A", "setup", True): [True, True], ("A", "setup", False): past}
+    assert bench.wrong_trials(outcomes) == 0
+
+
+def test_a_value_past_which_every_state_still_stores_is_wrong_once():
+    outcomes = {("A", "hold", True): [True, True], ("A", "hold", False): [True, True]}
+    assert bench.wrong_trials(outcomes) == 1
+
+
+@pytest.mark.parametrize("safe", [[True, False], [False, True]])
+def test_each_state_that_loses_its_data_on_the_safe_side_counts(safe):
+    outcomes = {("A", "hold", True): safe + [False], ("A", "hold", False): [False, False, False]}
+    assert bench.wrong_trials(outcomes) == 2
+
+
+def test_a_trial_group_without_a_run_fails():
+    with pytest.raises(bench.BenchError, match="no setup trial of B"):
+        bench.wrong_trials({("B", "setup", True): []})
+
+
 def test_energy_per_cycle_is_the_rc_loss_of_the_output_that_rises(tmp_path):
     # the study's own load, 4 fF on each output
     load = 0.004

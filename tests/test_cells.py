@@ -12,9 +12,11 @@ ADIABATIC = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
 SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]
 SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": [net for net in ADIABATIC if net != "A"], "sabl_and2": SABL,
            "sabl_xor2": SABL, "saff": ["D", "D_N", "Q", "Q_N", "CLK"],
-           "spgal_xor2": [net for net in ADIABATIC if net != "A"], "dr_buf": ["A", "A_N", "Y", "Y_N"]}
+           "spgal_xor2": [net for net in ADIABATIC if net != "A"],
+           "cpo_spgal_xor2": [net for net in ADIABATIC if net not in ("A", "B")], "dr_buf": ["A", "A_N", "Y", "Y_N"]}
 METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS", "A"], "sabl_and2": [], "sabl_xor2": [],
-               "saff": [], "spgal_xor2": ["PC", "DIS", "A"], "dr_buf": ["PC", "DIS"]}
+               "saff": [], "spgal_xor2": ["PC", "DIS", "A"], "cpo_spgal_xor2": ["PC", "DIS", "A", "B"],
+               "dr_buf": ["PC", "DIS"]}
 RAIL_HALF = tech.RAIL_WIDTH // 2
 
 

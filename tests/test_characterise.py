@@ -135,8 +135,8 @@ def characterised(monkeypatch, tmp_path):
 
     for kind in ("clock", "data", "edge", "clear", "flop"):
         monkeypatch.setattr(ch, f"_{kind}_arc", arc_run(kind))
-    monkeypatch.setattr(ch, "_constraint", lambda timing, pin, state, output, corner, netlist, folder:
-                        record("constraint", timing, corner, netlist, folder, pin=pin, output=output))
+    monkeypatch.setattr(ch, "_pin_constraint", lambda timing, pin, corner, netlist, folder:
+                        record("constraint", timing, corner, netlist, folder, pin=pin))
     monkeypatch.setattr(ch, "_flop_constraint", lambda timing, pin, corner, netlist, folder:
                         record("flop_constraint", timing, corner, netlist, folder, pin=pin))
     monkeypatch.setattr(ch, "_capacitance", lambda timing, pin, corner, netlist, folder:
@@ -170,8 +170,8 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
                         expected[(corner, "arc", number, i, j)] = dict(
                             common, kind=arc.kind, arc=number, slew=slew, load=load,
                             folder=base / f"arc{number}_{i}_{j}")
-            for pin, _, output in timing.constraints:
-                expected[(corner, "constraint", pin)] = dict(common, kind="constraint", pin=pin, output=output,
+            for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
+                expected[(corner, "constraint", pin)] = dict(common, kind="constraint", pin=pin,
                                                              folder=base / f"constraint_{pin}")
             for pin in timing.flop_constraints:
                 expected[(corner, "flop_constraint", pin)] = dict(common, kind="flop_constraint", pin=pin,
@@ -187,7 +187,7 @@ def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(charact
     # decides the output, once for each AND2 rail and twice for each XOR2 rail. SPGAL cells have a PC arc for
     # each input state and a DIS arc for each output.
     arcs = {"spgal_and2": 6, "cpo_spgal_and2": 6, "sabl_and2": 8, "sabl_xor2": 12, "saff": 2, "spgal_xor2": 6,
-            "dr_buf": 4}
+            "cpo_spgal_xor2": 6, "dr_buf": 4}
     points = [(call["cell"], call["corner"], call["arc"], call["slew"], call["load"])
               for call in calls if "arc" in call]
     assert len(points) == len(set(points)) == 9 * 2 * sum(arcs.values())
@@ -239,3 +239,75 @@ def test_spgal_xor2_raises_y_where_the_inputs_differ():
     timing = ch.spgal_xor2()
     rising = {f"{arc.state['A']}{arc.state['B']}": arc.output for arc in timing.arcs if arc.kind == "edge"}
     assert rising == {"00": "Y_N", "01": "Y", "10": "Y", "11": "Y_N"}
+
+
+# a rail held in several states
+def fake_constraints(monkeypatch, by_state):
+    """_constraint replaced by one that returns the given setup and hold for each state, named by its
+    levels of A and B, and records the folder of each call."""
+    folders = []
+
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True):
+        assert not bounded
+        folders.append(Path(folder))
+        setup, hold = by_state[f"{state['A']}{state['B']}"]
+        return {"setup": setup, "hold": hold}
+    monkeypatch.setattr(ch, "_constraint", run)
+    return folders
+
+
+@pytest.mark.parametrize("by_state", [{"11": (1.0, 0.2), "10": (0.5, 0.7)}, {"11": (0.5, 0.7), "10": (1.0, 0.2)}])
+def test_an_xor_rail_takes_the_larger_setup_and_the_larger_hold_of_its_two_states(monkeypatch, tmp_path, by_state):
+    folders = fake_constraints(monkeypatch, by_state)
+    timing = ch.spgal_xor2()
+    assert [state for pin, state, _ in timing.constraints if pin == "A"] == [ch.STATES["11"], ch.STATES["10"]]
+    found = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    assert found == {"setup": 1.0, "hold": 0.7}
+    assert folders == [tmp_path / "constraint_A" / "1010", tmp_path / "constraint_A" / "1001"]
+
+
+@pytest.mark.parametrize("by_state", [{"11": (0.4, None), "10": (None, 0.3)}, {"11": (None, 0.3), "10": (0.4, None)}])
+def test_a_state_whose_search_passes_at_the_far_end_sets_nothing(monkeypatch, tmp_path, by_state):
+    fake_constraints(monkeypatch, by_state)
+    found = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    assert found == {"setup": 0.4, "hold": 0.3}
+
+
+def test_a_kind_that_no_state_bounds_stops_the_run(monkeypatch, tmp_path):
+    fake_constraints(monkeypatch, {"11": (0.4, None), "10": (0.2, None)})
+    folder = tmp_path / "constraint_A"
+    with pytest.raises(CharacteriseError, match="hold: no failing bound in any state") as error:
+        ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", folder)
+    assert str(folder) in str(error.value)
+
+
+def test_an_and_rail_is_held_in_one_state_in_the_pins_own_folder(monkeypatch, tmp_path):
+    folders = fake_constraints(monkeypatch, {"11": (0.4, 0.1)})
+    timing = ch.spgal_and2()
+    assert [pin for pin, _, _ in timing.constraints] == ["A", "A_N", "B", "B_N"]
+    found = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    assert found == {"setup": 0.4, "hold": 0.1} and folders == [tmp_path / "constraint_A"]
+
+
+def test_a_pin_held_in_no_state_stops_the_run(tmp_path):
+    with pytest.raises(CharacteriseError, match="held in no state"):
+        ch._pin_constraint(ch.spgal_and2(), "DIS", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_DIS")
+
+
+def test_an_unbounded_search_gives_none_for_each_kind_without_a_failing_bound(monkeypatch, tmp_path):
+    # ngspice quits before the bisection when the far end passes, so no boundary follows
+    monkeypatch.setattr(spice, "run", Ngspice(printed="bound_passes\n"))
+    timing = ch.spgal_and2()
+    pin, state, output = timing.constraints[0]
+    found = ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", tmp_path, bounded=False)
+    assert found == {"setup": None, "hold": None}
+
+
+@pytest.mark.parametrize("printed", ["bound_passes\nboundary -1 1\n", "bound_fails\n", "\n"])
+def test_an_unbounded_search_still_fails_a_garbled_or_failing_run(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    timing = ch.spgal_and2()
+    pin, state, output = timing.constraints[0]
+    with pytest.raises(CharacteriseError):
+        ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", tmp_path, bounded=False)
+

@@ -647,7 +647,8 @@ def test_bench_constraint_trials_sit_either_side_of_the_liberty_figures(benches)
     decks = benches("constraints")
     assert len(decks) == 4 * len(middles)
     for deck in decks:
-        pin, number = deck.folder.name.rsplit("_", 1)
+        # each run's folder names the pin, the state's place in the cell's constraint list and the trial
+        pin, _, number = deck.folder.name.rsplit("_", 2)
         data = ramps(deck.wave(pin))
         senses = [True] if int(number) < 2 else [True, False]
         assert [ramp.rising for ramp in data] == senses, deck.folder

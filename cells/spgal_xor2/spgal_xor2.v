@@ -25,9 +25,9 @@ module spgal_xor2 (A, A_N, B, B_N, DIS, PC, Y, Y_N);
     if (~A & A_N & ~B & B_N) (posedge PC => (Y_N +: 1'b1)) = (1.9307, 1.9307);
     if (A & ~A_N & B & ~B_N) (posedge PC => (Y_N +: 1'b1)) = (1.9229, 1.9229);
     (posedge DIS => (Y_N -: 1'b0)) = (0.1757, 0.1757);
-    $setuphold(posedge PC, A, 1.3750, 1.3750);
+    $setuphold(posedge PC, A, 1.3750, 2.8125);
     $setuphold(posedge PC, A_N, 0.5625, 2.6875);
-    $setuphold(posedge PC, B, -0.1250, 2.1250);
+    $setuphold(posedge PC, B, 0.5625, 2.5625);
     $setuphold(posedge PC, B_N, 0.5625, 2.5000);
   endspecify
 endmodule

@@ -11,7 +11,7 @@ make        # build and characterise the cells, route the library block, run sig
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2 and dr_buf and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`.
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2 and dr_buf and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`.
 
 ## Tools
 
@@ -36,9 +36,10 @@ make test   # unit tests
 | sabl_xor2 | SABL | Y = A⊕B, Y_N its complement | as sabl_and2 | 10.56 × 3.78 | 39.92 |
 | saff | sense-amplifier flip-flop | Q = D at the rising CLK | D D_N Q Q_N CLK on Metal1 | 10.08 × 3.78 | 38.10 (sg13g2_dfrbp_1: 52.6) |
 | spgal_xor2 | SPGAL | Y = A⊕B, Y_N its complement | A_N B B_N Y Y_N on Metal1, A PC DIS on Metal2 | 12.00 × 3.78 | 45.36 |
+| cpo_spgal_xor2 | CPO-SPGAL: the network of spgal_xor2 with its wiring balanced and a second discharge pair | as spgal_xor2 | A_N B_N Y Y_N on Metal1, A B PC DIS on Metal2 | 13.92 × 3.78 | 52.62 |
 | dr_buf | SPGAL | Y = A, Y_N its complement | A A_N Y Y_N on Metal1, PC DIS on Metal2 | 3.84 × 3.78 | 14.52 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 ## Layout
 
