@@ -80,7 +80,11 @@ Noise floor
 -----------
 
 ngspice is deterministic, so each run is repeated with reltol ten times
-tighter (1e-7) and the time step capped at 10 ps. The floor of a figure comes
+tighter (1e-7) and a shorter largest time step. The normal run of our cells
+takes steps of at most 100 ps and its repeat at most 20 ps. The kit cells run
+at 20 ps and 10 ps, because with longer steps the trapezoid of
+``quflat.spread`` stands more than 0.1% from the integrator on their sharp
+supply spikes. The floor of a figure comes
 from the largest change of one transition's value between the two runs: twice
 that change over the largest value for NED and NCD, once over the mean for
 NSD_E and NSD_I, and twice over the mean for the memory figures. A figure
@@ -92,6 +96,15 @@ run moved the SABL energies by about 0.3%, which left their 4% NED below ten
 times its floor, and ngspice's own ``.meas`` integral stood 0.4% from the
 trapezoid of ``quflat.spread`` on their sharp VDD current. At 1e-6 the tight
 run moves them by at most 0.03% of their mean.
+
+Before the commit that set these steps, our cells also ran at 20 ps and 10 ps,
+which took about three times as long and kept CI past its hour on two cores.
+We ran both step pairs on the same extracted netlists of the eight cells at
+both corners. With the longer steps NED moved by at most 0.03 points, NED in
+context by at most 0.12 and NCD by at most 0.75 (sabl_xor2 at the slow
+corner, where NCD is not resolved in either run). The floors of the adiabatic
+cells grew from thousandths of a percent to tenths, so the NCD of
+cpo_spgal_xor2 (1.5%) is no longer resolved.
 
 Results
 -------

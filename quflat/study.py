@@ -19,8 +19,10 @@ from . import clock, spice, spread, tech
 
 LOAD = 0.004                       # pF on each output in every comparison between cells
 RELTOL = 1e-6                      # at 1e-5 SABL energies move 0.3% against the floor run, over a tenth of their NED
-STEP_PS = 20
-CAP_PS = 10                        # largest step of the floor run
+# Largest time step of the normal run and of the floor run. ngspice takes the .tran step as its largest
+# step, so it sets the run time. The kit cells' sharp supply spikes need the short steps for the
+# trapezoid of quflat.spread to agree with the integrator.
+STEPS_PS = {"cell": (100, 20), "kit": (20, 10)}
 EDGE = 0.1                         # ns, input and CLK edges of the runs on VDD
 LAUNCH = 10.0                      # ns after CLK falls, when the inputs of a run on VDD change
 AGREEMENT = 0.1                    # % of the largest energy, between the study's and quflat.spread's
@@ -199,7 +201,8 @@ def deck(run, header, netlists, vdd, tight=False, probes=()):
     power = " + ".join(f"v({net}) * i({source})" for net, source in run.supplies.values())
     # held at zero through the operating point, so that leakage does not charge it before the run
     lines += [f"BENERGY 0 energy I = time > 0 ? -({power}) : 0", "CENERGY energy 0 1p", "RENERGY energy 0 1e15"]
-    lines.append(f".tran {STEP_PS}p {run.stop:.4f}n" + (f" 0 {CAP_PS}p" if tight else ""))
+    step, cap = STEPS_PS["kit" if run.subject in KIT else "cell"]
+    lines.append(f".tran {step}p {run.stop:.4f}n" + (f" 0 {cap}p" if tight else ""))
     lines += [".control", "set num_threads=1", "run"]
     current = " + ".join(f"abs(i({source}))" for _, source in run.supplies.values())
     lines.append(f"let i_total = {current}")

@@ -89,9 +89,16 @@ def test_deck_counts_the_supplies_and_keeps_dis_apart():
     assert "meas tran a0 find v(energy) at=100.0000n" in text and "meas tran a1 find v(energy) at=180.0000n" in text
     assert "meas tran i0 max i_total from=100.0000n to=180.0000n" in text and "let i_total = abs(i(VPC1))" in text
     assert "wrdata wave.txt v(PC1) i(VPC1) v(DIS1) i(VDIS1)" in text
-    assert f".option reltol={study.RELTOL}" in text and re.search(r"^\.tran 20p \S+n$", text, re.M)
+    assert f".option reltol={study.RELTOL}" in text and re.search(r"^\.tran 100p \S+n$", text, re.M)
     tight = study.deck(run, "header.spice", ["cell.spice"], 1.2, tight=True)
-    assert f".option reltol={study.RELTOL / 10}" in tight and re.search(rf"^\.tran 20p \S+n 0 {study.CAP_PS}p$", tight, re.M)
+    assert f".option reltol={study.RELTOL / 10}" in tight and re.search(r"^\.tran 100p \S+n 0 20p$", tight, re.M)
+
+
+def test_the_kit_cells_run_with_short_steps():
+    run = study.on_vdd("kit_xor2", 1.2)
+    assert re.search(r"^\.tran 20p \S+n$", study.deck(run, "header.spice", ["cell.spice"], 1.2), re.M)
+    tight = study.deck(run, "header.spice", ["cell.spice"], 1.2, tight=True)
+    assert re.search(r"^\.tran 20p \S+n 0 10p$", tight, re.M)
 
 
 # figures, floors and the agreement with quflat.spread
