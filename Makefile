@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 # the central cells are built and judged first; the cells that follow have Liberty files of their own
 CENTRAL := spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2 saff
-NEXT := spgal_xor2 cpo_spgal_xor2 dr_buf
+NEXT := spgal_xor2 cpo_spgal_xor2 dr_buf sabl_xor3
 CELLS := $(CENTRAL) $(NEXT)
 LIBRARIES := quflat quflat_next
 CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -16,7 +16,7 @@ CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,ar
 # the kit's cells that the cell study runs as the plain-CMOS reference
 KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets test clean
 
 all: signoff
 
@@ -82,6 +82,11 @@ study: extract
 mismatch: extract
 	for cell in spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2; do \
 		signoff sim signoff/quflat.toml mismatch_$$cell --samples 30 || exit 1; done
+
+# datasheets from the committed views and study results, and supply current plots from the last signoff run
+datasheets: $(STAMP)
+	$(PY) -m quflat datasheet
+	$(PY) -m quflat datasheet plots
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -57,8 +57,8 @@ output, so the states 00, 01 and 10 keep their own CLK to Y_N tables. Each arc
 carries the rising delay (evaluation) and the falling delay (precharge). The
 data arcs (A and B to Y, A_N and B_N to Y_N) are measured with CLK already high
 and the other inputs settled, as for a SABL gate that follows another one in
-the same evaluation. ``signoff`` does not simulate these data arcs, and no bench
-of ours holds them yet (listed in ``signoff/pending``).
+the same evaluation. ``signoff`` does not simulate these data arcs, so our
+bench ``data_arcs`` holds them (Own benches, below).
 
 The states 01 and 10 of sabl_and2 discharge the false side through different
 paths. In 01, x falls through A_N and B in series, and in 10 through B_N
@@ -135,12 +135,16 @@ old window run again on the same netlists gives the same three values, so
 they moved with the Metal2 pin ends that the change also shortened, not
 with the window. The setup and hold search of saff tries its far end too.
 
-spgal_xor2, cpo_spgal_xor2 and dr_buf are characterised in the same way, in
-Liberty files of their own (``lib/quflat_next_CORNER.lib``), so that the
+spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 are characterised in the
+same way, in Liberty files of their own (``lib/quflat_next_CORNER.lib``), so that the
 central cells' files are made and judged without them. dr_buf has one pair: a
 PC arc to Y in the state A=1 and to Y_N in A=0, a DIS arc to each output, and
 a setup and hold of A against the PC that raises Y and of A_N against the PC
-that raises Y_N.
+that raises Y_N. sabl_xor3 has a CLK arc for each of its eight states, and
+each of its six rails decides the output in all four states of the other two
+pairs, so it has 24 data arcs. A rail raises each output in two of those
+states (A raises Y with B=C=0 and with B=C=1), so its data arcs carry the
+other pairs' levels in ``when``, which those of the two-input cells need not.
 
 A rail of an AND2 decides the output in one state, and a rail of an XOR2 in
 two (A in 11 and 10, for example). The search runs in each such state, in a
@@ -212,7 +216,8 @@ limits are rows of ``signoff/quflat.toml``.
 Bench         Figure and limit                            Cell
 ============  ==========================================  =================
 asymmetry     state 01 above 10 by at least 5% and 2 ps   sabl_and2
-data_arcs     every data-arc table within 5% or 2 ps      sabl_and2
+data_arcs     every data-arc table within 5% or 2 ps      sabl_and2, sabl_xor2,
+                                                          sabl_xor3
 discharge     residual at most 50% of VDD                 spgal_and2
 discharge     DIS to below 10% of VDD within 1 ns         spgal_and2
 discharge     every clear-arc table within 5% or 2 ps     spgal_and2

@@ -211,6 +211,42 @@ With the footer at 0.70u, the output PMOS at 0.80u and every other device at
 instead of 464 ps. This is the run ``earlier``, which sets those widths with
 ``--width``.
 
+sabl_xor3
+---------
+
+sabl_xor3 keeps the sense amplifier, bridge, footer and output inverters of
+sabl_and2 with their widths, and its network extends the XOR2 network of
+sabl_xor2 by one level: A steers nt and nf onto m1 and m2 (M7 to M10), B steers
+those onto p1 and p2 (M17 to M20), and C closes p1 or p2 to w (M21, M22).
+Every inner node joins nt or nf in every state, and every state discharges its
+node through three network devices in series, five with M6 (or M5) and the
+footer. The network is our reconstruction of the XOR3D1 gate, whose paper
+gives a figure and a transistor count (26, which counts its own frame), and
+the CDL says so.
+
+The row sets the widths, as for sabl_and2, so the bench checks that the
+deeper stack still evaluates with margin at the slow corner. The bench
+``benches/sizing/sabl_xor3.cir`` applies the eight states in turn with the
+stimulus of the sabl_and2 bench and 10 fF on each output
+(``benches/sizing/run.py sabl_xor3 slow_1p08V_125C``, and ``typ_1p20V_25C``).
+
+==========================  ===============  =============
+Quantity, worst state       slow_1p08V_125C  typ_1p20V_25C
+==========================  ===============  =============
+CLK to output               637 ps           389 ps
+Output rise 10 to 90%       361 ps           227 ps
+Losing output peak          1.26 mV          1.48 mV
+Return to 10% after CLK     377 ps           246 ps
+Inner nodes at the end      4.5 µV           0.9 µV
+==========================  ===============  =============
+
+The eight states agree within 0.3 ps, because every state discharges through
+the same depth. The delay stays far inside the 40 ns evaluation phase. With
+every network device and the footer at 0.80u (``--width M7=0.8u`` and so on
+for M7 to M10, M12 and M17 to M22, with ``--tag wide``) the slow
+corner's delay falls to 506 ps, which does not pay for the doubled input
+capacitance, so the cell keeps 0.40u.
+
 Hold after the inputs fall
 --------------------------
 

@@ -38,11 +38,13 @@ Stimulus and windows
 
 Each output carries 4 fF in every row that compares cells. The in-context row
 instead drives the A pair of a second copy of the same cell with Y and Y_N, and
-holds the receiver's B pair at B=1 (a phase-1 trapezoid for the adiabatic
-cells, a static level for SABL). The receiver runs on its own PC2 and DIS2, or
-on its own VDD, so only the driver's supply is counted. A receiver whose rail
-pins load Y and Y_N unequally shows up there as the driver's data-dependent
-energy.
+holds the receiver's B pair (and C pair) at 1 (a phase-1 trapezoid for the
+adiabatic cells, a static level for SABL). The receiver runs on its own PC2
+and DIS2, or on its own VDD, so only the driver's supply is counted. A
+receiver whose rail pins load Y and Y_N unequally shows up there as the
+driver's data-dependent energy. The in-context run costs as much as the floor
+run, so it is made at the typical corner only, which keeps CI within its
+hour.
 
 Definitions
 -----------
@@ -103,73 +105,70 @@ We ran both step pairs on the same extracted netlists of the eight cells at
 both corners. With the longer steps NED moved by at most 0.03 points, NED in
 context by at most 0.12 and NCD by at most 0.75 (sabl_xor2 at the slow
 corner, where NCD is not resolved in either run). The floors of the adiabatic
-cells grew from thousandths of a percent to tenths, so the NCD of
-cpo_spgal_xor2 (1.5%) is no longer resolved.
+cells grew from thousandths of a percent to tenths, so the NCD (1.5%) and
+NSD_I (0.6%) of cpo_spgal_xor2 are no longer resolved.
 
 Results
 -------
 
-The rows of spgal_xor2, cpo_spgal_xor2 and dr_buf come from the ``signoff
-run`` of the commit that drew cpo_spgal_xor2 (read by ``python -m quflat study
-table``); spgal_xor2 and dr_buf gave the same figures to the last digit in the
-run of the commit that brought them. The rows of
-spgal_and2 and cpo_spgal_and2 come from the ``signoff run`` of the commit that
-drew the balanced cpo_spgal_and2 and shortened the Metal2 pins of
-both cells (``python -m quflat study table`` reads them from its bench
-folders). The other rows come from ``python -m quflat study cells`` on the
-layouts of the commit that brought the study (147 s on 8 cores), and the
-later run gave them again to the last digit. ``signoff run`` prints the same
-figures as stretch rows, and CI prints this table after its run.
+Every row comes from the ``signoff run`` of the commit that drew sabl_xor3,
+with the steps given under Noise floor (``python -m quflat study table`` reads
+them from its bench folders). ``signoff run`` prints the same figures as
+stretch rows, and CI prints this table after its run. The earlier runs with
+20 ps and 10 ps steps gave the same figures within the shifts given there.
 
 ::
 
    | Cell | Corner | NED % | NCD % | NSD_E % | NSD_I % | Mean energy fJ | with DIS or CLK fJ | NED in context % | Memory E / I / delay % | Paper (Table 1) NED / NCD / NSD_E / NSD_I % |
    |---|---|---|---|---|---|---|---|---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 34.54 | 12.50 | 16.37 | 6.20 | 4.522 | 4.612 | 49.54 | below floor (0.002) / below floor (0.017) / below floor (0.011) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
-   | spgal_and2 | slow_1p08V_125C | 31.41 | 12.40 | 14.78 | 6.14 | 4.226 | 4.332 | 47.18 | below floor (0.001) / below floor (0.012) / below floor (0.002) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 3.84 | 5.98 | 1.67 | 2.41 | 10.680 | 10.981 | 6.12 | below floor (0.002) / below floor (0.013) / below floor (0.004) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 3.71 | 5.87 | 1.47 | 2.36 | 9.686 | 9.979 | 7.67 | below floor (0.002) / below floor (0.010) / below floor (0.000) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
-   | spgal_xor2 | typ_1p20V_25C | 22.66 | 8.34 | 10.78 | 3.81 | 8.137 | 8.168 | 39.00 | below floor (0.002) / below floor (0.009) / below floor (0.004) | n/a |
-   | spgal_xor2 | slow_1p08V_125C | 21.68 | 8.70 | 10.31 | 4.02 | 7.419 | 7.458 | 38.33 | below floor (0.003) / below floor (0.014) / below floor (0.000) | n/a |
-   | cpo_spgal_xor2 | typ_1p20V_25C | 2.56 | 1.41 | 0.93 | 0.62 | 11.798 | 11.979 | 18.94 | below floor (0.001) / below floor (0.014) / below floor (0.002) | n/a |
-   | cpo_spgal_xor2 | slow_1p08V_125C | 2.13 | 1.43 | 0.78 | 0.62 | 10.719 | 10.907 | 19.24 | below floor (0.001) / below floor (0.004) / below floor (0.000) | n/a |
-   | dr_buf | typ_1p20V_25C | 15.82 | 7.57 | 8.59 | 3.93 | 2.708 | 2.796 | 30.66 | below floor (0.004) / below floor (0.019) / below floor (0.018) | n/a |
-   | dr_buf | slow_1p08V_125C | 15.61 | 7.89 | 8.47 | 4.11 | 2.582 | 2.680 | 29.39 | below floor (0.002) / below floor (0.016) / below floor (0.003) | n/a |
-   | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.887) | 1.21 | not resolved (floor 0.957) | 26.317 | 28.670 | 4.18 | 2.10 / below floor (1.913) / 0.89 | n/a |
-   | sabl_and2 | slow_1p08V_125C | 4.10 | not resolved (floor 2.233) | 1.20 | not resolved (floor 1.143) | 21.480 | 23.447 | 4.07 | 2.04 / below floor (2.285) / below floor (0.083) | n/a |
-   | sabl_xor2 | typ_1p20V_25C | 3.72 | not resolved (floor 1.525) | 1.14 | not resolved (floor 0.777) | 26.731 | 28.098 | 4.03 | 2.20 / below floor (1.555) / 1.49 | n/a |
-   | sabl_xor2 | slow_1p08V_125C | 3.66 | not resolved (floor 1.549) | 1.14 | not resolved (floor 0.783) | 21.748 | 22.904 | 3.96 | 2.21 / below floor (1.567) / 1.43 | n/a |
-   | saff | typ_1p20V_25C | 55.72 | 44.29 | 33.50 | 26.89 | 34.696 | 36.805 | n/a | 70.95 / 54.36 / n/a | n/a |
-   | saff | slow_1p08V_125C | 55.26 | 27.68 | 33.05 | 14.39 | 28.068 | 29.845 | n/a | 70.11 / 29.00 / n/a | n/a |
+   | spgal_and2 | typ_1p20V_25C | 34.55 | 12.46 | 16.38 | 6.15 | 4.520 | 4.609 | 49.53 | below floor (0.187) / below floor (0.540) / below floor (0.213) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | spgal_and2 | slow_1p08V_125C | 31.42 | 12.45 | 14.78 | 6.15 | 4.225 | 4.328 | n/a | below floor (0.119) / below floor (0.379) / below floor (0.056) | SPGAL: 10.7 / 3.12 / 2.99 / 0.89 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 3.86 | 6.12 | 1.68 | 2.42 | 10.676 | 10.973 | 6.09 | below floor (0.113) / below floor (0.385) / below floor (0.102) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 3.72 | 5.90 | 1.47 | 2.34 | 9.683 | 9.976 | n/a | below floor (0.085) / below floor (0.401) / below floor (0.012) | CPO-SPGAL: 2.5 / 0.49 / 0.59 / 0.14 |
+   | spgal_xor2 | typ_1p20V_25C | 22.65 | 8.41 | 10.78 | 3.83 | 8.137 | 8.167 | 38.98 | below floor (0.033) / below floor (0.475) / below floor (0.129) | n/a |
+   | spgal_xor2 | slow_1p08V_125C | 21.69 | 8.80 | 10.31 | 4.06 | 7.419 | 7.456 | n/a | below floor (0.014) / below floor (0.264) / below floor (0.008) | n/a |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 2.57 | not resolved (floor 0.339) | 0.93 | not resolved (floor 0.171) | 11.795 | 11.975 | 18.92 | below floor (0.067) / below floor (0.342) / below floor (0.068) | n/a |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 2.14 | not resolved (floor 0.282) | 0.78 | not resolved (floor 0.142) | 10.718 | 10.901 | n/a | below floor (0.044) / below floor (0.284) / below floor (0.013) | n/a |
+   | dr_buf | typ_1p20V_25C | 15.79 | 7.52 | 8.56 | 3.90 | 2.705 | 2.792 | 30.54 | below floor (0.314) / below floor (0.265) / below floor (0.327) | n/a |
+   | dr_buf | slow_1p08V_125C | 15.59 | 7.92 | 8.45 | 4.11 | 2.580 | 2.679 | n/a | below floor (0.188) / below floor (0.089) / below floor (0.088) | n/a |
+   | sabl_and2 | typ_1p20V_25C | 4.17 | not resolved (floor 1.922) | 1.21 | not resolved (floor 0.974) | 26.317 | 28.671 | 4.19 | 2.10 / below floor (1.948) / below floor (0.094) | n/a |
+   | sabl_and2 | slow_1p08V_125C | 4.09 | not resolved (floor 1.758) | 1.19 | not resolved (floor 0.899) | 21.480 | 23.447 | n/a | 2.02 / below floor (1.797) / below floor (0.098) | n/a |
+   | sabl_xor2 | typ_1p20V_25C | 3.71 | not resolved (floor 1.494) | 1.14 | not resolved (floor 0.762) | 26.730 | 28.098 | 4.02 | 2.20 / below floor (1.524) / 1.49 | n/a |
+   | sabl_xor2 | slow_1p08V_125C | 3.67 | not resolved (floor 2.071) | 1.14 | not resolved (floor 1.052) | 21.749 | 22.904 | n/a | 2.21 / below floor (2.103) / 1.42 | n/a |
+   | sabl_xor3 | typ_1p20V_25C | 4.34 | not resolved (floor 1.641) | 1.05 | not resolved (floor 0.843) | 31.287 | 33.421 | 6.34 | 2.94 / below floor (1.685) / 2.00 | n/a |
+   | sabl_xor3 | slow_1p08V_125C | 4.26 | not resolved (floor 2.035) | 1.04 | not resolved (floor 1.061) | 25.373 | 27.131 | n/a | 2.83 / below floor (2.123) / 1.88 | n/a |
+   | saff | typ_1p20V_25C | 55.71 | 44.19 | 33.49 | 26.93 | 34.696 | 36.805 | n/a | 70.94 / 54.79 / n/a | n/a |
+   | saff | slow_1p08V_125C | 55.26 | 27.24 | 33.04 | 14.30 | 28.071 | 29.846 | n/a | 70.10 / 29.07 / n/a | n/a |
    | kit_and2 | typ_1p20V_25C | 115.14 | 100.00 | 141.28 | 121.00 | 5.622 | 5.622 | n/a | 419.73 / 397.94 / n/a | n/a |
    | kit_and2 | slow_1p08V_125C | 114.18 | 100.00 | 137.48 | 125.80 | 4.696 | 4.696 | n/a | 404.54 / 459.56 / n/a | n/a |
    | kit_xor2 | typ_1p20V_25C | 118.53 | 100.00 | 120.71 | 91.53 | 5.239 | 5.239 | n/a | 297.31 / 314.87 / n/a | n/a |
    | kit_xor2 | slow_1p08V_125C | 114.68 | 100.00 | 114.98 | 92.81 | 4.350 | 4.350 | n/a | 280.08 / 350.34 / n/a | n/a |
 
 The noise floors, and the mean energy into each evaluated state, come from the
-``signoff run`` of the same commits (``python -m quflat study table`` reads
-them from its bench folders), and its spread figures equal those above.
+same ``signoff run``.
 
 ::
 
    | Cell | Corner | NED floor % | NCD floor % | NSD_E floor % | NSD_I floor % | Memory floors E / I / delay % |
    |---|---|---|---|---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 0.0015 | 0.0157 | 0.0009 | 0.0084 | 0.002 / 0.017 / 0.011 |
-   | spgal_and2 | slow_1p08V_125C | 0.0005 | 0.0113 | 0.0003 | 0.0060 | 0.001 / 0.012 / 0.002 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 0.0022 | 0.0126 | 0.0011 | 0.0065 | 0.002 / 0.013 / 0.004 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 0.0022 | 0.0099 | 0.0011 | 0.0050 | 0.002 / 0.010 / 0.000 |
-   | spgal_xor2 | typ_1p20V_25C | 0.0019 | 0.0082 | 0.0011 | 0.0043 | 0.002 / 0.009 / 0.004 |
-   | spgal_xor2 | slow_1p08V_125C | 0.0027 | 0.0136 | 0.0016 | 0.0071 | 0.003 / 0.014 / 0.000 |
-   | cpo_spgal_xor2 | typ_1p20V_25C | 0.0009 | 0.0139 | 0.0004 | 0.0070 | 0.001 / 0.014 / 0.002 |
-   | cpo_spgal_xor2 | slow_1p08V_125C | 0.0006 | 0.0043 | 0.0003 | 0.0021 | 0.001 / 0.004 / 0.000 |
-   | dr_buf | typ_1p20V_25C | 0.0035 | 0.0186 | 0.0019 | 0.0097 | 0.004 / 0.019 / 0.018 |
-   | dr_buf | slow_1p08V_125C | 0.0018 | 0.0153 | 0.0010 | 0.0079 | 0.002 / 0.016 / 0.003 |
-   | sabl_and2 | typ_1p20V_25C | 0.0543 | 1.8872 | 0.0274 | 0.9566 | 0.055 / 1.913 / 0.065 |
-   | sabl_and2 | slow_1p08V_125C | 0.0435 | 2.2330 | 0.0220 | 1.1427 | 0.044 / 2.285 / 0.083 |
-   | sabl_xor2 | typ_1p20V_25C | 0.0500 | 1.5249 | 0.0254 | 0.7773 | 0.051 / 1.555 / 0.051 |
-   | sabl_xor2 | slow_1p08V_125C | 0.0422 | 1.5494 | 0.0214 | 0.7833 | 0.043 / 1.567 / 0.054 |
-   | saff | typ_1p20V_25C | 0.0682 | 0.5330 | 0.0461 | 0.3435 | 0.092 / 0.687 / n/a |
-   | saff | slow_1p08V_125C | 0.0649 | 0.6771 | 0.0438 | 0.3938 | 0.088 / 0.788 / n/a |
+   | spgal_and2 | typ_1p20V_25C | 0.1564 | 0.5037 | 0.0934 | 0.2699 | 0.187 / 0.540 / 0.213 |
+   | spgal_and2 | slow_1p08V_125C | 0.1014 | 0.3540 | 0.0596 | 0.1894 | 0.119 / 0.379 / 0.056 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 0.1107 | 0.3754 | 0.0565 | 0.1923 | 0.113 / 0.385 / 0.102 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 0.0828 | 0.3913 | 0.0424 | 0.2003 | 0.085 / 0.401 / 0.012 |
+   | spgal_xor2 | typ_1p20V_25C | 0.0281 | 0.4539 | 0.0164 | 0.2374 | 0.033 / 0.475 / 0.129 |
+   | spgal_xor2 | slow_1p08V_125C | 0.0119 | 0.2514 | 0.0069 | 0.1318 | 0.014 / 0.264 / 0.008 |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 0.0667 | 0.3395 | 0.0337 | 0.1711 | 0.067 / 0.342 / 0.068 |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 0.0432 | 0.2822 | 0.0218 | 0.1422 | 0.044 / 0.284 / 0.013 |
+   | dr_buf | typ_1p20V_25C | 0.2893 | 0.2547 | 0.1571 | 0.1323 | 0.314 / 0.265 / 0.327 |
+   | dr_buf | slow_1p08V_125C | 0.1733 | 0.0859 | 0.0940 | 0.0447 | 0.188 / 0.089 / 0.088 |
+   | sabl_and2 | typ_1p20V_25C | 0.0583 | 1.9216 | 0.0295 | 0.9740 | 0.059 / 1.948 / 0.094 |
+   | sabl_and2 | slow_1p08V_125C | 0.0470 | 1.7577 | 0.0238 | 0.8986 | 0.048 / 1.797 / 0.098 |
+   | sabl_xor2 | typ_1p20V_25C | 0.0469 | 1.4941 | 0.0238 | 0.7620 | 0.048 / 1.524 / 0.052 |
+   | sabl_xor2 | slow_1p08V_125C | 0.0485 | 2.0709 | 0.0247 | 1.0517 | 0.049 / 2.103 / 0.054 |
+   | sabl_xor3 | typ_1p20V_25C | 0.0485 | 1.6409 | 0.0248 | 0.8426 | 0.050 / 1.685 / 0.078 |
+   | sabl_xor3 | slow_1p08V_125C | 0.0378 | 2.0354 | 0.0193 | 1.0614 | 0.039 / 2.123 / 0.108 |
+   | saff | typ_1p20V_25C | 0.0693 | 0.8888 | 0.0469 | 0.5734 | 0.094 / 1.147 / n/a |
+   | saff | slow_1p08V_125C | 0.0652 | 1.0946 | 0.0440 | 0.6357 | 0.088 / 1.271 / n/a |
    | kit_and2 | typ_1p20V_25C | 0.0560 | 0.6802 | 0.1106 | 1.3534 | 0.221 / 2.707 / n/a |
    | kit_and2 | slow_1p08V_125C | 0.0540 | 0.5579 | 0.1040 | 1.2820 | 0.208 / 2.564 / n/a |
    | kit_xor2 | typ_1p20V_25C | 0.1176 | 0.8988 | 0.1750 | 1.4151 | 0.350 / 2.830 / n/a |
@@ -179,22 +178,24 @@ them from its bench folders), and its spread figures equal those above.
 
    | Cell | Corner | Energy into each state, fJ |
    |---|---|---|
-   | spgal_and2 | typ_1p20V_25C | 00: 4.109, 01: 5.397, 10: 5.049, 11: 3.533 |
-   | spgal_and2 | slow_1p08V_125C | 00: 3.857, 01: 4.964, 10: 4.679, 11: 3.405 |
-   | cpo_spgal_and2 | typ_1p20V_25C | 00: 10.485, 01: 10.526, 10: 10.903, 11: 10.806 |
-   | cpo_spgal_and2 | slow_1p08V_125C | 00: 9.544, 01: 9.589, 10: 9.912, 11: 9.701 |
-   | spgal_xor2 | typ_1p20V_25C | 00: 7.364, 01: 8.267, 10: 9.521, 11: 7.395 |
-   | spgal_xor2 | slow_1p08V_125C | 00: 6.732, 01: 7.602, 10: 8.596, 11: 6.747 |
-   | cpo_spgal_xor2 | typ_1p20V_25C | 00: 11.787, 01: 11.825, 10: 11.636, 11: 11.942 |
-   | cpo_spgal_xor2 | slow_1p08V_125C | 00: 10.728, 01: 10.743, 10: 10.588, 11: 10.818 |
-   | dr_buf | typ_1p20V_25C | 0: 2.476, 1: 2.941 |
-   | dr_buf | slow_1p08V_125C | 0: 2.364, 1: 2.801 |
-   | sabl_and2 | typ_1p20V_25C | 00: 26.459, 01: 26.445, 10: 26.491, 11: 25.873 |
-   | sabl_and2 | slow_1p08V_125C | 00: 21.598, 01: 21.572, 10: 21.626, 11: 21.123 |
-   | sabl_xor2 | typ_1p20V_25C | 00: 26.876, 01: 26.480, 10: 26.627, 11: 26.939 |
-   | sabl_xor2 | slow_1p08V_125C | 00: 21.860, 01: 21.555, 10: 21.668, 11: 21.909 |
-   | saff | typ_1p20V_25C | 0: 36.294, 1: 33.099 |
-   | saff | slow_1p08V_125C | 0: 29.365, 1: 26.771 |
+   | spgal_and2 | typ_1p20V_25C | 00: 4.105, 01: 5.395, 10: 5.047, 11: 3.531 |
+   | spgal_and2 | slow_1p08V_125C | 00: 3.855, 01: 4.963, 10: 4.677, 11: 3.404 |
+   | cpo_spgal_and2 | typ_1p20V_25C | 00: 10.479, 01: 10.521, 10: 10.898, 11: 10.805 |
+   | cpo_spgal_and2 | slow_1p08V_125C | 00: 9.540, 01: 9.585, 10: 9.908, 11: 9.700 |
+   | spgal_xor2 | typ_1p20V_25C | 00: 7.364, 01: 8.266, 10: 9.520, 11: 7.396 |
+   | spgal_xor2 | slow_1p08V_125C | 00: 6.732, 01: 7.601, 10: 8.596, 11: 6.746 |
+   | cpo_spgal_xor2 | typ_1p20V_25C | 00: 11.785, 01: 11.821, 10: 11.633, 11: 11.939 |
+   | cpo_spgal_xor2 | slow_1p08V_125C | 00: 10.727, 01: 10.741, 10: 10.586, 11: 10.816 |
+   | dr_buf | typ_1p20V_25C | 0: 2.473, 1: 2.937 |
+   | dr_buf | slow_1p08V_125C | 0: 2.362, 1: 2.798 |
+   | sabl_and2 | typ_1p20V_25C | 00: 26.458, 01: 26.446, 10: 26.492, 11: 25.871 |
+   | sabl_and2 | slow_1p08V_125C | 00: 21.598, 01: 21.572, 10: 21.626, 11: 21.124 |
+   | sabl_xor2 | typ_1p20V_25C | 00: 26.876, 01: 26.480, 10: 26.627, 11: 26.938 |
+   | sabl_xor2 | slow_1p08V_125C | 00: 21.859, 01: 21.556, 10: 21.669, 11: 21.910 |
+   | sabl_xor3 | typ_1p20V_25C | 000: 31.427, 001: 31.516, 010: 31.465, 011: 31.190, 100: 31.459, 101: 31.050, 110: 30.941, 111: 31.246 |
+   | sabl_xor3 | slow_1p08V_125C | 000: 25.490, 001: 25.562, 010: 25.517, 011: 25.296, 100: 25.507, 101: 25.180, 110: 25.098, 111: 25.332 |
+   | saff | typ_1p20V_25C | 0: 36.292, 1: 33.100 |
+   | saff | slow_1p08V_125C | 0: 29.369, 1: 26.772 |
    | kit_and2 | typ_1p20V_25C | 00: 7.506, 01: 3.916, 10: 4.893, 11: 6.172 |
    | kit_and2 | slow_1p08V_125C | 00: 6.095, 01: 3.254, 10: 4.051, 11: 5.386 |
    | kit_xor2 | typ_1p20V_25C | 00: 9.309, 01: 6.891, 10: 5.621, 11: -0.865 |
@@ -206,12 +207,12 @@ The short paper's figures are for a whole GF(2^4) multiplier at 0.18 um and
 spgal_and2 does far worse than the paper's SPGAL multiplier, with an NED of
 35% at the typical corner against 10.7%. cpo_spgal_and2, with the
 input-gated dummy section in its balanced layout (doc/paths.rst), spreads its
-energy by 3.8% at the typical corner and 3.7% at the slow one, a ninth and an
+energy by 3.9% at the typical corner and 3.7% at the slow one, a ninth and an
 eighth of spgal_and2's, against 2.5% for the paper's CPO-SPGAL multiplier; its
 NSD_E of 1.5 to 1.7% is ten times smaller than spgal_and2's. It pays with
 2.4 times the mean energy. Under the first drawn section the cell spread its
-energy by 52%, more than spgal_and2. In context both get worse (spgal_and2 47 to 50%,
-cpo_spgal_and2 6.1 to 7.7%): a spgal_and2 receiver loads Y_N through A_N more than Y through
+energy by 52%, more than spgal_and2. In context both get worse (spgal_and2 49.5%,
+cpo_spgal_and2 6.1%, at the typical corner): a spgal_and2 receiver loads Y_N through A_N more than Y through
 A, and a cpo_spgal_and2 receiver's A and A_N pins differ by 16% at the
 operating point (rail-pair balance below). The SABL cells spread their energy by about 4% (NED) and 1.2%
 (NSD_E), far less than the adiabatic cells, and their peak current is not
@@ -236,14 +237,27 @@ cpo_spgal_xor2 keeps the network of spgal_xor2 and balances its wiring
 instead: its input tracks are ordered so that every rail that can kick a
 floating-low output sees the same coupling, and a second discharge pair holds
 the outputs while the inputs of the next cycle rise (doc/paths.rst). It
-spreads its energy by 2.56% at the typical corner and 2.13% at the slow one,
-0.113 and 0.098 of spgal_xor2's, inside the quarter that the specification
+spreads its energy by 2.57% at the typical corner and 2.14% at the slow one,
+0.114 and 0.098 of spgal_xor2's, inside the quarter that the specification
 asks of a CPO-SPGAL cell, for 1.45 times the mean energy and 1.16 times the
 area. No state draws more than 1.6% from the mean, and its NSD_E is 0.93% and
 0.78%. Its energy, current and delay memory stay below their floors at both
-corners, so no inner node carries charge from one cycle into the next. In context its NED rises to 18.9 to 19.2%, because a cpo_spgal_xor2
-receiver loads the A pair of its driver unequally (18.5%, rail-pair balance
-below).
+corners, so no inner node carries charge from one cycle into the next. In
+context its NED rises to 18.9% at the typical corner, because a cpo_spgal_xor2 receiver
+loads the A pair of its driver unequally (18.5%, rail-pair balance below).
+
+sabl_xor3 runs through all 64 ordered pairs of its eight states. It spreads
+its energy by 4.3% at both corners (NSD_E 1.0%), close to sabl_xor2's 3.7%,
+for 31.3 fJ a transition at the typical corner against 26.7 fJ. Its first
+layout, with x on the track above x_n, spread 11.2% (``python -m quflat study
+cells`` with the earlier 20 ps steps): every state that raises Y_N drew about
+1.5 fJ more than one that raises Y. With x below x_n the same run of the
+normal deck gave 4.3%, and the cell keeps that order. It moves the delay
+instead: in Liberty at 0.08 ns and 4 fF, CLK to Y takes 565 ps at the typical
+corner against 464 ps to Y_N, so the evaluation time shows the output value,
+where the first order had Y_N slower by a similar amount (550 against 440 ps).
+Like the other SABL cells it keeps some memory, 2.9% in energy and 2.0% in
+the CLK to output delay.
 
 NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
 ``signoff run`` of the same commit, with the seed and header that ``signoff``
@@ -294,7 +308,9 @@ cpo_spgal_xor2 come from the ``signoff run`` of the commit that drew
 cpo_spgal_xor2 (spgal_xor2 and dr_buf as in the commit that brought them), those of
 spgal_and2 and cpo_spgal_and2 from the ``signoff run`` of the commit that drew
 the balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
-the commit that brought the bench. Only the two rail pairs of sabl_xor2, the
+the commit that brought the bench, and those of sabl_xor3 from the ``signoff
+run`` of the commit that drew it. The C pair of sabl_xor3 differs by 12.1%
+(C_N 1.81 fC against 1.59 fC for C). Only the two rail pairs of sabl_xor2, the
 rail pair of dr_buf and the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
 Every miss stands in ``signoff/pending`` with its figures.
 
@@ -308,6 +324,7 @@ cpo_spgal_xor2  18.5%     25.0%     9.1% (8.15/8.97 fF)
 dr_buf          4.2%      none      18.6% (1.99/2.44 fF)
 sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
 sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
+sabl_xor3       9.2%      8.9%      32.7% (0.72/1.07 fF)
 saff            27.6%     none      25.8% (3.26/2.42 fF)
 ==============  ========  ========  ====================
 

@@ -71,7 +71,7 @@ def windows(run, adiabatic):
 
 
 def rail_charges(run, wave, states, adiabatic):
-    """Mean charge in C that each rail draws where it rises, by the level of the other pair (0 without one).
+    """Mean charge in C that each rail draws where it rises, by the levels of the other pairs (0 without one).
     Adiabatic rails rise in every cycle whose state holds them high, static ones only where they change."""
     pins = list(next(iter(states.values())))
     sums = {}
@@ -80,14 +80,16 @@ def rail_charges(run, wave, states, adiabatic):
             if states[after][pin] != 1 or not adiabatic and states[before][pin] == 1:
                 continue
             others = [name for name in pins if name[0] != pin[0] and not name.endswith("_N")]
-            key = (pin, states[after][others[0]] if others else 0)
+            levels = [states[after][name] for name in others]
+            # one other pair gives its level, several give their levels in pin order (for example 01)
+            key = (pin, levels[0] if len(levels) == 1 else "".join(str(level) for level in levels) or 0)
             drawn = -measure.charge(wave["time"], wave[f"i(v{pin.lower()})"], start * 1e-9, end * 1e-9)
             sums.setdefault(key, []).append(drawn)
     return {key: sum(values) / len(values) for key, values in sums.items()}
 
 
 def pair_figures(charges):
-    """Worst imbalance of each pair over the levels of the other pair, in %."""
+    """Worst imbalance of each pair over the levels of the other pairs, in %."""
     figures = {}
     for pin, level in charges:
         if pin.endswith("_N"):
@@ -115,7 +117,10 @@ def measure_cell(cell, corner, header, netlist, folder):
     charges = rail_charges(run, wave, states, cell in study.ADIABATIC)
     figures = pair_figures(charges)
     for (pin, level), value in sorted(charges.items()):
-        figures[f"{pin.lower()}_{'high' if level else 'low'}_other_fc"] = value * 1e15
+        if isinstance(level, str):
+            figures[f"{pin.lower()}_other_{level}_fc"] = value * 1e15
+        else:
+            figures[f"{pin.lower()}_{'high' if level else 'low'}_other_fc"] = value * 1e15
     outputs = ("Q", "Q_N") if cell == "saff" else ("Y", "Y_N")
     capacitance = wiring(netlist, cell, outputs)
     figures["output_wiring_pct"] = imbalance(*capacitance.values())

@@ -127,14 +127,14 @@ def data_arcs(env, cell):
         levels = dict(arc.state)
         levels["CLK"] = ch._pulse(0.5, 0.02, 8.0, vdd)
         levels[arc.related] = ch._ramp(2.0, slew, vdd)
-        key = f"{arc.related}_{arc.output}"
+        key = f"{arc.related}_{arc.output}" + (f"_{state_name(arc.state)}" if arc.when else "")
         found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"{cell} {arc.related} to {arc.output}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          _sources(timing, levels, vdd, load, arc.output) + [f".tran {ch.STEP_PS}p 7n 0 {ch.STEP_PS}p"],
                          [f"meas tran delay trig v({arc.related}) val={vdd / 2} rise=1 "
                           f"targ v({arc.output}) val={vdd / 2} rise=1"], ["delay"])
         measured[key] = found["delay"]
-        tabled[key] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related)
+        tabled[key] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related, arc.when)
     figures = {f"{key}_ps": value * 1e12 for key, value in measured.items()}
     figures["margin_ps"] = worst_margin(measured, tabled) * 1e12
     return figures

@@ -6,7 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # the central cells come first, and CI judges them before it builds the cells that follow
 CENTRAL = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
-NEXT = ["spgal_xor2", "cpo_spgal_xor2", "dr_buf"]
+NEXT = ["spgal_xor2", "cpo_spgal_xor2", "dr_buf", "sabl_xor3"]
 CELLS = CENTRAL + NEXT
 # each group has Liberty files of its own, so that the central ones are made without the others
 LIBRARIES = {"quflat": CENTRAL, "quflat_next": NEXT}

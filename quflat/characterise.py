@@ -4,6 +4,7 @@ import os
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
 
 from . import clock, measure, spice, tech
@@ -67,42 +68,58 @@ def corners(path=LIMITS):
     return {corner["name"]: corner for corner in found}
 
 
-STATES = {
-    "00": {"A": 0, "A_N": 1, "B": 0, "B_N": 1},
-    "01": {"A": 0, "A_N": 1, "B": 1, "B_N": 0},
-    "10": {"A": 1, "A_N": 0, "B": 0, "B_N": 1},
-    "11": {"A": 1, "A_N": 0, "B": 1, "B_N": 0},
-}
+def states_of(pairs):
+    """Every input state of the dual-rail pairs, named by the true rails' levels in order (for example 01)."""
+    found = {}
+    for number in range(2 ** len(pairs)):
+        levels = [(number >> (len(pairs) - 1 - position)) & 1 for position in range(len(pairs))]
+        state = {}
+        for pin, level in zip(pairs, levels):
+            state[pin], state[pin + "_N"] = level, 1 - level
+        found["".join(str(level) for level in levels)] = state
+    return found
 
 
-def _rising(function, values):
+STATES = states_of(["A", "B"])
+
+
+def _rising(function, values, pairs=("A", "B")):
     """The output that rises for input values: Y where the true function holds, else Y_N."""
-    return "Y" if function(values["A"], values["B"]) else "Y_N"
+    return "Y" if function(*(values[pin] for pin in pairs)) else "Y_N"
 
 
-def _data_arcs(function):
-    """An arc from every input rail to each output it raises, in each state of the other pair where
-    the rail decides which output rises."""
+def _data_arcs(function, pairs=("A", "B")):
+    """An arc from every input rail to each output it raises, in each state of the other pairs where
+    the rail decides which output rises. Where one rail raises one output in several states, each arc
+    carries its state as its condition."""
     arcs = []
-    for pin in ("A", "A_N", "B", "B_N"):
-        pair = pin[0]
-        other = "B" if pair == "A" else "A"
+    for pin in [rail for pair in pairs for rail in (pair, pair + "_N")]:
+        pair = pin.removesuffix("_N")
+        others = [name for name in pairs if name != pair]
         level = 0 if pin.endswith("_N") else 1
-        for other_level in (1, 0):
-            output = _rising(function, {pair: level, other: other_level})
-            if output == _rising(function, {pair: 1 - level, other: other_level}):
+        for other_levels in product((1, 0), repeat=len(others)):
+            values = dict(zip(others, other_levels))
+            output = _rising(function, {**values, pair: level}, pairs)
+            if output == _rising(function, {**values, pair: 1 - level}, pairs):
                 continue
-            state = {other: other_level, other + "_N": 1 - other_level}
+            state = {}
+            for name, other_level in values.items():
+                state[name], state[name + "_N"] = other_level, 1 - other_level
             state[pair if pin.endswith("_N") else pair + "_N"] = 0
             arcs.append(Arc(output, pin, state, kind="data"))
+    for arc in arcs:
+        if sum((other.related, other.output) == (arc.related, arc.output) for other in arcs) > 1:
+            arc.when = _when({name: level for name, level in arc.state.items() if name[0] != arc.related[0]})
     return arcs
 
 
-def sabl(name, function, liberty_functions):
-    arcs = [Arc(_rising(function, state), "CLK", state, when=_when(state)) for state in STATES.values()]
-    arcs += _data_arcs(function)
-    return Timing(name, ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"],
-                  ["A", "A_N", "B", "B_N", "CLK"], liberty_functions, "CLK", arcs, STATES["00"], states=STATES)
+def sabl(name, function, liberty_functions, pairs=("A", "B")):
+    states = states_of(list(pairs))
+    rails = [rail for pair in pairs for rail in (pair, pair + "_N")]
+    arcs = [Arc(_rising(function, state, pairs), "CLK", state, when=_when(state)) for state in states.values()]
+    arcs += _data_arcs(function, pairs)
+    return Timing(name, rails + ["Y", "Y_N", "CLK", "VDD", "VSS"], rails + ["CLK"], liberty_functions, "CLK",
+                  arcs, states["0" * len(pairs)], states=states)
 
 
 def sabl_and2():
@@ -112,6 +129,12 @@ def sabl_and2():
 def sabl_xor2():
     return sabl("sabl_xor2", lambda a, b: a ^ b,
                 {"Y": "CLK&((A&B_N)|(A_N&B))", "Y_N": "CLK&((A&B)|(A_N&B_N))"})
+
+
+def sabl_xor3():
+    return sabl("sabl_xor3", lambda a, b, c: a ^ b ^ c,
+                {"Y": "CLK&((A&B_N&C_N)|(A_N&B&C_N)|(A_N&B_N&C)|(A&B&C))",
+                 "Y_N": "CLK&((A_N&B_N&C_N)|(A&B&C_N)|(A&B_N&C)|(A_N&B&C))"}, pairs=("A", "B", "C"))
 
 
 def spgal(name, function, next_states):
@@ -186,7 +209,7 @@ def saff():
 
 CELLS = {"spgal_and2": spgal_and2, "cpo_spgal_and2": cpo_spgal_and2, "sabl_and2": sabl_and2,
          "sabl_xor2": sabl_xor2, "saff": saff, "spgal_xor2": spgal_xor2,
-         "cpo_spgal_xor2": cpo_spgal_xor2, "dr_buf": dr_buf}
+         "cpo_spgal_xor2": cpo_spgal_xor2, "dr_buf": dr_buf, "sabl_xor3": sabl_xor3}
 
 
 def _when(state):

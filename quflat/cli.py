@@ -37,6 +37,10 @@ def main(argv=None):
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
     bench.add_argument("cell")
+    sheets = commands.add_parser("datasheet", help="datasheets of the built cells into doc/datasheets")
+    sheets.add_argument("action", nargs="?", choices=["results", "plots"],
+                        help="results: the study results file from the last signoff run; "
+                             "plots: the supply current plots into build/datasheets")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -79,6 +83,9 @@ def main(argv=None):
             print(f"quflat: {error}", file=sys.stderr)
             return 1
         return 0
+    if args.command == "datasheet":
+        from . import datasheet
+        return datasheet.command(args.action)
     if args.command == "bench":
         from . import bench as benches
         try:

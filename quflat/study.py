@@ -26,12 +26,13 @@ STEPS_PS = {"cell": (100, 20), "kit": (20, 10)}
 EDGE = 0.1                         # ns, input and CLK edges of the runs on VDD
 LAUNCH = 10.0                      # ns after CLK falls, when the inputs of a run on VDD change
 AGREEMENT = 0.1                    # % of the largest energy, between the study's and quflat.spread's
+CONTEXT_CORNER = "typ_1p20V_25C"
 RESOLVED = 10                      # a spread counts only from this many times its floor
 
 # kit cells that stand for plain CMOS, with the net that each output drives
 KIT = {"kit_and2": [("sg13g2_and2_1", "Y"), ("sg13g2_nand2_1", "Y_N")], "kit_xor2": [("sg13g2_xor2_1", "Y")]}
 ADIABATIC = ["spgal_and2", "cpo_spgal_and2", "spgal_xor2", "cpo_spgal_xor2", "dr_buf"]
-SABL = ["sabl_and2", "sabl_xor2"]
+SABL = ["sabl_and2", "sabl_xor2", "sabl_xor3"]
 SUBJECTS = ADIABATIC + SABL + ["saff"] + list(KIT)
 # the short paper's Table 1, for a GF(2^4) multiplier at 0.18 um and 1.8 V: compared, never judged
 PAPER = {"spgal_and2": ("SPGAL", {"ned_pct": 10.7, "ncd_pct": 3.12, "nsd_e_pct": 2.99, "nsd_i_pct": 0.89}),
@@ -168,10 +169,14 @@ def on_vdd(subject, vdd, context=False):
         outputs = ("Q", "Q_N") if style == "flop" else ("Y", "Y_N")
         instances = [_instance("XDUT", subject, {"VDD": "VDD"})]
         if context:
-            # a second copy on its own supply, its A pair on our outputs and its B pair at B=1
-            sources["VDDR"], sources["RB"], sources["RB_N"] = f"{vdd}", f"{vdd}", "0"
-            instances.append(_instance("XRCV", subject, {"A": "Y", "A_N": "Y_N", "B": "RB", "B_N": "RB_N",
-                                                        "Y": "RY", "Y_N": "RY_N", "VDD": "VDDR"}))
+            # a second copy on its own supply, its A pair on our outputs and every other pair at 1
+            sources["VDDR"] = f"{vdd}"
+            receiver = {"A": "Y", "A_N": "Y_N", "Y": "RY", "Y_N": "RY_N", "VDD": "VDDR"}
+            for pin in pins:
+                if pin[0] != "A":
+                    receiver[pin] = f"R{pin}"
+                    sources[f"R{pin}"] = "0" if pin.endswith("_N") else f"{vdd}"
+            instances.append(_instance("XRCV", subject, receiver))
             instances += [f"CRY RY 0 {LOAD}p", f"CRY_N RY_N 0 {LOAD}p"]
         else:
             instances += [f"C{net} {net} 0 {LOAD}p" for net in outputs]
@@ -330,7 +335,8 @@ def run_subject(subject, corner, header, netlists, folder):
     normal = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "normal")
     tight = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "tight", tight=True)
     context = None
-    if subject in ADIABATIC + SABL:
+    # the in-context run costs as much as the floor run, so it is made at the typical corner only
+    if subject in ADIABATIC + SABL and corner["name"] == CONTEXT_CORNER:
         context = simulate(stimulus(subject, vdd, context=True), header, netlists, vdd, folder / "context")
     return summary(normal, tight, context)
 

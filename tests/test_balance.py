@@ -36,6 +36,25 @@ def test_worst_level_of_the_other_pair_is_taken_in_either_order():
         assert found == {"a_pair_pct": pytest.approx(0.2 / 2.2 * 100), "b_pair_pct": pytest.approx(0.3 / 3.3 * 100)}
 
 
+def test_three_pairs_key_each_rail_by_both_other_levels_and_take_the_worst_in_either_order():
+    charges = {("A", "00"): 2.0, ("A_N", "00"): 2.0, ("A", "11"): 2.0, ("A_N", "11"): 2.2}
+    flipped = {("A", "00"): 2.2, ("A_N", "00"): 2.0, ("A", "11"): 2.0, ("A_N", "11"): 2.0}
+    for found in (balance.pair_figures(charges), balance.pair_figures(flipped)):
+        assert found == {"a_pair_pct": pytest.approx(0.2 / 2.2 * 100)}
+
+
+def test_a_rail_of_three_pairs_is_filed_under_the_levels_of_the_other_two():
+    from types import SimpleNamespace
+
+    states = characterise.states_of(["A", "B", "C"])
+    run = SimpleNamespace(order=["011", "111", "110"], windows=[(100.0, 180.0), (180.0, 260.0)])
+    time = [0.0, 100e-9, 180e-9, 260e-9]
+    wave = {"time": time, **{f"i(v{pin.lower()})": [-1e-6] * 4 for pin in states["000"]}}
+    charges = balance.rail_charges(run, wave, states, adiabatic=False)
+    # A rises into 111 with B=C=1, C_N rises into 110 with A=B=1; each draws 1 uA for 80 ns
+    assert charges == {("A", "11"): pytest.approx(80e-15), ("C_N", "11"): pytest.approx(80e-15)}
+
+
 def test_wiring_adds_every_capacitor_on_the_net(tmp_path):
     found = balance.wiring(CASES / "capacitors.spice", "spgal_and2")
     assert found["Y"] * 1e15 == pytest.approx(1.5) and found["Y_N"] * 1e15 == pytest.approx(1.7)

@@ -13,10 +13,11 @@ SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]
 SIGNALS = {"spgal_and2": ADIABATIC, "cpo_spgal_and2": [net for net in ADIABATIC if net != "A"], "sabl_and2": SABL,
            "sabl_xor2": SABL, "saff": ["D", "D_N", "Q", "Q_N", "CLK"],
            "spgal_xor2": [net for net in ADIABATIC if net != "A"],
-           "cpo_spgal_xor2": [net for net in ADIABATIC if net not in ("A", "B")], "dr_buf": ["A", "A_N", "Y", "Y_N"]}
+           "cpo_spgal_xor2": [net for net in ADIABATIC if net not in ("A", "B")], "dr_buf": ["A", "A_N", "Y", "Y_N"],
+           "sabl_xor3": ["Y", "Y_N", "CLK"]}
 METAL2_PINS = {"spgal_and2": ["PC", "DIS"], "cpo_spgal_and2": ["PC", "DIS", "A"], "sabl_and2": [], "sabl_xor2": [],
                "saff": [], "spgal_xor2": ["PC", "DIS", "A"], "cpo_spgal_xor2": ["PC", "DIS", "A", "B"],
-               "dr_buf": ["PC", "DIS"]}
+               "dr_buf": ["PC", "DIS"], "sabl_xor3": ["A", "A_N", "B", "B_N", "C", "C_N"]}
 RAIL_HALF = tech.RAIL_WIDTH // 2
 
 

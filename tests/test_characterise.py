@@ -183,11 +183,11 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
 
 def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(characterised):
     timings, _, calls, _, _ = characterised
-    # 3 slews by 3 loads for each arc, at each corner. SABL cells have 4 CLK arcs and a data arc where a rail
-    # decides the output, once for each AND2 rail and twice for each XOR2 rail. SPGAL cells have a PC arc for
-    # each input state and a DIS arc for each output.
+    # 3 slews by 3 loads for each arc, at each corner. SABL cells have a CLK arc for each input state and a
+    # data arc where a rail decides the output: once for each AND2 rail, twice for each XOR2 rail and four
+    # times for each XOR3 rail. SPGAL cells have a PC arc for each input state and a DIS arc for each output.
     arcs = {"spgal_and2": 6, "cpo_spgal_and2": 6, "sabl_and2": 8, "sabl_xor2": 12, "saff": 2, "spgal_xor2": 6,
-            "cpo_spgal_xor2": 6, "dr_buf": 4}
+            "cpo_spgal_xor2": 6, "dr_buf": 4, "sabl_xor3": 8 + 24}
     points = [(call["cell"], call["corner"], call["arc"], call["slew"], call["load"])
               for call in calls if "arc" in call]
     assert len(points) == len(set(points)) == 9 * 2 * sum(arcs.values())
@@ -206,17 +206,42 @@ def test_the_power_clock_index_is_a_narrow_band_around_its_fixed_ramp():
     assert 0 < high - middle <= 0.1 * middle
 
 
-@pytest.mark.parametrize("cell", ["sabl_and2", "sabl_xor2"])
-def test_data_arcs_ramp_one_rail_while_its_complement_is_low_and_the_other_pair_is_legal(cell):
+@pytest.mark.parametrize("cell", ["sabl_and2", "sabl_xor2", "sabl_xor3"])
+def test_data_arcs_ramp_one_rail_while_its_complement_is_low_and_the_other_pairs_are_legal(cell):
     timing = ch.CELLS[cell]()
     arcs = [arc for arc in timing.arcs if arc.kind == "data"]
-    assert {arc.related for arc in arcs} == {"A", "A_N", "B", "B_N"}
+    pairs = [pin for pin in timing.inputs if pin != "CLK" and not pin.endswith("_N")]
+    assert {arc.related for arc in arcs} == {rail for pair in pairs for rail in (pair, pair + "_N")}
     for arc in arcs:
         complement = arc.related[:-2] if arc.related.endswith("_N") else arc.related + "_N"
-        other = "B" if arc.related[0] == "A" else "A"
         assert arc.state[complement] == 0, arc
         assert arc.related not in arc.state, arc
-        assert {arc.state[other], arc.state[other + "_N"]} == {0, 1}, arc
+        for other in pairs:
+            if other != arc.related[0]:
+                assert {arc.state[other], arc.state[other + "_N"]} == {0, 1}, arc
+
+
+def test_every_state_of_three_pairs_is_named_by_its_true_rails_in_order():
+    states = ch.states_of(["A", "B", "C"])
+    assert list(states) == ["000", "001", "010", "011", "100", "101", "110", "111"]
+    assert states["011"] == {"A": 0, "A_N": 1, "B": 1, "B_N": 0, "C": 1, "C_N": 0}
+    assert ch.states_of(["A", "B"]) == ch.STATES
+
+
+def test_sabl_xor3_raises_y_where_an_odd_number_of_inputs_is_high():
+    timing = ch.sabl_xor3()
+    rising = {"".join(str(arc.state[pin]) for pin in "ABC"): arc.output for arc in timing.arcs if arc.kind == "clock"}
+    assert rising == {"000": "Y_N", "001": "Y", "010": "Y", "011": "Y_N",
+                      "100": "Y", "101": "Y_N", "110": "Y_N", "111": "Y"}
+    assert timing.ports == ["A", "A_N", "B", "B_N", "C", "C_N", "Y", "Y_N", "CLK", "VDD", "VSS"]
+
+
+def test_a_data_arc_carries_its_state_only_where_one_rail_raises_one_output_in_several():
+    # an XOR2 rail raises each output in one state, an XOR3 rail in two: B=C=1 and B=C=0 for A to Y
+    assert all(not arc.when for arc in ch.sabl_xor2().arcs if arc.kind == "data")
+    conditions = sorted(arc.when for arc in ch.sabl_xor3().arcs if arc.kind == "data" and
+                        (arc.related, arc.output) == ("A", "Y"))
+    assert conditions == ["!B&B_N&!C&C_N", "B&!B_N&C&!C_N"]
 
 
 def test_a_run_stores_only_above_good_and_below_bad():

@@ -273,9 +273,34 @@ def test_the_buffer_runs_through_its_four_transitions_on_its_one_pair():
     assert [delay[2] for delay in run.delays] == ["Y" if after == "1" else "Y_N" for _, after in pairs(run.order)]
 
 
+def test_an_xor3_receiver_holds_its_b_and_c_pairs_at_one_on_its_own_supply():
+    run = study.on_vdd("sabl_xor3", 1.2, context=True)
+    receiver = next(line.split() for line in run.instances if line.startswith("XRCV"))
+    ports = dict(zip(characterise.sabl_xor3().ports, receiver[1:-1]))
+    assert ports["A"] == "Y" and ports["A_N"] == "Y_N" and ports["VDD"] == "VDDR"
+    for pair in ("B", "C"):
+        assert run.sources[ports[pair]] == "1.2" and run.sources[ports[pair + "_N"]] == "0", pair
+    assert len(run.order) == 65, "every ordered pair of the eight states once"
+
+
 def test_a_buffer_in_context_drives_the_one_pair_of_a_second_buffer():
     run = study.adiabatic("dr_buf", 1.2, context=True)
     receiver = next(line.split() for line in run.instances if line.startswith("XRCV"))
     ports = dict(zip(characterise.dr_buf().ports, receiver[1:-1]))
     assert ports["A"] == "Y" and ports["A_N"] == "Y_N" and ports["PC"] == "PC2"
     assert "RB" not in run.sources and "RB_N" not in run.sources
+
+
+@pytest.mark.parametrize("corner, runs", [("typ_1p20V_25C", ["normal", "tight", "context"]),
+                                          ("slow_1p08V_125C", ["normal", "tight"])])
+def test_the_in_context_run_is_made_at_the_typical_corner_only(monkeypatch, tmp_path, corner, runs):
+    made = []
+
+    def simulate(run, header, netlists, vdd, folder, tight=False):
+        made.append(Path(folder).name)
+        return transitions([2e-15, 4e-15, 4e-15, 2e-15], [10e-6, 20e-6, 20e-6, 10e-6])
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    figures = study.run_subject("sabl_xor2", {"name": corner, "vdd": 1.2}, "header.spice", ["cell.spice"], tmp_path)
+    assert made == runs
+    assert ("context_ned_pct" in figures) == ("context" in runs)

@@ -1,0 +1,181 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from quflat import datasheet, study
+from quflat.datasheet import DatasheetError
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+CORNERS = ["typ", "slow"]
+
+
+@pytest.fixture(scope="module")
+def views():
+    library = datasheet.parse_liberty(CASES / "small_typ.lib")
+    return {name: datasheet.cell_view(library, name) for name in ("and_case", "xor_case")}
+
+
+def tree(tmp_path, lef_cells=("and_case",)):
+    """A project tree with the small Liberty at both corners and the LEF of the given cells."""
+    (tmp_path / "lib").mkdir()
+    for corner in CORNERS:
+        shutil.copy(CASES / "small_typ.lib", tmp_path / "lib" / f"small_{corner}.lib")
+    for cell in lef_cells:
+        (tmp_path / "cells" / cell).mkdir(parents=True)
+        text = (CASES / "and_case.lef").read_text().replace("and_case", cell)
+        (tmp_path / "cells" / cell / f"{cell}.lef").write_text(text)
+    return datasheet.Sources(tmp_path, CORNERS)
+
+
+# middle point
+def test_middle_point_is_the_centre_of_a_square_table(views):
+    rise = views["and_case"].arcs[0].tables["cell_rise"]
+    assert rise == (0.555, 0.2, 0.002)
+
+
+def test_middle_point_of_a_wide_table_is_not_its_largest_value(views):
+    # three transitions by five loads: the middle is row 1, column 2, while the largest sits in row 0
+    fall = views["and_case"].arcs[0].tables["cell_fall"]
+    assert fall == (0.13, 2.0, 0.003)
+
+
+def test_a_table_that_does_not_fit_its_template_fails():
+    with pytest.raises(DatasheetError, match="template"):
+        datasheet.middle([[1, 2, 3], [4, 5, 6]], [1, 2, 3], [1, 2, 3], "case")
+
+
+def test_constraints_are_read_with_their_related_pin(views):
+    assert views["and_case"].constraints == [("A", "CLK", "setup_rising", {"rise": 0.1234})]
+
+
+# functions
+def test_truth_table_of_an_and(views):
+    true, outputs, rows = datasheet.truth_table(views["and_case"])
+    assert (true, outputs) == (["A", "B"], ["Y", "Y_N"])
+    assert rows == [((0, 0), (0, 1)), ((0, 1), (0, 1)), ((1, 0), (0, 1)), ((1, 1), (1, 0))]
+
+
+def test_truth_table_of_an_xor_behind_cleared_flip_flops(views):
+    true, outputs, rows = datasheet.truth_table(views["xor_case"])
+    assert (true, outputs) == (["A", "B"], ["Y", "Y_N"])
+    assert rows == [((0, 0), (0, 1)), ((0, 1), (1, 0)), ((1, 0), (1, 0)), ((1, 1), (0, 1))]
+    _, functions = datasheet.data_functions(views["xor_case"])
+    assert datasheet.function_text(functions["Y"]) == "(A & !B) | (!A & B)"
+
+
+def test_outputs_that_agree_fail(views):
+    view = views["and_case"]
+    broken = datasheet.View(view.name, view.area, view.inputs, {"Y": "CLK&A&B", "Y_N": "CLK&A"},
+                            view.clocks, view.flops, view.arcs, view.constraints)
+    with pytest.raises(DatasheetError, match="agree"):
+        datasheet.truth_table(broken)
+
+
+# built or not
+def test_a_cell_with_both_views_is_built_and_one_with_neither_is_not(tmp_path):
+    sources = tree(tmp_path)
+    assert sources.built("and_case")
+    assert not sources.built("sabl_xor3")
+
+
+def test_a_liberty_cell_without_its_lef_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no LEF"):
+        tree(tmp_path).built("xor_case")
+
+
+def test_a_lef_without_its_liberty_cell_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no Liberty cell"):
+        tree(tmp_path, ("and_case", "lonely")).built("lonely")
+
+
+def test_a_missing_macro_fails():
+    with pytest.raises(DatasheetError, match="no complete MACRO"):
+        datasheet.read_macro(CASES / "and_case.lef", "sg13g2_and2_1")
+    macro = datasheet.read_macro(CASES / "and_case.lef", "and_case")
+    assert macro.pins == {"A": ("INPUT", ["Metal1"]), "Y": ("OUTPUT", ["Metal1", "Metal2"])}
+    assert macro.area == pytest.approx(2.4 * 3.78)
+
+
+# results file
+@pytest.fixture
+def results(tmp_path, views):
+    view = views["and_case"]
+    rows = [("and_case", corner, name, "n/a" if name in datasheet.OPTIONAL else "1.5")
+            for corner in CORNERS for name in datasheet.required_figures(view)]
+    path = datasheet.write_results(rows, tmp_path / "cell_study.csv", tmp_path / "run", "PASS", "abc1234")
+    expected = {("and_case", corner): datasheet.required_figures(view) for corner in CORNERS}
+    return path, expected
+
+
+def test_results_file_reads_back(results):
+    path, expected = results
+    provenance, found = datasheet.read_results(path)
+    datasheet.check_results(found, expected, path)
+    assert provenance[1:] == ("PASS", "abc1234")
+    assert found[("and_case", "slow")]["b_pair_pct"] == 1.5
+    assert found[("and_case", "slow")]["memory_delay_pct"] is None
+
+
+def test_results_file_without_a_cell_row_fails(results):
+    path, expected = results
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if ",y_n_wiring_ff," not in line or ",slow," not in line))
+    _, found = datasheet.read_results(path)
+    with pytest.raises(DatasheetError, match="lacks y_n_wiring_ff"):
+        datasheet.check_results(found, expected, path)
+    path.write_text("\n".join(line for line in lines if ",slow," not in line))
+    _, found = datasheet.read_results(path)
+    with pytest.raises(DatasheetError, match="no rows of and_case at slow"):
+        datasheet.check_results(found, expected, path)
+
+
+@pytest.mark.parametrize("garbled", ["and_case,typ,ned_pct", "and_case,typ,ned_pct,1.5x", "and_case,typ,ned_pct,n/a"])
+def test_garbled_results_line_fails(results, garbled):
+    path, _ = results
+    lines = path.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines) if line.startswith("and_case,typ,ned_pct,"))
+    lines[number] = garbled
+    path.write_text("\n".join(lines))
+    with pytest.raises(DatasheetError, match=f"line {number + 1}"):
+        datasheet.read_results(path)
+
+
+# noise floor
+@pytest.mark.parametrize("name, below", [("ned_pct", "not resolved (floor 0.5000)"),
+                                         ("memory_energy_pct", "below floor (0.5000)")])
+def test_figure_is_given_from_ten_times_its_floor(name, below):
+    floor = name.replace("_pct", "_floor_pct")
+    assert study.RESOLVED == 10
+    assert datasheet.figure_text({name: 5.001, floor: 0.5}, name) == "5.00 (floor 0.5000)"
+    assert datasheet.figure_text({name: 4.999, floor: 0.5}, name) == below
+
+
+# supply current plot
+def test_plot_spans_the_frame_and_puts_the_largest_draw_at_the_top():
+    trace = datasheet.supply_current(CASES / "wave")
+    assert trace.currents == pytest.approx([0, 2, -1, 5, 0])
+    text = datasheet.svg(trace, "case")
+    frame = dict(re.findall(r'(x|y|width|height)="([\d.]+)"', re.search(r'<rect id="frame"[^>]*>', text).group(0)))
+    left, top = float(frame["x"]), float(frame["y"])
+    right, bottom = left + float(frame["width"]), top + float(frame["height"])
+    points = [tuple(map(float, pair.split(","))) for pair in
+              re.search(r'<polyline id="trace"[^>]*points="([^"]*)"', text).group(1).split()]
+    assert (points[0][0], points[-1][0]) == pytest.approx((left, right))
+    assert points[3][1] == pytest.approx(top)
+    assert points[2][1] == pytest.approx(bottom)
+    assert points[1][1] < points[0][1] < points[2][1]
+
+
+def test_plot_without_its_run_folder_names_the_signoff_run(tmp_path):
+    with pytest.raises(DatasheetError, match=re.escape("signoff run signoff/quflat.toml")):
+        datasheet.supply_current(tmp_path / "normal")
+
+
+def test_committed_datasheets_are_what_the_generator_writes_from_the_committed_views(tmp_path):
+    written = datasheet.write_sheets(datasheet.Sources(), folder=tmp_path)
+    committed = sorted(path.name for path in datasheet.SHEETS.glob("*.md"))
+    assert sorted(path.name for path in written) == committed
+    for path in written:
+        assert path.read_text() == (datasheet.SHEETS / path.name).read_text(), path.name

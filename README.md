@@ -1,6 +1,6 @@
 # quflat
 
-quflat draws dual-rail AND/NAND cells in three logic styles that aim to hide data from power analysis (SPGAL, CPO-SPGAL and SABL) for the IHP SG13G2 kit, signs them off, and will compare a GF(2^4) multiplier built from them with the same multiplier in sg13g2_stdcell on data-dependent supply energy.
+quflat draws dual-rail AND, XOR and buffer cells in three logic styles that aim to hide data from power analysis (SPGAL, CPO-SPGAL and SABL) for the IHP SG13G2 kit, signs them off, and will compare a GF(2^4) multiplier built from them with the same multiplier in sg13g2_stdcell on data-dependent supply energy.
 
 Every cell is generated from source. Python writes a Tcl script that calls Magic's sg13g2 device generators (sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um), Magic runs in batch and writes one GDS per device, and klayout.db places and wires the devices in a 3.78 um row that abuts sg13g2_stdcell. Each cell's schematic (CDL) is written by hand, apart from its layout generator, and LVS holds one against the other.
 
@@ -11,7 +11,7 @@ make        # build and characterise the cells, route the library block, run sig
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2 and dr_buf and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`.
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`.
 
 ## Tools
 
@@ -38,8 +38,11 @@ make test   # unit tests
 | spgal_xor2 | SPGAL | Y = A⊕B, Y_N its complement | A_N B B_N Y Y_N on Metal1, A PC DIS on Metal2 | 12.00 × 3.78 | 45.36 |
 | cpo_spgal_xor2 | CPO-SPGAL: the network of spgal_xor2 with its wiring balanced and a second discharge pair | as spgal_xor2 | A_N B_N Y Y_N on Metal1, A B PC DIS on Metal2 | 13.92 × 3.78 | 52.62 |
 | dr_buf | SPGAL | Y = A, Y_N its complement | A A_N Y Y_N on Metal1, PC DIS on Metal2 | 3.84 × 3.78 | 14.52 |
+| sabl_xor3 | SABL | Y = A⊕B⊕C, Y_N its complement | Y Y_N CLK on Metal1, A A_N B B_N C C_N on Metal2 | 12.96 × 3.78 | 48.99 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml`. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml` in the commit that drew sabl_xor3, whose run gave every figure of the datasheets. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), except the B pin capacitance of sabl_xor3, which stands in `signoff/pending`. The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
+
+Each built cell has a one-page datasheet in `doc/datasheets/` (the index is `doc/datasheets/README.md`): function and truth table, pins with their capacitance, size beside the nearest kit cells, the middle-point delays at both corners, and the cell study's energy, spread and rail-pair figures with their noise floors. `python -m quflat datasheet` writes them from the committed Liberty and LEF and from `doc/datasheets/cell_study.csv`, which `python -m quflat datasheet results` collects from the last `signoff run`. `make datasheets` rewrites them and draws each cell's supply current over the cell study's transitions at the typical corner into `build/datasheets/CELL_current_typ.svg`.
 
 ## Layout
 
@@ -49,11 +52,11 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block, the datasheet writer |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | lib/ | Liberty at the typical and the slow corner |
 | benches/ | ngspice benches |
 | flow/library/ | OpenROAD-flow-scripts settings and constraints of the library block |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, device sizing, characterisation, the paths and energy study, the cell study, SABL clocking |
+| doc/ | design review, device sizing, characterisation, the paths and energy study, the cell study, SABL clocking, and the generated datasheets in doc/datasheets |
 | tests/ | unit tests, the stand-in netlists of the measurement tests in tests/cases, and the planted fault patches in tests/faults |
