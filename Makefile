@@ -16,7 +16,7 @@ CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,ar
 # the kit's cells that the cell study runs as the plain-CMOS reference
 KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 test clean
 
 all: signoff
 
@@ -87,6 +87,13 @@ mismatch: extract
 datasheets: $(STAMP)
 	$(PY) -m quflat datasheet
 	$(PY) -m quflat datasheet plots
+
+# the GF(2^4) multiplier mapped onto sg13g2_stdcell and rewritten into each dual-rail style, every
+# netlist against the model for all 256 operand pairs
+gf16: $(STAMP)
+	$(PY) -m quflat gf16 baseline
+	$(PY) -m quflat gf16 check
+	$(PY) -m quflat gf16 dualrail
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -187,7 +187,11 @@ stands as a row of the pending list until it is.
      - Check the rewritten netlist of each style against the Python product
        for all 256 input pairs, and decode the extracted outputs in the block
        study.
-     - Not built yet, it comes with the demonstrator.
+     - ``make gf16`` (a CI step) checks the RTL, the baseline and the three
+       rewritten netlists for all 256 pairs, decoding both rails and failing
+       an illegal pair, and ``tests/test_dualrail.py`` plants that OR2 in a
+       copy of each rewritten multiplier and sees the check fail. The block
+       study's decoding is not built yet.
    * - S3
      - The adiabatic versions are not charged for driving their operand nets,
        because the bench sources drive them, while the baseline pays for its
@@ -196,7 +200,9 @@ stands as a row of the pending list until it is.
      - medium
      - Place a dr_buf per operand bit in the first phase, so the operand nets
        are driven from a measured PC supply.
-     - Not built yet, it comes with the demonstrator.
+     - ``quflat.dualrail`` puts a dr_buf on PC0 before every operand bit of
+       both adiabatic versions (``make gf16``); the block study will measure
+       PC0 with the other phases.
    * - S4
      - One common 80 ns energy window splits the charge and the recovery of
        phases 2 and 3 into different cycles. A phase-2 gate with 6 fF on Y

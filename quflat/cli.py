@@ -41,6 +41,11 @@ def main(argv=None):
     sheets.add_argument("action", nargs="?", choices=["results", "plots"],
                         help="results: the study results file from the last signoff run; "
                              "plots: the supply current plots into build/datasheets")
+    multiplier = commands.add_parser("gf16", help="the GF(2^4) multiplier: baseline and dual-rail versions")
+    multiplier.add_argument("action", choices=["baseline", "check", "dualrail"],
+                            help="baseline: map the RTL into build/gf16/baseline.v; "
+                                 "check: the RTL and the baseline against the model for every operand pair; "
+                                 "dualrail: the three dual-rail versions of the baseline, each against the model")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -86,6 +91,9 @@ def main(argv=None):
     if args.command == "datasheet":
         from . import datasheet
         return datasheet.command(args.action)
+    if args.command == "gf16":
+        from . import gf16
+        return gf16.command(args.action)
     if args.command == "bench":
         from . import bench as benches
         try:

@@ -13,6 +13,8 @@ make test   # unit tests
 
 `make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`.
 
+The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 1 (`rtl/gf16_mul.v`, with registered operands and product). `make gf16` maps it onto sg13g2_stdcell with Yosys (the baseline), rewrites that netlist into SPGAL, CPO-SPGAL and SABL versions (`quflat.dualrail`), and checks the RTL, the baseline and the three dual-rail netlists against the Python model (`quflat.gf16`) for all 256 operand pairs in Icarus Verilog, decoding each output from both rails; CI runs it after the unit tests (`doc/demonstrator.rst`).
+
 ## Tools
 
 | Tool | Used for |
@@ -23,6 +25,7 @@ make test   # unit tests
 | ngspice | sizing benches and characterisation |
 | IHP SG13G2 in `$PDK_ROOT` | rules, models and the standard cells the rows abut |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, OpenROAD | placing and routing the library block |
+| Yosys, Icarus Verilog | mapping the multiplier onto sg13g2_stdcell, and the 256-pair checks of its netlists |
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed with its reason in `signoff/pending`, which also lists every cell, study and fault of the specification that is not built yet. CI prints that list.
 
@@ -52,10 +55,11 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block, the datasheet writer |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block, the datasheet writer, the multiplier's model, baseline and dual-rail rewrite |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
+| rtl/ | the GF(2^4) multiplier |
 | lib/ | Liberty at the typical and the slow corner |
-| benches/ | ngspice benches |
+| benches/ | ngspice benches, and the testbench of the multiplier's RTL and baseline |
 | flow/library/ | OpenROAD-flow-scripts settings and constraints of the library block |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, device sizing, characterisation, the paths and energy study, the cell study, SABL clocking, and the generated datasheets in doc/datasheets |
