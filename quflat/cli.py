@@ -154,7 +154,7 @@ def _study(args, start):
             (study.bench if args.action == "bench" else study.mismatch)(args.names[0])
             return 0
         if args.action == "table":
-            results = study.collected("build/signoff/quflat/spec")
+            results = study.collected("build/signoff/quflat-all/spec")
         else:
             unknown = [name for name in args.names if name not in study.SUBJECTS]
             if unknown:

@@ -37,7 +37,7 @@ CLOCKING = {
 
 SHEETS = ROOT / "doc" / "datasheets"
 RESULTS = SHEETS / "cell_study.csv"
-RUN = ROOT / "build" / "signoff" / "quflat"
+RUN = ROOT / "build" / "signoff" / "quflat-all"
 PLOTS = ROOT / "build" / "datasheets"
 RESULTS_COMMAND = "python -m quflat datasheet results"
 SHEETS_COMMAND = "python -m quflat datasheet"
