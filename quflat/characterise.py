@@ -122,13 +122,16 @@ def sabl(name, function, liberty_functions, pairs=("A", "B")):
                   arcs, states["0" * len(pairs)], states=states)
 
 
+# rail functions of the XOR2 cells, without the clock gate that the SABL ones add
+XOR2 = {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"}
+
+
 def sabl_and2():
     return sabl("sabl_and2", lambda a, b: a & b, {"Y": "CLK&A&B", "Y_N": "CLK&(A_N|B_N)"})
 
 
 def sabl_xor2():
-    return sabl("sabl_xor2", lambda a, b: a ^ b,
-                {"Y": "CLK&((A&B_N)|(A_N&B))", "Y_N": "CLK&((A&B)|(A_N&B_N))"})
+    return sabl("sabl_xor2", lambda a, b: a ^ b, {pin: f"CLK&({function})" for pin, function in XOR2.items()})
 
 
 def sabl_xor3():
@@ -173,11 +176,11 @@ def cpo_spgal_and2():
 
 
 def spgal_xor2():
-    return spgal("spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
+    return spgal("spgal_xor2", lambda a, b: a ^ b, XOR2)
 
 
 def cpo_spgal_xor2():
-    return spgal("cpo_spgal_xor2", lambda a, b: a ^ b, {"Y": "(A&B_N)|(A_N&B)", "Y_N": "(A&B)|(A_N&B_N)"})
+    return spgal("cpo_spgal_xor2", lambda a, b: a ^ b, XOR2)
 
 
 def dr_buf():

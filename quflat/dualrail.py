@@ -227,7 +227,7 @@ class _Builder:
             if self.adiabatic:
                 # every operand bit enters through a buffer of the first phase
                 output = self.fresh(_rail(net))
-                self.add(self.cells["buffer"], self._adiabatic_pins(rails, None, output, 0), "operand")
+                self.add(self.cells["buffer"], self._adiabatic_pins(rails, output, 0), "operand")
                 return output, 0
             return rails, 0
         if gate.function == "flop":
@@ -303,7 +303,7 @@ class _Builder:
         phase = depth % clock.PHASES
         return {"PC": f"PC{phase}", "DIS": f"DIS{phase}"}
 
-    def _adiabatic_pins(self, rails, _, output, depth):
+    def _adiabatic_pins(self, rails, output, depth):
         return {"A": rails[0], "A_N": rails[1], "Y": output[0], "Y_N": output[1], **self._phase(depth)}
 
     def padded(self, rails, depth, target):
@@ -312,7 +312,7 @@ class _Builder:
             key = (rails, depth + 1)
             if key not in self.pads:
                 output = self.fresh("pad")
-                self.add(self.cells["buffer"], self._adiabatic_pins(rails, None, output, depth + 1), "pad", depth + 1)
+                self.add(self.cells["buffer"], self._adiabatic_pins(rails, output, depth + 1), "pad", depth + 1)
                 self.pads[key] = output
             rails, depth = self.pads[key], depth + 1
         return rails
