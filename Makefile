@@ -16,7 +16,7 @@ CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,ar
 # the kit's cells that the cell study runs as the plain-CMOS reference
 KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 profile test clean
 
 all: signoff
 
@@ -57,22 +57,25 @@ signoff: lib block
 	signoff run signoff/quflat.toml
 	$(PY) -m quflat study table
 
-# CI's first stage: the central cells alone, characterised, routed in a block of their own and judged
+# CI's first stage: the central cells alone, characterised, routed in a block of their own and judged.
+# The block takes the committed views and the new GDS, so it is routed while the cells are characterised.
 central: $(STAMP)
 	rm -rf build
 	$(PY) -m quflat cells $(CENTRAL)
-	signoff extract signoff/central.toml
-	signoff extract signoff/central.toml $(KIT_CELLS) --out build/signoff/kit
-	$(PY) -m quflat characterise $(CENTRAL)
-	$(MAKE) route CONFIG=signoff/central.toml
+	$(MAKE) route CONFIG=signoff/central.toml & routing=$$!; \
+	signoff extract signoff/central.toml && \
+	signoff extract signoff/central.toml $(KIT_CELLS) --out build/signoff/kit && \
+	$(PY) -m quflat characterise $(CENTRAL); characterised=$$?; \
+	wait $$routing; routed=$$?; [ $$characterised -eq 0 ] && [ $$routed -eq 0 ]
 	signoff run signoff/central.toml --only $(CENTRAL_CHECKS)
 
-# CI's second stage: the cells that follow, then the library block of every cell
+# CI's second stage: the cells that follow, characterised while the library block of every cell is routed
 next: $(STAMP)
 	$(PY) -m quflat cells $(NEXT)
-	signoff extract signoff/quflat.toml
-	$(PY) -m quflat characterise $(NEXT)
-	$(MAKE) route CONFIG=signoff/quflat.toml
+	$(MAKE) route CONFIG=signoff/quflat.toml & routing=$$!; \
+	signoff extract signoff/quflat.toml $(NEXT) && \
+	$(PY) -m quflat characterise $(NEXT); characterised=$$?; \
+	wait $$routing; routed=$$?; [ $$characterised -eq 0 ] && [ $$routed -eq 0 ]
 
 # the cell study on its own, every cell at both corners (signoff runs it as benches)
 study: extract
@@ -94,6 +97,10 @@ gf16: $(STAMP)
 	$(PY) -m quflat gf16 baseline
 	$(PY) -m quflat gf16 check
 	$(PY) -m quflat gf16 dualrail
+
+# wall and processor time of the last CI run's steps, signoff checks, benches and characterisation tasks
+profile: $(STAMP)
+	$(PY) -m quflat profile
 
 test: $(STAMP)
 	$(PY) -m pytest -q

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Rail-pair balance of a cell's devices alone: the balance bench on its extracted netlist with every
-capacitor taken out, so that what remains is the devices as drawn, with their junctions, and no wiring.
-Typical corner; run after `make extract`."""
+"""Rail-pair balance of a cell's devices alone: the stand-alone balance bench (`quflat balance`) on its
+extracted netlist with every capacitor taken out, so that what remains is the devices as drawn, with their
+junctions, and no wiring. Typical corner; run after `make extract`."""
 
 import sys
 from pathlib import Path

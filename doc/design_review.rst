@@ -287,11 +287,12 @@ stands in ``signoff/pending`` until it lands.
        and reads the wiring of Y and Y_N per net from the extracted netlist.
        Where the topology of spgal_and2 itself sets the imbalance, the miss is
        listed with its reason and the topology is left alone.
-     - The spec rows of the balance bench (``balance_CELL``). The bench is
-       in, and every row that misses 5% stands in ``signoff/pending`` with
-       its figures. ``benches/balance_devices.py`` runs it on the devices
-       alone: spgal_and2's topology sets its 37% on both pairs, and
-       cpo_spgal_and2's misses come from its wiring.
+     - The spec rows of the rail-pair balance (``balance_CELL_*``), whose
+       figures the study bench ``study_CELL`` measures in its normal run.
+       The measurement is in, and every row that misses 5% stands in
+       ``signoff/pending`` with its figures. ``benches/balance_devices.py``
+       makes it on the devices alone: spgal_and2's topology sets its 37% on
+       both pairs, and cpo_spgal_and2's misses come from its wiring.
    * - R13
      - A command bench runs once for each corner and sample, so 30 mismatch
        samples add about 30 CPU minutes (15 minutes on two cores) to a plan of

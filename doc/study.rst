@@ -44,7 +44,8 @@ and DIS2, or on its own VDD, so only the driver's supply is counted. A
 receiver whose rail pins load Y and Y_N unequally shows up there as the
 driver's data-dependent energy. The in-context run costs as much as the floor
 run, so it is made at the typical corner only, which keeps CI within its
-hour.
+hour. A study bench makes its normal, floor and in-context runs side by side,
+each in its own ngspice process.
 
 Definitions
 -----------
@@ -291,24 +292,28 @@ Rail-pair balance
 
 A driver whose two rails see unequal pins pays for the heavier one only when
 it carries the data, so an unbalanced pair becomes the driver's
-data-dependent energy. ``python -m quflat balance CELL`` (the bench
-``balance_CELL`` of ``signoff run``) runs the same stimulus as the cell study
-and integrates the current of each input rail's source while the rail rises
-and holds: for the adiabatic cells from the start of its phase-0 rise to the
-end of PC1's rise, for the others from the launch of a rising rail to the end
-of the window. It takes the mean over the transitions in which the rail
-rises, for each level of the other pair, and the worst difference of the two
-rails of a pair, in % of the larger. The outputs are compared by the sum of
-the capacitors on Y and on Y_N (Q and Q_N) in the extracted netlist. The
-specification holds both within 5% at the typical corner, and the slow corner
-is printed.
+data-dependent energy. The study bench ``study_CELL`` of ``signoff run``
+measures it in the normal run of each dual-rail cell and saff, whose deck
+also writes the current of each input rail's source. The bench integrates
+that current while the rail rises and holds: for the adiabatic cells from the
+start of its phase-0 rise to the end of PC1's rise, for the others from the
+launch of a rising rail to the end of the window. It takes the mean over the
+transitions in which the rail rises, for each level of the other pair, and
+the worst difference of the two rails of a pair, in % of the larger. The
+outputs are compared by the sum of the capacitors on Y and on Y_N (Q and Q_N)
+in the extracted netlist. The specification holds both within 5% at the
+typical corner, and the slow corner is printed. ``python -m quflat balance
+CELL`` makes the same measurement on a run of its own. The extra columns
+leave ngspice's solution as it was. For spgal_and2 at the typical corner,
+every study figure and every balance figure of the study bench equals, to the
+last bit, that of the separate study and balance runs it replaces.
 
 The figures below are at the typical corner. Those of spgal_xor2, dr_buf and
 cpo_spgal_xor2 come from the ``signoff run`` of the commit that drew
 cpo_spgal_xor2 (spgal_xor2 and dr_buf as in the commit that brought them), those of
 spgal_and2 and cpo_spgal_and2 from the ``signoff run`` of the commit that drew
 the balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
-the commit that brought the bench, and those of sabl_xor3 from the ``signoff
+the commit that brought the balance bench, and those of sabl_xor3 from the ``signoff
 run`` of the commit that drew it. The C pair of sabl_xor3 differs by 12.1%
 (C_N 1.81 fC against 1.59 fC for C). Only the two rail pairs of sabl_xor2, the
 rail pair of dr_buf and the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
@@ -328,9 +333,9 @@ sabl_xor3       9.2%      8.9%      32.7% (0.72/1.07 fF)
 saff            27.6%     none      25.8% (3.26/2.42 fF)
 ==============  ========  ========  ====================
 
-``benches/balance_devices.py`` runs the same bench on the extracted netlist
-with every capacitor taken out, so that only the devices as drawn remain. At
-the typical corner the devices of spgal_and2 alone differ by 37.3% on both
+``benches/balance_devices.py`` makes the same measurement on the extracted
+netlist with every capacitor taken out, so that only the devices as drawn
+remain. At the typical corner the devices of spgal_and2 alone differ by 37.3% on both
 pairs, so its topology sets its imbalance, and spgal_and2 keeps that
 topology as the paper's reference. Those of cpo_spgal_and2 differ by 0.7%,
 so its misses come from the wiring: the track order that flattens its energy

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, measure, study
+from . import clock, measure
 
 LIMIT = 5.0                        # % between the two rails of a pair
 
@@ -102,34 +102,55 @@ def pair_figures(charges):
     return figures
 
 
+def probes(states):
+    """The current columns of the input sources, one for each rail."""
+    return [f"i(v{pin})".lower() for pin in next(iter(states.values()))]
+
+
+def columns(run):
+    """The columns of a run's wave after time: voltage and current of each supply, then the run's probes."""
+    supplies = [item.lower() for net, source in {**run.supplies, **run.extra}.values()
+                for item in (f"v({net})", f"i({source})")]
+    return supplies + [name.lower() for name in run.probes]
+
+
+def run_figures(cell, run, states, wave, netlist, adiabatic):
+    """Pair imbalance, the charge of each rail in fC and the output wiring, from the probes of one run."""
+    charges = rail_charges(run, wave, states, adiabatic)
+    found = pair_figures(charges)
+    for (pin, level), value in sorted(charges.items()):
+        if isinstance(level, str):
+            found[f"{pin.lower()}_other_{level}_fc"] = value * 1e15
+        else:
+            found[f"{pin.lower()}_{'high' if level else 'low'}_other_fc"] = value * 1e15
+    outputs = ("Q", "Q_N") if cell == "saff" else ("Y", "Y_N")
+    capacitance = wiring(netlist, cell, outputs)
+    found["output_wiring_pct"] = imbalance(*capacitance.values())
+    for net, value in capacitance.items():
+        found[f"{net.lower()}_wiring_ff"] = value * 1e15
+    return found
+
+
 def measure_cell(cell, corner, header, netlist, folder):
+    """The balance figures from a run of the study's stimulus of its own, without the study's other figures."""
+    # imported here, because quflat.study imports this module
+    from . import study
+
     vdd = float(corner["vdd"])
     run = study.stimulus(cell, vdd)
     run.delays = []
     states = study._states(cell)
-    probes = [f"i(v{pin})".lower() for pin in next(iter(states.values()))]
-    names = [item.lower() for net, source in {**run.supplies, **run.extra}.values()
-             for item in (f"v({net})", f"i({source})")]
+    run.probes = probes(states)
     try:
-        wave = ch.run_deck(folder, study.deck(run, header, [netlist], vdd, probes=probes), names + probes)
+        wave = ch.run_deck(folder, study.deck(run, header, [netlist], vdd), columns(run))
     except (ch.CharacteriseError, measure.MeasureError) as error:
         raise BalanceError(str(error)) from None
-    charges = rail_charges(run, wave, states, cell in study.ADIABATIC)
-    figures = pair_figures(charges)
-    for (pin, level), value in sorted(charges.items()):
-        if isinstance(level, str):
-            figures[f"{pin.lower()}_other_{level}_fc"] = value * 1e15
-        else:
-            figures[f"{pin.lower()}_{'high' if level else 'low'}_other_fc"] = value * 1e15
-    outputs = ("Q", "Q_N") if cell == "saff" else ("Y", "Y_N")
-    capacitance = wiring(netlist, cell, outputs)
-    figures["output_wiring_pct"] = imbalance(*capacitance.values())
-    for net, value in capacitance.items():
-        figures[f"{net.lower()}_wiring_ff"] = value * 1e15
-    return figures
+    return run_figures(cell, run, states, wave, netlist, cell in study.ADIABATIC)
 
 
 def bench(cell):
+    from . import study
+
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:

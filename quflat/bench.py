@@ -130,7 +130,8 @@ def data_arcs(env, cell):
         key = f"{arc.related}_{arc.output}" + (f"_{state_name(arc.state)}" if arc.when else "")
         found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"{cell} {arc.related} to {arc.output}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         _sources(timing, levels, vdd, load, arc.output) + [f".tran {ch.STEP_PS}p 7n 0 {ch.STEP_PS}p"],
+                         _sources(timing, levels, vdd, load, arc.output) +
+                         [f".tran {ch.STEP_PS}p {2.0 + slew / ch.RAMP + ch.TAILS['data']}n 0 {ch.STEP_PS}p"],
                          [f"meas tran delay trig v({arc.related}) val={vdd / 2} rise=1 "
                           f"targ v({arc.output}) val={vdd / 2} rise=1"], ["delay"])
         measured[key] = found["delay"]
@@ -157,7 +158,7 @@ def pc_arcs(env, cell):
             found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} PC arc, state {name}",
                              env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                              _sources(timing, levels, vdd, load, arc.output) +
-                             [f".tran {ch.SLOW_STEP_PS}p {ch.EDGE_START + slew / ch.RAMP + 5}n 0 {ch.SLOW_STEP_PS}p"],
+                             [f".tran {ch.SLOW_STEP_PS}p {ch.EDGE_START + slew / ch.RAMP + ch.TAILS['edge']}n 0 {ch.SLOW_STEP_PS}p"],
                              [f"meas tran delay trig v(PC) val={vdd / 2} rise=1 targ v({arc.output}) val={vdd / 2} rise=1",
                               f"meas tran transition trig v({arc.output}) val={low} rise=1 "
                               f"targ v({arc.output}) val={high} rise=1"],

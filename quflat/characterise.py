@@ -1,6 +1,8 @@
 """Liberty and Verilog timing from ngspice runs on the netlists that `signoff extract` writes."""
 
 import os
+import resource
+import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -23,6 +25,10 @@ FLOP_BISECTIONS = 10               # the 2 ns window of saff down to 2 ps
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
 STEP_PS = 5
+# Arc runs stop this long after their last input edge. The slowest output of any table point ends its
+# last measured crossing more than a nanosecond before that, and ngspice's points up to a crossing do not
+# depend on where the run stops, so a longer tail gives the same figures.
+TAILS = {"clock": 1.5, "data": 2.0, "edge": 1.0}
 MIDDLE = 1
 SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
 
@@ -277,7 +283,7 @@ def _clock_arc(timing, arc, corner, netlist, slew, load, folder):
     levels = dict(arc.state)
     levels[timing.clock] = _pulse(start, slew, width, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
-    stop = start + width + 2 * slew / RAMP + 4.0
+    stop = start + width + 2 * slew / RAMP + TAILS["clock"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
     wave = run_deck(folder, text, names)
@@ -298,7 +304,7 @@ def _data_arc(timing, arc, corner, netlist, slew, load, folder):
     start = 2.0
     levels[arc.related] = _ramp(start, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
-    stop = start + slew / RAMP + 4.0
+    stop = start + slew / RAMP + TAILS["data"]
     names = [f"v({arc.related})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
     wave = run_deck(folder, text, names)
@@ -349,7 +355,7 @@ def _edge_arc(timing, arc, corner, netlist, slew, load, folder):
     vdd = corner["vdd"]
     levels = edge_levels(timing, arc.state, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
-    stop = EDGE_START + slew / RAMP + 5.0
+    stop = EDGE_START + slew / RAMP + TAILS["edge"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
     text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
                 step=SLOW_STEP_PS)
@@ -394,100 +400,177 @@ def data_stored(good, bad, vdd):
     return good > GOOD * vdd and bad < BAD * vdd
 
 
-def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=True):
-    """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
-    one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
-    quarter and the other output has stayed below 10% since PC began to rise, because a receiver
-    would take a glitch on the other rail for data. Where the window's far end passes too, the search
-    has no failing bound: that stops the run, or, with bounded False, gives None for that kind."""
+GRID = 2 * WINDOW / 2 ** BISECTIONS    # 1/16 ns, the offsets that every SPGAL search tries
+# A search at the second corner first tries this far either side of the first corner's boundary (32 grid
+# steps), which spares it three of its ten runs where the boundary moved less than that.
+NEAR = 1.0
+
+
+def bisection(trial, passed, failed, safe, far, grid, markers=("bound_fails", "bound_passes"), far_known=False):
+    """ngspice control lines of a search between the offset `safe`, which must pass, and `far`, which must
+    fail. Each end is tried first, and a wrong end echoes its marker and quits. Halving on the grid of
+    offsets then closes in on the boundary, which is echoed as its low and high ends. Every offset tried
+    lies on the grid, so any bracket on it ends where a search over the whole window would."""
+    passing, failing = ("low", "high") if safe < far else ("high", "low")
+    lines = ["setplot const", f"let low = {min(safe, far)}", f"let high = {max(safe, far)}", *trial(safe),
+             f"if {failed}", f"  echo {markers[0]}", "  quit 1", "end"]
+    if not far_known:
+        lines += [*trial(far), f"if {passed}", f"  echo {markers[1]}", "  quit 1", "end"]
+    return lines + [
+        f"while high - low > {1.5 * grid}",
+        "  setplot const",
+        f"  let middle = floor((low + high) / {2 * grid}) * {grid}", *trial("$&middle", "  "),
+        "  set passed = 0",
+        f"  if {passed}",
+        "    set passed = 1",
+        "  end",
+        "  setplot const",
+        "  if $passed = 1",
+        f"    let {passing} = middle",
+        "  else",
+        f"    let {failing} = middle",
+        "  end", "end",
+        "echo boundary $&low $&high"]
+
+
+def _search(timing, pin, state, output, corner, netlist, folder, kind, safe, far, markers, beyond=False):
+    """One setup or hold search of a data rail in one ngspice process, between the offsets safe and far.
+    With beyond, the far offset is another state's bound: it is tried first, and where it passes the
+    search stops as dominated. Gives ngspice's printout."""
     vdd = corner["vdd"]
     other = next(name for name in timing.outputs if name != output)
     middle = PC_START + clock.QUARTER / 2
     check = PC_START + 2 * clock.QUARTER - 0.5
+    levels = dict(state)
+    _discharge_then(levels, timing, vdd)
+    levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
+    # the data edge is centred on the offset, so that setup and hold run between 50% points
+    begin, end = f"{middle}+offset-{DATA_EDGE / 2}", f"{middle}+offset+{DATA_EDGE / 2}"
+    if kind == "setup":
+        levels[pin] = (f"PWL(0 0 {{({begin})*1e-9}} 0 {{({end})*1e-9}} {vdd:.4f})")
+    else:
+        levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({begin})*1e-9}} {vdd:.4f} "
+                       f"{{({end})*1e-9}} 0)")
+    loads = {name: (LOADS[1] if name == output else 0) for name in timing.outputs}
+    text = deck(timing, corner, netlist, levels, loads, check + 0.5, [], f"{timing.cell} {pin} {kind}",
+                step=SLOW_STEP_PS)
+
+    def trial(offset, indent=""):
+        return [f"{indent}alterparam offset = {offset}", f"{indent}reset", f"{indent}run",
+                f"{indent}meas tran good find v({output}) at={check}n",
+                f"{indent}meas tran bad max v({other}) from={PC_START}n to={check}n"]
+
+    passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}"
+    failed = f"good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}"
+    control = [".param offset=0", ".control", "set num_threads=1"]
+    if beyond:
+        control += [*trial(far), f"if {passed}", "  echo dominated", "  quit 0", "end"]
+    control += bisection(trial, passed, failed, safe, far, GRID, markers, far_known=beyond)
+    text = text[:text.index(".control")] + "\n".join(control + [".endc", ".end", ""])
+    return spice.run(folder, text)[1]
+
+
+def _boundary(text, where):
+    lines = [line for line in text.splitlines() if line.startswith("boundary ")]
+    if len(lines) != 1:
+        raise CharacteriseError(f"{where}: no boundary")
+    try:
+        return tuple(float(value) for value in lines[0].split()[1:3])
+    except ValueError:
+        raise CharacteriseError(f"{where}: unreadable boundary {lines[0]!r}") from None
+
+
+def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
+    """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
+    one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
+    quarter and the other output has stayed below 10% since PC began to rise, because a receiver
+    would take a glitch on the other rail for data. Where the window's far end passes too, the search
+    has no failing bound: that stops the run, or, with bounded False, gives None for that kind.
+
+    near holds another corner's setup and hold of the same state, and the search first tries the
+    bracket of NEAR around them, falling back to the whole window where the boundary lies outside it.
+    beyond holds another state's setup and hold at this corner: where this state stores its data at
+    that bound, it needs no more and gives None for that kind."""
     found = {}
-    for kind, (low, high) in (("setup", (-WINDOW, WINDOW)), ("hold", (-WINDOW, WINDOW))):
-        levels = dict(state)
-        _discharge_then(levels, timing, vdd)
-        levels[timing.clock] = _power_clock(clock.QUARTER * RAMP, vdd)
-        # the data edge is centred on the offset, so that setup and hold run between 50% points
-        begin, end = f"{middle}+offset-{DATA_EDGE / 2}", f"{middle}+offset+{DATA_EDGE / 2}"
-        if kind == "setup":
-            levels[pin] = (f"PWL(0 0 {{({begin})*1e-9}} 0 {{({end})*1e-9}} {vdd:.4f})")
-        else:
-            levels[pin] = (f"PWL(0 0 0.5n 0 0.6n {vdd:.4f} {{({begin})*1e-9}} {vdd:.4f} "
-                           f"{{({end})*1e-9}} 0)")
-        loads = {name: (LOADS[1] if name == output else 0) for name in timing.outputs}
-        text = deck(timing, corner, netlist, levels, loads, check + 0.5, [], f"{timing.cell} {pin} {kind}",
-                    step=SLOW_STEP_PS)
+    for kind in ("setup", "hold"):
         # a late setup edge passes while an early hold edge fails, so the senses are opposite
-        passing_side = "low" if kind == "setup" else "high"
-        safe, far = (low, high) if kind == "setup" else (high, low)
-
-        def trial(offset, indent=""):
-            return [f"{indent}alterparam offset = {offset}", f"{indent}reset", f"{indent}run",
-                    f"{indent}meas tran good find v({output}) at={check}n",
-                    f"{indent}meas tran bad max v({other}) from={PC_START}n to={check}n"]
-
-        passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}"
-        # both ends of the window are tried first: a boundary outside it would come out as the window's edge
-        control = [".param offset=0", ".control", "set num_threads=1",
-                   f"let low = {low}", f"let high = {high}", "let count = 0", *trial(safe),
-                   f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
-                   "  echo bound_fails", "  quit 1", "end", *trial(far),
-                   f"if {passed}", "  echo bound_passes", "  quit 1", "end",
-                   f"while count < {BISECTIONS}",
-                   "  setplot const",
-                   "  let middle = (low + high) / 2", *trial("$&middle", "  "),
-                   "  set passed = 0",
-                   f"  if {passed}",
-                   "    set passed = 1",
-                   "  end",
-                   "  setplot const",
-                   "  if $passed = 1",
-                   f"    let {passing_side} = middle",
-                   "  else",
-                   f"    let {'high' if passing_side == 'low' else 'low'} = middle",
-                   "  end", "  let count = count + 1", "end",
-                   "echo boundary $&low $&high", ".endc", ".end", ""]
-        text = text[:text.index(".control")] + "\n".join(control)
-        output_text = spice.run(folder / kind, text)[1]
-        lines = [line for line in output_text.splitlines() if line.startswith("boundary ")]
-        if "bound_fails" in output_text:
-            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {folder / kind}")
-        if "bound_passes" in output_text:
-            if bounded or lines:
-                raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in {folder / kind}")
+        sense = -1 if kind == "setup" else 1
+        safe, far = sense * WINDOW, -sense * WINDOW
+        where = folder / kind
+        if beyond and beyond.get(kind) is not None:
+            text = _search(timing, pin, state, output, corner, netlist, where, kind, safe, sense * beyond[kind],
+                           ("bound_fails", "bound_passes"), beyond=True)
+            if "dominated" in text.splitlines():
+                found[kind] = None
+                continue
+        elif near and near.get(kind) is not None:
+            bound = round(sense * near[kind] / GRID) * GRID
+            inner = (max(-WINDOW, min(WINDOW, bound + sense * NEAR)), max(-WINDOW, min(WINDOW, bound - sense * NEAR)))
+            text = _search(timing, pin, state, output, corner, netlist, where, kind, *inner,
+                           ("outside_safe", "outside_far"))
+            if "outside_safe" in text or "outside_far" in text:
+                where = folder / f"{kind}_window"
+                text = _search(timing, pin, state, output, corner, netlist, where, kind, safe, far,
+                               ("bound_fails", "bound_passes"))
+        else:
+            text = _search(timing, pin, state, output, corner, netlist, where, kind, safe, far,
+                           ("bound_fails", "bound_passes"))
+        if "bound_fails" in text:
+            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no passing bound in {where}")
+        if "bound_passes" in text:
+            if bounded or "boundary " in text:
+                raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in {where}")
             found[kind] = None
             continue
-        if len(lines) != 1:
-            raise CharacteriseError(f"{timing.cell} {pin} {kind}: no boundary in {folder / kind}")
-        low_found, high_found = (float(value) for value in lines[0].split()[1:3])
-        if kind == "setup":
-            found["setup"] = -low_found
-        else:
-            found["hold"] = high_found
+        low, high = _boundary(text, f"{timing.cell} {pin} {kind} in {where}")
+        found[kind] = -low if kind == "setup" else high
     return found
 
 
-def _pin_constraint(timing, pin, corner, netlist, folder):
+def state_key(state):
+    return "".join(str(state[name]) for name in sorted(state))
+
+
+def _pin_constraint(timing, pin, corner, netlist, folder, near=None):
     """Setup and hold of one data rail: the largest of each over the states in which the rail decides
-    the output. A state whose search passes at the window's far end needs the rail for less than the
-    window, so it sets nothing; a kind that no state bounds stops the run. One state runs in the pin's
-    folder, several in a folder each."""
+    the output, with the value of each state, None where it sets nothing. A state whose search passes at
+    the window's far end needs the rail for less than the window, and one that stores its data at the
+    largest value found so far cannot raise it, so neither sets anything; a kind that no state bounds
+    stops the run. One state runs in the pin's folder, several in a folder each, and with near (the
+    values of each state at another corner) the state that set the most there goes first."""
     entries = [(state, output) for name, state, output in timing.constraints if name == pin]
     if not entries:
         raise CharacteriseError(f"{timing.cell}: {pin} is held in no state")
-    found = []
+    near = near or {}
+
+    def setup_there(entry):
+        value = near.get(state_key(entry[0]), {}).get("setup")
+        return -WINDOW if value is None else value
+
+    entries.sort(key=setup_there, reverse=True)
+    found, worst = {}, {}
     for state, output in entries:
-        where = folder if len(entries) == 1 else folder / "".join(str(state[name]) for name in sorted(state))
-        found.append(_constraint(timing, pin, state, output, corner, netlist, where, bounded=False))
-    worst = {}
+        key = state_key(state)
+        where = folder if len(entries) == 1 else folder / key
+        found[key] = _constraint(timing, pin, state, output, corner, netlist, where, bounded=False,
+                                 near=near.get(key), beyond=dict(worst))
+        for kind, value in found[key].items():
+            if value is not None:
+                worst[kind] = max(worst.get(kind, value), value)
     for kind in ("setup", "hold"):
-        values = [each[kind] for each in found if each[kind] is not None]
-        if not values:
+        if kind not in worst:
             raise CharacteriseError(f"{timing.cell} {pin} {kind}: no failing bound in any state, in {folder}")
-        worst[kind] = max(values)
-    return worst
+    return worst, found
+
+
+def _pin_constraints(timing, pin, corners, netlist, folders):
+    """A data rail's setup and hold at every corner in turn, each corner's searches starting near the
+    values of the corner before, with the wall and processor seconds of each corner."""
+    results, near = {}, None
+    for (name, corner), folder in zip(corners.items(), folders):
+        (worst, near), wall, cpu = _timed(_pin_constraint, timing, pin, corner, netlist, folder, near)
+        results[name] = (worst, wall, cpu)
+    return results
 
 
 FLOP_EDGE = 1.0                    # first CLK rise, which stores the opposite level
@@ -597,6 +680,19 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
     return found
 
 
+def mirrored(timing):
+    """Complement data rails of a flip-flop whose searches are those of the true rail with the edges
+    exchanged: the stimulus always drives D_N as the complement of D, so each of their decks is the same."""
+    return [pin for pin in timing.flop_constraints if pin.endswith("_N") and pin[:-2] in timing.flop_constraints]
+
+
+def complement(found):
+    """The setup and hold of the complement rail from those of the true rail."""
+    swap = {"rise": "fall", "fall": "rise"}
+    return {f"{kind}_{swap[direction]}": value for kind, direction in (key.split("_") for key in found)
+            for value in [found[f"{kind}_{direction}"]]}
+
+
 def _capacitance(timing, pin, corner, netlist, folder):
     """Charge drawn by one input pin over a 0 to VDD ramp, divided by VDD."""
     vdd = corner["vdd"]
@@ -615,7 +711,7 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
     workers = workers or len(os.sched_getaffinity(0)) or 1
     known = corners()
     timings = {}
-    jobs = []
+    searches, jobs = [], []
     for name in names:
         if name not in CELLS:
             raise CharacteriseError(f"no timing description for {name}; known: {', '.join(CELLS)}")
@@ -624,8 +720,17 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
             raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
         timing = CELLS[name]()
         timings[name] = timing
+        bases = [Path(build).resolve() / name / corner_name for corner_name in known]
+        # the searches take longest, so they are queued first
+        for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
+            searches.append(((name, None, "constraint", pin), _pin_constraints,
+                             (timing, pin, known, netlist, [base / f"constraint_{pin}" for base in bases])))
         for corner_name, corner in known.items():
             base = Path(build).resolve() / name / corner_name
+            for pin in timing.flop_constraints:
+                if pin not in mirrored(timing):
+                    searches.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
+                                     (timing, pin, corner, netlist, base / f"flop_{pin}")))
             runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc,
                     "flop": _flop_arc}
             for number, arc in enumerate(timing.arcs):
@@ -634,21 +739,51 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
                         folder = base / f"arc{number}_{i}_{j}"
                         jobs.append(((name, corner_name, "arc", number, i, j), runs[arc.kind],
                                      (timing, arc, corner, netlist, slew, load, folder)))
-            for pin in timing.flop_constraints:
-                jobs.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
-                             (timing, pin, corner, netlist, base / f"flop_{pin}")))
-            for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
-                jobs.append(((name, corner_name, "constraint", pin), _pin_constraint,
-                             (timing, pin, corner, netlist, base / f"constraint_{pin}")))
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
                              (timing, pin, corner, netlist, base / f"cap_{pin}")))
     # processes, not threads: measuring the waveforms is Python work that would queue on one lock
+    spent = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [(key, pool.submit(function, *arguments), arguments[-1]) for key, function, arguments in jobs]
+        futures = [(key, pool.submit(_timed, function, *arguments), arguments[-1])
+                   for key, function, arguments in searches + jobs]
         for key, future, folder in futures:
             try:
-                timings[key[0]].results[key[1:]] = future.result()
+                result, wall, cpu = future.result()
             except measure.MeasureError as error:
                 raise CharacteriseError(f"{folder}: {error}") from None
+            name, corner_name, kind, *item = key
+            results = timings[name].results
+            if corner_name is None:
+                # one job for every corner, timed corner by corner
+                for each, (found, wall, cpu) in result.items():
+                    results[(each, kind, *item)] = found
+                    spent.append(((name, each, kind, *item), wall, cpu))
+                continue
+            results[key[1:]] = result
+            spent.append((key, wall, cpu))
+            if kind == "flop_constraint" and item[0] + "_N" in mirrored(timings[name]):
+                results[(corner_name, kind, item[0] + "_N")] = complement(result)
+    for name in timings:
+        _write_tasks(Path(build) / name / TASKS, [entry for entry in spent if entry[0][0] == name])
     return timings, known
+
+
+TASKS = "tasks.tsv"                # wall and processor time of each of a cell's tasks, for the CI profile
+
+
+def _timed(function, *arguments):
+    """A task's result with its wall and processor seconds, ngspice's included: each worker process runs
+    one task at a time, so its children's time is this task's."""
+    wall, own, children = time.monotonic(), time.process_time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(*arguments)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - own + (after.ru_utime + after.ru_stime) - (children.ru_utime + children.ru_stime)
+    return result, time.monotonic() - wall, cpu
+
+
+def _write_tasks(path, spent):
+    """Cell, corner, kind, item, wall and processor seconds of each task, one line a task."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("".join(f"{cell}\t{corner}\t{kind}\t{'_'.join(str(part) for part in item)}\t{wall:.3f}\t{cpu:.3f}\n"
+                            for (cell, corner, kind, *item), wall, cpu in spent))

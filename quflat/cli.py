@@ -1,6 +1,9 @@
 """quflat command line: build cells and their LEF views."""
 
 import argparse
+import json
+import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -32,7 +35,7 @@ def main(argv=None):
                                   "mismatch: one mismatch sample as signoff runs it; "
                                   "table: the table of the last signoff run")
     cells_study.add_argument("names", nargs="*")
-    pairs = commands.add_parser("balance", help="rail-pair balance of one cell, as signoff runs it")
+    pairs = commands.add_parser("balance", help="rail-pair balance of one cell on its own (signoff takes it from the study bench)")
     pairs.add_argument("cell")
     bench = commands.add_parser("bench", help="one of quflat's own benches, as signoff runs it")
     bench.add_argument("name")
@@ -41,6 +44,8 @@ def main(argv=None):
     sheets.add_argument("action", nargs="?", choices=["results", "plots"],
                         help="results: the study results file from the last signoff run; "
                              "plots: the supply current plots into build/datasheets")
+    timing_profile = commands.add_parser("profile", help="where the last CI run in build spent its time")
+    timing_profile.add_argument("--build", default="build")
     multiplier = commands.add_parser("gf16", help="the GF(2^4) multiplier: baseline and dual-rail versions")
     multiplier.add_argument("action", choices=["baseline", "check", "dualrail"],
                             help="baseline: map the RTL into build/gf16/baseline.v; "
@@ -53,6 +58,25 @@ def main(argv=None):
         return 0
 
     start = time.monotonic()
+    if os.environ.get("SIGNOFF_DIR") and args.command in ("bench", "study", "balance"):
+        # run by signoff as a bench: its wall and processor time go beside its figures, for the CI profile
+        status = _command(args, start)
+        _record_times(Path(os.environ["SIGNOFF_DIR"]), start)
+        return status
+    return _command(args, start)
+
+
+BENCH_TIMES = "quflat_times.json"
+
+
+def _record_times(folder, start):
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    (folder / BENCH_TIMES).write_text(json.dumps({"wall_s": round(time.monotonic() - start, 3),
+                                                  "cpu_s": round(cpu, 3)}) + "\n")
+
+
+def _command(args, start):
     if args.command == "characterise":
         return _characterise(args, start)
     if args.command == "block":
@@ -91,6 +115,14 @@ def main(argv=None):
     if args.command == "datasheet":
         from . import datasheet
         return datasheet.command(args.action)
+    if args.command == "profile":
+        from . import profile
+        try:
+            print(profile.report(args.build))
+        except profile.ProfileError as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 0
     if args.command == "gf16":
         from . import gf16
         return gf16.command(args.action)
@@ -143,8 +175,6 @@ def _paths(args, start):
 
 
 def _study(args, start):
-    import os
-
     from . import spread, study
 
     try:
@@ -174,8 +204,6 @@ def _study(args, start):
 
 
 def _characterise(args, start):
-    import os
-
     from . import characterise, liberty, measure
 
     names = args.names or list(characterise.CELLS)

@@ -555,22 +555,6 @@ def required_figures(view):
 
 
 # results of the cell study
-def command_log(path):
-    """The name = value lines of a bench's log."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no bench log {path}; {RERUN}")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise DatasheetError(f"{path} line {number}: not a name = value line: {line}")
-        values[match.group(1)] = _numbers(match.group(2), f"{path} line {number}")[0]
-    return values
-
-
 def revision(root=ROOT):
     """The short hash of HEAD, and whether the tree differs from it."""
     try:
@@ -620,7 +604,7 @@ def collect(sources, run=RUN):
         for corner in sources.corners:
             if (cell, corner) not in found:
                 raise DatasheetError(f"no study_{cell}/{corner}/study.json under {spec}; {RERUN}")
-            values = {**found[(cell, corner)], **command_log(spec / f"balance_{cell}" / corner / "command.log")}
+            values = found[(cell, corner)]
             for name in required_figures(views[corner]):
                 if name in values:
                     rows.append((cell, corner, name, f"{values[name]:.8g}"))
@@ -873,9 +857,9 @@ def sheet(cell, views, macro, kit, results, provenance):
     lines += _table(["Figure"] + corners, figure_rows)
 
     lines += ["", "## Rail-pair balance", "",
-              "The balance bench compares the charge that the two rails of each input pair draw, and the wiring "
-              "capacitance of the two outputs (\"Cell study\", section \"Rail-pair balance\"). It runs once at "
-              "each corner, so its figures carry no noise floor.", ""]
+              "The study bench compares the charge that the two rails of each input pair draw in its normal "
+              "run, and the wiring capacitance of the two outputs (\"Cell study\", section \"Rail-pair "
+              "balance\"). The figures come from that one run at each corner, so they carry no noise floor.", ""]
     balance_rows = [[f"{pin} pair (%)"] + [f"{results[(cell, corner)][f'{pin.lower()}_pair_pct']:.1f}"
                                          for corner in corners] for pin in true]
     row = [f"Outputs (%), wiring of {' and '.join(outputs)} (fF)"]

@@ -4,18 +4,19 @@ Each cell runs through a de Bruijn order of its input states at 12.5 MHz on its 
 Adiabatic cells evaluate on PC of phase 1 with inputs from phase 0 and DIS in the idle quarter; SABL
 cells, saff and the kit's cells run on VDD with the inputs launched 10 ns after CLK falls. An
 integrator in the deck gives the study's own energies, and quflat.spread recomputes them from the raw
-waveforms.
+waveforms. The normal run of a dual-rail cell or saff also writes its input sources' currents, from which
+the study bench gives the rail-pair balance of quflat.balance.
 """
 
 import json
 import os
 import re
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, spice, spread, tech
+from . import balance, clock, measure, spice, spread, tech
 
 LOAD = 0.004                       # pF on each output in every comparison between cells
 RELTOL = 1e-6                      # at 1e-5 SABL energies move 0.3% against the floor run, over a tenth of their NED
@@ -34,6 +35,7 @@ KIT = {"kit_and2": [("sg13g2_and2_1", "Y"), ("sg13g2_nand2_1", "Y_N")], "kit_xor
 ADIABATIC = ["spgal_and2", "cpo_spgal_and2", "spgal_xor2", "cpo_spgal_xor2", "dr_buf"]
 SABL = ["sabl_and2", "sabl_xor2", "sabl_xor3"]
 SUBJECTS = ADIABATIC + SABL + ["saff"] + list(KIT)
+BALANCED = ADIABATIC + SABL + ["saff"]    # whose study bench also gives the rail-pair balance
 # the short paper's Table 1, for a GF(2^4) multiplier at 0.18 um and 1.8 V: compared, never judged
 PAPER = {"spgal_and2": ("SPGAL", {"ned_pct": 10.7, "ncd_pct": 3.12, "nsd_e_pct": 2.99, "nsd_i_pct": 0.89}),
          "cpo_spgal_and2": ("CPO-SPGAL", {"ned_pct": 2.50, "ncd_pct": 0.49, "nsd_e_pct": 0.59, "nsd_i_pct": 0.14})}
@@ -77,6 +79,7 @@ class Run:
     windows: list                  # (start, end) in ns of each transition
     delays: list = field(default_factory=list)   # (trigger net, level share, target net, start) per transition
     stop: float = 0.0
+    probes: list = field(default_factory=list)   # wave columns after the supplies', such as i(va)
 
 
 def _states(subject):
@@ -195,7 +198,7 @@ def stimulus(subject, vdd, context=False):
     return (adiabatic if subject in ADIABATIC else on_vdd)(subject, vdd, context=context)
 
 
-def deck(run, header, netlists, vdd, tight=False, probes=()):
+def deck(run, header, netlists, vdd, tight=False):
     """The deck of one run. The study's own energy is the voltage of a 1 pF integrator that the supplies'
     power charges, read at every window edge, a second way beside quflat.spread's trapezoid."""
     lines = [f"* cell study of {run.subject}", f".include {header}"]
@@ -219,7 +222,7 @@ def deck(run, header, netlists, vdd, tight=False, probes=()):
     for number, (trigger, share, target, start) in enumerate(run.delays):
         lines.append(f"meas tran d{number} trig v({trigger}) val={share * vdd:.4f} td={start:.4f}n rise=1 "
                      f"targ v({target}) val={share * vdd:.4f} td={start:.4f}n rise=1")
-    columns = [f"v({net}) i({source})" for net, source in {**run.supplies, **run.extra}.values()] + list(probes)
+    columns = [f"v({net}) i({source})" for net, source in {**run.supplies, **run.extra}.values()] + run.probes
     # 16 digits: the steps at PWL corners of a tight run are shorter than the default digits resolve
     lines += ["set numdgt=15", "set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(columns)}",
               ".endc", ".end", ""]
@@ -328,17 +331,38 @@ def netlists_for(subject, extracted):
     return paths
 
 
-def run_subject(subject, corner, header, netlists, folder):
-    """Normal, tight and, for the dual-rail gates, in-context runs of one subject at one corner."""
+def rail_pairs(subject, run, netlist, folder):
+    """The rail-pair balance figures from the probe columns of a run's wave, with the wiring of its netlist."""
+    try:
+        wave = measure.read_wrdata(Path(folder) / "wave.txt", balance.columns(run))
+        return balance.run_figures(subject, run, _states(subject), wave, netlist, subject in ADIABATIC)
+    except (measure.MeasureError, balance.BalanceError) as error:
+        raise StudyError(f"rail-pair balance of {subject}: {error}") from None
+
+
+def _normal(run, header, netlists, vdd, folder, balanced):
+    transitions = simulate(run, header, netlists, vdd, folder)
+    return transitions, rail_pairs(run.subject, run, netlists[0], folder) if balanced else {}
+
+
+def run_subject(subject, corner, header, netlists, folder, balanced=False):
+    """Normal, tight and, for the dual-rail gates, in-context runs of one subject at one corner, side by
+    side. A balanced subject's normal run also probes its input sources for the rail-pair balance."""
     vdd = float(corner["vdd"])
     folder = Path(folder)
-    normal = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "normal")
-    tight = simulate(stimulus(subject, vdd), header, netlists, vdd, folder / "tight", tight=True)
-    context = None
-    # the in-context run costs as much as the floor run, so it is made at the typical corner only
-    if subject in ADIABATIC + SABL and corner["name"] == CONTEXT_CORNER:
-        context = simulate(stimulus(subject, vdd, context=True), header, netlists, vdd, folder / "context")
-    return summary(normal, tight, context)
+    normal = stimulus(subject, vdd)
+    if balanced:
+        normal.probes = balance.probes(_states(subject))
+    # threads are enough, since each one waits on an ngspice process of its own
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [pool.submit(_normal, normal, header, netlists, vdd, folder / "normal", balanced),
+                pool.submit(simulate, stimulus(subject, vdd), header, netlists, vdd, folder / "tight", tight=True)]
+        # the in-context run costs as much as the floor run, so it is made at the typical corner only
+        if subject in ADIABATIC + SABL and corner["name"] == CONTEXT_CORNER:
+            jobs.append(pool.submit(simulate, stimulus(subject, vdd, context=True), header, netlists, vdd,
+                                    folder / "context"))
+        (transitions, pairs), tight, *context = [job.result() for job in jobs]
+    return {**summary(transitions, tight, context[0] if context else None), **pairs}
 
 
 def header_file(corner, folder):
@@ -403,7 +427,7 @@ def mismatch(subject):
 def bench(subject):
     """One subject at the corner that signoff gives, printed as signoff reads figures."""
     corner, header, netlists, folder = _signoff(subject)
-    figures = run_subject(subject, corner, header, netlists, folder)
+    figures = run_subject(subject, corner, header, netlists, folder, balanced=subject in BALANCED)
     (folder / "study.json").write_text(json.dumps({"subject": subject, "corner": corner["name"],
                                                    "figures": figures}, indent=1) + "\n")
     for name, value in figures.items():

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -254,3 +255,66 @@ def test_paths_carry_the_charge_that_pc_pushes_through_the_low_output(tmp_path):
         assert low == ("Y_N" if state == "11" else "Y"), state
         assert [(route, depth, busy) for route, depth, _, busy in routes] == [([device], 1, True)], state
         assert routes[0][2] * 1e15 == pytest.approx(VDD * 30e-9 / resistance * 1e15, rel=0.02), state
+
+
+# searches that start near another corner's values or another state's bound
+def trials(folder):
+    return len(re.findall(r"^good\s*=", (folder / "ngspice.out").read_text(), re.M))
+
+
+@pytest.fixture(scope="module")
+def whole_window(tmp_path_factory):
+    timing = characterise.spgal_and2()
+    _, state, output = next(entry for entry in timing.constraints if entry[0] == "A")
+    folder = tmp_path_factory.mktemp("window")
+    found = characterise._constraint(timing, "A", state, output, CORNER, CASES / "sample.spice", folder)
+    assert trials(folder / "setup") == trials(folder / "hold") == 2 + characterise.BISECTIONS
+    return timing, state, output, found
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.9, -0.9, characterise.NEAR - characterise.GRID, -characterise.NEAR])
+def test_a_search_near_the_other_corners_values_ends_where_the_whole_window_does(tmp_path, whole_window, shift):
+    timing, state, output, found = whole_window
+    near = {kind: value + shift for kind, value in found.items()}
+    again = characterise._constraint(timing, "A", state, output, CORNER, CASES / "sample.spice", tmp_path, near=near)
+    assert again == found
+    # both ends of the 2 ns bracket and five halvings down to the grid
+    assert trials(tmp_path / "setup") == trials(tmp_path / "hold") == 7
+    assert not (tmp_path / "setup_window").exists() and not (tmp_path / "hold_window").exists()
+
+
+@pytest.mark.parametrize("shift", [characterise.NEAR + characterise.GRID, -characterise.NEAR - 2 * characterise.GRID, 5.0])
+def test_a_boundary_just_outside_the_bracket_is_found_over_the_whole_window(tmp_path, whole_window, shift):
+    timing, state, output, found = whole_window
+    near = {kind: value + shift for kind, value in found.items()}
+    again = characterise._constraint(timing, "A", state, output, CORNER, CASES / "sample.spice", tmp_path, near=near)
+    assert again == found
+    assert trials(tmp_path / "setup_window") == trials(tmp_path / "hold_window") == 2 + characterise.BISECTIONS
+
+
+def test_a_glitch_stops_a_search_that_starts_near_the_other_corner(tmp_path):
+    timing = characterise.spgal_and2()
+    state = {"A": 0, "A_N": 0, "B": 0, "B_N": 1}
+    with pytest.raises(characterise.CharacteriseError, match="no passing bound"):
+        characterise._constraint(timing, "B_N", state, "Y_N", CORNER, CASES / "sample.spice", tmp_path,
+                                 near={"setup": SETUP, "hold": HOLD})
+
+
+@pytest.mark.parametrize("step", [0, 1, 4])
+def test_a_state_that_stores_at_another_states_bound_sets_nothing_after_one_run(tmp_path, whole_window, step):
+    timing, state, output, found = whole_window
+    beyond = {kind: value + step * characterise.GRID for kind, value in found.items()}
+    again = characterise._constraint(timing, "A", state, output, CORNER, CASES / "sample.spice", tmp_path,
+                                     bounded=False, beyond=beyond)
+    assert again == {"setup": None, "hold": None}
+    assert trials(tmp_path / "setup") == trials(tmp_path / "hold") == 1
+
+
+@pytest.mark.parametrize("step", [1, 20])
+def test_a_state_that_loses_its_data_at_another_states_bound_is_searched_to_its_own(tmp_path, whole_window, step):
+    timing, state, output, found = whole_window
+    beyond = {kind: value - step * characterise.GRID for kind, value in found.items()}
+    again = characterise._constraint(timing, "A", state, output, CORNER, CASES / "sample.spice", tmp_path,
+                                     bounded=False, beyond=beyond)
+    assert again == found
+    assert trials(tmp_path / "setup") <= 2 + characterise.BISECTIONS

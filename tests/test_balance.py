@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -96,3 +98,8 @@ def test_outside_signoff_and_for_an_unknown_cell_the_bench_stops(monkeypatch):
         monkeypatch.setenv(name, "1")
     with pytest.raises(BalanceError, match="unknown nokit"):
         balance.bench("nokit")
+
+
+def test_the_balance_module_loads_without_the_study_which_imports_it():
+    code = "import sys, quflat.balance; sys.exit('quflat.study' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).resolve().parent.parent).returncode == 0

@@ -135,10 +135,17 @@ def characterised(monkeypatch, tmp_path):
 
     for kind in ("clock", "data", "edge", "clear", "flop"):
         monkeypatch.setattr(ch, f"_{kind}_arc", arc_run(kind))
-    monkeypatch.setattr(ch, "_pin_constraint", lambda timing, pin, corner, netlist, folder:
-                        record("constraint", timing, corner, netlist, folder, pin=pin))
-    monkeypatch.setattr(ch, "_flop_constraint", lambda timing, pin, corner, netlist, folder:
-                        record("flop_constraint", timing, corner, netlist, folder, pin=pin))
+    def pin_constraint(timing, pin, corner, netlist, folder, near):
+        # each corner after the first starts from the values of the one before
+        assert (near is None) == (corner["name"] == "typ_1p20V_25C")
+        return record("constraint", timing, corner, netlist, folder, pin=pin), {"11": corner["name"]}
+
+    def flop_constraint(timing, pin, corner, netlist, folder):
+        found = record("flop_constraint", timing, corner, netlist, folder, pin=pin)
+        return {f"{kind}_{direction}": (found, direction) for kind in ("setup", "hold") for direction in ("rise", "fall")}
+
+    monkeypatch.setattr(ch, "_pin_constraint", pin_constraint)
+    monkeypatch.setattr(ch, "_flop_constraint", flop_constraint)
     monkeypatch.setattr(ch, "_capacitance", lambda timing, pin, corner, netlist, folder:
                         record("cap", timing, corner, netlist, folder, pin=pin))
     monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
@@ -173,9 +180,14 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
             for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
                 expected[(corner, "constraint", pin)] = dict(common, kind="constraint", pin=pin,
                                                              folder=base / f"constraint_{pin}")
+            # the complement rail's searches are the true rail's with the edges exchanged
             for pin in timing.flop_constraints:
-                expected[(corner, "flop_constraint", pin)] = dict(common, kind="flop_constraint", pin=pin,
-                                                                  folder=base / f"flop_{pin}")
+                found = dict(common, kind="flop_constraint", pin=pin.removesuffix("_N"),
+                             folder=base / f"flop_{pin.removesuffix('_N')}")
+                edges = {"rise": "fall", "fall": "rise"} if pin.endswith("_N") else {"rise": "rise", "fall": "fall"}
+                expected[(corner, "flop_constraint", pin)] = {f"{kind}_{direction}": (found, edges[direction])
+                                                              for kind in ("setup", "hold")
+                                                              for direction in ("rise", "fall")}
             for pin in timing.inputs:
                 expected[(corner, "cap", pin)] = dict(common, kind="cap", pin=pin, folder=base / f"cap_{pin}")
         assert timing.results == expected, name
@@ -195,7 +207,8 @@ def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(charact
         assert len(timings[name].arcs) == count
     folders = [call["folder"] for call in calls]
     assert len(folders) == len(set(folders))
-    assert len(calls) == sum(len(timing.results) for timing in timings.values())
+    # every result but the complement rails' of saff, which come from the true rail's searches
+    assert len(calls) + 2 == sum(len(timing.results) for timing in timings.values())
 
 
 def test_the_power_clock_index_is_a_narrow_band_around_its_fixed_ramp():
@@ -272,11 +285,15 @@ def fake_constraints(monkeypatch, by_state):
     levels of A and B, and records the folder of each call."""
     folders = []
 
-    def run(timing, pin, state, output, corner, netlist, folder, bounded=True):
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
         assert not bounded
         folders.append(Path(folder))
-        setup, hold = by_state[f"{state['A']}{state['B']}"]
-        return {"setup": setup, "hold": hold}
+        found = dict(zip(("setup", "hold"), by_state[f"{state['A']}{state['B']}"]))
+        # a state that stores its data at another state's bound sets nothing, as the search gives it
+        for kind, bound in (beyond or {}).items():
+            if found[kind] is not None and found[kind] <= bound:
+                found[kind] = None
+        return found
     monkeypatch.setattr(ch, "_constraint", run)
     return folders
 
@@ -286,7 +303,7 @@ def test_an_xor_rail_takes_the_larger_setup_and_the_larger_hold_of_its_two_state
     folders = fake_constraints(monkeypatch, by_state)
     timing = ch.spgal_xor2()
     assert [state for pin, state, _ in timing.constraints if pin == "A"] == [ch.STATES["11"], ch.STATES["10"]]
-    found = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    found, _ = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
     assert found == {"setup": 1.0, "hold": 0.7}
     assert folders == [tmp_path / "constraint_A" / "1010", tmp_path / "constraint_A" / "1001"]
 
@@ -294,7 +311,7 @@ def test_an_xor_rail_takes_the_larger_setup_and_the_larger_hold_of_its_two_state
 @pytest.mark.parametrize("by_state", [{"11": (0.4, None), "10": (None, 0.3)}, {"11": (None, 0.3), "10": (0.4, None)}])
 def test_a_state_whose_search_passes_at_the_far_end_sets_nothing(monkeypatch, tmp_path, by_state):
     fake_constraints(monkeypatch, by_state)
-    found = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    found, _ = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
     assert found == {"setup": 0.4, "hold": 0.3}
 
 
@@ -310,7 +327,7 @@ def test_an_and_rail_is_held_in_one_state_in_the_pins_own_folder(monkeypatch, tm
     folders = fake_constraints(monkeypatch, {"11": (0.4, 0.1)})
     timing = ch.spgal_and2()
     assert [pin for pin, _, _ in timing.constraints] == ["A", "A_N", "B", "B_N"]
-    found = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
+    found, _ = ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path / "constraint_A")
     assert found == {"setup": 0.4, "hold": 0.1} and folders == [tmp_path / "constraint_A"]
 
 

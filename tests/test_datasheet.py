@@ -1,3 +1,5 @@
+import hashlib
+import json
 import re
 import shutil
 from pathlib import Path
@@ -179,3 +181,37 @@ def test_committed_datasheets_are_what_the_generator_writes_from_the_committed_v
     assert sorted(path.name for path in written) == committed
     for path in written:
         assert path.read_text() == (datasheet.SHEETS / path.name).read_text(), path.name
+
+
+# figures of a signoff run
+def test_the_balance_figures_are_read_from_the_study_bench_of_the_run(tmp_path):
+    corners = ["typ_1p20V_25C", "slow_1p08V_125C"]
+    (tmp_path / "lib").mkdir()
+    for corner in corners:
+        text = (CASES / "small_typ.lib").read_text().replace("and_case", "spgal_and2")
+        (tmp_path / "lib" / f"small_{corner}.lib").write_text(text)
+    lef = tmp_path / "cells" / "spgal_and2" / "spgal_and2.lef"
+    lef.parent.mkdir(parents=True)
+    lef.write_text((CASES / "and_case.lef").read_text().replace("and_case", "spgal_and2"))
+    sources = datasheet.Sources(tmp_path, corners)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {
+        "build/lef/spgal_and2.lef": hashlib.sha256(lef.read_bytes()).hexdigest()}}))
+    names = datasheet.required_figures(sources.views("spgal_and2")[corners[0]])
+    for corner in corners:
+        folder = run / "spec" / "study_spgal_and2" / corner
+        folder.mkdir(parents=True)
+        figures = {name: 1.25 for name in names}
+        (folder / "study.json").write_text(json.dumps({"subject": "spgal_and2", "corner": corner, "figures": figures}))
+    rows, verdict = datasheet.collect(sources, run)
+    assert verdict == "OPEN" and ("spgal_and2", "slow_1p08V_125C", "a_pair_pct", "1.25") in rows
+    assert len(rows) == 2 * len(names)
+
+    # a run whose study bench gave no balance fails, with no separate bench to fall back on
+    path = run / "spec" / "study_spgal_and2" / "slow_1p08V_125C" / "study.json"
+    data = json.loads(path.read_text())
+    del data["figures"]["a_pair_pct"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(DatasheetError, match="gives no a_pair_pct of spgal_and2 at slow_1p08V_125C"):
+        datasheet.collect(sources, run)

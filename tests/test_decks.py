@@ -449,7 +449,7 @@ def test_arc_runs_step_finely_and_end_after_the_last_edge(arcs, kind):
     for run in arcs(kind):
         full = ch.TEMPLATES[kind][run.slew] / 0.6
         # the end of the last input ramp, and the time allowed after it
-        stop = {"clock": 1 + full + 4 + full + 4, "data": 2 + full + 4, "edge": 4 + full + 5,
+        stop = {"clock": 1 + full + 4 + full + 1.5, "data": 2 + full + 2, "edge": 4 + full + 1,
                 "clear": 64 + full + 3, "flop": 5 + full + 2}[kind]
         step = 20 if kind in ("edge", "clear") else 5
         for deck in run.decks:
@@ -579,7 +579,7 @@ def test_bench_ramps_have_the_middle_slew_at_their_edge_times(benches, name):
     decks = benches(name)
     assert decks
     # PC rises over 20 ns from 4 ns in pc_arcs, and DIS rises over 1 ns from 64 ns in discharge
-    stop = {"asymmetry": 8, "data_arcs": 7, "pc_arcs": 29, "discharge": 68, "constraints": 42}[name]
+    stop = {"asymmetry": 8, "data_arcs": 2 + 0.08 / 0.6 + 2, "pc_arcs": 25, "discharge": 68, "constraints": 42}[name]
     step = 20 if name in ("pc_arcs", "discharge", "constraints") else 5
     for deck in decks:
         assert transient(deck) == (step, pytest.approx(stop), True), deck.folder

@@ -1,10 +1,11 @@
 import json
 import re
+import threading
 from pathlib import Path
 
 import pytest
 
-from quflat import characterise, spice, study
+from quflat import characterise, spice, spread, study
 from quflat.study import StudyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "adiabatic"
@@ -302,5 +303,123 @@ def test_the_in_context_run_is_made_at_the_typical_corner_only(monkeypatch, tmp_
 
     monkeypatch.setattr(study, "simulate", simulate)
     figures = study.run_subject("sabl_xor2", {"name": corner, "vdd": 1.2}, "header.spice", ["cell.spice"], tmp_path)
-    assert made == runs
+    # the runs are made side by side, so they may start in any order
+    assert sorted(made) == sorted(runs)
     assert ("context_ned_pct" in figures) == ("context" in runs)
+
+
+# the rail-pair balance from the normal run, and the three runs side by side
+class ProbedNgspice:
+    """Writes every column that the deck's wrdata asks for: 1.2 V supplies drawing 1 uA, each input source
+    drawing a current of its own, and the .meas lines of Ngspice. A failing folder returns an error."""
+
+    CURRENTS = {"i(va)": -1e-6, "i(va_n)": -1.1e-6, "i(vb)": -2e-6, "i(vb_n)": -2e-6}
+
+    def __init__(self, drop=None, garble=None, fail=None):
+        self.drop, self.garble, self.fail = drop, garble, fail
+
+    def __call__(self, folder, text):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        if folder.name == self.fail:
+            return 1, "Error: the stand-in fails here\n"
+        stop = float(re.search(r"^\.tran \S+ (\S+)n", text, re.M).group(1)) * 1e-9
+        names = [name.lower() for name in re.search(r"^wrdata wave\.txt (.*)$", text, re.M).group(1).split()]
+        names = [name for name in names if name != self.drop]
+
+        def value(name):
+            if name == self.garble:
+                return "1.0x"
+            if name.startswith("v("):
+                return "0" if name == "v(clk)" else "1.2"
+            return f"{self.CURRENTS.get(name, 0 if name == 'i(vclk)' else -1e-6):g}"
+
+        rows = [" ".join(["time"] + names)]
+        rows += [" ".join([f"{index * stop / 100:.12e}"] + [value(name) for name in names]) for index in range(101)]
+        (folder / "wave.txt").write_text("\n".join(rows) + "\n")
+        printed = [f"{name} = {1.2e-6 * float(moment) * 1e-9 / 1e-12:.9e}"
+                   for name, moment in re.findall(r"meas tran (a\d+) find v\(energy\) at=(\S+)n", text)]
+        printed += [f"d{number} = 1e-10" for number in range(16)]
+        return 0, "\n".join(printed) + "\n"
+
+
+def signoff_env(monkeypatch, tmp_path, cell="sabl_and2"):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt {cell} A A_N B B_N Y Y_N CLK VDD VSS\nC1 Y VSS 1f\nC2 Y_N VSS 1.5f\n.ends\n")
+    (tmp_path / "bench").mkdir()
+    for name, value in (("DIR", tmp_path / "bench"), ("HEADER", "header.spice"), ("NETLIST", netlist),
+                        ("CORNER", "typ_1p20V_25C"), ("VDD", "1.2")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    return tmp_path / "bench"
+
+
+def printed(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_the_study_bench_prints_the_rail_pair_balance_of_its_normal_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "run", ProbedNgspice())
+    folder = signoff_env(monkeypatch, tmp_path)
+    figures = study.bench("sabl_and2")
+    found = printed(capsys.readouterr().out)
+    # each rail draws its current for the 80 ns window in which it rises: A 80 fC, A_N 88 fC, B and B_N 160 fC
+    assert found["a_pair_pct"] == pytest.approx(0.1 / 1.1 * 100, rel=1e-5)
+    assert found["b_pair_pct"] == pytest.approx(0.0, abs=1e-6)
+    for pin, charge in (("a", 80), ("a_n", 88), ("b", 160), ("b_n", 160)):
+        for other in ("low", "high"):
+            assert found[f"{pin}_{other}_other_fc"] == pytest.approx(charge, rel=1e-5), (pin, other)
+    assert found["output_wiring_pct"] == pytest.approx(0.5 / 1.5 * 100, rel=1e-5)
+    assert found["y_wiring_ff"] == pytest.approx(1.0) and found["y_n_wiring_ff"] == pytest.approx(1.5)
+    assert json.loads((folder / "study.json").read_text())["figures"] == figures
+
+    # only the normal deck probes the input sources, and the study's own figures are those of a run without
+    normal = (folder / "normal" / "deck.sp").read_text()
+    assert "wrdata wave.txt v(VDD) i(VVDD) v(CLK) i(VCLK) i(va) i(va_n) i(vb) i(vb_n)\n" in normal
+    for name in ("tight", "context"):
+        assert "i(va)" not in (folder / name / "deck.sp").read_text(), name
+    alone = study.run_subject("sabl_and2", {"name": "typ_1p20V_25C", "vdd": 1.2}, "header.spice",
+                              [tmp_path / "cells.spice"], tmp_path / "alone")
+    assert alone == {name: value for name, value in figures.items() if name in alone}
+    assert "a_pair_pct" not in alone
+
+
+def test_the_kit_cells_have_no_rail_pairs_to_print(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "run", ProbedNgspice())
+    folder = signoff_env(monkeypatch, tmp_path, "sg13g2_xor2_1")
+    study.bench("kit_xor2")
+    assert not [name for name in printed(capsys.readouterr().out) if "pair" in name or "wiring" in name]
+    assert "i(va)" not in (folder / "normal" / "deck.sp").read_text()
+
+
+@pytest.mark.parametrize("stand_in, error, message", [
+    (ProbedNgspice(drop="i(vb_n)"), StudyError, r"rail-pair balance of sabl_and2: .*i\(vb_n\)"),
+    (ProbedNgspice(garble="i(va_n)"), spread.SpreadError, "garbled number")])
+def test_a_missing_or_garbled_probe_column_stops_the_study_bench(monkeypatch, tmp_path, stand_in, error, message):
+    monkeypatch.setattr(spice, "run", stand_in)
+    signoff_env(monkeypatch, tmp_path)
+    with pytest.raises(error, match=message):
+        study.bench("sabl_and2")
+
+
+@pytest.mark.parametrize("failing", ["normal", "tight", "context"])
+def test_a_failure_of_any_of_the_three_runs_stops_the_bench(monkeypatch, tmp_path, capsys, failing):
+    monkeypatch.setattr(spice, "run", ProbedNgspice(fail=failing))
+    folder = signoff_env(monkeypatch, tmp_path)
+    with pytest.raises(StudyError, match=f"ngspice failed in {re.escape(str(folder / failing))}"):
+        study.bench("sabl_and2")
+    assert not (folder / "study.json").exists() and capsys.readouterr().out == ""
+
+
+def test_the_three_runs_of_a_subject_are_made_side_by_side(monkeypatch, tmp_path):
+    # each run waits for the other two, which only runs made at the same time can pass
+    meeting = threading.Barrier(3, timeout=10)
+
+    def simulate(run, header, netlists, vdd, folder, tight=False):
+        meeting.wait()
+        return transitions([2e-15, 4e-15, 4e-15, 2e-15], [10e-6, 20e-6, 20e-6, 10e-6])
+
+    monkeypatch.setattr(study, "simulate", simulate)
+    figures = study.run_subject("sabl_xor2", {"name": "typ_1p20V_25C", "vdd": 1.2}, "header.spice", ["cell.spice"],
+                                tmp_path)
+    assert "context_ned_pct" in figures

@@ -55,7 +55,7 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance bench, the library block, the datasheet writer, the multiplier's model, baseline and dual-rail rewrite |
+| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance that the study bench measures, the library block, the datasheet writer, the multiplier's model, baseline and dual-rail rewrite |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | rtl/ | the GF(2^4) multiplier |
 | lib/ | Liberty at the typical and the slow corner |

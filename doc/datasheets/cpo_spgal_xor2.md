@@ -88,7 +88,7 @@ The figures come from the cell study, whose stimulus, definitions and noise floo
 
 ## Rail-pair balance
 
-The balance bench compares the charge that the two rails of each input pair draw, and the wiring capacitance of the two outputs ("Cell study", section "Rail-pair balance"). It runs once at each corner, so its figures carry no noise floor.
+The study bench compares the charge that the two rails of each input pair draw in its normal run, and the wiring capacitance of the two outputs ("Cell study", section "Rail-pair balance"). The figures come from that one run at each corner, so they carry no noise floor.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
