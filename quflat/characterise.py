@@ -25,9 +25,9 @@ FLOP_BISECTIONS = 10               # the 2 ns window of saff down to 2 ps
 SLEW_LOW, SLEW_HIGH = 20, 80
 RAMP = (SLEW_HIGH - SLEW_LOW) / 100
 STEP_PS = 5
-# Arc runs stop this long after their last input edge. The slowest output of any table point ends its
-# last measured crossing more than a nanosecond before that, and ngspice's points up to a crossing do not
-# depend on where the run stops, so a longer tail gives the same figures.
+# Arc runs stop this long after their last input edge. At every table point of both corners the last
+# measured crossing comes at least 0.7 ns before the stop, and ngspice's points up to a crossing do not
+# depend on where the run stops, so the figures are those of a longer run. A crossing past the stop fails.
 TAILS = {"clock": 1.5, "data": 2.0, "edge": 1.0}
 MIDDLE = 1
 SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
