@@ -135,6 +135,26 @@ old window run again on the same netlists gives the same three values, so
 they moved with the Metal2 pin ends that the change also shortened, not
 with the window. The setup and hold search of saff tries its far end too.
 
+Every offset that a search tries lies on the 62.5 ps grid of its window, and
+halving between a passing and a failing grid point ends on the same pair of
+neighbours wherever it starts, so a search from any bracket on the grid gives
+the value of a search over the whole window. Two things use that. The second
+corner's search of a state first tries 1 ns either side of the first corner's
+value, which takes seven runs instead of ten, and only where the boundary has
+moved out of that bracket does the search over the whole window follow. A rail
+held in two states runs first the state that set the setup at the first
+corner, and the other state then tries the larger value found so far before
+anything else. Where it stores its data there, it cannot raise the value and
+stops after that one run. Where it loses the data, its own search runs between
+the passing end of the window and that value. The characterisation of
+spgal_xor2, cpo_spgal_and2, saff, sabl_and2, sabl_xor2 and spgal_and2 with
+both changes gave Liberty files equal to the committed ones in every line.
+
+saff drives D_N as the complement of D in every run, so each deck of a D_N
+search is the deck of the D search with the other edge, and a unit test reads
+them back to show it. D_N therefore takes the setup and hold of D with rise
+and fall exchanged, and its four searches are not run.
+
 spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 are characterised in the
 same way, in Liberty files of their own (``lib/quflat_next_CORNER.lib``), so that the
 central cells' files are made and judged without them. dr_buf has one pair: a

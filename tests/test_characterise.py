@@ -353,3 +353,72 @@ def test_an_unbounded_search_still_fails_a_garbled_or_failing_run(monkeypatch, t
     with pytest.raises(CharacteriseError):
         ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", tmp_path, bounded=False)
 
+
+
+# the complement rail of saff
+def test_each_search_deck_of_d_n_is_that_of_d_with_the_other_edge(monkeypatch, tmp_path):
+    decks = {}
+
+    def record(folder, text):
+        decks[Path(folder).relative_to(tmp_path)] = text.splitlines()
+        return 0, "boundary 0.1 0.2\n"
+
+    monkeypatch.setattr(spice, "run", record)
+    timing = ch.saff()
+    assert ch.mirrored(timing) == ["D_N"]
+    for pin in timing.flop_constraints:
+        ch._flop_constraint(timing, pin, CORNER, tmp_path / "saff.spice", tmp_path / pin)
+    for kind in ("setup", "hold"):
+        for edge, other in (("rise", "fall"), ("fall", "rise")):
+            true, complement = decks[Path("D") / f"{kind}_{edge}"], decks[Path("D_N") / f"{kind}_{other}"]
+            # the title line names the pin, and nothing else differs
+            assert true[1:] == complement[1:], (kind, edge)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.3), (0.3, 0.1)])
+def test_the_complement_rail_takes_the_other_edges_values_in_either_order(rise, fall):
+    found = {"setup_rise": rise, "setup_fall": fall, "hold_rise": fall + 1, "hold_fall": rise + 1}
+    assert ch.complement(found) == {"setup_fall": rise, "setup_rise": fall, "hold_fall": fall + 1, "hold_rise": rise + 1}
+
+
+def test_a_rail_without_its_true_rail_beside_it_is_searched_itself():
+    timing = ch.saff()
+    timing.flop_constraints = ["D_N"]
+    assert ch.mirrored(timing) == []
+
+
+# searches that start near another corner or beyond another state
+@pytest.mark.parametrize("printed", ["boundary -0.75 soon\n", "boundary\n", "\n", "outside_safe\n", "outside_far\n",
+                                     "boundary -1 1\nboundary -0.5 0\n"])
+def test_a_garbled_or_missing_result_of_a_search_near_the_other_corner_fails(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    timing = ch.spgal_and2()
+    pin, state, output = timing.constraints[0]
+    with pytest.raises(CharacteriseError):
+        ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", tmp_path,
+                       near={"setup": 0.5, "hold": 1.0})
+
+
+@pytest.mark.parametrize("printed", ["\n", "bound_fails\n", "boundary -1 x\n"])
+def test_a_garbled_or_failing_search_beyond_another_state_fails(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    timing = ch.spgal_xor2()
+    pin, state, output = timing.constraints[0]
+    with pytest.raises(CharacteriseError):
+        ch._constraint(timing, pin, state, output, CORNER, tmp_path / "cell.spice", tmp_path, bounded=False,
+                       beyond={"setup": 0.5, "hold": 1.0})
+
+
+def test_the_second_corner_runs_first_the_state_that_set_the_setup_at_the_first(monkeypatch, tmp_path):
+    order = []
+
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
+        order.append((ch.state_key(state), near, beyond))
+        return {"setup": 1.0, "hold": 0.5}
+
+    monkeypatch.setattr(ch, "_constraint", run)
+    timing = ch.spgal_xor2()
+    near = {"1010": {"setup": 0.2, "hold": 0.9}, "1001": {"setup": 0.7, "hold": None}}
+    ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path, near)
+    assert [key for key, _, _ in order] == ["1001", "1010"]
+    assert order[0][1:] == (near["1001"], {}) and order[1][1:] == (near["1010"], {"setup": 1.0, "hold": 0.5})
