@@ -387,6 +387,11 @@ def test_the_study_bench_prints_the_rail_pair_balance_of_its_normal_run(monkeypa
 def test_the_kit_cells_have_no_rail_pairs_to_print(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(spice, "run", ProbedNgspice())
     folder = signoff_env(monkeypatch, tmp_path, "sg13g2_xor2_1")
+    # the bench looks for the kit's extracted cells where make extract writes them
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    (extracted / "sg13g2_xor2_1.spice").write_text((tmp_path / "cells.spice").read_text())
+    monkeypatch.chdir(tmp_path)
     study.bench("kit_xor2")
     assert not [name for name in printed(capsys.readouterr().out) if "pair" in name or "wiring" in name]
     assert "i(va)" not in (folder / "normal" / "deck.sp").read_text()
