@@ -138,17 +138,22 @@ with the window. The setup and hold search of saff tries its far end too.
 Every offset that a search tries lies on the 62.5 ps grid of its window, and
 halving between a passing and a failing grid point ends on the same pair of
 neighbours wherever it starts, so a search from any bracket on the grid gives
-the value of a search over the whole window. Two things use that. The second
-corner's search of a state first tries 1 ns either side of the first corner's
-value, which takes seven runs instead of ten, and only where the boundary has
-moved out of that bracket does the search over the whole window follow. A rail
+the value of a search over the whole window. The characteriser uses that in
+three ways. It first tries the value of the committed Liberty file and its
+neighbour one step to the failing side, two runs in one ngspice process. Where
+every state of the rail stores its data at the value and one state loses it
+beside it, the value stands. Where a state loses its data at the value, only
+that state is searched, and where every state keeps it beside the value, every
+state is. A search at the second corner starts 1 ns either side of the first
+corner's value, which takes seven runs instead of ten, and only where the
+boundary has moved out of that bracket does the whole window follow. A rail
 held in two states runs first the state that set the setup at the first
-corner, and the other state then tries the larger value found so far before
-anything else. Where it stores its data there, it cannot raise the value and
-stops after that one run. Where it loses the data, its own search runs between
-the passing end of the window and that value. The characterisation of
-spgal_xor2, cpo_spgal_and2, saff, sabl_and2, sabl_xor2 and spgal_and2 with
-both changes gave Liberty files equal to the committed ones in every line.
+corner, and each further state tries the largest value found so far before
+anything else. One run there shows whether the state can raise it. The saff
+searches try the committed value in the same way, after the run with the data
+long settled that sets the delay limit. A trial passes only where its pass
+condition holds, so a measure that fails (the output never rises) fails the
+trial. ``python -m quflat characterise --fresh`` searches every window whole.
 
 saff drives D_N as the complement of D in every run, so each deck of a D_N
 search is the deck of the D search with the other edge, and a unit test reads

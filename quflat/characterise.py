@@ -406,24 +406,23 @@ GRID = 2 * WINDOW / 2 ** BISECTIONS    # 1/16 ns, the offsets that every SPGAL s
 NEAR = 1.0
 
 
-def bisection(trial, passed, failed, safe, far, grid, markers=("bound_fails", "bound_passes"), far_known=False):
+def bisection(trial, passed, safe, far, grid, markers=("bound_fails", "bound_passes"), far_known=False):
     """ngspice control lines of a search between the offset `safe`, which must pass, and `far`, which must
     fail. Each end is tried first, and a wrong end echoes its marker and quits. Halving on the grid of
     offsets then closes in on the boundary, which is echoed as its low and high ends. Every offset tried
-    lies on the grid, so any bracket on it ends where a search over the whole window would."""
+    lies on the grid, so any bracket on it ends where a search over the whole window would. A trial
+    passes only where `passed` holds: a measure that failed leaves its condition false, so that run fails."""
     passing, failing = ("low", "high") if safe < far else ("high", "low")
+    verdict = ["set passed = 0", f"if {passed}", "  set passed = 1", "end"]
     lines = ["setplot const", f"let low = {min(safe, far)}", f"let high = {max(safe, far)}", *trial(safe),
-             f"if {failed}", f"  echo {markers[0]}", "  quit 1", "end"]
+             *verdict, "if $passed = 0", f"  echo {markers[0]}", "  quit 1", "end"]
     if not far_known:
-        lines += [*trial(far), f"if {passed}", f"  echo {markers[1]}", "  quit 1", "end"]
+        lines += [*trial(far), *verdict, "if $passed = 1", f"  echo {markers[1]}", "  quit 1", "end"]
     return lines + [
         f"while high - low > {1.5 * grid}",
         "  setplot const",
         f"  let middle = floor((low + high) / {2 * grid}) * {grid}", *trial("$&middle", "  "),
-        "  set passed = 0",
-        f"  if {passed}",
-        "    set passed = 1",
-        "  end",
+        *("  " + line for line in verdict),
         "  setplot const",
         "  if $passed = 1",
         f"    let {passing} = middle",
@@ -461,11 +460,10 @@ def _search(timing, pin, state, output, corner, netlist, folder, kind, safe, far
                 f"{indent}meas tran bad max v({other}) from={PC_START}n to={check}n"]
 
     passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f}"
-    failed = f"good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}"
     control = [".param offset=0", ".control", "set num_threads=1"]
     if beyond:
         control += [*trial(far), f"if {passed}", "  echo dominated", "  quit 0", "end"]
-    control += bisection(trial, passed, failed, safe, far, GRID, markers, far_known=beyond)
+    control += bisection(trial, passed, safe, far, GRID, markers, far_known=beyond)
     text = text[:text.index(".control")] + "\n".join(control + [".endc", ".end", ""])
     return spice.run(folder, text)[1]
 
@@ -480,7 +478,8 @@ def _boundary(text, where):
         raise CharacteriseError(f"{where}: unreadable boundary {lines[0]!r}") from None
 
 
-def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
+def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None,
+                kinds=("setup", "hold")):
     """Setup and hold of one data rail against the power clock's rising edge, each by bisection in
     one ngspice process. A run passes when the output is above 90% of VDD at the end of the hold
     quarter and the other output has stayed below 10% since PC began to rise, because a receiver
@@ -492,7 +491,7 @@ def _constraint(timing, pin, state, output, corner, netlist, folder, bounded=Tru
     beyond holds another state's setup and hold at this corner: where this state stores its data at
     that bound, it needs no more and gives None for that kind."""
     found = {}
-    for kind in ("setup", "hold"):
+    for kind in kinds:
         # a late setup edge passes while an early hold edge fails, so the senses are opposite
         sense = -1 if kind == "setup" else 1
         safe, far = sense * WINDOW, -sense * WINDOW
@@ -531,29 +530,69 @@ def state_key(state):
     return "".join(str(state[name]) for name in sorted(state))
 
 
-def _pin_constraint(timing, pin, corner, netlist, folder, near=None):
+def _at_stored(timing, pin, entries, corner, netlist, folders, kind, value):
+    """Each state tried at a stored value of one kind and at its neighbour on the failing side, two runs in
+    one ngspice process: "equal" where the state stores its data at the value and loses it beside it,
+    "above" where it loses it at the value, so that its own is larger, and "below" where it keeps it
+    beside the value too."""
+    sense = -1 if kind == "setup" else 1
+    bound = round(sense * value / GRID) * GRID
+    found = {}
+    for (state, output), folder in zip(entries, folders):
+        where = folder / f"{kind}_stored"
+        text = _search(timing, pin, state, output, corner, netlist, where, kind, bound, bound - sense * GRID,
+                       ("stored_fails", "stored_passes"))
+        if "stored_fails" in text:
+            found[state_key(state)] = "above"
+        elif "stored_passes" in text:
+            found[state_key(state)] = "below"
+        else:
+            low, high = _boundary(text, f"{timing.cell} {pin} {kind} in {where}")
+            if round((low if kind == "setup" else high) / GRID) != round(bound / GRID):
+                raise CharacteriseError(f"{timing.cell} {pin} {kind}: boundary {low} {high} is not the stored one, in {where}")
+            found[state_key(state)] = "equal"
+    return found
+
+
+def _pin_constraint(timing, pin, corner, netlist, folder, near=None, stored=None):
     """Setup and hold of one data rail: the largest of each over the states in which the rail decides
     the output, with the value of each state, None where it sets nothing. A state whose search passes at
     the window's far end needs the rail for less than the window, and one that stores its data at the
     largest value found so far cannot raise it, so neither sets anything; a kind that no state bounds
     stops the run. One state runs in the pin's folder, several in a folder each, and with near (the
-    values of each state at another corner) the state that set the most there goes first."""
+    values of each state at another corner) the state that set the most there goes first.
+
+    stored holds the values of the committed Liberty file. Where every state stores its data at a
+    stored value and one loses it a grid step beside it, that value is the largest, and no search runs.
+    Where some states lose their data at it, only they are searched, since the others lie below it."""
     entries = [(state, output) for name, state, output in timing.constraints if name == pin]
     if not entries:
         raise CharacteriseError(f"{timing.cell}: {pin} is held in no state")
-    near = near or {}
+    near, stored = near or {}, stored or {}
 
     def setup_there(entry):
         value = near.get(state_key(entry[0]), {}).get("setup")
         return -WINDOW if value is None else value
 
     entries.sort(key=setup_there, reverse=True)
-    found, worst = {}, {}
-    for state, output in entries:
+    folders = [folder if len(entries) == 1 else folder / state_key(state) for state, _ in entries]
+    searched = {kind: list(zip(entries, folders)) for kind in ("setup", "hold")}
+    found, worst = {state_key(state): {} for state, _ in entries}, {}
+    for kind in ("setup", "hold"):
+        if stored.get(kind) is None:
+            continue
+        outcomes = _at_stored(timing, pin, entries, corner, netlist, folders, kind, stored[kind])
+        if "above" in outcomes.values():
+            searched[kind] = [item for item in searched[kind] if outcomes[state_key(item[0][0])] == "above"]
+        elif "equal" in outcomes.values():
+            worst[kind], searched[kind] = stored[kind], []
+    for (state, output), where in zip(entries, folders):
         key = state_key(state)
-        where = folder if len(entries) == 1 else folder / key
+        kinds = [kind for kind in ("setup", "hold") if any(item[0][0] is state for item in searched[kind])]
+        if not kinds:
+            continue
         found[key] = _constraint(timing, pin, state, output, corner, netlist, where, bounded=False,
-                                 near=near.get(key), beyond=dict(worst))
+                                 near=near.get(key), beyond=dict(worst), kinds=kinds)
         for kind, value in found[key].items():
             if value is not None:
                 worst[kind] = max(worst.get(kind, value), value)
@@ -563,12 +602,15 @@ def _pin_constraint(timing, pin, corner, netlist, folder, near=None):
     return worst, found
 
 
-def _pin_constraints(timing, pin, corners, netlist, folders):
+def _pin_constraints(timing, pin, corners, netlist, folders, stored=None):
     """A data rail's setup and hold at every corner in turn, each corner's searches starting near the
-    values of the corner before, with the wall and processor seconds of each corner."""
+    values of the corner before, with the wall and processor seconds of each corner. stored holds the
+    committed values of each corner."""
     results, near = {}, None
     for (name, corner), folder in zip(corners.items(), folders):
-        (worst, near), wall, cpu = _timed(_pin_constraint, timing, pin, corner, netlist, folder, near)
+        (worst, found), wall, cpu = _timed(_pin_constraint, timing, pin, corner, netlist, folder, near,
+                                           (stored or {}).get(name))
+        near = {key: values for key, values in found.items() if values} or near
         results[name] = (worst, wall, cpu)
     return results
 
@@ -613,11 +655,15 @@ def _flop_arc(timing, arc, corner, netlist, slew, load, folder):
     return results
 
 
-def _flop_constraint(timing, pin, corner, netlist, folder):
+FLOP_GRID = 2.0 / 2 ** FLOP_BISECTIONS    # ns, the offsets that every flip-flop search tries
+
+
+def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
     """Setup and hold of a flip-flop data pin for both of its edges, each by bisection in one ngspice
     process. A run passes when, FLOP_SETTLE after the measured CLK edge, Q and Q_N hold the stored
     level within 10% of the rails, and the output that rises does so no more than PUSHOUT later than
-    with the data long settled."""
+    with the data long settled. stored holds the committed values in seconds: where the pin keeps its
+    data at one and loses it a grid step beside it, that value stands and no search runs."""
     vdd = corner["vdd"]
     edge = FLOP_SECOND + CONSTRAINT_SLEW / RAMP / 2
     check = FLOP_SECOND + FLOP_SETTLE
@@ -629,16 +675,16 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
             stores_one = (direction == "rise") == (kind == "setup")
             if pin == "D_N":
                 stores_one = not stores_one
-            stored = vdd if stores_one else 0.0
-            start = vdd - stored
+            level = vdd if stores_one else 0.0
+            start = vdd - level
             change = (FLOP_EDGE + FLOP_SECOND) / 2
             if kind == "setup":
                 at = f"{edge}-offset"
-                wave = [("0", start), (f"{{({at}-{full / 2})*1e-9}}", start), (f"{{({at}+{full / 2})*1e-9}}", stored)]
+                wave = [("0", start), (f"{{({at}-{full / 2})*1e-9}}", start), (f"{{({at}+{full / 2})*1e-9}}", level)]
             else:
                 at = f"{edge}+offset"
-                wave = [("0", start), (f"{change}n", start), (f"{change + full}n", stored),
-                        (f"{{({at}-{full / 2})*1e-9}}", stored), (f"{{({at}+{full / 2})*1e-9}}", start)]
+                wave = [("0", start), (f"{change}n", start), (f"{change + full}n", level),
+                        (f"{{({at}-{full / 2})*1e-9}}", level), (f"{{({at}+{full / 2})*1e-9}}", start)]
             levels = {timing.clock: _flop_levels(timing, vdd, CONSTRAINT_SLEW, "zero")[timing.clock],
                       "D": "PWL(" + " ".join(f"{t} {v:.4f}" for t, v in wave) + ")",
                       "D_N": "PWL(" + " ".join(f"{t} {vdd - v:.4f}" for t, v in wave) + ")"}
@@ -653,6 +699,27 @@ def _flop_constraint(timing, pin, corner, netlist, folder):
                         f"{indent}meas tran bad find v({bad}) at={check}n", indent + delay]
 
             passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit"
+            value = (stored or {}).get(f"{kind}_{direction}")
+            if value is not None:
+                # the settled run sets the delay limit, then the stored value and its neighbour
+                bound = round(value * 1e9 / FLOP_GRID) * FLOP_GRID
+                control = [".param offset=0", ".control", "set num_threads=1", *trial(1.5),
+                           f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
+                           "  echo bound_fails", "  quit 1", "end",
+                           f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
+                           *bisection(trial, passed, bound, bound - FLOP_GRID, FLOP_GRID, ("stored_fails", "stored_passes")),
+                           ".endc", ".end", ""]
+                where = folder / f"{kind}_{direction}_stored"
+                output_text = spice.run(where, text[:text.index(".control")] + "\n".join(control))[1]
+                if "bound_fails" in output_text:
+                    raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: no passing bound in {where}")
+                if "stored_fails" not in output_text and "stored_passes" not in output_text:
+                    low, high = _boundary(output_text, f"{timing.cell} {pin} {kind} {direction} in {where}")
+                    if round(high / FLOP_GRID) != round(bound / FLOP_GRID):
+                        raise CharacteriseError(f"{timing.cell} {pin} {kind} {direction}: boundary {low} {high} "
+                                                f"is not the stored one, in {where}")
+                    found[f"{kind}_{direction}"] = high * 1e-9
+                    continue
             control = [".param offset=0", ".control", "set num_threads=1",
                        "let low = -0.5", "let high = 1.5", "let count = 0", *trial(1.5),
                        f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
@@ -707,8 +774,19 @@ def _capacitance(timing, pin, corner, netlist, folder):
     return charge / vdd * 1e12
 
 
-def characterise(names, build="build/characterise", extracted="build/extracted", workers=None):
+def committed(checks, flop=False):
+    """The setup and hold that a Liberty file gives one pin, keyed as the searches give them: SPGAL
+    values in ns by kind, flip-flop values in seconds by kind and edge."""
+    if flop:
+        return {f"{kind}_{edge}": value * 1e-9 for (kind, edge), value in checks.items()}
+    return {kind: checks[(kind, edge)] for kind, edge in (("setup", "rise"), ("hold", "fall")) if (kind, edge) in checks}
+
+
+def characterise(names, build="build/characterise", extracted="build/extracted", workers=None, stored=None):
+    """Every cell's tables, setup and hold and pin capacitance at every corner. stored holds the committed
+    Liberty's constraints as {(cell, corner): {pin: {(kind, edge): ns}}}, which the searches try first."""
     workers = workers or len(os.sched_getaffinity(0)) or 1
+    stored = stored or {}
     known = corners()
     timings = {}
     searches, jobs = [], []
@@ -723,14 +801,19 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
         bases = [Path(build).resolve() / name / corner_name for corner_name in known]
         # the searches take longest, so they are queued first
         for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
+            values = {corner_name: committed(stored[(name, corner_name)][pin]) for corner_name in known
+                      if pin in stored.get((name, corner_name), {})}
+            folders = [base / f"constraint_{pin}" for base in bases]
             searches.append(((name, None, "constraint", pin), _pin_constraints,
-                             (timing, pin, known, netlist, [base / f"constraint_{pin}" for base in bases])))
+                             (timing, pin, known, netlist, folders, values), folders[0]))
         for corner_name, corner in known.items():
             base = Path(build).resolve() / name / corner_name
             for pin in timing.flop_constraints:
                 if pin not in mirrored(timing):
+                    values = stored.get((name, corner_name), {}).get(pin)
                     searches.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
-                                     (timing, pin, corner, netlist, base / f"flop_{pin}")))
+                                     (timing, pin, corner, netlist, base / f"flop_{pin}",
+                                      None if values is None else committed(values, flop=True)), base / f"flop_{pin}"))
             runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc,
                     "flop": _flop_arc}
             for number, arc in enumerate(timing.arcs):
@@ -738,15 +821,15 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
                     for j, load in enumerate(LOADS):
                         folder = base / f"arc{number}_{i}_{j}"
                         jobs.append(((name, corner_name, "arc", number, i, j), runs[arc.kind],
-                                     (timing, arc, corner, netlist, slew, load, folder)))
+                                     (timing, arc, corner, netlist, slew, load, folder), folder))
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
-                             (timing, pin, corner, netlist, base / f"cap_{pin}")))
+                             (timing, pin, corner, netlist, base / f"cap_{pin}"), base / f"cap_{pin}"))
     # processes, not threads: measuring the waveforms is Python work that would queue on one lock
     spent = []
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [(key, pool.submit(_timed, function, *arguments), arguments[-1])
-                   for key, function, arguments in searches + jobs]
+        futures = [(key, pool.submit(_timed, function, *arguments), folder)
+                   for key, function, arguments, folder in searches + jobs]
         for key, future, folder in futures:
             try:
                 result, wall, cpu = future.result()

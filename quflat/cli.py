@@ -23,6 +23,8 @@ def main(argv=None):
     timing.add_argument("names", nargs="*", help="cells to characterise (default: all described)")
     timing.add_argument("--lib", default="build/lib")
     timing.add_argument("--verilog", default="build/verilog")
+    timing.add_argument("--fresh", action="store_true",
+                        help="search every setup and hold over its whole window, not from the committed Liberty")
     study = commands.add_parser("paths", help="energy per transition and discharge paths of adiabatic cells")
     study.add_argument("names", nargs="*", default=["spgal_and2", "cpo_spgal_and2"])
     commands.add_parser("margins", help="setup and hold margins of the SABL capture clocking")
@@ -208,7 +210,8 @@ def _characterise(args, start):
 
     names = args.names or list(characterise.CELLS)
     try:
-        timings, corners = characterise.characterise(names)
+        stored = {} if args.fresh else committed_constraints(names, characterise.corners())
+        timings, corners = characterise.characterise(names, stored=stored)
         for name, timing in timings.items():
             module = cells.generator(name)
             cell = module.layout()
@@ -234,6 +237,26 @@ def _characterise(args, start):
     print(f"characterised {len(names)} cells at {len(corners)} corners on {len(os.sched_getaffinity(0))} cores "
           f"in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def committed_constraints(names, corners, folder="lib"):
+    """{(cell, corner): {pin: {(kind, edge): ns}}} from the committed Liberty files, for the searches to
+    try first; a cell or corner without a file has none."""
+    from . import characterise, liberty
+
+    found = {}
+    for name in names:
+        for corner_name in corners:
+            path = liberty.path_of(name, corner_name, folder)
+            if not path.is_file():
+                continue
+            try:
+                tables = liberty.read_tables(path)
+            except (ValueError, KeyError, AttributeError) as error:
+                raise characterise.CharacteriseError(f"{path}: unreadable Liberty ({error!r})") from None
+            if name in tables:
+                found[(name, corner_name)] = {pin: checks for pin, (_, checks) in tables[name]["constraints"].items()}
+    return found
 
 
 if __name__ == "__main__":

@@ -318,3 +318,16 @@ def test_a_state_that_loses_its_data_at_another_states_bound_is_searched_to_its_
                                      bounded=False, beyond=beyond)
     assert again == found
     assert trials(tmp_path / "setup") <= 2 + characterise.BISECTIONS
+
+
+@pytest.mark.parametrize("steps", [0, 1, -1, 30])
+def test_a_search_from_the_committed_value_ends_where_the_whole_window_does(tmp_path, whole_window, steps):
+    timing, state, output, found = whole_window
+    stored = {kind: value + steps * characterise.GRID for kind, value in found.items()}
+    again, _ = characterise._pin_constraint(timing, "A", CORNER, CASES / "sample.spice", tmp_path, stored=stored)
+    assert again == found
+    # the committed value and its neighbour only, and a value a step or more off is searched again
+    for kind in ("setup", "hold"):
+        assert (tmp_path / kind).exists() == (steps != 0)
+    if steps == 0:
+        assert trials(tmp_path / "setup_stored") == trials(tmp_path / "hold_stored") == 2

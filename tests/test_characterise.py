@@ -135,12 +135,12 @@ def characterised(monkeypatch, tmp_path):
 
     for kind in ("clock", "data", "edge", "clear", "flop"):
         monkeypatch.setattr(ch, f"_{kind}_arc", arc_run(kind))
-    def pin_constraint(timing, pin, corner, netlist, folder, near):
+    def pin_constraint(timing, pin, corner, netlist, folder, near, stored):
         # each corner after the first starts from the values of the one before
         assert (near is None) == (corner["name"] == "typ_1p20V_25C")
         return record("constraint", timing, corner, netlist, folder, pin=pin), {"11": corner["name"]}
 
-    def flop_constraint(timing, pin, corner, netlist, folder):
+    def flop_constraint(timing, pin, corner, netlist, folder, stored):
         found = record("flop_constraint", timing, corner, netlist, folder, pin=pin)
         return {f"{kind}_{direction}": (found, direction) for kind in ("setup", "hold") for direction in ("rise", "fall")}
 
@@ -285,10 +285,12 @@ def fake_constraints(monkeypatch, by_state):
     levels of A and B, and records the folder of each call."""
     folders = []
 
-    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None,
+            kinds=("setup", "hold")):
         assert not bounded
         folders.append(Path(folder))
-        found = dict(zip(("setup", "hold"), by_state[f"{state['A']}{state['B']}"]))
+        found = {kind: value for kind, value in zip(("setup", "hold"), by_state[f"{state['A']}{state['B']}"])
+                 if kind in kinds}
         # a state that stores its data at another state's bound sets nothing, as the search gives it
         for kind, bound in (beyond or {}).items():
             if found[kind] is not None and found[kind] <= bound:
@@ -412,7 +414,8 @@ def test_a_garbled_or_failing_search_beyond_another_state_fails(monkeypatch, tmp
 def test_the_second_corner_runs_first_the_state_that_set_the_setup_at_the_first(monkeypatch, tmp_path):
     order = []
 
-    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None):
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None,
+            kinds=("setup", "hold")):
         order.append((ch.state_key(state), near, beyond))
         return {"setup": 1.0, "hold": 0.5}
 
@@ -422,3 +425,77 @@ def test_the_second_corner_runs_first_the_state_that_set_the_setup_at_the_first(
     ch._pin_constraint(timing, "A", CORNER, tmp_path / "cell.spice", tmp_path, near)
     assert [key for key, _, _ in order] == ["1001", "1010"]
     assert order[0][1:] == (near["1001"], {}) and order[1][1:] == (near["1010"], {"setup": 1.0, "hold": 0.5})
+
+
+# the committed values tried first
+def fake_checks(monkeypatch, outcomes):
+    """_at_stored replaced by the given outcome of each state, and _constraint by one that records the
+    states and kinds it searches."""
+    searched = []
+    monkeypatch.setattr(ch, "_at_stored", lambda timing, pin, entries, corner, netlist, folders, kind, value:
+                        {ch.state_key(state): outcomes[kind][ch.state_key(state)] for state, _ in entries})
+
+    def run(timing, pin, state, output, corner, netlist, folder, bounded=True, near=None, beyond=None,
+            kinds=("setup", "hold")):
+        searched.append((ch.state_key(state), tuple(kinds)))
+        return {kind: 9.0 for kind in kinds}
+    monkeypatch.setattr(ch, "_constraint", run)
+    return searched
+
+
+@pytest.mark.parametrize("first, second", [("equal", "below"), ("below", "equal")])
+def test_a_committed_value_that_one_state_meets_and_the_other_keeps_stands_in_either_order(monkeypatch, tmp_path,
+                                                                                           first, second):
+    searched = fake_checks(monkeypatch, {kind: {"1010": first, "1001": second} for kind in ("setup", "hold")})
+    found, _ = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path,
+                                  stored={"setup": 1.25, "hold": 0.5})
+    assert found == {"setup": 1.25, "hold": 0.5} and searched == []
+
+
+@pytest.mark.parametrize("first, second", [("above", "equal"), ("below", "above")])
+def test_only_a_state_that_loses_its_data_at_the_committed_value_is_searched(monkeypatch, tmp_path, first, second):
+    searched = fake_checks(monkeypatch, {"setup": {"1010": first, "1001": second},
+                                         "hold": {"1010": "equal", "1001": "below"}})
+    found, _ = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path,
+                                  stored={"setup": 1.25, "hold": 0.5})
+    above = "1010" if first == "above" else "1001"
+    assert found == {"setup": 9.0, "hold": 0.5} and searched == [(above, ("setup",))]
+
+
+def test_a_committed_value_that_every_state_keeps_beside_it_is_searched_again(monkeypatch, tmp_path):
+    searched = fake_checks(monkeypatch, {kind: {"1010": "below", "1001": "below"} for kind in ("setup", "hold")})
+    found, _ = ch._pin_constraint(ch.spgal_xor2(), "A", CORNER, tmp_path / "cell.spice", tmp_path,
+                                  stored={"setup": 1.25, "hold": 0.5})
+    assert found == {"setup": 9.0, "hold": 9.0}
+    assert sorted(searched) == [("1001", ("setup", "hold")), ("1010", ("setup", "hold"))]
+
+
+@pytest.mark.parametrize("printed", ["boundary -1.3125 -1.25\n", "boundary 0.4375 soon\n", "\n"])
+def test_a_check_of_the_committed_value_that_ends_elsewhere_or_garbled_fails(monkeypatch, tmp_path, printed):
+    # the committed setup 1.25 ns is the passing offset -1.25 and its neighbour -1.1875
+    monkeypatch.setattr(spice, "run", Ngspice(printed=printed))
+    timing = ch.spgal_and2()
+    with pytest.raises(CharacteriseError):
+        ch._at_stored(timing, "A", [(timing.constraints[0][1], "Y")], CORNER, tmp_path / "cell.spice", [tmp_path],
+                      "setup", 1.25)
+
+
+def test_committed_constraints_come_from_the_corners_liberty_and_a_missing_file_gives_none(tmp_path):
+    from quflat import cli
+
+    assert cli.committed_constraints(["spgal_and2"], ["typ_1p20V_25C"], folder=tmp_path) == {}
+    found = cli.committed_constraints(["spgal_and2", "saff"], ["typ_1p20V_25C"], folder=ch.ROOT / "lib")
+    assert set(found[("spgal_and2", "typ_1p20V_25C")]) == {"A", "A_N", "B", "B_N"}
+    assert set(found[("saff", "typ_1p20V_25C")]["D"]) == {("setup", "rise"), ("setup", "fall"), ("hold", "rise"),
+                                                          ("hold", "fall")}
+
+
+def test_a_garbled_committed_liberty_fails(tmp_path):
+    from quflat import cli
+
+    (tmp_path / "quflat_typ_1p20V_25C.lib").write_text(
+        'library (quflat) {\n  cell (spgal_and2) {\n    pin (A) {\n      timing () {\n'
+        '        related_pin : "PC";\n        timing_type : setup_rising;\n'
+        '        rise_constraint (scalar) { values ("soon"); }\n      }\n    }\n  }\n}\n')
+    with pytest.raises(CharacteriseError, match="unreadable Liberty"):
+        cli.committed_constraints(["spgal_and2"], ["typ_1p20V_25C"], folder=tmp_path)

@@ -373,7 +373,8 @@ def bisection(deck):
     def value(prefix):
         return float(next(line for line in lines if line.startswith(prefix)).split()[-1])
 
-    branch = lines.index("if $passed = 1")
+    # the last such line is the loop's, after those of the two ends
+    branch = len(lines) - 1 - lines[::-1].index("if $passed = 1")
     return value("let low ="), value("let high ="), value("alterparam offset ="), lines[branch + 1:branch + 4]
 
 
@@ -678,8 +679,9 @@ def test_spgal_bisection_measures_and_pass_conditions(bisections):
             lines = [line.strip() for line in deck.controls()]
             assert deck.measures("good") == [f"find v({output}) at=41.5n"], deck.folder
             assert deck.measures("bad") == [f"max v({other(output)}) from=2n to=41.5n"], deck.folder
-            assert "if good < 0.972 or bad > 0.108" in lines, deck.folder
-            assert "if good > 0.972 and bad < 0.108" in lines, deck.folder
+            # both ends and every halving judge a run by the one pass condition
+            assert lines.count("if good > 0.972 and bad < 0.108") == 2 + 1, deck.folder
+            assert "if $passed = 0" in lines and lines.count("if $passed = 1") == 2, deck.folder
             assert deck.loads == pytest.approx({output: 4.0}), deck.folder
             assert transient(deck) == (20, pytest.approx(42), True), deck.folder
 

@@ -290,3 +290,21 @@ def test_data_arcs_bench_prints_delays_and_margin(signoff, capsys):
     # A_N to Y_N keeps the least slack, 5% of its 345 ps less 12 ps (A to Y keeps 8.7 ps)
     margin = 0.05 * expected["A_N_Y_N"] - abs(tabled["A_N_Y_N"] - expected["A_N_Y_N"])
     assert figures["margin_ps"] == pytest.approx(margin * 1e12, abs=1)
+
+
+def flop_trials(folder):
+    return len(re.findall(r"^good\s*=", (folder / "ngspice.out").read_text(), re.M))
+
+
+@pytest.mark.parametrize("steps", [0, 1, -1, 40])
+def test_a_flop_search_from_the_committed_value_ends_where_the_whole_window_does(netlists, tmp_path, steps):
+    timing = characterise.saff()
+    whole = characterise._flop_constraint(timing, "D", CORNER, netlists / "saff.spice", tmp_path / "whole")
+    grid = characterise.FLOP_GRID * 1e-9
+    stored = {key: value + steps * grid for key, value in whole.items()}
+    again = characterise._flop_constraint(timing, "D", CORNER, netlists / "saff.spice", tmp_path / "again", stored)
+    assert again == whole
+    for key in whole:
+        # the settled run, the committed value and its neighbour; a value a step or more off is searched again
+        assert flop_trials(tmp_path / "again" / f"{key}_stored") == (3 if steps == 0 else 2 if steps < 0 else 3)
+        assert (tmp_path / "again" / key).exists() == (steps != 0)
