@@ -304,9 +304,11 @@ outputs are compared by the sum of the capacitors on Y and on Y_N (Q and Q_N)
 in the extracted netlist. The specification holds both within 5% at the
 typical corner, and the slow corner is printed. ``python -m quflat balance
 CELL`` makes the same measurement on a run of its own. The extra columns
-leave ngspice's solution as it was. For spgal_and2 at the typical corner,
-every study figure and every balance figure of the study bench equals, to the
-last bit, that of the separate study and balance runs it replaces.
+leave ngspice's solution as it was. Between the whole ``signoff run`` of the
+commit before this change and that of the change, on two cores, all 534
+figures of the study benches (floors included) are equal to the last bit,
+and all 240 balance figures equal the printed digits of the former balance
+bench.
 
 The figures below are at the typical corner. Those of spgal_xor2, dr_buf and
 cpo_spgal_xor2 come from the ``signoff run`` of the commit that drew
