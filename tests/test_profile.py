@@ -135,7 +135,8 @@ def test_characterise_times_each_task_with_its_ngspice_run(tmp_path):
 
     result, wall, cpu = characterise._timed(task, 0.3)
     assert result == "done"
-    assert cpu == pytest.approx(0.3, abs=0.15) and wall >= cpu * 0.9
+    # a factor of 2 either way lies outside
+    assert cpu == pytest.approx(0.3, abs=0.1) and wall >= cpu * 0.9
 
 
 # ngspice runs
