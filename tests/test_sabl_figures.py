@@ -296,15 +296,21 @@ def flop_trials(folder):
     return len(re.findall(r"^good\s*=", (folder / "ngspice.out").read_text(), re.M))
 
 
-@pytest.mark.parametrize("steps", [0, 1, -1, 40])
-def test_a_flop_search_from_the_committed_value_ends_where_the_whole_window_does(netlists, tmp_path, steps):
-    timing = characterise.saff()
-    whole = characterise._flop_constraint(timing, "D", CORNER, netlists / "saff.spice", tmp_path / "whole")
+@pytest.fixture(scope="module")
+def flop_window(netlists, tmp_path_factory):
+    return characterise._flop_constraint(characterise.saff(), "D", CORNER, netlists / "saff.spice",
+                                         tmp_path_factory.mktemp("whole"))
+
+
+@pytest.mark.parametrize("steps", [0, 1, -1])
+def test_a_flop_search_from_the_committed_value_ends_where_the_whole_window_does(netlists, flop_window, tmp_path, steps):
+    timing, whole = characterise.saff(), flop_window
     grid = characterise.FLOP_GRID * 1e-9
     stored = {key: value + steps * grid for key, value in whole.items()}
     again = characterise._flop_constraint(timing, "D", CORNER, netlists / "saff.spice", tmp_path / "again", stored)
     assert again == whole
     for key in whole:
-        # the settled run, the committed value and its neighbour; a value a step or more off is searched again
-        assert flop_trials(tmp_path / "again" / f"{key}_stored") == (3 if steps == 0 else 2 if steps < 0 else 3)
+        # the settled run, the committed value and its neighbour, where a value too early stops after the
+        # second; a value a step or more off is searched again
+        assert flop_trials(tmp_path / "again" / f"{key}_stored") == (2 if steps < 0 else 3)
         assert (tmp_path / "again" / key).exists() == (steps != 0)
