@@ -258,3 +258,105 @@ than 10 by 61 ps (17%) typical and 106 ps (18%) slow, the same delays as the
 characteriser to within 1 ps. The least margins of the tables against the
 benches were 14 ps (data arcs), 3 ps (clear arcs) and 67 ps (PC arcs), and
 every setup and hold trial behaved as its Liberty value says.
+
+CI time
+-------
+
+CI builds and judges the library in three stages after the unit tests (see
+the README). Nearly all of their time goes to single-threaded ngspice runs,
+so on two cores each stage is bound by processor time, and on eight cores by
+its longest single task. ``make profile`` prints, from the build folder of
+the last CI run, each step with its wall and processor time and the core
+count, each check of each ``signoff run`` with its wall time (signoff keeps
+no processor time of its checks), each bench run, and each characterisation
+task summed by cell, kind and corner. Every ngspice run leaves its wall and
+processor seconds in ``times.json`` beside its deck, and every bench of ours
+leaves its own in ``quflat_times.json`` in its signoff run folder.
+
+The table gives the wall time of ``.ci/run`` on clean clones with an empty
+HOME, pinned with ``taskset -c 0,1`` for two cores. Before is commit fe12ac2,
+which shared the XOR2 rail function (on two cores the host was running other
+work as well). After is commit 6d11082, which put the rows of the later cells
+first in the whole run, on two cores, and commit f2b7849, which changed only
+tests and documents since, on eight.
+
+==========================  ===============  ==============  ===============  ==============
+Step                        2 cores, before  2 cores, after  8 cores, before  8 cores, after
+==========================  ===============  ==============  ===============  ==============
+install and unit tests      120 s            210 s           131 s            154 s
+central stage               848 s            541 s           349 s            170 s
+next stage                  974 s            629 s           347 s            198 s
+whole library sign-off      1744 s           1429 s          621 s            376 s
+the three stages together   3566 s           2599 s          1317 s           744 s
+all of CI                   3691 s           2814 s          1453 s           902 s
+==========================  ===============  ==============  ===============  ==============
+
+In the run after, on two cores, the whole sign-off spent 1395 s in its spec
+check, which runs the benches, with arcs (335 s), logic (216 s), abutment
+(127 s), routed (90 s) and drc (81 s) beside it, and 32 s in the faults that
+follow. The benches took 2430 s of processor time: the cell study 1624 s, the
+mismatch samples 331 s, the constraints benches 271 s and the other benches
+205 s. Characterisation took 1714 s of processor time in both stages, 1385 s
+of them in the arc tables (sabl_xor3 alone 576 runs), 278 s in the setup and
+hold of the adiabatic cells and saff, and 52 s in the pin capacitances. The
+unit tests grew by the tests of the new searches, which run ngspice on
+stand-in cells. On eight cores the spec check took 353 s, set by the two study
+benches of sabl_xor3 (223 s and 229 s), which now start among the first runs.
+
+What was cut
+~~~~~~~~~~~~
+
+No check, corner, transition, state, sample or table point was dropped, and
+every search keeps its grid. The cuts are these.
+
+=========================================  ===========================================================
+Cut                                        Effect
+=========================================  ===========================================================
+Setup and hold from the committed value    two runs for each state and kind where the value still
+                                           brackets the boundary, against ten (twelve for saff); the
+                                           searches took 278 s of processor time after, against
+                                           1140 s of ngspice time before
+Second corner near the first, and states   seven runs instead of ten, and one run for a state that
+that cannot raise the value                cannot raise the value; these serve only where a committed
+                                           value misses
+saff's D_N from D's searches               half the saff searches, whose decks are equal
+Shorter arc runs                           clock arcs end 1.5 ns after the falling CLK edge (4 ns
+                                           before), data arcs 2 ns after the data edge (4 ns), PC arcs
+                                           1 ns after the ramp (5 ns), and the data_arcs and pc_arcs
+                                           benches likewise
+Balance from the study's normal run        the 18 balance runs, each a repeat of a study run
+Study runs side by side                    the normal, floor and in-context runs of one bench share
+                                           the cores, so the longest bench no longer runs on alone
+Later cells' rows first                    the study of sabl_xor3 starts early in the whole run
+Library block routed beside                the flow reads only the committed views and the new GDS
+characterisation
+A/B swap fault on sabl_and2 alone          its build rebuilds one cell and its arcs check judges one
+                                           cell, so the faults took 32 s against 180 s
+Next stage extracts its own cells          the central cells' netlists are already there
+=========================================  ===========================================================
+
+An arc run stops at least 0.7 ns after the last crossing that any of its
+table points measures (the smallest margin is a data arc of sabl_xor3 at the
+slow corner), and ngspice's points up to a moment do not depend on where the
+run stops: the points of a clock arc of sabl_xor3 stopped at 7 ns equal,
+digit for digit, those of the same run to 9.27 ns, all but the last three
+before the earlier stop. A crossing past the stop fails the run.
+
+The figures did not move. The Liberty files that the characterisation of the
+run after wrote equal the committed ones in all 4908 lines of their cells,
+and so did those of the run of commit b0ec1db, which had every cut but the
+committed values and the bench order. Between the whole sign-off before and
+after, every one of the 174 figures in ``report.json`` and every item's
+verdict of every check are the same (the lock check aside, which the run
+before could not make from where its clone lay), all 534 figures of the
+study benches (floors included) are equal to the last bit, and the 240
+balance figures equal the printed digits of the former balance bench.
+
+On two cores the three stages took 2599 s, against a budget of 40 minutes
+(2400 s), so the row ``plan:ci:library_stages`` in ``signoff/pending`` keeps
+the miss. The cell study alone took 1624 s of processor time, and its floor
+runs at a 20 ps step are most of that. Those floors do not come out equal or
+larger with a cheaper floor run: on spgal_and2 at the typical corner, a floor
+run with a 50 ps step took half the time but gave every floor 1 to 11%
+smaller, and one at reltol 1e-6 with the 20 ps step cost as much as the
+floor run itself.
