@@ -144,7 +144,8 @@ neighbour one step to the failing side, two runs in one ngspice process. Where
 every state of the rail stores its data at the value and one state loses it
 beside it, the value stands. Where a state loses its data at the value, only
 that state is searched, and where every state keeps it beside the value, every
-state is. A search at the second corner starts 1 ns either side of the first
+state is. A committed value whose bracket leaves the window is not tried, so
+that a boundary outside the window still stops the run. A search at the second corner starts 1 ns either side of the first
 corner's value, which takes seven runs instead of ten, and only where the
 boundary has moved out of that bracket does the whole window follow. A rail
 held in two states runs first the state that set the setup at the first

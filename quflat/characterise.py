@@ -534,9 +534,12 @@ def _at_stored(timing, pin, entries, corner, netlist, folders, kind, value):
     """Each state tried at a stored value of one kind and at its neighbour on the failing side, two runs in
     one ngspice process: "equal" where the state stores its data at the value and loses it beside it,
     "above" where it loses it at the value, so that its own is larger, and "below" where it keeps it
-    beside the value too."""
+    beside the value too. A value whose bracket leaves the window is "outside" and tried nowhere, so that
+    only the search over the window can bound it."""
     sense = -1 if kind == "setup" else 1
     bound = round(sense * value / GRID) * GRID
+    if not -WINDOW <= min(bound, bound - sense * GRID) <= max(bound, bound - sense * GRID) <= WINDOW:
+        return {state_key(state): "outside" for state, _ in entries}
     found = {}
     for (state, output), folder in zip(entries, folders):
         where = folder / f"{kind}_stored"
@@ -655,7 +658,8 @@ def _flop_arc(timing, arc, corner, netlist, slew, load, folder):
     return results
 
 
-FLOP_GRID = 2.0 / 2 ** FLOP_BISECTIONS    # ns, the offsets that every flip-flop search tries
+FLOP_WINDOW = (-0.5, 1.5)                 # ns, the far and the safe end of every flip-flop search
+FLOP_GRID = (FLOP_WINDOW[1] - FLOP_WINDOW[0]) / 2 ** FLOP_BISECTIONS    # ns, the offsets that it tries
 
 
 def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
@@ -700,10 +704,11 @@ def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
 
             passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit"
             value = (stored or {}).get(f"{kind}_{direction}")
-            if value is not None:
+            bound = None if value is None else round(value * 1e9 / FLOP_GRID) * FLOP_GRID
+            # a value whose bracket leaves the window is left to the search over the window
+            if bound is not None and FLOP_WINDOW[0] <= bound - FLOP_GRID and bound <= FLOP_WINDOW[1]:
                 # the settled run sets the delay limit, then the stored value and its neighbour
-                bound = round(value * 1e9 / FLOP_GRID) * FLOP_GRID
-                control = [".param offset=0", ".control", "set num_threads=1", *trial(1.5),
+                control = [".param offset=0", ".control", "set num_threads=1", *trial(FLOP_WINDOW[1]),
                            f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                            "  echo bound_fails", "  quit 1", "end",
                            f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
@@ -721,12 +726,12 @@ def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
                     found[f"{kind}_{direction}"] = high * 1e-9
                     continue
             control = [".param offset=0", ".control", "set num_threads=1",
-                       "let low = -0.5", "let high = 1.5", "let count = 0", *trial(1.5),
+                       f"let low = {FLOP_WINDOW[0]}", f"let high = {FLOP_WINDOW[1]}", "let count = 0", *trial(FLOP_WINDOW[1]),
                        f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
                        "  echo bound_fails", "  quit 1", "end",
                        f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
                        # the other end must fail, or the boundary lies outside the window
-                       *trial(-0.5), f"if {passed}", "  echo bound_passes", "  quit 1", "end",
+                       *trial(FLOP_WINDOW[0]), f"if {passed}", "  echo bound_passes", "  quit 1", "end",
                        f"while count < {FLOP_BISECTIONS}",
                        "  setplot const", "  let middle = (low + high) / 2", *trial("$&middle", "  "),
                        "  set passed = 0",

@@ -499,3 +499,39 @@ def test_a_garbled_committed_liberty_fails(tmp_path):
         '        rise_constraint (scalar) { values ("soon"); }\n      }\n    }\n  }\n}\n')
     with pytest.raises(CharacteriseError, match="unreadable Liberty"):
         cli.committed_constraints(["spgal_and2"], ["typ_1p20V_25C"], folder=tmp_path)
+
+
+class Recording(Ngspice):
+    """Ngspice with a fixed printout that keeps the folder of every run."""
+
+    def __init__(self, printed):
+        super().__init__(printed=printed)
+        self.folders = []
+
+    def __call__(self, folder, text):
+        self.folders.append(Path(folder).name)
+        return super().__call__(folder, text)
+
+
+@pytest.mark.parametrize("value, tried", [(ch.WINDOW + ch.GRID, False), (ch.WINDOW, True), (-ch.WINDOW, False)])
+def test_a_committed_setup_whose_bracket_leaves_the_window_is_left_to_the_window_search(monkeypatch, tmp_path,
+                                                                                       value, tried):
+    # the setup bracket runs from minus the value one step up, so 8 ns stays inside and -8 ns does not;
+    # the stub's cell loses its data at the committed value and everywhere else
+    stub = Recording("stored_fails\nbound_fails\n")
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(CharacteriseError, match="no passing bound"):
+        ch._pin_constraint(ch.spgal_and2(), "A", CORNER, tmp_path / "cell.spice", tmp_path, stored={"setup": value})
+    assert ("setup_stored" in stub.folders) == tried
+    assert stub.folders[-1] == "setup"
+
+
+@pytest.mark.parametrize("value, tried", [(1.5 + ch.FLOP_GRID, False), (1.5, True), (-0.5, False)])
+def test_a_committed_flop_value_whose_bracket_leaves_the_window_is_left_to_the_window_search(monkeypatch, tmp_path,
+                                                                                            value, tried):
+    stub = Recording("stored_passes\nbound_passes\n")
+    monkeypatch.setattr(spice, "run", stub)
+    with pytest.raises(CharacteriseError, match="no passing bound"):
+        ch._flop_constraint(ch.saff(), "D", CORNER, tmp_path / "saff.spice", tmp_path, {"setup_rise": value * 1e-9})
+    assert ("setup_rise_stored" in stub.folders) == tried
+    assert stub.folders[-1] == "setup_rise"
