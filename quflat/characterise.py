@@ -703,15 +703,15 @@ def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
                         f"{indent}meas tran bad find v({bad}) at={check}n", indent + delay]
 
             passed = f"good > {GOOD * vdd:.4f} and bad < {BAD * vdd:.4f} and delay <= $limit"
+            # the run with the data long settled must store it, and sets the delay limit
+            settled = [*trial(FLOP_WINDOW[1]), f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
+                       "  echo bound_fails", "  quit 1", "end",
+                       f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\""]
             value = (stored or {}).get(f"{kind}_{direction}")
             bound = None if value is None else round(value * 1e9 / FLOP_GRID) * FLOP_GRID
             # a value whose bracket leaves the window is left to the search over the window
             if bound is not None and FLOP_WINDOW[0] <= bound - FLOP_GRID and bound <= FLOP_WINDOW[1]:
-                # the settled run sets the delay limit, then the stored value and its neighbour
-                control = [".param offset=0", ".control", "set num_threads=1", *trial(FLOP_WINDOW[1]),
-                           f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
-                           "  echo bound_fails", "  quit 1", "end",
-                           f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
+                control = [".param offset=0", ".control", "set num_threads=1", *settled,
                            *bisection(trial, passed, bound, bound - FLOP_GRID, FLOP_GRID, ("stored_fails", "stored_passes")),
                            ".endc", ".end", ""]
                 where = folder / f"{kind}_{direction}_stored"
@@ -726,10 +726,7 @@ def _flop_constraint(timing, pin, corner, netlist, folder, stored=None):
                     found[f"{kind}_{direction}"] = high * 1e-9
                     continue
             control = [".param offset=0", ".control", "set num_threads=1",
-                       f"let low = {FLOP_WINDOW[0]}", f"let high = {FLOP_WINDOW[1]}", "let count = 0", *trial(FLOP_WINDOW[1]),
-                       f"if good < {GOOD * vdd:.4f} or bad > {BAD * vdd:.4f}",
-                       "  echo bound_fails", "  quit 1", "end",
-                       f"let limit = delay * {1 + PUSHOUT}", "set limit = \"$&limit\"",
+                       f"let low = {FLOP_WINDOW[0]}", f"let high = {FLOP_WINDOW[1]}", "let count = 0", *settled,
                        # the other end must fail, or the boundary lies outside the window
                        *trial(FLOP_WINDOW[0]), f"if {passed}", "  echo bound_passes", "  quit 1", "end",
                        f"while count < {FLOP_BISECTIONS}",

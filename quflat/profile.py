@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from . import characterise, spice
+from . import characterise
 
 
 class ProfileError(RuntimeError):
@@ -99,13 +99,6 @@ def tasks(build):
             count, walls, cpus = sums.get((cell, kind, corner), (0, 0.0, 0.0))
             sums[(cell, kind, corner)] = (count + 1, walls + wall, cpus + cpu)
     return [(*key, *value) for key, value in sums.items()]
-
-
-def ngspice_runs(folder):
-    """Wall and processor seconds summed over the ngspice runs below a folder, with their count."""
-    paths = sorted(Path(folder).rglob(spice.TIMES))
-    totals = [_times(path) for path in paths]
-    return len(totals), sum(wall for wall, _ in totals), sum(cpu for _, cpu in totals)
 
 
 def table(header, rows):

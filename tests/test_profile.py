@@ -144,13 +144,12 @@ def test_each_ngspice_run_leaves_its_times(tmp_path):
     code, output = spice.run(tmp_path / "run", "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n"
                                                   ".control\ntran 1n 100n\n.endc\n.end\n")
     assert code == 0, output
-    count, wall, cpu = profile.ngspice_runs(tmp_path)
-    assert count == 1 and wall > 0 and cpu > 0
+    wall, cpu = profile._times(tmp_path / "run" / spice.TIMES)
+    assert wall > 0 and cpu > 0
 
 
 def test_a_garbled_run_time_fails(tmp_path):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / spice.TIMES).write_text('{"wall_s": 1.0}')
+    path = tmp_path / spice.TIMES
+    path.write_text('{"wall_s": 1.0}')
     with pytest.raises(ProfileError):
-        profile.ngspice_runs(tmp_path)
+        profile._times(path)
