@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quflat import balance, characterise, study  # noqa: E402
+from quflat.models import balance, characterise  # noqa: E402
+from quflat.study import study  # noqa: E402
 
 
 def stripped(cell, folder):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quflat import characterise, paths  # noqa: E402
+from quflat.models import characterise  # noqa: E402
+from quflat.study import paths  # noqa: E402
 
 BASE = Path("cells/spgal_and2/spgal_and2.cdl")
 CASCODES = {"M6 Y B_N VSS VSS": "M6 Y B_N c1 VSS", "M10 Y A_N VSS VSS": "M10 Y A_N c2 VSS"}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quflat import characterise, measure  # noqa: E402
+from quflat.models import characterise, measure  # noqa: E402
 
 
 def main():

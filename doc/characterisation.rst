@@ -29,7 +29,7 @@ to 80% time is the table's input transition. Each table has three input
 transitions (0.02, 0.08 and 0.3 ns) and three loads (1, 4 and 16 fF). The
 load sits on the measured output only, and the other output is left open.
 Waveforms are written with ``wrdata`` and
-measured by ``quflat.measure``, which is held to a hand calculation of an RC
+measured by ``quflat.models.measure``, which is held to a hand calculation of an RC
 low-pass driven by a ramp (within 1%, ``tests/test_measure.py``). Input
 capacitance is the charge drawn from the pin's source over a 0 to VDD ramp,
 divided by VDD.

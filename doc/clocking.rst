@@ -6,7 +6,7 @@ low, so its outputs are valid from shortly after CLK rises until shortly after
 CLK falls. The flip-flops that capture the result sample on their own clock
 SCLK, which rises 5 ns before CLK falls, and the operand flip-flops that feed
 the block sample on the inverted block clock, so their outputs change only
-during precharge. The clock times are those of ``quflat.clock``.
+during precharge. The clock times are those of ``quflat.models.clock``.
 
 ======  =====  =====  ================
 Clock   Rises  Falls  Drives

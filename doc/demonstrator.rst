@@ -6,7 +6,7 @@ Gate Adiabatic Logic for Cryptographic Circuits": a bit-parallel multiplier in
 GF(2^4) under p(x) = x^4 + x + 1. ``rtl/gf16_mul.v`` registers both operands,
 forms the sixteen partial products, reduces the terms of x^4 to x^6 with
 x^4 = x + 1 and registers the product, so a product appears two clock edges
-after its operands. ``quflat.gf16.multiply`` is the model: the carry-less
+after its operands. ``quflat.block.gf16.multiply`` is the model: the carry-less
 product reduced by p(x) (0x13). p(x) is irreducible, because none of x,
 x + 1 and x^2 + x + 1, the only irreducible polynomials of degree 1 and 2 over
 GF(2), divides it.
@@ -36,7 +36,7 @@ Baseline
 Yosys may use only the cells that the rewrite knows: sg13g2_and2_1,
 sg13g2_nand2_1, sg13g2_or2_1, sg13g2_nor2_1, sg13g2_xor2_1, sg13g2_xnor2_1,
 sg13g2_inv_1, sg13g2_buf_1 and one flip-flop, sg13g2_dfrbpq_1, whose reset is
-tied inactive. ``quflat.gf16`` reads every other cell of the kit's Liberty
+tied inactive. ``quflat.block.gf16`` reads every other cell of the kit's Liberty
 file and passes them to ABC as cells not to use. The kit's Verilog models
 need its primitives file beside the cell file, and Icarus ignores their
 specify blocks, so the check is functional.
@@ -44,7 +44,7 @@ specify blocks, so the check is functional.
 Dual-rail rewrite
 -----------------
 
-``quflat.dualrail`` gives every net of the baseline a pair of rails. An
+``quflat.block.dualrail`` gives every net of the baseline a pair of rails. An
 inverter swaps the rails and a buffer is a wire, so neither leaves a cell.
 NAND becomes an AND cell with its output rails swapped, NOR an AND cell with
 its input rails swapped, and OR both. XNOR becomes an XOR cell with its output

@@ -200,7 +200,7 @@ stands as a row of the pending list until it is.
      - medium
      - Place a dr_buf per operand bit in the first phase, so the operand nets
        are driven from a measured PC supply.
-     - ``quflat.dualrail`` puts a dr_buf on PC0 before every operand bit of
+     - ``quflat.block.dualrail`` puts a dr_buf on PC0 before every operand bit of
        both adiabatic versions (``make gf16``); the block study will measure
        PC0 with the other phases.
    * - S4
@@ -326,3 +326,40 @@ spgal_and2 peaks at 4.9 to 5.4 uA against 3.7 to 4.2 uA from PC, where R4 had
 A shifted stimulus also moves ngspice's time grid with it, because the grid
 follows the PWL breakpoints, so R6's floor rests on the tighter reltol and the
 capped time step alone.
+
+Review of the block study, the CI budget and the package grouping
+-----------------------------------------------------------------
+
+After the nine cells, the cell study and the multiplier's netlists landed, a
+reviewer who had no part in the change read the requirements and the whole
+plan and worked cases through the changed parts. The rows below are the ones
+whose fix is built so far. R15 to R19 concern the demonstrator's blocks, the
+block study and the attack, and each comes into this table with the part that
+builds its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 33 7 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R20
+     - The planned grouping imported upwards. The balance bench, which
+       belongs with the models, took the cell study's stimulus, deck writer
+       and subject lists from the study, and the block study needs the
+       GF(2^4) model, which was planned in the block stage above it.
+     - low
+     - The stimulus and the deck writer moved into ``quflat.models.stimulus``,
+       where the cell study and the balance bench both take them. The stages
+       are ordered layout, models, block and study, with study on top, and the
+       command line sits above all four. The GF(2^4) command moved into the
+       command line, which broke the import cycle between the model and the
+       rewrite, and the profile keeps the name of the bench time file, which
+       broke a cycle between the command line and the profile.
+     - ``tests/test_stages.py`` walks every import of the package, including
+       the ones inside functions, and fails on an import from a higher stage
+       or on a cycle. It passes on the package and fails on a stand-in tree
+       with one upward import and on one with a cycle.

@@ -8,7 +8,7 @@ extract`` writes. It drives each cell through 17 power-clock cycles whose input
 states visit every ordered pair of the four states once (a de Bruijn order
 after one settling cycle), with the inputs as trapezoids of phase 0, PC as
 the 80 ns trapezoid of phase 1, DIS in the idle quarter of phase 1 and 4 fF on
-each output. All three waves come from ``quflat.clock``. The energy of a cycle is the integral of v·i of the PC source
+each output. All three waves come from ``quflat.models.clock``. The energy of a cycle is the integral of v·i of the PC source
 from its rise to the next one, so energy returned during recovery counts as
 negative. A 0 V source in the drain of every NMOS gives its current, and a
 discharge path is a chain of devices whose gates are high from the output held
@@ -79,7 +79,7 @@ Two things of the layout decide whether that balance survives extraction.
   one device to a column shared by two, so each of r, t, u and v is drawn
   the same way: its two devices stand in two chains with a VSS column
   between them, and every inner node climbs on Metal2 to one bus level above
-  the channel (``quflat.channel``, ``buses``). With every capacitor taken
+  the channel (``quflat.layout.channel``, ``buses``). With every capacitor taken
   out of the extracted netlist, so that only the devices as drawn remain,
   the two rails of each input of cpo_spgal_and2 draw the same charge within
   0.7%, against 37% for spgal_and2 (``benches/balance_devices.py`` at the

@@ -22,7 +22,7 @@ Stimulus and windows
      - Supplies and inputs
      - Window of a transition (80 ns)
    * - spgal_and2, cpo_spgal_and2
-     - PC of phase 1 from ``quflat.clock``, inputs as phase-0 trapezoids, DIS
+     - PC of phase 1 from ``quflat.models.clock``, inputs as phase-0 trapezoids, DIS
        in the idle quarter of phase 1
      - from the PC rise
    * - sabl_and2, sabl_xor2
@@ -71,9 +71,9 @@ Memory      largest difference between transitions into the same state from
             (energy, peak current, and PC or CLK to output delay)
 ==========  ================================================
 
-``quflat.spread`` computes the figures from the raw waveforms that ngspice
+``quflat.study.spread`` computes the figures from the raw waveforms that ngspice
 writes with ``wrdata``. It shares no code with the deck writer or with
-``quflat.measure``. The study measures each energy a second way, with a 1 pF
+``quflat.models.measure``. The study measures each energy a second way, with a 1 pF
 integrator that the supplies' power charges, read at every window edge by
 ``.meas``. The two must agree within 0.1% of the run's largest transition
 energy, or the run stops. A share of a transition's own energy is not used,
@@ -86,7 +86,7 @@ ngspice is deterministic, so each run is repeated with reltol ten times
 tighter (1e-7) and a shorter largest time step. The normal run of our cells
 takes steps of at most 100 ps and its repeat at most 20 ps. The kit cells run
 at 20 ps and 10 ps, because with longer steps the trapezoid of
-``quflat.spread`` stands more than 0.1% from the integrator on their sharp
+``quflat.study.spread`` stands more than 0.1% from the integrator on their sharp
 supply spikes. The floor of a figure comes
 from the largest change of one transition's value between the two runs: twice
 that change over the largest value for NED and NCD, once over the mean for
@@ -97,7 +97,7 @@ memory) and left out of the bench's printout, so no number stands for it.
 The study runs at reltol 1e-6, not the 1e-5 of the plan. At 1e-5 the tight
 run moved the SABL energies by about 0.3%, which left their 4% NED below ten
 times its floor, and ngspice's own ``.meas`` integral stood 0.4% from the
-trapezoid of ``quflat.spread`` on their sharp VDD current. At 1e-6 the tight
+trapezoid of ``quflat.study.spread`` on their sharp VDD current. At 1e-6 the tight
 run moves them by at most 0.03% of their mean.
 
 Before the commit that set these steps, our cells also ran at 20 ps and 10 ps,

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, devices, layout, tech
+from .layout import cells, devices, layout, tech
 
 
 def main(argv=None):
@@ -68,10 +68,9 @@ def main(argv=None):
     return _command(args, start)
 
 
-BENCH_TIMES = "quflat_times.json"
-
-
 def _record_times(folder, start):
+    from .profile import BENCH_TIMES
+
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     (folder / BENCH_TIMES).write_text(json.dumps({"wall_s": round(time.monotonic() - start, 3),
@@ -82,7 +81,7 @@ def _command(args, start):
     if args.command == "characterise":
         return _characterise(args, start)
     if args.command == "block":
-        from . import block
+        from .block import block
         try:
             print(f"wrote {block.write(args.out, args.config)}")
         except block.BlockError as error:
@@ -90,7 +89,7 @@ def _command(args, start):
             return 1
         return 0
     if args.command == "margins":
-        from . import margins
+        from .models import margins
         try:
             rows = margins.report()
         except (margins.MarginError, ValueError, OSError) as error:
@@ -107,7 +106,7 @@ def _command(args, start):
     if args.command == "study":
         return _study(args, start)
     if args.command == "balance":
-        from . import balance
+        from .models import balance
         try:
             balance.bench(args.cell)
         except (balance.BalanceError, tech.KitError, OSError) as error:
@@ -115,7 +114,7 @@ def _command(args, start):
             return 1
         return 0
     if args.command == "datasheet":
-        from . import datasheet
+        from .study import datasheet
         return datasheet.command(args.action)
     if args.command == "profile":
         from . import profile
@@ -126,10 +125,9 @@ def _command(args, start):
             return 1
         return 0
     if args.command == "gf16":
-        from . import gf16
-        return gf16.command(args.action)
+        return multiplier(args.action)
     if args.command == "bench":
-        from . import bench as benches
+        from .models import bench as benches
         try:
             benches.run(args.name, args.cell)
         except (benches.BenchError, tech.KitError, ValueError) as error:
@@ -149,7 +147,8 @@ def _command(args, start):
 
 
 def _paths(args, start):
-    from . import characterise, measure, paths
+    from .models import characterise, measure
+    from .study import paths
 
     corners = characterise.corners()
     try:
@@ -177,7 +176,7 @@ def _paths(args, start):
 
 
 def _study(args, start):
-    from . import spread, study
+    from .study import spread, study
 
     try:
         if args.action in ("bench", "mismatch"):
@@ -206,7 +205,7 @@ def _study(args, start):
 
 
 def _characterise(args, start):
-    from . import characterise, liberty, measure
+    from .models import characterise, liberty, measure
 
     names = args.names or list(characterise.CELLS)
     try:
@@ -242,7 +241,7 @@ def _characterise(args, start):
 def committed_constraints(names, corners, folder="lib"):
     """{(cell, corner): {pin: {(kind, edge): ns}}} from the committed Liberty files, for the searches to
     try first; a cell or corner without a file has none."""
-    from . import characterise, liberty
+    from .models import characterise, liberty
 
     found = {}
     for name in names:
@@ -257,6 +256,39 @@ def committed_constraints(names, corners, folder="lib"):
             if name in tables:
                 found[(name, corner_name)] = {pin: checks for pin, (_, checks) in tables[name]["constraints"].items()}
     return found
+
+
+def multiplier(action):
+    """The GF(2^4) commands: the mapped baseline, its check against the model, and the dual-rail versions."""
+    from .block import dualrail, gf16
+
+    netlist = gf16.BUILD / "baseline.v"
+    if action == "baseline":
+        try:
+            counts = gf16.baseline(netlist)
+        except (gf16.Gf16Error, tech.KitError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {netlist}")
+        print(gf16.count_table(counts))
+        return 0
+
+    if action == "dualrail":
+        try:
+            found = dualrail.demonstrator(netlist, gf16.BUILD / "dualrail")
+        except (dualrail.RewriteError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 1 if any(found.values()) else 0
+
+    failed = False
+    for name, check, path in (("RTL", gf16.check_rtl, gf16.RTL), ("baseline", gf16.check_baseline, netlist)):
+        try:
+            print(f"{name}: {check(path, gf16.BUILD / name.lower())} of {gf16.PAIRS} pairs match the model")
+        except (gf16.Gf16Error, tech.KitError, OSError) as error:
+            print(f"quflat: {name}: {error}", file=sys.stderr)
+            failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

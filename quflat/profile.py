@@ -4,7 +4,9 @@ import json
 import re
 from pathlib import Path
 
-from . import characterise
+from .models import characterise
+
+BENCH_TIMES = "quflat_times.json"    # written by every bench command into its run folder
 
 
 class ProfileError(RuntimeError):
@@ -66,8 +68,6 @@ def _times(path):
 def benches(spec):
     """(bench, point, wall, cpu) of each run of a bench that signoff made under a run's spec folder.
     Every bench of ours is a quflat command, so a run folder without its times fails."""
-    from .cli import BENCH_TIMES
-
     spec = Path(spec)
     runs = [folder for folder in sorted(spec.glob("*/*")) if (folder / "command.log").is_file()]
     if not runs:

@@ -26,5 +26,5 @@ def texts(layout, cell, layer):
 
 @pytest.fixture(scope="session")
 def kit():
-    from quflat import tech
+    from quflat.layout import tech
     return tech.pdk_root()

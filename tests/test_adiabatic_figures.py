@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from handcalc import ramp_into_rc, time_to
-from quflat import bench, characterise, liberty, paths
+from quflat.models import bench, characterise, liberty
+from quflat.study import paths
 
 CASES = Path(__file__).resolve().parent / "cases" / "adiabatic"
 CORNER_NAME = "typ_1p20V_25C"

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from quflat import balance, characterise, study
-from quflat.balance import BalanceError
+from quflat.models import balance, characterise
+from quflat.study import study
+from quflat.models.balance import BalanceError
 
 CASES = Path(__file__).resolve().parent / "cases" / "balance"
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
@@ -77,7 +78,7 @@ def test_a_netlist_without_the_cell_or_with_a_garbled_capacitor_fails(tmp_path):
 def test_plain_capacitors_draw_c_v_from_each_rail(tmp_path):
     # each rail rises to VDD and holds, so its driver delivers C V: 2.4 fC on A, 2.64 fC on A_N, 3.6 fC on B and B_N
     header = tmp_path / "header.spice"
-    from quflat import tech
+    from quflat.layout import tech
 
     header.write_text(f".lib {tech.pdk_root()}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n")
     found = balance.measure_cell("spgal_and2", CORNER, header, CASES / "capacitors.spice", tmp_path / "run")
@@ -101,5 +102,5 @@ def test_outside_signoff_and_for_an_unknown_cell_the_bench_stops(monkeypatch):
 
 
 def test_the_balance_module_loads_without_the_study_which_imports_it():
-    code = "import sys, quflat.balance; sys.exit('quflat.study' in sys.modules)"
+    code = "import sys, quflat.models.balance; sys.exit('quflat.study.study' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", code], cwd=Path(__file__).resolve().parent.parent).returncode == 0

@@ -1,7 +1,7 @@
 import pytest
 
-from quflat import bench
-from quflat.bench import BenchError
+from quflat.models import bench
+from quflat.models.bench import BenchError
 
 
 def test_measures_are_read():

@@ -1,7 +1,7 @@
 import pytest
 
-from quflat import block
-from quflat.block import BlockError
+from quflat.block import block
+from quflat.block.block import BlockError
 
 CELLS = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
 

@@ -4,9 +4,9 @@ import klayout.db as db
 import pytest
 
 from conftest import shapes, texts
-from quflat import cells, channel, tech
-from quflat.devices import Device
-from quflat.layout import Cell, LayoutError
+from quflat.layout import cells, channel, tech
+from quflat.layout.devices import Device
+from quflat.layout.layout import Cell, LayoutError
 
 ADIABATIC = ["A", "A_N", "B", "B_N", "Y", "Y_N"]
 SABL = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK"]

@@ -5,17 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from quflat import bench, spice
-from quflat import characterise as ch
-from quflat.bench import BenchError
-from quflat.characterise import CharacteriseError
-from quflat.measure import MeasureError
+from quflat.models import bench, spice
+from quflat.models import characterise as ch
+from quflat.models.bench import BenchError
+from quflat.models.characterise import CharacteriseError
+from quflat.models.measure import MeasureError
 
 CORNER = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
 
 
 class Ngspice:
-    """Takes the place of quflat.spice.run with a fixed exit status and printout."""
+    """Takes the place of quflat.models.spice.run with a fixed exit status and printout."""
 
     def __init__(self, status=0, printed=""):
         self.status, self.printed = status, printed

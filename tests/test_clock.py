@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from quflat import clock
+from quflat.models import clock
 
 
 def level(points, time):

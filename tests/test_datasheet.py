@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from quflat import datasheet, study
-from quflat.datasheet import DatasheetError
+from quflat.study import datasheet, study
+from quflat.study.datasheet import DatasheetError
 
 CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 CORNERS = ["typ", "slow"]

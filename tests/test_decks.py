@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from quflat import bench, liberty, paths, spice
-from quflat import characterise as ch
+from quflat.models import bench, liberty, spice
+from quflat.study import paths
+from quflat.models import characterise as ch
 
 # vdd of the slow corner, so that a hard-coded 1.2 V shows
 CORNER = {"name": "slow_1p08V_125C", "process": "ss", "vdd": 1.08, "temp": 125}
@@ -139,7 +140,7 @@ def never_fall(points):
 
 # stand-in for ngspice
 class Ngspice:
-    """Takes the place of quflat.spice.run: keeps every deck, writes the waves that its wrdata line asks
+    """Takes the place of quflat.models.spice.run: keeps every deck, writes the waves that its wrdata line asks
     for, and prints what `printed` makes of the deck."""
 
     def __init__(self, printed=None):

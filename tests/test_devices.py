@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from conftest import shapes
-from quflat import devices, tech
-from quflat.devices import Device, DeviceError
+from quflat.layout import devices, tech
+from quflat.layout.devices import Device, DeviceError
 
 
 @pytest.mark.parametrize("device", [

@@ -2,8 +2,8 @@ from itertools import product
 
 import pytest
 
-from quflat import dualrail
-from quflat.dualrail import RewriteError
+from quflat.block import dualrail
+from quflat.block.dualrail import RewriteError
 
 # rail functions of our cells, as their Liberty gives them
 CELLS = {
@@ -222,7 +222,7 @@ def test_a_chain_of_three_xors_merges_once_and_keeps_every_driver():
 
 @pytest.fixture(scope="module")
 def multiplier(tmp_path_factory):
-    from quflat import gf16
+    from quflat.block import gf16
 
     path = tmp_path_factory.mktemp("gf16") / "baseline.v"
     gf16.baseline(path)

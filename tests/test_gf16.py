@@ -2,8 +2,9 @@ import re
 
 import pytest
 
-from quflat import cli, gf16
-from quflat.gf16 import Gf16Error
+from quflat.block import gf16
+from quflat import cli
+from quflat.block.gf16 import Gf16Error
 
 
 # polynomials over GF(2), bit i the coefficient of x^i
@@ -187,6 +188,6 @@ def test_missing_yosys_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(gf16, "BUILD", tmp_path)
     monkeypatch.setenv("PATH", str(tmp_path))
     (tmp_path / "baseline.v").write_text("module gf16_mul (); endmodule\n")
-    assert gf16.command("baseline") == 1
+    assert cli.multiplier("baseline") == 1
     assert "yosys is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "baseline.v").exists()

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from quflat import characterise, liberty
-from quflat.characterise import CharacteriseError
+from quflat.models import characterise, liberty
+from quflat.models.characterise import CharacteriseError
 
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 

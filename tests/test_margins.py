@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from quflat import characterise, clock, margins, tech
-from quflat.margins import MarginError
+from quflat.layout import tech
+from quflat.models import characterise, clock, margins
+from quflat.models.margins import MarginError
 
 ROOT = Path(__file__).resolve().parent.parent
 

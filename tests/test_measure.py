@@ -1,8 +1,8 @@
 import pytest
 
 from handcalc import ramp_into_rc, time_to
-from quflat import characterise, measure
-from quflat.measure import MeasureError
+from quflat.models import characterise, measure
+from quflat.models.measure import MeasureError
 
 VDD = 1.2
 TAU = 100e-12

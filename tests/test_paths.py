@@ -1,7 +1,8 @@
 import pytest
 
-from quflat import characterise, paths
-from quflat.paths import PathError
+from quflat.models import characterise
+from quflat.study import paths
+from quflat.study.paths import PathError
 
 NMOS = [("X1", "Y", "A", "p"), ("X2", "p", "B", "VSS"), ("X3", "Y", "B_N", "VSS"), ("X4", "Y", "DIS", "VSS")]
 

@@ -5,7 +5,8 @@ import time
 
 import pytest
 
-from quflat import characterise, cli, profile, spice
+from quflat.models import characterise, spice
+from quflat import cli, profile
 from quflat.profile import ProfileError
 
 
@@ -61,7 +62,7 @@ def bench_run(spec, bench, point, wall=None, cpu=None):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("")
     if wall is not None:
-        (folder / cli.BENCH_TIMES).write_text(json.dumps({"wall_s": wall, "cpu_s": cpu}))
+        (folder / profile.BENCH_TIMES).write_text(json.dumps({"wall_s": wall, "cpu_s": cpu}))
     return folder
 
 
@@ -95,7 +96,7 @@ def test_a_bench_records_its_own_time_and_its_childrens(tmp_path, monkeypatch):
     start = time.monotonic()
     os.system(f"{sys.executable} -c 'sum(range(3000000))'")
     cli._record_times(tmp_path, start)
-    data = json.loads((tmp_path / cli.BENCH_TIMES).read_text())
+    data = json.loads((tmp_path / profile.BENCH_TIMES).read_text())
     assert data["wall_s"] > 0 and data["cpu_s"] > 0
 
 

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from handcalc import ramp_into_rc, time_to
-from quflat import bench, characterise, liberty
+from quflat.models import bench, characterise, liberty
 
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 SLEW = 0.08                        # ns, 20 to 80%

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from quflat import spice
-from quflat.spread import SpreadError, energy, figures, main, memory, ncd, ned, nsd, peak_current, read_wave
+from quflat.models import spice
+from quflat.study.spread import SpreadError, energy, figures, main, memory, ncd, ned, nsd, peak_current, read_wave
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -145,7 +145,7 @@ def test_figures_of_a_run_folder(run_folder):
 
 
 def test_command_line_prints_the_figures(run_folder):
-    result = subprocess.run([sys.executable, "-m", "quflat.spread", str(run_folder)], capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "quflat.study.spread", str(run_folder)], capture_output=True, text=True,
                             cwd=run_folder, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from conftest import shapes
-from quflat import tech
+from quflat.layout import tech
 
 KIT_CELLS = ["sg13g2_inv_1", "sg13g2_nand2_1"]
 

@@ -2,9 +2,9 @@
 section. The six inner nodes that rise with an output are drawn alike, and the tracks are ordered so that
 the output that rises couples to the falling input rails alike in every state (doc/paths.rst)."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import spgal_hold
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import spgal_hold
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 

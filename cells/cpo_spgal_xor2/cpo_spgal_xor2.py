@@ -7,9 +7,9 @@ rises couples to one falling input rail of the same length in every state (doc/p
 discharge pair adds the same capacitance to both outputs.
 """
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import spgal_hold
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import spgal_hold
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 

@@ -1,9 +1,9 @@
 """dr_buf layout: the SPGAL buffer, one NMOS from each output to VSS on the opposite input rail and the
 discharge pair in two chains that give Y and Y_N one chain end each, and the PC pair above the second."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import spgal_hold
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import spgal_hold
 
 PORTS = ["A", "A_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 

@@ -1,8 +1,8 @@
 """sabl_and2 layout: sense amplifier and inverters under the PMOS row, network to the right."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import sabl_sense
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import sabl_sense
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "CLK", "VDD", "VSS"]
 

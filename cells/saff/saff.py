@@ -1,7 +1,7 @@
 """saff layout: output latch on the left, sense stage under its PMOS, network and footer on the right."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
 
 PORTS = ["D", "D_N", "Q", "Q_N", "CLK", "VDD", "VSS"]
 

@@ -1,8 +1,8 @@
 """spgal_and2 layout: the two networks and the discharge pair along the bottom, the PC pair above."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import spgal_hold
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import spgal_hold
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 

@@ -1,9 +1,9 @@
 """spgal_xor2 layout: two fully connected XOR/XNOR networks, one with A next to the outputs and one with B,
 the discharge pair, and the PC pair past the end of the NMOS row."""
 
-from quflat.channel import Plan, Transistor, draw
-from quflat.devices import Device
-from quflat.frames import spgal_hold
+from quflat.layout.channel import Plan, Transistor, draw
+from quflat.layout.devices import Device
+from quflat.layout.frames import spgal_hold
 
 PORTS = ["A", "A_N", "B", "B_N", "Y", "Y_N", "PC", "DIS", "VDD", "VSS"]
 

@@ -3,9 +3,9 @@
 import tomllib
 from pathlib import Path
 
-from . import clock
+from ..models import clock
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 # how each cell is chained: its dual-rail inputs and outputs, and its clock pins
 KINDS = {

@@ -3,7 +3,7 @@
 import importlib.util
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 # the central cells come first, and CI judges them before it builds the cells that follow
 CENTRAL = ["spgal_and2", "cpo_spgal_and2", "sabl_and2", "sabl_xor2", "saff"]
 NEXT = ["spgal_xor2", "cpo_spgal_xor2", "dr_buf", "sabl_xor3"]

@@ -4,9 +4,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import clock
+from ..models import clock
+from . import gf16
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class RewriteError(RuntimeError):
@@ -574,8 +575,6 @@ def operand_vectors(width=4):
 
 
 def product_model(vector, width=4):
-    from . import gf16
-
     a = sum(vector[f"a[{bit}]"] << bit for bit in range(width))
     b = sum(vector[f"b[{bit}]"] << bit for bit in range(width))
     product = gf16.multiply(a, b)

@@ -2,8 +2,9 @@
 
 from pathlib import Path
 
+from ..layout import tech
 from . import characterise as ch
-from . import clock, liberty, measure, spice, tech
+from . import clock, liberty, measure, spice
 
 CLOCK_PINS = 12              # saff clock pins that one inverter drives in the demonstrator
 

@@ -5,7 +5,7 @@ import re
 from pathlib import Path
 
 from . import characterise as ch
-from . import clock, measure
+from . import clock, measure, stimulus
 
 LIMIT = 5.0                        # % between the two rails of a pair
 
@@ -133,30 +133,25 @@ def run_figures(cell, run, states, wave, netlist, adiabatic):
 
 def measure_cell(cell, corner, header, netlist, folder):
     """The balance figures from a run of the study's stimulus of its own, without the study's other figures."""
-    # imported here, because quflat.study imports this module
-    from . import study
-
     vdd = float(corner["vdd"])
-    run = study.stimulus(cell, vdd)
+    run = stimulus.stimulus(cell, vdd)
     run.delays = []
-    states = study._states(cell)
+    states = stimulus.subject_states(cell)
     run.probes = probes(states)
     try:
-        wave = ch.run_deck(folder, study.deck(run, header, [netlist], vdd), columns(run))
+        wave = ch.run_deck(folder, stimulus.deck(run, header, [netlist], vdd), columns(run))
     except (ch.CharacteriseError, measure.MeasureError) as error:
         raise BalanceError(str(error)) from None
-    return run_figures(cell, run, states, wave, netlist, cell in study.ADIABATIC)
+    return run_figures(cell, run, states, wave, netlist, cell in stimulus.ADIABATIC)
 
 
 def bench(cell):
-    from . import study
-
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BalanceError(f"not run by signoff: {', '.join(missing)} unset")
-    if cell not in ch.CELLS or cell not in study.SUBJECTS:
-        raise BalanceError(f"unknown {cell}; known: {', '.join(name for name in study.SUBJECTS if name in ch.CELLS)}")
+    if cell not in ch.CELLS or cell not in stimulus.SUBJECTS:
+        raise BalanceError(f"unknown {cell}; known: {', '.join(name for name in stimulus.SUBJECTS if name in ch.CELLS)}")
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": os.environ["SIGNOFF_VDD"]}
     figures = measure_cell(cell, corner, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                            Path(os.environ["SIGNOFF_DIR"]) / "run")

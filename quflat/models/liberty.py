@@ -3,8 +3,8 @@
 import re
 from pathlib import Path
 
+from ..layout.cells import library_of
 from . import characterise as ch
-from .cells import library_of
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 TEMPLATE_INDEX = {"delay_template": ch.SLEWS, "power_clock_template": ch.PC_SLEWS, "discharge_template": ch.DIS_SLEWS}

@@ -7,7 +7,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import tech
+from ..layout import tech
 
 TIMES = "times.json"               # wall and processor seconds of the run, beside its deck
 

@@ -3,8 +3,8 @@
 import re
 from pathlib import Path
 
-from . import characterise as ch
-from . import clock, measure
+from ..models import characterise as ch
+from ..models import clock, measure
 
 # de Bruijn order over the states 00 01 10 11, after one settling cycle in 11: every ordered pair once
 ORDER = ["11", "00", "00", "01", "00", "10", "00", "11", "01", "01", "10", "01", "11", "10", "10", "11", "11"]

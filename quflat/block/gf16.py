@@ -3,13 +3,12 @@
 import re
 import shutil
 import subprocess
-import sys
 from collections import Counter
 from pathlib import Path
 
-from . import tech
+from ..layout import tech
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "gf16_mul.v"
 TESTBENCH = ROOT / "benches" / "gf16" / "gf16_tb.v"
 BUILD = ROOT / "build" / "gf16"
@@ -227,35 +226,3 @@ def check_rtl(rtl=RTL, folder=BUILD / "rtl"):
 def check_baseline(netlist=BUILD / "baseline.v", folder=BUILD / "baseline"):
     cells(netlist)
     return verify([netlist], folder, kit=True)
-
-
-def command(action):
-    netlist = BUILD / "baseline.v"
-    if action == "baseline":
-        try:
-            counts = baseline(netlist)
-        except (Gf16Error, tech.KitError, OSError) as error:
-            print(f"quflat: {error}", file=sys.stderr)
-            return 1
-        print(f"wrote {netlist}")
-        print(count_table(counts))
-        return 0
-
-    if action == "dualrail":
-        from . import dualrail
-
-        try:
-            found = dualrail.demonstrator(netlist, BUILD / "dualrail")
-        except (dualrail.RewriteError, OSError) as error:
-            print(f"quflat: {error}", file=sys.stderr)
-            return 1
-        return 1 if any(found.values()) else 0
-
-    failed = False
-    for name, check, path in (("RTL", check_rtl, RTL), ("baseline", check_baseline, netlist)):
-        try:
-            print(f"{name}: {check(path, BUILD / name.lower())} of {PAIRS} pairs match the model")
-        except (Gf16Error, tech.KitError, OSError) as error:
-            print(f"quflat: {name}: {error}", file=sys.stderr)
-            failed = True
-    return 1 if failed else 0

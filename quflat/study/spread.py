@@ -209,7 +209,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m quflat.spread",
+    parser = argparse.ArgumentParser(prog="python -m quflat.study.spread",
                                      description="energy and current spread of study run folders")
     parser.add_argument("folders", nargs="+")
     args = parser.parse_args(argv)

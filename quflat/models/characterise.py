@@ -9,9 +9,10 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import clock, measure, spice, tech
+from ..layout import tech
+from . import clock, measure, spice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "quflat.limits.toml"
 SLEWS = [0.02, 0.08, 0.3]          # ns, 20 to 80%
 LOADS = [0.001, 0.004, 0.016]      # pF

@@ -11,9 +11,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise, spread, study, tech
+from ..layout import tech
+from ..models import characterise
+from . import spread, study
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 # every cell of the library, built or not, with its style and the kit cells it is compared with
 CELLS = {
     "spgal_and2": ("SPGAL", [("sg13g2_and2_1", 1), ("sg13g2_nand2_1", 1)]),

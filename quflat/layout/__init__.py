@@ -1,0 +1,1 @@
+"""Cell layout: the kit, devices, the channel router, frames and LEF."""

@@ -1,0 +1,1 @@
+"""Simulation and timing: ngspice runs, characterisation, Liberty, benches and the shared stimulus."""

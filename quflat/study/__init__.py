@@ -1,0 +1,1 @@
+"""Studies: the paths and cell studies, the spread figures and the datasheets."""

@@ -1,0 +1,1 @@
+"""Stand-in package with one import cycle inside the block stage."""

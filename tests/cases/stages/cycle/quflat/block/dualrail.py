@@ -1,0 +1,2 @@
+from ..models import clock
+from . import gf16

@@ -1,0 +1,4 @@
+def command():
+    from . import dualrail
+
+    return dualrail

@@ -1,0 +1,1 @@
+"""Stand-in package with a module that does not parse."""

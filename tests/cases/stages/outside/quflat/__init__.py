@@ -1,0 +1,1 @@
+"""Stand-in package with a module outside every stage."""

@@ -1,0 +1,1 @@
+"""Stand-in package that imports a module it does not have."""

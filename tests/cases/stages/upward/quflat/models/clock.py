@@ -1,0 +1,2 @@
+from ..layout import tech
+from ..study import spread

@@ -13,7 +13,7 @@ make test   # unit tests
 
 `make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). Each setup and hold search first tries the committed Liberty value and its neighbour on the grid, and searches only where they no longer bracket the boundary; `python -m quflat characterise --fresh` searches every window whole. `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The whole run is named quflat-all, a variant of quflat, so its logs are in `build/signoff/quflat-all` and a pending row of a cell outside the central set can be keyed to it alone. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`. In each of the first two stages the library block is routed while the cells are characterised, since the flow reads only the committed views and the new GDS. CI prints each step's wall and processor time with the core count, and `make profile` prints, from the build folder of the last CI run, every step, every check of each `signoff run`, every bench run and every characterisation task with its wall and processor time (`doc/characterisation.rst`, section CI time).
 
-The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 1 (`rtl/gf16_mul.v`, with registered operands and product). `make gf16` maps it onto sg13g2_stdcell with Yosys (the baseline), rewrites that netlist into SPGAL, CPO-SPGAL and SABL versions (`quflat.dualrail`), and checks the RTL, the baseline and the three dual-rail netlists against the Python model (`quflat.gf16`) for all 256 operand pairs in Icarus Verilog, decoding each output from both rails; CI runs it after the unit tests (`doc/demonstrator.rst`).
+The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 1 (`rtl/gf16_mul.v`, with registered operands and product). `make gf16` maps it onto sg13g2_stdcell with Yosys (the baseline), rewrites that netlist into SPGAL, CPO-SPGAL and SABL versions (`quflat.block.dualrail`), and checks the RTL, the baseline and the three dual-rail netlists against the Python model (`quflat.block.gf16`) for all 256 operand pairs in Icarus Verilog, decoding each output from both rails; CI runs it after the unit tests (`doc/demonstrator.rst`).
 
 ## Tools
 
@@ -49,13 +49,17 @@ Each built cell has a one-page datasheet in `doc/datasheets/` (the index is `doc
 
 ## Layout
 
-The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.channel` chooses a track for each net, and keeps on every Metal1 pin a stretch where a router's Via1 clears all other Metal2. A signal pin's LEF port also lists the Metal2 riser that joins its Metal1 pieces, so that the router can reach it there. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails. Every Metal2 shape of a cell ends 0.355 um below the VDD rail's centre, so that it keeps the Metal2 space from the via stacks that the block's power grid drops on the rails. An inner node may run as a Metal2 bus above the channel instead of on a Metal1 track (cpo_spgal_and2 does so for its six inner nodes); the LEF blocks that Metal2.
+The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y = 0 and 3.78 um, NWell from 1.75 um, pSD and well ties as in sg13g2_inv_1, and widths in 0.48 um sites. Devices are single fingers on a 0.51 um contact pitch, NMOS along the bottom and PMOS along the top. Source and drain columns rise on Metal2 to Metal1 tracks in the channel between the rows, and the gates rise in poly to the same tracks, so the two kinds of riser never meet. `quflat.layout.channel` chooses a track for each net, and keeps on every Metal1 pin a stretch where a router's Via1 clears all other Metal2. A signal pin's LEF port also lists the Metal2 riser that joins its Metal1 pieces, so that the router can reach it there. The power clock PC and the discharge DIS of the adiabatic cells each enter on their own vertical Metal2 strip, clear of the cell sides and the rails. Every Metal2 shape of a cell ends 0.355 um below the VDD rail's centre, so that it keeps the Metal2 space from the via stacks that the block's power grid drops on the rails. An inner node may run as a Metal2 bus above the channel instead of on a Metal1 track (cpo_spgal_and2 does so for its six inner nodes); the LEF blocks that Metal2.
 
 ## Folders
 
 | Path | Contents |
 |---|---|
-| quflat/ | the package: row template, device generation, channel router, LEF writer, characteriser, Liberty and Verilog writers, own benches, the paths study, the cell study and its independent spread script (quflat.spread), the rail-pair balance that the study bench measures, the library block, the datasheet writer, the multiplier's model, baseline and dual-rail rewrite |
+| quflat/ | the command line (`python -m quflat`) and the CI profile, above the four stages below |
+| quflat/layout/ | the kit's layers and rules, device generation, the row template and channel router, the frames the cells share, the LEF writer and the cell list |
+| quflat/models/ | ngspice runs, measurement, the clock waveforms, the characteriser, the Liberty and Verilog writers and reader, our own benches, the rail-pair balance, and the stimulus and deck that the cell study and the balance bench share |
+| quflat/block/ | the library block, the multiplier's model and baseline, and the dual-rail rewrite |
+| quflat/study/ | the paths study, the cell study, its independent spread script (`python -m quflat.study.spread`) and the datasheet writer |
 | cells/CELL/ | schematic (CDL), layout generator, LEF and Verilog model of each cell |
 | rtl/ | the GF(2^4) multiplier |
 | lib/ | Liberty at the typical and the slow corner |
@@ -64,3 +68,5 @@ The row template copies the kit cells: VSS and VDD on Metal1 0.44 um wide at y =
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, device sizing, characterisation, the paths and energy study, the cell study, SABL clocking, and the generated datasheets in doc/datasheets |
 | tests/ | unit tests, the stand-in netlists of the measurement tests in tests/cases, and the planted fault patches in tests/faults |
+
+The four stages of the package are ordered layout, models, block and study, and a module imports only from its own stage and the stages below it. `tests/test_stages.py` walks every import of the package and fails on an import from a higher stage or on a cycle.
