@@ -86,10 +86,11 @@ mismatch: extract
 	for cell in spgal_and2 cpo_spgal_and2 sabl_and2 sabl_xor2; do \
 		signoff sim signoff/quflat.toml mismatch_$$cell --samples 30 || exit 1; done
 
-# datasheets from the committed views and study results, and supply current plots from the last signoff run
+# study results and supply current plots from the last signoff run of a clean tree, then the datasheets
 datasheets: $(STAMP)
-	$(PY) -m quflat datasheet
+	$(PY) -m quflat datasheet results
 	$(PY) -m quflat datasheet plots
+	$(PY) -m quflat datasheet
 
 # the GF(2^4) multiplier mapped onto sg13g2_stdcell and rewritten into each dual-rail style, every
 # netlist against the model for all 256 operand pairs

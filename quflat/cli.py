@@ -45,7 +45,9 @@ def main(argv=None):
     sheets = commands.add_parser("datasheet", help="datasheets of the built cells into doc/datasheets")
     sheets.add_argument("action", nargs="?", choices=["results", "plots"],
                         help="results: the study results file from the last signoff run; "
-                             "plots: the supply current plots into build/datasheets")
+                             "plots: the supply current plots into doc/datasheets")
+    sheets.add_argument("--dirty", action="store_true",
+                        help="results and plots from a tree with uncommitted changes, named as such")
     timing_profile = commands.add_parser("profile", help="where the last CI run in build spent its time")
     timing_profile.add_argument("--build", default="build")
     multiplier = commands.add_parser("gf16", help="the GF(2^4) multiplier: baseline and dual-rail versions")
@@ -115,7 +117,7 @@ def _command(args, start):
         return 0
     if args.command == "datasheet":
         from .study import datasheet
-        return datasheet.command(args.action)
+        return datasheet.command(args.action, args.dirty)
     if args.command == "profile":
         from . import profile
         try:

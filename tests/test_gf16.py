@@ -191,3 +191,12 @@ def test_missing_yosys_fails(tmp_path, monkeypatch, capsys):
     assert cli.multiplier("baseline") == 1
     assert "yosys is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "baseline.v").exists()
+
+
+def test_a_missing_or_empty_kit_liberty_fails(tmp_path):
+    with pytest.raises(Gf16Error, match="no Liberty file"):
+        gf16.liberty_cells(tmp_path / "none.lib")
+    empty = tmp_path / "empty.lib"
+    empty.write_text('library (nokit) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n}\n')
+    with pytest.raises(Gf16Error, match="describes no cells"):
+        gf16.liberty_cells(empty)

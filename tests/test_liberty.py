@@ -4,6 +4,7 @@ import pytest
 
 from quflat.models import characterise, liberty
 from quflat.models.characterise import CharacteriseError
+from quflat.models.liberty import LibertyError
 
 CORNER = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25}
 
@@ -53,11 +54,65 @@ def test_unknown_cell_fails():
         characterise.characterise(["nokit_cell"])
 
 
+UNITS = '  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n'
+
+
 def test_library_without_cells_fails(tmp_path):
     path = tmp_path / "empty.lib"
-    path.write_text("library (nothing) {\n}\n")
-    with pytest.raises(ValueError, match="no cell"):
+    path.write_text("library (nothing) {\n" + UNITS + "}\n")
+    with pytest.raises(LibertyError, match="no cell"):
         liberty.read_tables(path)
+
+
+# the reader on broken files
+def written(tmp_path, text):
+    path = tmp_path / "case.lib"
+    path.write_text(text)
+    return path
+
+
+def test_a_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no Liberty file"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_an_unbalanced_liberty_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="unreadable Liberty"):
+        liberty.read(written(tmp_path, "library (case) {\n" + UNITS + "  cell (x) {\n}\n"))
+
+
+@pytest.mark.parametrize("units", ['  time_unit : "1ps";\n  capacitive_load_unit (1, pf);\n',
+                                   '  time_unit : "1ns";\n  capacitive_load_unit (1, ff);\n',
+                                   '  capacitive_load_unit (1, pf);\n'])
+def test_other_units_fail(tmp_path, units):
+    with pytest.raises(LibertyError, match="units must be"):
+        liberty.read(written(tmp_path, "library (case) {\n" + units + "}\n"))
+
+
+def test_garbled_table_values_fail(tmp_path):
+    text = liberty.library_text({"sabl_and2": filled_timing()}, "typ_1p20V_25C", CORNER)
+    first = re.search(r'values \( \\\n\s*"([^"]+)"', text).group(1)
+    with pytest.raises(LibertyError, match="garbled numbers"):
+        liberty.read_tables(written(tmp_path, text.replace(first, first.replace(",", ", x", 1), 1)))
+
+
+def test_two_functions_on_one_pin_fail(tmp_path):
+    text = liberty.library_text({"sabl_and2": filled_timing()}, "typ_1p20V_25C", CORNER)
+    text = text.replace('function : "CLK&A&B";', 'function : "CLK&A&B";\n      function : "CLK&A";', 1)
+    with pytest.raises(LibertyError, match="more than one function"):
+        liberty.read_tables(written(tmp_path, text))
+
+
+def test_the_kit_liberty_reads_with_its_functions_capacitances_and_conditions():
+    from quflat.block import gf16
+
+    library = liberty.read(gf16.liberty())
+    cell = library.get_groups("cell", "sg13g2_a21o_1")[0]
+    pins = {str(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert liberty.string(pins["X"], "function", "X") == "((A1*A2)+B1)"
+    assert 0.001 < liberty.number(pins["A1"], "capacitance", "A1") < 0.01
+    conditions = {liberty.string(timing, "when", "X") for timing in pins["X"].get_groups("timing")}
+    assert conditions - {None}, "the a21o arcs carry when conditions"
 
 
 def test_missing_netlist_fails(tmp_path):

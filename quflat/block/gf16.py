@@ -7,6 +7,7 @@ from collections import Counter
 from pathlib import Path
 
 from ..layout import tech
+from ..models import liberty as liberty_reader
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "gf16_mul.v"
@@ -62,10 +63,10 @@ def cell_models():
 
 
 def liberty_cells(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Gf16Error(f"no Liberty file {path}")
-    names = re.findall(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)', path.read_text(), re.MULTILINE)
+    try:
+        names = [str(cell.args[0]) for cell in liberty_reader.read(path).get_groups("cell")]
+    except liberty_reader.LibertyError as error:
+        raise Gf16Error(str(error)) from None
     if not names:
         raise Gf16Error(f"{path} describes no cells")
     return names

@@ -1,7 +1,11 @@
 """Liberty files from characterisation results, and Verilog models whose delays come from them."""
 
+import math
 import re
 from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from ..layout.cells import library_of
 from . import characterise as ch
@@ -140,53 +144,112 @@ def _verilog(expression):
     return expression.replace("!", "~")
 
 
-# Liberty back to Verilog
+# reading
+class LibertyError(ValueError):
+    pass
+
+
+def read(path):
+    """The library group of a Liberty file, in liberty-parser's groups; times in ns and loads in pF."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"no Liberty file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        # the parser raises lark's exceptions, and assertions on its own groups
+        raise LibertyError(f"{path}: unreadable Liberty ({type(error).__name__}: {error})") from None
+    if library.group_name != "library":
+        raise LibertyError(f"{path}: a {library.group_name} group, not a library")
+    if string(library, "time_unit", path) != "1ns" or library.get("capacitive_load_unit") != [1, "pf"]:
+        raise LibertyError(f"{path}: units must be 1ns and (1, pf)")
+    return library
+
+
+def string(group, name, label):
+    """A simple attribute as text, quoted or not, or None where the group has none."""
+    try:
+        value = group.get(name)
+    except AssertionError:
+        raise LibertyError(f"{label}: more than one {name}") from None
+    return value.value if isinstance(value, EscapedString) else None if value is None else str(value)
+
+
+def numbers(value, label):
+    """The numbers of one quoted list, such as a row of a table or an index."""
+    text = value.value if isinstance(value, EscapedString) else str(value)
+    try:
+        found = [float(item) for item in text.replace("\\\n", "").split(",")]
+    except ValueError:
+        raise LibertyError(f"{label}: garbled numbers {text!r}") from None
+    if not all(math.isfinite(number) for number in found):
+        raise LibertyError(f"{label}: {text!r} is not finite")
+    return found
+
+
+def number(group, name, label):
+    value = group.get(name)
+    if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
+        return float(value)
+    raise LibertyError(f"{label}: {name} is {value!r}, not a number")
+
+
+def rows(group, label):
+    """The values of a table group as a list of rows."""
+    found = group.get("values")
+    if not isinstance(found, list) or not found:
+        raise LibertyError(f"{label}: no values")
+    return [numbers(row, label) for row in found]
+
+
 def read_tables(path):
     """Cells of our own Liberty file: functions, ff groups, constraints and arc tables."""
-    text = Path(path).read_text()
+    library = read(path)
     cells = {}
-    for match in re.finditer(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-        name, body = match.group(1), match.group(2)
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0])
+        label = f"{path} {name}"
         entry = {"functions": {}, "arcs": [], "inputs": [], "ff": [], "constraints": {}}
-        for group in re.finditer(r"\n    ff \((\w+), \w+\) \{(.*?)\n    \}", body, re.S):
-            fields = dict(re.findall(r'(\w+) : "([^"]+)"', group.group(2)))
-            entry["ff"].append((group.group(1), fields["clocked_on"], fields["next_state"], fields.get("clear", "")))
-        for pin in re.finditer(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S):
-            pin_name, pin_body = pin.group(1), pin.group(2)
-            function = re.search(r'function : "([^"]+)"', pin_body)
+        for group in cell.get_groups("ff"):
+            fields = {field: string(group, field, label) for field in ("clocked_on", "next_state", "clear")}
+            if not fields["clocked_on"] or not fields["next_state"]:
+                raise LibertyError(f"{label}: ff without clocked_on or next_state")
+            entry["ff"].append((str(group.args[0]), fields["clocked_on"], fields["next_state"], fields["clear"] or ""))
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0])
+            pin_label = f"{label} pin {pin_name}"
+            function = string(pin, "function", pin_label)
             if not function:
                 entry["inputs"].append(pin_name)
-                related = re.search(r'related_pin : "(\w+)"', pin_body)
-                checks = {}
-                for kind in ("setup", "hold"):
-                    group = re.search(rf"timing_type : {kind}_rising;(.*?)\n      \}}", pin_body, re.S)
-                    if group:
-                        for sense in ("rise", "fall"):
-                            value = re.search(rf'{sense}_constraint \(scalar\) \{{ values \("([^"]+)"\)', group.group(1))
-                            if value:
-                                checks[(kind, sense)] = float(value.group(1))
-                if checks:
-                    entry["constraints"][pin_name] = (related.group(1), checks)
+                for timing in pin.get_groups("timing"):
+                    kind = string(timing, "timing_type", pin_label)
+                    if kind not in ("setup_rising", "hold_rising"):
+                        continue
+                    related = string(timing, "related_pin", pin_label)
+                    checks = entry["constraints"].setdefault(pin_name, (related, {}))[1]
+                    for sense in ("rise", "fall"):
+                        for group in timing.get_groups(f"{sense}_constraint"):
+                            values = rows(group, f"{pin_label} {kind} {sense}")
+                            if len(values) != 1 or len(values[0]) != 1:
+                                raise LibertyError(f"{pin_label}: a {kind} {sense} constraint needs one value")
+                            checks[(kind.split("_")[0], sense)] = values[0][0]
                 continue
-            entry["functions"][pin_name] = function.group(1)
-            for arc in re.finditer(r"timing \(\) \{(.*?)\n      \}", pin_body, re.S):
-                arc_body = arc.group(1)
-                related = re.search(r'related_pin : "(\w+)"', arc_body).group(1)
-                when = re.search(r'when : "([^"]+)"', arc_body)
-                timing_type = re.search(r"timing_type : (\w+);", arc_body).group(1)
-                tables = {}
-                for kind in TABLES:
-                    found = re.search(kind + r" \(\w+\) \{\s*values \( \\\s*(.*?)\);", arc_body, re.S)
-                    if found:
-                        rows = re.findall(r'"([^"]+)"', found.group(1))
-                        tables[kind] = [[float(v) for v in row.split(",")] for row in rows]
-                entry["arcs"].append((pin_name, related, when.group(1) if when else "", tables, timing_type))
+            entry["functions"][pin_name] = function
+            for timing in pin.get_groups("timing"):
+                related = string(timing, "related_pin", pin_label)
+                timing_type = string(timing, "timing_type", pin_label)
+                if not related or not timing_type:
+                    raise LibertyError(f"{pin_label}: timing without related_pin or timing_type")
+                tables = {kind: rows(group, f"{pin_label} {kind}") for kind in TABLES
+                          for group in timing.get_groups(kind)}
+                entry["arcs"].append((pin_name, related, string(timing, "when", pin_label) or "", tables, timing_type))
         cells[name] = entry
     if not cells:
-        raise ValueError(f"{path} holds no cell")
+        raise LibertyError(f"{path} holds no cell")
     return cells
 
 
+# Liberty back to Verilog
 def _middle(tables, kind, fallback):
     rows = tables.get(kind) or tables[fallback]
     return rows[len(rows) // 2][len(rows[0]) // 2]

@@ -2,17 +2,18 @@
 
 import csv
 import hashlib
+import io
 import itertools
 import json
 import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..layout import tech
-from ..models import characterise
+from ..models import characterise, liberty
 from . import spread, study
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,9 +41,9 @@ CLOCKING = {
 SHEETS = ROOT / "doc" / "datasheets"
 RESULTS = SHEETS / "cell_study.csv"
 RUN = ROOT / "build" / "signoff" / "quflat-all"
-PLOTS = ROOT / "build" / "datasheets"
 RESULTS_COMMAND = "python -m quflat datasheet results"
 SHEETS_COMMAND = "python -m quflat datasheet"
+PLOTS_COMMAND = "python -m quflat datasheet plots"
 RERUN = "run `signoff run signoff/quflat.toml` first"
 
 # figures of the cell study that each datasheet prints, and those that a cell may lack
@@ -58,91 +59,12 @@ class DatasheetError(RuntimeError):
 
 
 # Liberty
-@dataclass
-class Group:
-    kind: str
-    args: list
-    line: int
-    attributes: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups
-                if group.kind == kind and (name is None or group.args[:1] == [name])]
-
-
-TOKEN = re.compile(r'(\s+|/\*.*?\*/|\\[ \t]*\n)|("(?:[^"\\\n]|\\.)*")|([(){}:;,])|([^\s(){}:;,"\\]+)', re.S)
-
-
-def _tokens(text, path):
-    position, line = 0, 1
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise DatasheetError(f"{path} line {line}: unreadable text {text[position:position + 20]!r}")
-        _, string, mark, word = match.groups()
-        if string is not None:
-            yield "value", string[1:-1], line
-        elif mark is not None:
-            yield mark, mark, line
-        elif word is not None:
-            yield "value", word, line
-        line += match.group(0).count("\n")
-        position = match.end()
-
-
 def parse_liberty(path):
-    """The library group of a Liberty file, with every group, simple and complex attribute."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"no Liberty file {path}")
-    tokens = list(_tokens(path.read_text(), path))
-    tokens.append(("end", "", tokens[-1][2] if tokens else 1))
-    position = 0
-
-    def expect(kind):
-        nonlocal position
-        token = tokens[position]
-        if token[0] != kind:
-            raise DatasheetError(f"{path} line {token[2]}: expected {kind!r}, found {token[1]!r}")
-        position += 1
-        return token
-
-    def body(group):
-        nonlocal position
-        while tokens[position][0] not in ("}", "end"):
-            _, name, line = expect("value")
-            if tokens[position][0] == ":":
-                position += 1
-                group.attributes[name] = expect("value")[1]
-                expect(";")
-                continue
-            expect("(")
-            args = []
-            while tokens[position][0] != ")":
-                args.append(expect("value")[1])
-                if tokens[position][0] == ",":
-                    position += 1
-            position += 1
-            if tokens[position][0] == "{":
-                position += 1
-                child = Group(name, args, line)
-                body(child)
-                expect("}")
-                group.groups.append(child)
-            else:
-                expect(";")
-                group.complex[name] = args
-
-    top = Group("file", [], 1)
-    body(top)
-    if tokens[position][0] != "end" or len(top.groups) != 1 or top.groups[0].kind != "library":
-        raise DatasheetError(f"{path} line {tokens[position][2]}: not a single library group")
-    library = top.groups[0]
-    if library.attributes.get("time_unit") != "1ns" or library.complex.get("capacitive_load_unit") != ["1", "pf"]:
-        raise DatasheetError(f"{path}: units must be 1ns and (1, pf)")
-    return library
+    """The library group of a Liberty file, through the one reader of quflat.models.liberty."""
+    try:
+        return liberty.read(path)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def _numbers(text, label):
@@ -189,78 +111,86 @@ class View:
 
 
 def cell_view(library, name, path="Liberty"):
-    cells = library.find("cell", name)
+    try:
+        return _cell_view(library, name, path)
+    except liberty.LibertyError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def _cell_view(library, name, path):
+    cells = library.get_groups("cell", name)
     if len(cells) != 1:
         raise DatasheetError(f"{path} holds {len(cells)} cells named {name}")
     cell = cells[0]
     templates = {}
-    for template in library.find("lu_table_template"):
+    for template in library.get_groups("lu_table_template"):
         label = f"{path} template {template.args[0]}"
-        try:
-            templates[template.args[0]] = (_numbers(template.complex["index_1"][0], label),
-                                           _numbers(template.complex["index_2"][0], label))
-        except (KeyError, IndexError):
-            raise DatasheetError(f"{label}: no index_1 and index_2") from None
+        if "index_1" not in template or "index_2" not in template:
+            raise DatasheetError(f"{label}: no index_1 and index_2")
+        templates[str(template.args[0])] = (liberty.numbers(template["index_1"][0], label),
+                                            liberty.numbers(template["index_2"][0], label))
 
     flops = {}
-    for group in cell.find("ff"):
-        attributes = group.attributes
-        if "next_state" not in attributes or "clocked_on" not in attributes:
-            raise DatasheetError(f"{path} {name} line {group.line}: ff without clocked_on or next_state")
-        flops[group.args[0]] = (attributes["clocked_on"], attributes["next_state"], attributes.get("clear", ""))
+    for group in cell.get_groups("ff"):
+        label = f"{path} {name} ff {group.args[0]}"
+        clocked_on, next_state = liberty.string(group, "clocked_on", label), liberty.string(group, "next_state", label)
+        if not clocked_on or not next_state:
+            raise DatasheetError(f"{label}: ff without clocked_on or next_state")
+        flops[str(group.args[0])] = (clocked_on, next_state, liberty.string(group, "clear", label) or "")
 
     inputs, outputs, clocks, arcs, constraints = {}, {}, [], [], []
-    for pin in cell.find("pin"):
-        pin_name, attributes = pin.args[0], pin.attributes
+    for pin in cell.get_groups("pin"):
+        pin_name = str(pin.args[0])
         label = f"{path} {name} pin {pin_name}"
-        direction = attributes.get("direction")
+        direction = liberty.string(pin, "direction", label)
         if direction == "input":
-            if "capacitance" not in attributes:
+            if "capacitance" not in pin:
                 raise DatasheetError(f"{label}: no capacitance")
-            inputs[pin_name] = _numbers(attributes["capacitance"], label)[0]
-            if attributes.get("clock") == "true":
+            inputs[pin_name] = liberty.number(pin, "capacitance", label)
+            if liberty.string(pin, "clock", label) == "true":
                 clocks.append(pin_name)
         elif direction == "output":
-            if "function" not in attributes:
+            function = liberty.string(pin, "function", label)
+            if not function:
                 raise DatasheetError(f"{label}: no function")
-            outputs[pin_name] = attributes["function"]
+            outputs[pin_name] = function
         else:
             raise DatasheetError(f"{label}: direction {direction}")
-        for timing in pin.find("timing"):
-            related, kind = timing.attributes.get("related_pin"), timing.attributes.get("timing_type")
+        for timing in pin.get_groups("timing"):
+            related, kind = liberty.string(timing, "related_pin", label), liberty.string(timing, "timing_type", label)
             if not related or not kind:
-                raise DatasheetError(f"{label} line {timing.line}: timing without related_pin or timing_type")
+                raise DatasheetError(f"{label}: timing without related_pin or timing_type")
+            timing_label = f"{label} {kind} from {related}"
             if direction == "input":
                 values = {}
                 for sense in ("rise", "fall"):
-                    for group in timing.find(f"{sense}_constraint"):
-                        if len(group.complex.get("values", [])) != 1:
-                            raise DatasheetError(f"{label} line {group.line}: a scalar constraint needs one value")
-                        values[sense] = _numbers(group.complex["values"][0], label)[0]
+                    for group in timing.get_groups(f"{sense}_constraint"):
+                        found = liberty.rows(group, timing_label)
+                        if len(found) != 1 or len(found[0]) != 1:
+                            raise DatasheetError(f"{timing_label}: a scalar constraint needs one value")
+                        values[sense] = found[0][0]
                 if not values:
-                    raise DatasheetError(f"{label} line {timing.line}: {kind} without a value")
+                    raise DatasheetError(f"{timing_label}: no value")
                 constraints.append((pin_name, related, kind, values))
                 continue
             tables = {}
             for kind_name in ("cell_rise", "cell_fall"):
-                for group in timing.find(kind_name):
-                    table_label = f"{label} line {group.line} {kind_name}"
-                    if group.args[0] not in templates:
+                for group in timing.get_groups(kind_name):
+                    table_label = f"{timing_label} {kind_name}"
+                    if str(group.args[0]) not in templates:
                         raise DatasheetError(f"{table_label}: no template {group.args[0]}")
-                    index_1, index_2 = templates[group.args[0]]
-                    if "index_1" in group.complex:
-                        index_1 = _numbers(group.complex["index_1"][0], table_label)
-                    if "index_2" in group.complex:
-                        index_2 = _numbers(group.complex["index_2"][0], table_label)
-                    rows = [_numbers(row, table_label) for row in group.complex.get("values", [])]
-                    tables[kind_name] = middle(rows, index_1, index_2, table_label)
+                    index_1, index_2 = templates[str(group.args[0])]
+                    if "index_1" in group:
+                        index_1 = liberty.numbers(group["index_1"][0], table_label)
+                    if "index_2" in group:
+                        index_2 = liberty.numbers(group["index_2"][0], table_label)
+                    tables[kind_name] = middle(liberty.rows(group, table_label), index_1, index_2, table_label)
             if not tables:
-                raise DatasheetError(f"{label} line {timing.line}: arc from {related} without a delay table")
-            arcs.append(Arc(pin_name, related, kind, timing.attributes.get("when", ""), tables))
-    if "area" not in cell.attributes:
+                raise DatasheetError(f"{timing_label}: no delay table")
+            arcs.append(Arc(pin_name, related, kind, liberty.string(timing, "when", label) or "", tables))
+    if "area" not in cell:
         raise DatasheetError(f"{path} {name}: no area")
-    return View(name, _numbers(cell.attributes["area"], name)[0], inputs, outputs, clocks, flops, arcs,
-                constraints)
+    return View(name, liberty.number(cell, "area", name), inputs, outputs, clocks, flops, arcs, constraints)
 
 
 # functions
@@ -520,7 +450,7 @@ class Sources:
         found = {}
         for corner in self.corners:
             paths = [path for path in sorted((self.root / "lib").glob(f"*_{corner}.lib"))
-                     if self.library(path).find("cell", cell)]
+                     if self.library(path).get_groups("cell", cell)]
             if len(paths) > 1:
                 raise DatasheetError(f"{cell} is in more than one Liberty file: {', '.join(map(str, paths))}")
             if paths:
@@ -557,8 +487,8 @@ def required_figures(view):
 
 
 # results of the cell study
-def revision(root=ROOT):
-    """The short hash of HEAD, and whether the tree differs from it."""
+def revision(root=ROOT, dirty=False):
+    """The short hash of HEAD. A tree that differs from it is refused, unless dirty is set, and then named."""
     try:
         head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
@@ -566,6 +496,9 @@ def revision(root=ROOT):
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git cannot name the commit: {error}") from None
+    if changes and not dirty:
+        raise DatasheetError(f"the tree differs from commit {head}, so no commit holds what the signoff run "
+                             "judged; commit, run signoff again, or pass --dirty to name the changes")
     return head + (" + uncommitted changes" if changes else "")
 
 
@@ -872,9 +805,9 @@ def sheet(cell, views, macro, kit, results, provenance):
     lines += _table(["Figure"] + corners, balance_rows + [row])
 
     lines += ["", "## Supply current", "",
-              f"`make datasheets` draws the current drawn from {supply} over the study's transitions at "
-              f"{typical} into `build/datasheets/{cell}_current_typ.svg`, from the waveform of the last signoff "
-              "run.", ""]
+              f"The current drawn from {supply} over the study's transitions at {typical}, from the normal run "
+              f"of the same signoff run.", "",
+              f"![Current drawn from {supply} at {typical}]({cell}_current_typ.svg)", ""]
     return "\n".join(lines)
 
 
@@ -883,8 +816,8 @@ def index(built, sizes, functions):
              "Each built cell of quflat has a one-page datasheet with its function, pins, size, timing at the "
              "middle table point, and the figures of the cell study and the rail-pair balance. The datasheets "
              "are generated from the committed Liberty and LEF views and from cell_study.csv, which "
-             f"`{RESULTS_COMMAND}` writes from the last signoff run. `make datasheets` also draws each cell's "
-             "supply current at the typical corner into build/datasheets.", ""]
+             f"`{RESULTS_COMMAND}` writes from the last signoff run. `{PLOTS_COMMAND}` draws each cell's "
+             "supply current at the typical corner from the same run.", ""]
     rows = []
     for cell, (style, _) in CELLS.items():
         if cell in built:
@@ -936,28 +869,6 @@ def supply_current(folder):
     return Trace(times, currents, windows, list(supplies))
 
 
-def _step(span, count=8):
-    rough = span / count
-    scale = 10 ** math.floor(math.log10(rough))
-    return next(factor * scale for factor in (1, 2, 5, 10) if factor * scale >= rough)
-
-
-def _ticks(low, high):
-    step = _step(high - low)
-    digits = max(0, -math.floor(math.log10(step)))
-    first = math.ceil(low / step - 1e-9)
-    values = []
-    number = first
-    while number * step <= high + 1e-9 * step:
-        values.append((number * step, f"{number * step:.{digits}f}"))
-        number += 1
-    return values
-
-
-def _escape(text):
-    return text.replace("&", "&amp;").replace("<", "&lt;").replace(">", "&gt;")
-
-
 def _thinned(xs, ys, columns):
     """First, lowest, highest and last point of every pixel column, in order, so no peak is lost."""
     if len(xs) <= 4 * columns:
@@ -975,62 +886,65 @@ def _thinned(xs, ys, columns):
     return keep
 
 
-def svg(trace, title):
-    """An SVG line plot of the trace, the time axis spanning exactly its first to its last point and the
-    current axis exactly its lowest to its highest value, with window edges and tick labels."""
-    left, right, top, bottom = 70, 20, 50, 50
-    width = max(800, 56 * len(trace.windows)) + left + right
-    height = 300 + top + bottom
-    plot_width, plot_height = width - left - right, height - top - bottom
+PLOT_DPI = 100
+MARGIN = 0.05                      # of the current span, above the highest and below the lowest sample
+
+
+def figure(trace, title):
+    """A matplotlib figure of the trace: time from its first to its last point, and current with a margin
+    beyond its lowest and highest sample, window edges dashed and labelled where they are wide enough."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot, transforms
+
     t_low, t_high = trace.times[0], trace.times[-1]
     i_low, i_high = min(trace.currents), max(trace.currents)
     if t_high <= t_low or i_high <= i_low:
         raise DatasheetError(f"{title}: a flat trace cannot be plotted")
+    width = max(8.0, 0.56 * len(trace.windows))
+    plot, axes = pyplot.subplots(figsize=(width, 4.0), dpi=PLOT_DPI)
+    columns = int(width * PLOT_DPI)
+    xs = [(time - t_low) / (t_high - t_low) * columns for time in trace.times]
+    keep = _thinned(xs, trace.currents, columns)
+    axes.plot([trace.times[number] for number in keep], [trace.currents[number] for number in keep],
+              color="#1f5fa8", linewidth=0.8)
+    span = i_high - i_low
+    axes.set_xlim(t_low, t_high)
+    axes.set_ylim(i_low - MARGIN * span, i_high + MARGIN * span)
+    axes.axhline(0, color="#666", linewidth=0.6)
 
-    def x(time):
-        return left + (time - t_low) / (t_high - t_low) * plot_width
-
-    def y(current):
-        return top + (i_high - current) / (i_high - i_low) * plot_height
-
-    lines = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
-             f'viewBox="0 0 {width} {height}" font-family="sans-serif" font-size="11">',
-             f'<rect width="{width}" height="{height}" fill="white"/>',
-             f'<text x="{left}" y="18" font-size="13">{_escape(title)}</text>']
-
-    # window edges
-    edges = sorted({start for start, _, _ in trace.windows} | {end for _, end, _ in trace.windows})
-    for edge in edges:
+    # window edges and their labels
+    on_top = transforms.blended_transform_factory(axes.transData, axes.transAxes)
+    for edge in sorted({start for start, _, _ in trace.windows} | {end for _, end, _ in trace.windows}):
         if t_low <= edge <= t_high:
-            lines.append(f'<line x1="{x(edge):.2f}" y1="{top}" x2="{x(edge):.2f}" y2="{top + plot_height}" '
-                         'stroke="#999" stroke-dasharray="4 3"/>')
+            axes.axvline(edge, color="#999", linewidth=0.6, linestyle=(0, (4, 3)))
+    pixels = axes.get_position().width * width * PLOT_DPI / (t_high - t_low)
     for start, end, label in trace.windows:
-        if x(end) - x(start) >= 40:
-            lines.append(f'<text x="{(x(start) + x(end)) / 2:.2f}" y="{top - 8}" text-anchor="middle" '
-                         f'font-size="10">{_escape(label)}</text>')
+        if (end - start) * pixels >= 40:
+            axes.text((start + end) / 2, 1.01, label, transform=on_top, ha="center", va="bottom", fontsize=8)
 
-    # axes and ticks
-    for value, label in _ticks(t_low, t_high):
-        lines += [f'<line x1="{x(value):.2f}" y1="{top + plot_height}" x2="{x(value):.2f}" '
-                  f'y2="{top + plot_height + 5}" stroke="black"/>',
-                  f'<text x="{x(value):.2f}" y="{top + plot_height + 18}" text-anchor="middle">{label}</text>']
-    for value, label in _ticks(i_low, i_high):
-        lines += [f'<line x1="{left - 5}" y1="{y(value):.2f}" x2="{left + plot_width}" y2="{y(value):.2f}" '
-                  f'stroke="{"#666" if value == 0 else "#e4e4e4"}"/>',
-                  f'<text x="{left - 8}" y="{y(value) + 4:.2f}" text-anchor="end">{label}</text>']
-    lines += [f'<rect id="frame" x="{left}" y="{top}" width="{plot_width}" height="{plot_height}" '
-              'fill="none" stroke="black"/>',
-              f'<text x="{left + plot_width / 2:.2f}" y="{height - 12}" text-anchor="middle">time (ns)</text>',
-              f'<text x="16" y="{top + plot_height / 2:.2f}" text-anchor="middle" '
-              f'transform="rotate(-90 16 {top + plot_height / 2:.2f})">current drawn (uA)</text>']
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("current drawn (uA)")
+    axes.set_title(title, fontsize=10, pad=18)
+    axes.grid(axis="y", color="#e4e4e4", linewidth=0.6)
+    plot.tight_layout()
+    return plot
 
-    # trace
-    xs = [x(time) for time in trace.times]
-    ys = [y(current) for current in trace.currents]
-    points = " ".join(f"{xs[number]:.2f},{ys[number]:.2f}" for number in _thinned(xs, ys, plot_width))
-    lines += [f'<polyline id="trace" fill="none" stroke="#1f5fa8" stroke-width="1" points="{points}"/>',
-              "</svg>", ""]
-    return "\n".join(lines)
+
+def svg(trace, title, source):
+    """The plot as SVG text whose first lines name its generator and the run it was drawn from."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    matplotlib.rcParams["svg.hashsalt"] = "quflat"
+    matplotlib.rcParams["svg.fonttype"] = "none"
+    plot = figure(trace, title)
+    buffer = io.StringIO()
+    plot.savefig(buffer, format="svg", metadata={"Date": None, "Creator": None})
+    pyplot.close(plot)
+    declaration, rest = buffer.getvalue().split("\n", 1)
+    return f"{declaration}\n<!-- Generated by `{PLOTS_COMMAND}` from {source}; do not edit. -->\n{rest}"
 
 
 # commands
@@ -1061,8 +975,9 @@ def write_sheets(sources, results_path=RESULTS, folder=SHEETS):
     return written
 
 
-def write_plots(sources, run=RUN, folder=PLOTS):
+def write_plots(sources, commit, run=RUN, folder=SHEETS):
     spec = Path(run) / "spec"
+    shown = Path(run).relative_to(ROOT) if Path(run).is_relative_to(ROOT) else Path(run)
     typical = next(corner for corner in sources.corners if corner.startswith("typ"))
     folder = Path(folder)
     written = []
@@ -1074,19 +989,20 @@ def write_plots(sources, run=RUN, folder=PLOTS):
                  "over the cell study's transitions")
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{cell}_current_typ.svg"
-        path.write_text(svg(trace, title))
+        path.write_text(svg(trace, title, f"the normal run of study_{cell} in the signoff run in {shown} at "
+                                          f"commit {commit}"))
         written.append(path)
     return written
 
 
-def command(action=None):
+def command(action=None, dirty=False):
     try:
         sources = Sources()
         if action == "results":
             rows, verdict = collect(sources)
-            written = [write_results(rows, RESULTS, RUN, verdict, revision())]
+            written = [write_results(rows, RESULTS, RUN, verdict, revision(dirty=dirty))]
         elif action == "plots":
-            written = write_plots(sources)
+            written = write_plots(sources, revision(dirty=dirty))
         else:
             written = write_sheets(sources)
     except (DatasheetError, characterise.CharacteriseError, tech.KitError, OSError) as error:

@@ -11,7 +11,7 @@ make        # build and characterise the cells, route the library block, run sig
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies (klayout and pytest from PyPI). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). Each setup and hold search first tries the committed Liberty value and its neighbour on the grid, and searches only where they no longer bracket the boundary; `python -m quflat characterise --fresh` searches every window whole. `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The whole run is named quflat-all, a variant of quflat, so its logs are in `build/signoff/quflat-all` and a pending row of a cell outside the central set can be keyed to it alone. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`. In each of the first two stages the library block is routed while the cells are characterised, since the flow reads only the committed views and the new GDS. CI prints each step's wall and processor time with the core count, and `make profile` prints, from the build folder of the last CI run, every step, every check of each `signoff run`, every bench run and every characterisation task with its wall and processor time (`doc/characterisation.rst`, section CI time).
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies from PyPI (klayout, liberty-parser, which reads every Liberty file, matplotlib for the datasheet plots, and pytest). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`). Each setup and hold search first tries the committed Liberty value and its neighbour on the grid, and searches only where they no longer bracket the boundary; `python -m quflat characterise --fresh` searches every window whole. `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The whole run is named quflat-all, a variant of quflat, so its logs are in `build/signoff/quflat-all` and a pending row of a cell outside the central set can be keyed to it alone. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`. In each of the first two stages the library block is routed while the cells are characterised, since the flow reads only the committed views and the new GDS. CI prints each step's wall and processor time with the core count, and `make profile` prints, from the build folder of the last CI run, every step, every check of each `signoff run`, every bench run and every characterisation task with its wall and processor time (`doc/characterisation.rst`, section CI time).
 
 The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 1 (`rtl/gf16_mul.v`, with registered operands and product). `make gf16` maps it onto sg13g2_stdcell with Yosys (the baseline), rewrites that netlist into SPGAL, CPO-SPGAL and SABL versions (`quflat.block.dualrail`), and checks the RTL, the baseline and the three dual-rail netlists against the Python model (`quflat.block.gf16`) for all 256 operand pairs in Icarus Verilog, decoding each output from both rails; CI runs it after the unit tests (`doc/demonstrator.rst`).
 
@@ -45,7 +45,7 @@ The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 
 
 The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml` in the commit that drew sabl_xor3, whose run gave every figure of the datasheets. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), except the B pin capacitance of sabl_xor3, which stands in `signoff/pending`. The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
 
-Each built cell has a one-page datasheet in `doc/datasheets/` (the index is `doc/datasheets/README.md`): function and truth table, pins with their capacitance, size beside the nearest kit cells, the middle-point delays at both corners, and the cell study's energy, spread and rail-pair figures with their noise floors. `python -m quflat datasheet` writes them from the committed Liberty and LEF and from `doc/datasheets/cell_study.csv`, which `python -m quflat datasheet results` collects from the last `signoff run`. `make datasheets` rewrites them and draws each cell's supply current over the cell study's transitions at the typical corner into `build/datasheets/CELL_current_typ.svg`.
+Each built cell has a one-page datasheet in `doc/datasheets/` (the index is `doc/datasheets/README.md`): function and truth table, pins with their capacitance, size beside the nearest kit cells, the middle-point delays at both corners, and the cell study's energy, spread and rail-pair figures with their noise floors. `python -m quflat datasheet` writes them from the committed Liberty and LEF and from `doc/datasheets/cell_study.csv`, which `python -m quflat datasheet results` collects from the last `signoff run`. `python -m quflat datasheet plots` draws each cell's supply current over the cell study's transitions at the typical corner with matplotlib into `doc/datasheets/CELL_current_typ.svg`, which the datasheet shows. Both commands name the commit of the tree and refuse a tree with uncommitted changes unless given `--dirty`, so that a page names the commit whose signoff run made its figures. `make datasheets` runs the three in order after a `signoff run` of a clean tree.
 
 ## Layout
 
