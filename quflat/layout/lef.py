@@ -30,7 +30,7 @@ def _rect_lines(polygons, indent):
     return lines
 
 
-def lef_text(cell, generator="quflat.lef"):
+def lef_text(cell, generator="quflat.layout.lef"):
     cell.build()
     width = _um(cell.width)
     height = _um(tech.ROW_HEIGHT)
