@@ -262,10 +262,17 @@ def test_sequential_models_hold_the_ff_groups(sequential):
                                      "  assign Q_N = ~IQ;"]
 
 
-def test_only_the_clock_pin_is_marked_as_a_clock(sequential):
+def test_only_the_clock_pin_is_marked_as_a_clock(sequential, tmp_path):
     text, _, _ = sequential
-    clocks = {}
-    for cell, body in re.findall(r"\n  cell \((\w+)\) \{(.*?)\n  \}", text, re.S):
-        clocks[cell] = [pin for pin, pin_body in re.findall(r"\n    pin \((\w+)\) \{(.*?)\n    \}", body, re.S)
-                        if "clock : true;" in pin_body]
+    library = liberty.read(written(tmp_path, text))
+    clocks = {str(cell.args[0]): [str(pin.args[0]) for pin in cell.get_groups("pin")
+                                  if liberty.string(pin, "clock", "pin") == "true"]
+              for cell in library.get_groups("cell")}
     assert clocks == {"spgal_and2": ["PC"], "saff": ["CLK"]}
+
+
+def test_input_capacitances_are_read_in_picofarads(sequential):
+    _, entries, _ = sequential
+    for name, timing in filled_sequential().items():
+        expected = {pin: pytest.approx(0.001 * (number + 1)) for number, pin in enumerate(timing.inputs)}
+        assert entries[name]["capacitances"] == expected, name

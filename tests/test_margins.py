@@ -1,10 +1,9 @@
-import re
 from pathlib import Path
 
 import pytest
 
 from quflat.layout import tech
-from quflat.models import characterise, clock, margins
+from quflat.models import characterise, clock, liberty, margins
 from quflat.models.margins import MarginError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,13 +57,12 @@ def test_a_cell_without_clock_arcs_fails():
 
 def kit_table(corner, cell, kind):
     """index_1, index_2 and values of the first `kind` table of a kit cell, from the kit's own Liberty."""
-    text = (tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib").read_text()
-    body = text[text.index(f"cell ({cell})"):]
-    table = body[body.index(f"{kind} ("):]
-    first, second = (list(map(float, re.search(rf'index_{n} \("([^"]+)"\)', table).group(1).split(","))) for n in (1, 2))
-    block = table[table.index("values"):]
-    rows = re.findall(r'"([^"]+)"', block[:block.index(");")])
-    return first, second, [list(map(float, row.split(","))) for row in rows]
+    path = tech.pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    found = liberty.read(path).get_groups("cell", cell)[0]
+    table = next(group for pin in found.get_groups("pin") for timing in pin.get_groups("timing")
+                 for group in timing.get_groups(kind))
+    first, second = (liberty.numbers(table[f"index_{n}"][0], kind) for n in (1, 2))
+    return first, second, liberty.rows(table, kind)
 
 
 def test_inverter_delay_against_the_kit_liberty(monkeypatch, tmp_path):
@@ -86,9 +84,8 @@ def test_report_drives_twelve_clock_pins_of_saff(monkeypatch, tmp_path):
     monkeypatch.setattr(margins, "inverter_delay", inverter)
     rows = margins.report(lib_folder=ROOT / "lib", build=tmp_path)
     for corner, row in rows.items():
-        text = (ROOT / "lib" / f"quflat_{corner}.lib").read_text()
-        saff = text[text.index("cell (saff)"):]
-        capacitance = float(re.search(r"pin \(CLK\) \{\s*direction : input;\s*capacitance : ([0-9.]+);", saff).group(1))
+        saff = liberty.read(ROOT / "lib" / f"quflat_{corner}.lib").get_groups("cell", "saff")[0]
+        capacitance = liberty.number(saff.get_groups("pin", "CLK")[0], "capacitance", "saff CLK")
         assert driven[corner] * 1e3 == pytest.approx(12 * capacitance * 1e3)
         assert row["inverter"] == 0.2
         assert row["inverted clock hold"] == pytest.approx(row["first_fall"] - 0.2 - row["hold"])

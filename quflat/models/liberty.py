@@ -203,13 +203,14 @@ def rows(group, label):
 
 
 def read_tables(path):
-    """Cells of our own Liberty file: functions, ff groups, constraints and arc tables."""
+    """Cells of our own Liberty file: functions, input pins and their capacitance in pF, ff groups,
+    constraints and arc tables."""
     library = read(path)
     cells = {}
     for cell in library.get_groups("cell"):
         name = str(cell.args[0])
         label = f"{path} {name}"
-        entry = {"functions": {}, "arcs": [], "inputs": [], "ff": [], "constraints": {}}
+        entry = {"functions": {}, "arcs": [], "inputs": [], "capacitances": {}, "ff": [], "constraints": {}}
         for group in cell.get_groups("ff"):
             fields = {field: string(group, field, label) for field in ("clocked_on", "next_state", "clear")}
             if not fields["clocked_on"] or not fields["next_state"]:
@@ -221,6 +222,8 @@ def read_tables(path):
             function = string(pin, "function", pin_label)
             if not function:
                 entry["inputs"].append(pin_name)
+                if "capacitance" in pin:
+                    entry["capacitances"][pin_name] = number(pin, "capacitance", pin_label)
                 for timing in pin.get_groups("timing"):
                     kind = string(timing, "timing_type", pin_label)
                     if kind not in ("setup_rising", "hold_rising"):

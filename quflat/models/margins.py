@@ -81,17 +81,11 @@ def report(lib_folder="lib", build="build/margins"):
                 raise MarginError(f"the {corner_name} Liberty has no {name}")
         setup, hold = flop_limits(cells["saff"])
         evaluate, first_fall = clock_edges(cells["sabl_and2"])
-        capacitance = _pin_capacitance(Path(lib_folder) / f"quflat_{corner_name}.lib", "saff", "CLK")
+        if "CLK" not in cells["saff"]["capacitances"]:
+            raise MarginError(f"the {corner_name} Liberty gives no capacitance of saff's CLK")
+        capacitance = cells["saff"]["capacitances"]["CLK"]
         inverter = inverter_delay(corner, CLOCK_PINS * capacitance, Path(build) / corner_name)
         rows[corner_name] = dict(setup=setup, hold=hold, evaluate=evaluate, first_fall=first_fall,
                                  inverter=inverter, **margins(evaluate, first_fall, setup, hold, inverter))
     return rows
 
-
-def _pin_capacitance(path, cell, pin):
-    text = Path(path).read_text()
-    start = text.index(f"cell ({cell})")
-    body = text[start:]
-    index = body.index(f"pin ({pin})")
-    value = body[index:].split("capacitance :", 1)[1].split(";", 1)[0]
-    return float(value)
