@@ -205,6 +205,10 @@ def test_a_tree_with_uncommitted_changes_is_refused_unless_told(tmp_path):
     git("-c", "user.name=case", "-c", "user.email=case@example.invalid", "commit", "-q", "-m", "case")
     head = datasheet.revision(tmp_path)
     assert re.fullmatch(r"[0-9a-f]{7,}", head)
+    # the generated pages and plots themselves do not count
+    (tmp_path / "doc" / "datasheets").mkdir(parents=True)
+    (tmp_path / "doc" / "datasheets" / "cell_study.csv").write_text("# case\n")
+    assert datasheet.revision(tmp_path) == head
     (tmp_path / "cell.txt").write_text("two\n")
     with pytest.raises(DatasheetError, match="--dirty"):
         datasheet.revision(tmp_path)

@@ -488,11 +488,13 @@ def required_figures(view):
 
 # results of the cell study
 def revision(root=ROOT, dirty=False):
-    """The short hash of HEAD. A tree that differs from it is refused, unless dirty is set, and then named."""
+    """The short hash of HEAD. A tree that differs from it outside doc/datasheets, which these commands
+    write, is refused unless dirty is set, and then named."""
     try:
         head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
                               capture_output=True, text=True, check=True).stdout.strip()
-        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
+        changes = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", ".",
+                                  f":(exclude){SHEETS.relative_to(ROOT)}"],
                                  capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise DatasheetError(f"git cannot name the commit: {error}") from None

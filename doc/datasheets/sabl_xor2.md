@@ -90,4 +90,6 @@ The study bench compares the charge that the two rails of each input pair draw i
 
 ## Supply current
 
-`make datasheets` draws the current drawn from VDD over the study's transitions at typ_1p20V_25C into `build/datasheets/sabl_xor2_current_typ.svg`, from the waveform of the last signoff run.
+The current drawn from VDD over the study's transitions at typ_1p20V_25C, from the normal run of the same signoff run.
+
+![Current drawn from VDD at typ_1p20V_25C](sabl_xor2_current_typ.svg)
