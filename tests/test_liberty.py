@@ -276,3 +276,10 @@ def test_input_capacitances_are_read_in_picofarads(sequential):
     for name, timing in filled_sequential().items():
         expected = {pin: pytest.approx(0.001 * (number + 1)) for number, pin in enumerate(timing.inputs)}
         assert entries[name]["capacitances"] == expected, name
+
+
+def test_two_capacitances_on_one_pin_fail(tmp_path):
+    text = liberty.library_text({"sabl_and2": filled_timing()}, "typ_1p20V_25C", CORNER)
+    text = text.replace("capacitance : 0.001000;", "capacitance : 0.001000;\n      capacitance : 0.002000;", 1)
+    with pytest.raises(LibertyError, match="more than one capacitance"):
+        liberty.read_tables(written(tmp_path, text))

@@ -166,12 +166,16 @@ def read(path):
     return library
 
 
-def string(group, name, label):
-    """A simple attribute as text, quoted or not, or None where the group has none."""
+def _one(group, name, label):
     try:
-        value = group.get(name)
+        return group.get(name)
     except AssertionError:
         raise LibertyError(f"{label}: more than one {name}") from None
+
+
+def string(group, name, label):
+    """A simple attribute as text, quoted or not, or None where the group has none."""
+    value = _one(group, name, label)
     return value.value if isinstance(value, EscapedString) else None if value is None else str(value)
 
 
@@ -188,7 +192,7 @@ def numbers(value, label):
 
 
 def number(group, name, label):
-    value = group.get(name)
+    value = _one(group, name, label)
     if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value):
         return float(value)
     raise LibertyError(f"{label}: {name} is {value!r}, not a number")
@@ -196,7 +200,7 @@ def number(group, name, label):
 
 def rows(group, label):
     """The values of a table group as a list of rows."""
-    found = group.get("values")
+    found = _one(group, "values", label)
     if not isinstance(found, list) or not found:
         raise LibertyError(f"{label}: no values")
     return [numbers(row, label) for row in found]
