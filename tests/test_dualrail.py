@@ -123,6 +123,21 @@ def test_an_unknown_cell_is_named():
         dualrail.rewrite(netlist("  sg13g2_mux2_1 g1 (.A0(a), .A1(b), .S(a), .X(y));"), "spgal")
 
 
+def test_a_rising_bus_range_declares_every_bit():
+    text = "module top(a, y);\n  input [0:3] a;\n  output [3:0] y;\n" \
+           "  sg13g2_and2_1 g1 (.A(a[0]), .B(a[3]), .X(y[0]));\nendmodule\n"
+    found = dualrail.parse(text)
+    assert found.inputs == ["a[3]", "a[2]", "a[1]", "a[0]"]
+    assert found.outputs == ["y[0]", "y[1]", "y[2]", "y[3]"]
+
+
+def test_a_bus_range_that_is_not_a_number_pair_is_named():
+    text = "module top(a, y);\n  input [WIDTH-1:0] a;\n  output y;\n" \
+           "  sg13g2_and2_1 g1 (.A(a[0]), .B(a[1]), .X(y));\nendmodule\n"
+    with pytest.raises(RewriteError, match=r"input a: the range \[WIDTH-1:0\] is not a pair of numbers"):
+        dualrail.parse(text)
+
+
 def test_a_loop_is_named():
     body = "  wire n, m;\n  sg13g2_and2_1 g1 (.A(a), .B(m), .X(n));\n  sg13g2_xor2_1 g2 (.A(n), .B(b), .X(m));\n" \
            "  sg13g2_buf_1 g3 (.A(m), .X(y));"

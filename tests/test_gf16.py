@@ -200,3 +200,12 @@ def test_a_missing_or_empty_kit_liberty_fails(tmp_path):
     empty.write_text('library (nokit) {\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n}\n')
     with pytest.raises(Gf16Error, match="describes no cells"):
         gf16.liberty_cells(empty)
+
+
+def test_the_dualrail_command_fails_on_an_unknown_kit_cell_and_names_it(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gf16, "BUILD", tmp_path)
+    (tmp_path / "baseline.v").write_text(
+        "module gf16_mul(a, b, y);\n  input a;\n  input b;\n  output y;\n"
+        "  sg13g2_mux2_1 u7 (.A0(a), .A1(b), .S(a), .X(y));\nendmodule\n")
+    assert cli.main(["gf16", "dualrail"]) == 1
+    assert "u7: unknown cell sg13g2_mux2_1" in capsys.readouterr().err

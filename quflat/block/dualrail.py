@@ -84,11 +84,14 @@ def _bit(text):
 
 def _declared(body, kind):
     found = []
-    for width, names in re.findall(rf"\b{kind}\s+(?:wire\s+)?(\[\d+:\d+\])?\s*([^;]+);", body):
+    for width, names in re.findall(rf"\b{kind}\s+(?:wire\s+)?(\[[^\]]*\])?\s*([^;]+);", body):
+        bounds = re.fullmatch(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]", width)
+        if width and not bounds:
+            raise RewriteError(f"{kind} {names.strip()}: the range {width} is not a pair of numbers")
         for name in names.split(","):
             name = _bit(name)
             if width:
-                high, low = (int(x) for x in width[1:-1].split(":"))
+                high, low = (int(x) for x in bounds.groups())
                 step = 1 if high >= low else -1
                 found += [f"{name}[{index}]" for index in range(low, high + step, step)]
             else:
