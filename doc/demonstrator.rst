@@ -70,6 +70,13 @@ swapping the rails of the third input.
 An unknown cell, a loop, a net driven twice and a tied flip-flop pin at the
 wrong level stop the rewrite with the instance's name.
 
+The adiabatic versions are six stages deep (depths 0 to 5) on four phases.
+Each stage has a PC and a DIS net and port of its own (PC0 to PC5 and DIS0 to
+DIS5). Stages 4 and 5 run on the waveforms of phases 0 and 1, but on their own
+nets, because in the same window stages 0 and 1 already work on the next
+operand pair, and a shared net would mix the two pairs' energy (third review,
+R17).
+
 The testbench applies one operand pair each 80 ns. The adiabatic versions run
 on four phases of PC and DIS 20 ns apart, with DIS in each phase's idle
 quarter, and the product is read in the hold quarter of the last stage. The

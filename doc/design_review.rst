@@ -333,9 +333,9 @@ Review of the block study, the CI budget and the package grouping
 After the nine cells, the cell study and the multiplier's netlists landed, a
 reviewer who had no part in the change read the requirements and the whole
 plan and worked cases through the changed parts. The rows below are the ones
-whose fix is built so far. R15 to R19 concern the demonstrator's blocks, the
-block study and the attack, and each comes into this table with the part that
-builds its fix.
+whose fix is built so far. R15, R16, R18 and R19 concern the block study, the
+CPO cells in context and the attack, and each comes into this table with the
+part that builds its fix.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +346,23 @@ builds its fix.
      - Severity
      - Fix
      - Test or run that covers it
+   * - R17
+     - Stages 4 and 5 mixed their energy with stages 0 and 1. The rewrite set
+       the phase to the depth modulo 4, so the six stages ran on PC0, PC1,
+       PC2, PC3, PC0 and PC1. Following one operand pair through its six
+       windows then counted the windows of stages 4 and 5 together with those
+       of stages 0 and 1, which work on the next pair at the same time, about
+       90 fJ of a 256 fJ transition.
+     - high
+     - Every stage takes a PC and a DIS net and port of its own, PC0 to PC5
+       and DIS0 to DIS5, and stages 4 and 5 run on the waveforms of phases 0
+       and 1. The block study is to apply one pair before the first counted
+       transition and run until the last counted pair has left the last stage.
+     - ``tests/test_dualrail.py`` counts one PC and one DIS net per stage in
+       both adiabatic versions of the multiplier and checks the waveforms of
+       PC4 and PC5 against PC0 and PC1. ``make gf16`` runs all 256 operand
+       pairs through both versions on these nets. The block study's own
+       windows come with the block study.
    * - R20
      - The planned grouping imported upwards. The balance bench, which
        belongs with the models, took the cell study's stimulus, deck writer

@@ -244,6 +244,26 @@ def multiplier(tmp_path_factory):
     return dualrail.read(path)
 
 
+@pytest.mark.parametrize("style", ["spgal", "cpo_spgal"])
+def test_every_stage_of_the_multiplier_has_a_power_clock_and_a_discharge_of_its_own(multiplier, style):
+    result = dualrail.rewrite(multiplier, style)
+    assert result.depth == 5, "six stages, so that stages 4 and 5 share the phases of stages 0 and 1"
+    nets = {}
+    for instance in result.instances:
+        nets.setdefault(result.stages[instance.name], set()).add((instance.pins["PC"], instance.pins["DIS"]))
+    assert nets == {stage: {(f"PC{stage}", f"DIS{stage}")} for stage in range(6)}
+    inputs = [name for direction, name in result.ports if direction == "input"]
+    assert [name for name in inputs if name.startswith(("PC", "DIS"))] == \
+        [f"PC{stage}" for stage in range(6)] + [f"DIS{stage}" for stage in range(6)]
+
+
+def test_stages_four_and_five_run_on_the_waveforms_of_phases_zero_and_one(multiplier):
+    lines = dualrail._clocks(dualrail.rewrite(multiplier, "spgal"))
+    waveform = {line.split()[2]: line.split("forever")[0].split("; ", 3)[-1] for line in lines}
+    assert waveform["PC4"] == waveform["PC0"] and waveform["PC5"] == waveform["PC1"]
+    assert waveform["PC0"] != waveform["PC1"]
+
+
 @pytest.mark.parametrize("style", list(dualrail.STYLES))
 def test_the_multiplier_in_every_style_agrees_with_the_model_for_all_256_pairs(multiplier, style, tmp_path):
     result = dualrail.rewrite(multiplier, style)

@@ -304,8 +304,9 @@ class _Builder:
         return count + sum(_resolve(port, self.netlist.aliases) == net for port in self.netlist.outputs)
 
     def _phase(self, depth):
-        phase = depth % clock.PHASES
-        return {"PC": f"PC{phase}", "DIS": f"DIS{phase}"}
+        # one PC and DIS pair a stage: stages 4 and 5 run on the waveforms of phases 0 and 1 but on nets of
+        # their own, so that their energy never mixes with that of stages 0 and 1
+        return {"PC": f"PC{depth}", "DIS": f"DIS{depth}"}
 
     def _adiabatic_pins(self, rails, output, depth):
         return {"A": rails[0], "A_N": rails[1], "Y": output[0], "Y_N": output[1], **self._phase(depth)}
@@ -341,8 +342,8 @@ def rewrite(netlist, style):
     for net in netlist.outputs:
         ports += [("output", _rail(net)), ("output", _rail(net) + "_N")]
     if builder.adiabatic:
-        phases = sorted({i.pins["PC"] for i in builder.instances})
-        ports += [("input", pc) for pc in phases] + [("input", pc.replace("PC", "DIS")) for pc in phases]
+        stages = sorted({i.pins["PC"] for i in builder.instances}, key=lambda name: int(name[2:]))
+        ports += [("input", pc) for pc in stages] + [("input", pc.replace("PC", "DIS")) for pc in stages]
     else:
         ports += [("input", "CLK"), ("input", "CLK_N"), ("input", "SCLK")]
     result = Result(style, f"{netlist.module}_{style}", ports, builder.instances, outputs, inputs, depth,
@@ -362,8 +363,9 @@ def balanced(result):
     ports = {name for _, name in result.ports}
     for instance in result.instances:
         own = result.stages[instance.name]
-        if instance.pins["PC"] != f"PC{own % clock.PHASES}":
-            raise RewriteError(f"{instance.name}: stage {own} runs on {instance.pins['PC']}")
+        if instance.pins["PC"] != f"PC{own}" or instance.pins["DIS"] != f"DIS{own}":
+            raise RewriteError(f"{instance.name}: stage {own} runs on {instance.pins['PC']} and "
+                               f"{instance.pins['DIS']}")
         for pin in ("A", "A_N", "B", "B_N"):
             if pin not in instance.pins:
                 continue
@@ -454,8 +456,8 @@ def _clocks(result):
                   "  assign CLK_N = ~CLK;"]
         return lines
     quarter = PERIOD // clock.PHASES
-    for name in sorted({i.pins["PC"] for i in result.instances}):
-        phase = int(name[2:])
+    for name in sorted({i.pins["PC"] for i in result.instances}, key=lambda name: int(name[2:])):
+        phase = int(name[2:]) % clock.PHASES
         dis = name.replace("PC", "DIS")
         # DIS clears every stage before the first edge, then falls in each phase's idle quarter
         lines.append(f"  initial begin {name} = 0; {dis} = 1; #1 {dis} = 0; #{phase * quarter}; forever begin "
