@@ -51,10 +51,11 @@ def main(argv=None):
     timing_profile = commands.add_parser("profile", help="where the last CI run in build spent its time")
     timing_profile.add_argument("--build", default="build")
     multiplier = commands.add_parser("gf16", help="the GF(2^4) multiplier: baseline and dual-rail versions")
-    multiplier.add_argument("action", choices=["baseline", "check", "dualrail"],
+    multiplier.add_argument("action", choices=["baseline", "check", "dualrail", "rails"],
                             help="baseline: map the RTL into build/gf16/baseline.v; "
                                  "check: the RTL and the baseline against the model for every operand pair; "
-                                 "dualrail: the three dual-rail versions of the baseline, each against the model")
+                                 "dualrail: the three dual-rail versions of the baseline, each against the model; "
+                                 "rails: the rail-pair wiring of each extracted dual-rail block")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -274,6 +275,23 @@ def multiplier(action):
         print(f"wrote {netlist}")
         print(gf16.count_table(counts))
         return 0
+
+    if action == "rails":
+        from .block import rails
+
+        failed = False
+        for style in dualrail.STYLES:
+            module = f"{gf16.TOP}_{style}"
+            try:
+                found = rails.wiring(gf16.BUILD / "dualrail" / f"{module}.cdl",
+                                     gf16.ROOT / "build" / "extracted" / f"{module}.spice", module)
+            except rails.RailError as error:
+                print(f"quflat: {module}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            print(f"{module}: rail-pair wiring of the extracted block, worst first")
+            print(rails.table(found))
+        return 1 if failed else 0
 
     if action == "dualrail":
         try:

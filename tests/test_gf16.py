@@ -209,3 +209,11 @@ def test_the_dualrail_command_fails_on_an_unknown_kit_cell_and_names_it(tmp_path
         "  sg13g2_mux2_1 u7 (.A0(a), .A1(b), .S(a), .X(y));\nendmodule\n")
     assert cli.main(["gf16", "dualrail"]) == 1
     assert "u7: unknown cell sg13g2_mux2_1" in capsys.readouterr().err
+
+
+def test_the_rails_command_fails_without_the_extracted_blocks(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gf16, "BUILD", tmp_path / "gf16")
+    monkeypatch.setattr(gf16, "ROOT", tmp_path)
+    assert cli.main(["gf16", "rails"]) == 1
+    err = capsys.readouterr().err
+    assert all(f"gf16_mul_{style}: no extracted netlist" in err for style in ("spgal", "cpo_spgal", "sabl"))
