@@ -260,8 +260,42 @@ where the first order had Y_N slower by a similar amount (550 against 440 ps).
 Like the other SABL cells it keeps some memory, 2.9% in energy and 2.0% in
 the CLK to output delay.
 
+Until the pair was separated, the B and B_N trunks lay on adjacent tracks and
+their pins in adjacent columns. The pair coupled 0.69 fF, which counts twice
+when both rails switch together, so the arcs check found the B pin 35% above
+Liberty. B now runs below CLK and B_N above it, with their pins three columns
+apart, and C and C_N share B's track. The pair couples 0.16 fF, and the check
+finds B 13.7% above Liberty at the typical corner and 13.4% at the slow one.
+The order was chosen with the study's own deck, because each rail's coupling
+to VDD and to the inner nodes shifts the energy of every transition that
+switches the rail. With 0.3 fF added between B and VDD in the extracted
+netlist, for example, each B fall drew 0.43 fJ more and each B rise 0.43 fJ
+less, and NED rose from 4.3% to 6.9%. Of the 15 other orders that we ran
+through the normal and in-context decks at the typical corner, 13 spread the
+energy by 4.7 to 6.7%, and the other two left the B pair at 12.2% or NED in
+context at 6.37%. The study bench of the commit that separated the pair
+(``signoff sim signoff/quflat.toml study_sabl_xor3``) gives the figures below,
+against those of the same bench on the layout before.
+
+===============================  ===============  ===============
+Figure                           Before           After
+===============================  ===============  ===============
+NED, typical and slow            4.34%, 4.26%     4.14%, 4.07%
+NED in context                   6.34%            6.23%
+A, B and C pair                  9.2, 8.9, 12.1%  9.1, 8.5, 9.5%
+Output wiring                    32.7%            32.7%
+Mean energy, typical             31.29 fJ         31.61 fJ
+Memory of the delay, typical     2.0%             2.4%
+===============================  ===============  ===============
+
+The C pins gain 0.28 fF and 0.16 fF and the CLK pin 0.58 fF, because B, B_N
+and C now run beside CLK. At the slow corner the A_N to Y arc with B high and C
+low takes 991 ps at the middle table point against 871 ps before, and up to
+19% longer elsewhere in its table. Every other delay and transition table of
+the cell moves by at most 4.5% at the slow corner and 2.5% at the typical one.
+
 NSD_E over mismatch (``mismatch_CELL``, 8 samples at the typical corner in the
-``signoff run`` of the same commit, with the seed and header that ``signoff``
+``signoff run`` of the commit that drew sabl_xor3, with the seed and header that ``signoff``
 gives each sample) ranges from 11.9 to 18.8% for spgal_and2, 1.5 to 3.5%
 for cpo_spgal_and2, 1.02 to 1.32% for sabl_and2 and 1.02 to 1.33% for
 sabl_xor2, against 16.4%, 1.7%, 1.21% and 1.14% without mismatch (the
@@ -315,9 +349,9 @@ cpo_spgal_xor2 come from the ``signoff run`` of the commit that drew
 cpo_spgal_xor2 (spgal_xor2 and dr_buf as in the commit that brought them), those of
 spgal_and2 and cpo_spgal_and2 from the ``signoff run`` of the commit that drew
 the balanced cpo_spgal_and2, the others from ``signoff run --only spec,goals`` of
-the commit that brought the balance bench, and those of sabl_xor3 from the ``signoff
-run`` of the commit that drew it. The C pair of sabl_xor3 differs by 12.1%
-(C_N 1.81 fC against 1.59 fC for C). Only the two rail pairs of sabl_xor2, the
+the commit that brought the balance bench, and those of sabl_xor3 from the study
+bench of the commit that separated its B pair. The C pair of sabl_xor3 differs by 9.5%
+(C 1.89 fC against 1.71 fC for C_N). Only the two rail pairs of sabl_xor2, the
 rail pair of dr_buf and the outputs of cpo_spgal_and2 meet 5%. The pair of saff is D and D_N, given in the A pair column.
 Every miss stands in ``signoff/pending`` with its figures.
 
@@ -331,7 +365,7 @@ cpo_spgal_xor2  18.5%     25.0%     9.1% (8.15/8.97 fF)
 dr_buf          4.2%      none      18.6% (1.99/2.44 fF)
 sabl_and2       8.8%      10.0%     31.5% (1.05/0.72 fF)
 sabl_xor2       0.7%      3.8%      20.2% (1.07/0.86 fF)
-sabl_xor3       9.2%      8.9%      32.7% (0.72/1.07 fF)
+sabl_xor3       9.1%      8.5%      32.7% (0.72/1.07 fF)
 saff            27.6%     none      25.8% (3.26/2.42 fF)
 ==============  ========  ========  ====================
 

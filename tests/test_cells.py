@@ -202,6 +202,25 @@ def test_reach_extends_a_trunk_and_a_bus():
     assert max(box.right for box in runs) == channel.column(6) + 100
 
 
+def test_pin_column_holds_the_metal2_pin():
+    # left to itself the router puts A's pin in column 0, the free column nearest its gates
+    _, nets, _, _, _, _, _ = channel.route(_bus_plan(_nested(), ["p", "q"], metal2_pins=["A"]))
+    assert [t.index for t in nets["A"] if t.strap] == [0]
+    plan = _bus_plan(_nested(), ["p", "q"], metal2_pins=["A"], pin_columns={"A": 9})
+    _, nets, _, _, _, _, _ = channel.route(plan)
+    assert [t.index for t in nets["A"] if t.strap] == [9]
+    cell = channel.draw(plan)
+    layer, box = cell.labels["A"]
+    assert layer == tech.METAL2 and box.center().x == channel.column(9)
+
+
+def test_pin_column_on_a_taken_column_or_without_a_metal2_pin_is_refused():
+    with pytest.raises(LayoutError, match="column 11 cannot hold the pin of A"):
+        channel.route(_bus_plan(_nested(), ["p", "q"], metal2_pins=["A"], pin_columns={"A": 11}))
+    with pytest.raises(LayoutError, match="A_N has a pin column but no Metal2 pin"):
+        channel.route(_bus_plan(_nested(), ["p", "q"], metal2_pins=["A"], pin_columns={"A_N": 9}))
+
+
 def test_each_cell_has_one_library_and_an_unknown_one_none():
     assert cells.library_of("saff") == "quflat" and cells.library_of("dr_buf") == "quflat_next"
     assert sorted(cells.CENTRAL + cells.NEXT) == sorted(cells.CELLS)

@@ -36,9 +36,14 @@ SENSE, PULL_UP = sabl_sense(NMOS, PMOS)
 
 
 def layout():
-    # Inputs take the top tracks as Metal2 pins, clear of the m2 bus. x sits below x_n, because the other
-    # way round x_n's longer trunk left the states that raise Y_N 1.5 fJ dearer (NED 11% against 4%).
+    # Inputs leave as Metal2 pins, clear of the m2 bus. x sits below x_n, because the other way round
+    # x_n's longer trunk left the states that raise Y_N 1.5 fJ dearer (NED 11% against 4%).
+    # B and B_N run on either side of CLK with their pins three columns apart, because side by side they
+    # coupled 0.69 fF, which counts twice when the pair switches together. A rail's coupling to VDD and to
+    # the inner nodes shifts the energy of every transition that switches it, so this order was chosen with
+    # the cell study's deck, where most others raised NED by 0.4 to 2.3 points.
     plan = Plan("sabl_xor3", PORTS, SENSE + BRIDGE + NETWORK, PULL_UP, tie_high=["VDD"], buses=["m2"],
                 metal2_pins=["A", "A_N", "B", "B_N", "C", "C_N"],
-                forced={"A": 5, "A_N": 4, "B": 5, "B_N": 4, "C": 5, "C_N": 4, "CLK": 3, "x": 1, "x_n": 2})
+                forced={"A": 5, "A_N": 4, "B": 2, "B_N": 4, "C": 2, "C_N": 2, "CLK": 3, "x": 1, "x_n": 2},
+                pin_columns={"B": 19, "B_N": 22, "C_N": 20, "C": 24})
     return draw(plan)

@@ -104,6 +104,7 @@ class Plan:
     tie_low: list = field(default_factory=list)     # gate nets whose trunk drops to the VSS rail on Metal2
     up_pins: list = field(default_factory=list)     # PMOS diffusion nets that leave upwards as a Metal2 pin
     metal2_pins: list = field(default_factory=list) # nets whose pin is a Metal2 strip rising from their trunk
+    pin_columns: dict = field(default_factory=dict) # net -> column of its Metal2 pin strip
     forced: dict = field(default_factory=dict)      # net -> track
     buses: list = field(default_factory=list)       # NMOS diffusion nets joined by a Metal2 bus above the channel
     reach: dict = field(default_factory=dict)       # net -> (first, last) column that its trunk spans at least
@@ -217,6 +218,9 @@ def route(plan):
     n_columns = {t.index for t in found if t.kind == "diffusion" and t.row == "n"}
     p_columns = {t.index for t in found if t.kind == "diffusion" and t.row == "p"}
     strap_row = {net: "p" for net in plan.metal2_pins}
+    for net in plan.pin_columns:
+        if net not in plan.metal2_pins:
+            raise LayoutError(f"{plan.name}: {net} has a pin column but no Metal2 pin")
     strap_row.update({net: "n" for net in plan.tie_low})
     candidates = {}
     for net, row in strap_row.items():
@@ -225,6 +229,11 @@ def route(plan):
         taken = p_columns if row == "p" else n_columns
         centre = sum(t.index for t in nets[net]) / len(nets[net])
         columns = [c for c in range(0, last + 1) if c not in taken and c not in up_columns]
+        if net in plan.pin_columns:
+            if plan.pin_columns[net] not in columns:
+                raise LayoutError(f"{plan.name}: column {plan.pin_columns[net]} cannot hold the pin of {net}")
+            candidates[net] = [plan.pin_columns[net]]
+            continue
         candidates[net] = sorted(columns, key=lambda c: (abs(c - centre), c))[:STRAP_CANDIDATES]
 
     for net in plan.buses:
