@@ -27,15 +27,15 @@ Every _N rail is the complement of its pair, and the truth table gives the outpu
 
 | Pin | Direction | LEF layers | Capacitance typ_1p20V_25C (fF) | Capacitance slow_1p08V_125C (fF) |
 |---|---|---|---|---|
-| A | input | Metal2 | 2.084 | 2.075 |
-| A_N | input | Metal2 | 2.423 | 2.375 |
-| B | input | Metal2 | 2.272 | 2.264 |
-| B_N | input | Metal2 | 2.512 | 2.498 |
-| C | input | Metal2 | 0.955 | 0.951 |
-| C_N | input | Metal2 | 1.073 | 1.071 |
+| A | input | Metal2 | 2.087 | 2.077 |
+| A_N | input | Metal2 | 2.427 | 2.378 |
+| B | input | Metal2 | 2.256 | 2.252 |
+| B_N | input | Metal2 | 2.526 | 2.507 |
+| C | input | Metal2 | 1.237 | 1.234 |
+| C_N | input | Metal2 | 1.237 | 1.235 |
 | Y | output | Metal1, Metal2 | n/a | n/a |
 | Y_N | output | Metal1, Metal2 | n/a | n/a |
-| CLK | input | Metal1 | 6.409 | 6.324 |
+| CLK | input | Metal1 | 6.992 | 6.907 |
 | VDD | inout | Metal1 | n/a | n/a |
 | VSS | inout | Metal1 | n/a | n/a |
 
@@ -54,38 +54,38 @@ Each delay is the Liberty table value at the middle of both table axes, at the i
 
 | Output | Related pin | Type | When | Transition (ns) | Load (fF) | Rise typ_1p20V_25C (ps) | Fall typ_1p20V_25C (ps) | Rise slow_1p08V_125C (ps) | Fall slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| Y | CLK | combinational | `!A&A_N&!B&B_N&C&!C_N` | 0.08 | 4 | 563.5 | 208.9 | 949.8 | 313.8 |
-| Y | CLK | combinational | `!A&A_N&B&!B_N&!C&C_N` | 0.08 | 4 | 564.5 | 209.2 | 951.4 | 314.3 |
-| Y | CLK | combinational | `A&!A_N&!B&B_N&!C&C_N` | 0.08 | 4 | 568.5 | 208.9 | 958.8 | 313.9 |
-| Y | CLK | combinational | `A&!A_N&B&!B_N&C&!C_N` | 0.08 | 4 | 567.9 | 208.6 | 957.7 | 313.5 |
-| Y | A | combinational | `B&!B_N&C&!C_N` | 0.08 | 4 | 470.2 | n/a | 798.7 | n/a |
-| Y | A | combinational | `!B&B_N&!C&C_N` | 0.08 | 4 | 473.5 | n/a | 788.1 | n/a |
-| Y | A_N | combinational | `B&!B_N&!C&C_N` | 0.08 | 4 | 474.3 | n/a | 870.5 | n/a |
-| Y | A_N | combinational | `!B&B_N&C&!C_N` | 0.08 | 4 | 472.4 | n/a | 878.7 | n/a |
-| Y | B | combinational | `A&!A_N&C&!C_N` | 0.08 | 4 | 532.1 | n/a | 890.7 | n/a |
-| Y | B | combinational | `!A&A_N&!C&C_N` | 0.08 | 4 | 528.7 | n/a | 885.1 | n/a |
-| Y | B_N | combinational | `A&!A_N&!C&C_N` | 0.08 | 4 | 536.1 | n/a | 898.2 | n/a |
-| Y | B_N | combinational | `!A&A_N&C&!C_N` | 0.08 | 4 | 529.4 | n/a | 885.0 | n/a |
-| Y | C | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 562.5 | n/a | 953.0 | n/a |
-| Y | C | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 558.0 | n/a | 944.9 | n/a |
-| Y | C_N | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 564.2 | n/a | 956.3 | n/a |
-| Y | C_N | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 559.8 | n/a | 948.6 | n/a |
-| Y_N | CLK | combinational | `!A&A_N&!B&B_N&!C&C_N` | 0.08 | 4 | 463.1 | 202.4 | 763.5 | 303.3 |
-| Y_N | CLK | combinational | `!A&A_N&B&!B_N&C&!C_N` | 0.08 | 4 | 464.4 | 202.1 | 766.1 | 302.8 |
-| Y_N | CLK | combinational | `A&!A_N&!B&B_N&C&!C_N` | 0.08 | 4 | 465.9 | 202.4 | 768.3 | 303.3 |
-| Y_N | CLK | combinational | `A&!A_N&B&!B_N&!C&C_N` | 0.08 | 4 | 465.7 | 202.7 | 768.0 | 303.7 |
-| Y_N | A | combinational | `B&!B_N&!C&C_N` | 0.08 | 4 | 380.0 | n/a | 590.9 | n/a |
-| Y_N | A | combinational | `!B&B_N&C&!C_N` | 0.08 | 4 | 379.7 | n/a | 589.3 | n/a |
-| Y_N | A_N | combinational | `B&!B_N&C&!C_N` | 0.08 | 4 | 372.5 | n/a | 578.8 | n/a |
-| Y_N | A_N | combinational | `!B&B_N&!C&C_N` | 0.08 | 4 | 374.5 | n/a | 582.4 | n/a |
-| Y_N | B | combinational | `A&!A_N&!C&C_N` | 0.08 | 4 | 427.1 | n/a | 705.0 | n/a |
-| Y_N | B | combinational | `!A&A_N&C&!C_N` | 0.08 | 4 | 426.9 | n/a | 703.9 | n/a |
-| Y_N | B_N | combinational | `A&!A_N&C&!C_N` | 0.08 | 4 | 430.4 | n/a | 709.3 | n/a |
-| Y_N | B_N | combinational | `!A&A_N&!C&C_N` | 0.08 | 4 | 428.0 | n/a | 706.7 | n/a |
-| Y_N | C | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 456.1 | n/a | 758.1 | n/a |
-| Y_N | C | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 454.2 | n/a | 755.0 | n/a |
-| Y_N | C_N | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 453.5 | n/a | 754.2 | n/a |
-| Y_N | C_N | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 449.3 | n/a | 747.2 | n/a |
+| Y | CLK | combinational | `!A&A_N&!B&B_N&C&!C_N` | 0.08 | 4 | 567.1 | 208.6 | 955.9 | 312.9 |
+| Y | CLK | combinational | `!A&A_N&B&!B_N&!C&C_N` | 0.08 | 4 | 568.1 | 208.5 | 957.8 | 312.8 |
+| Y | CLK | combinational | `A&!A_N&!B&B_N&!C&C_N` | 0.08 | 4 | 572.0 | 208.1 | 964.9 | 312.3 |
+| Y | CLK | combinational | `A&!A_N&B&!B_N&C&!C_N` | 0.08 | 4 | 571.4 | 208.3 | 963.7 | 312.5 |
+| Y | A | combinational | `B&!B_N&C&!C_N` | 0.08 | 4 | 470.1 | n/a | 803.5 | n/a |
+| Y | A | combinational | `!B&B_N&!C&C_N` | 0.08 | 4 | 473.6 | n/a | 817.0 | n/a |
+| Y | A_N | combinational | `B&!B_N&!C&C_N` | 0.08 | 4 | 474.5 | n/a | 990.7 | n/a |
+| Y | A_N | combinational | `!B&B_N&C&!C_N` | 0.08 | 4 | 471.9 | n/a | 883.7 | n/a |
+| Y | B | combinational | `A&!A_N&C&!C_N` | 0.08 | 4 | 539.3 | n/a | 902.5 | n/a |
+| Y | B | combinational | `!A&A_N&!C&C_N` | 0.08 | 4 | 538.2 | n/a | 900.8 | n/a |
+| Y | B_N | combinational | `A&!A_N&!C&C_N` | 0.08 | 4 | 532.9 | n/a | 892.7 | n/a |
+| Y | B_N | combinational | `!A&A_N&C&!C_N` | 0.08 | 4 | 527.6 | n/a | 881.8 | n/a |
+| Y | C | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 568.4 | n/a | 963.0 | n/a |
+| Y | C | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 564.1 | n/a | 955.2 | n/a |
+| Y | C_N | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 569.7 | n/a | 966.1 | n/a |
+| Y | C_N | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 565.7 | n/a | 958.8 | n/a |
+| Y_N | CLK | combinational | `!A&A_N&!B&B_N&!C&C_N` | 0.08 | 4 | 463.6 | 201.5 | 764.3 | 301.5 |
+| Y_N | CLK | combinational | `!A&A_N&B&!B_N&C&!C_N` | 0.08 | 4 | 467.1 | 201.7 | 770.5 | 301.8 |
+| Y_N | CLK | combinational | `A&!A_N&!B&B_N&C&!C_N` | 0.08 | 4 | 469.3 | 202.1 | 773.9 | 302.4 |
+| Y_N | CLK | combinational | `A&!A_N&B&!B_N&!C&C_N` | 0.08 | 4 | 467.1 | 202.0 | 770.2 | 302.1 |
+| Y_N | A | combinational | `B&!B_N&!C&C_N` | 0.08 | 4 | 378.5 | n/a | 583.7 | n/a |
+| Y_N | A | combinational | `!B&B_N&C&!C_N` | 0.08 | 4 | 378.9 | n/a | 587.7 | n/a |
+| Y_N | A_N | combinational | `B&!B_N&C&!C_N` | 0.08 | 4 | 371.9 | n/a | 576.9 | n/a |
+| Y_N | A_N | combinational | `!B&B_N&!C&C_N` | 0.08 | 4 | 373.1 | n/a | 574.8 | n/a |
+| Y_N | B | combinational | `A&!A_N&!C&C_N` | 0.08 | 4 | 434.4 | n/a | 717.0 | n/a |
+| Y_N | B | combinational | `!A&A_N&C&!C_N` | 0.08 | 4 | 432.8 | n/a | 714.2 | n/a |
+| Y_N | B_N | combinational | `A&!A_N&C&!C_N` | 0.08 | 4 | 428.2 | n/a | 705.6 | n/a |
+| Y_N | B_N | combinational | `!A&A_N&!C&C_N` | 0.08 | 4 | 424.4 | n/a | 700.2 | n/a |
+| Y_N | C | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 461.8 | n/a | 767.8 | n/a |
+| Y_N | C | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 459.1 | n/a | 763.3 | n/a |
+| Y_N | C_N | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 455.8 | n/a | 758.0 | n/a |
+| Y_N | C_N | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 450.6 | n/a | 749.4 | n/a |
 
 ## Energy and spread
 
