@@ -89,19 +89,19 @@ Each delay is the Liberty table value at the middle of both table axes, at the i
 
 ## Energy and spread
 
-The figures come from the cell study, whose stimulus, definitions and noise floors are given in "Cell study". Energies are means over every transition, from VDD alone and with CLK added. A spread or memory figure under 10 times its noise floor is given by its floor alone. The figures were collected from the signoff run in build/signoff/quflat-all (verdict OPEN) at commit d1cf865.
+The figures come from the cell study, whose stimulus, definitions and noise floors are given in "Cell study". Energies are means over every transition, from VDD alone and with CLK added. A spread or memory figure under 10 times its noise floor is given by its floor alone. The figures were collected from the signoff run in build/signoff/quflat-all (verdict OPEN) at commit 37caaba.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| Mean energy from VDD (fJ) | 31.287 | 25.373 |
-| Mean energy with CLK (fJ) | 33.421 | 27.131 |
-| NED (%) | 4.34 (floor 0.0485) | 4.26 (floor 0.0378) |
-| NCD (%) | not resolved (floor 1.6409) | not resolved (floor 2.0354) |
-| NSD_E (%) | 1.05 (floor 0.0248) | 1.04 (floor 0.0193) |
-| NSD_I (%) | not resolved (floor 0.8426) | not resolved (floor 1.0614) |
-| Energy memory (%) | 2.94 (floor 0.0495) | 2.83 (floor 0.0386) |
-| Peak current memory (%) | below floor (1.6852) | below floor (2.1228) |
-| CLK to output delay memory (%) | 2.00 (floor 0.0781) | 1.88 (floor 0.1076) |
+| Mean energy from VDD (fJ) | 31.614 | 25.605 |
+| Mean energy with CLK (fJ) | 33.569 | 27.210 |
+| NED (%) | 4.14 (floor 0.0384) | 4.07 (floor 0.0437) |
+| NCD (%) | not resolved (floor 1.3897) | not resolved (floor 1.9771) |
+| NSD_E (%) | 1.02 (floor 0.0196) | 1.01 (floor 0.0223) |
+| NSD_I (%) | not resolved (floor 0.7132) | not resolved (floor 1.0320) |
+| Energy memory (%) | 2.74 (floor 0.0391) | 2.66 (floor 0.0445) |
+| Peak current memory (%) | below floor (1.4265) | below floor (2.0641) |
+| CLK to output delay memory (%) | 2.45 (floor 0.0740) | 2.56 (floor 0.1206) |
 
 ## Rail-pair balance
 
@@ -109,9 +109,9 @@ The study bench compares the charge that the two rails of each input pair draw i
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| A pair (%) | 9.2 | 9.4 |
-| B pair (%) | 8.9 | 9.0 |
-| C pair (%) | 12.1 | 12.3 |
+| A pair (%) | 9.1 | 9.3 |
+| B pair (%) | 8.5 | 8.7 |
+| C pair (%) | 9.5 | 9.7 |
 | Outputs (%), wiring of Y and Y_N (fF) | 32.7 (0.72 and 1.07) | 32.7 (0.72 and 1.07) |
 
 ## Supply current

@@ -58,7 +58,7 @@ Setup and hold are scalar values against the rising edge of the related pin.
 
 ## Energy and spread
 
-The figures come from the cell study, whose stimulus, definitions and noise floors are given in "Cell study". Energies are means over every transition, from VDD alone and with CLK added. A spread or memory figure under 10 times its noise floor is given by its floor alone. The figures were collected from the signoff run in build/signoff/quflat-all (verdict OPEN) at commit d1cf865.
+The figures come from the cell study, whose stimulus, definitions and noise floors are given in "Cell study". Energies are means over every transition, from VDD alone and with CLK added. A spread or memory figure under 10 times its noise floor is given by its floor alone. The figures were collected from the signoff run in build/signoff/quflat-all (verdict OPEN) at commit 37caaba.
 
 | Figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
