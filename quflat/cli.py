@@ -51,10 +51,12 @@ def main(argv=None):
     timing_profile = commands.add_parser("profile", help="where the last CI run in build spent its time")
     timing_profile.add_argument("--build", default="build")
     multiplier = commands.add_parser("gf16", help="the GF(2^4) multiplier: baseline and dual-rail versions")
-    multiplier.add_argument("action", choices=["baseline", "check", "dualrail", "rails"],
+    multiplier.add_argument("action", choices=["baseline", "check", "dualrail", "schematic", "blocks", "rails"],
                             help="baseline: map the RTL into build/gf16/baseline.v; "
                                  "check: the RTL and the baseline against the model for every operand pair; "
                                  "dualrail: the three dual-rail versions of the baseline, each against the model; "
+                                 "schematic: the baseline's CDL from the kit's subcircuits; "
+                                 "blocks: area, cells, wire length and flow time of the routed blocks; "
                                  "rails: the rail-pair wiring of each extracted dual-rail block")
     args = parser.parse_args(argv)
 
@@ -275,6 +277,27 @@ def multiplier(action):
         print(f"wrote {netlist}")
         print(gf16.count_table(counts))
         return 0
+
+    if action == "schematic":
+        from .block import schematic
+        try:
+            print(f"wrote {schematic.write(netlist, gf16.BUILD / 'baseline.cdl')}")
+        except (schematic.SchematicError, tech.KitError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    if action == "blocks":
+        from .block import flows
+        try:
+            found = flows.figures(gf16.BUILD / "blocks")
+        except (flows.FlowError, OSError) as error:
+            print(f"quflat: {error}", file=sys.stderr)
+            return 1
+        print(flows.table(found))
+        for message in flows.unclean(found):
+            print(f"quflat: {message}", file=sys.stderr)
+        return 1 if flows.unclean(found) else 0
 
     if action == "rails":
         from .block import rails

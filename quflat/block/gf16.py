@@ -23,8 +23,8 @@ PAIRS = 256
 # the kit cells that the dual-rail rewrite knows
 GATES = ("sg13g2_and2_1", "sg13g2_nand2_1", "sg13g2_or2_1", "sg13g2_nor2_1",
          "sg13g2_xor2_1", "sg13g2_xnor2_1", "sg13g2_inv_1", "sg13g2_buf_1")
-# Every flip-flop of the kit has a reset. RESET_B stays a constant 1 in the netlist, with no
-# tie cell, because the rewrite knows no tie cell.
+# Every flip-flop of the kit has a reset. RESET_B stays a constant 1 in the netlist, because the
+# rewrite knows no tie cell. The routed block and its schematic give each tied pin a sg13g2_tiehi.
 FLIP_FLOP = "sg13g2_dfrbpq_1"
 CELLS = GATES + (FLIP_FLOP,)
 
