@@ -15,8 +15,11 @@ CONFIG ?= signoff/quflat.toml
 CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt
 # the kit's cells that the cell study runs as the plain-CMOS reference
 KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
+# the multiplier's versions, each routed as a block of its own; the four flows share the cores
+VERSIONS := baseline spgal cpo_spgal sabl
+BLOCK_CORES ?= $(shell echo $$(( $$(nproc) / 4 > 1 ? $$(nproc) / 4 : 1 )))
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 profile test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 blocks demonstrator profile test clean
 
 all: signoff
 
@@ -97,7 +100,27 @@ datasheets: $(STAMP)
 gf16: $(STAMP)
 	$(PY) -m quflat gf16 baseline
 	$(PY) -m quflat gf16 check
+	$(PY) -m quflat gf16 schematic
 	$(PY) -m quflat gf16 dualrail
+
+# the four versions placed and routed side by side (flow/gf16), from the netlists of make gf16 and the
+# GDS of make cells; each flow's log and wall time go into build/gf16/blocks/VERSION
+blocks: $(STAMP)
+	$(MAKE) -j$(words $(VERSIONS)) $(addprefix block-,$(VERSIONS))
+	$(PY) -m quflat gf16 blocks
+
+# OpenROAD-flow-scripts' own Makefile is not safe in parallel, so each flow runs its stages with -j1
+block-%:
+	rm -rf build/gf16/blocks/$*
+	mkdir -p build/gf16/blocks/$*
+	/usr/bin/time -f %e -o build/gf16/blocks/$*/flow_seconds $(MAKE) -j1 -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/gf16/config.mk QUFLAT=$(CURDIR) VERSION=$* NUM_CORES=$(BLOCK_CORES) \
+		generate_abstract > build/gf16/blocks/$*/flow.log 2>&1 || (tail -30 build/gf16/blocks/$*/flow.log; exit 1)
+	@echo "$* routed in $$(tail -n 1 build/gf16/blocks/$*/flow_seconds) s, log in build/gf16/blocks/$*/flow.log"
+
+# the multiplier's netlists, its four blocks and their sign-off: DRC and LVS against the schematics
+demonstrator: gf16 blocks
+	signoff run signoff/gf16.toml
 
 # wall and processor time of the last CI run's steps, signoff checks, benches and characterisation tasks
 profile: $(STAMP)
