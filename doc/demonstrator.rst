@@ -21,6 +21,9 @@ baseline``                    into ``build/gf16/baseline.v``
 ``python -m quflat gf16       Icarus Verilog runs the RTL, and the baseline
 check``                       with the kit's cell models, through all 256
                               operand pairs against the model
+``python -m quflat gf16       writes the baseline's schematic into
+schematic``                   ``build/gf16/baseline.cdl`` from the kit's
+                              sg13g2_stdcell subcircuits
 ``python -m quflat gf16       rewrites the baseline into the three dual-rail
 dualrail``                    versions, writes each one's Verilog and
                               schematic into ``build/gf16/dualrail``, and
@@ -111,9 +114,112 @@ ABC maps the partial products mostly as NAND gates and the sums mostly as
 XNOR gates. Their inversions cost no cell in the dual-rail versions, because
 each is a rail swap.
 
+Routed blocks
+-------------
+
+``make blocks`` places and routes each of the four versions as a block of
+its own with OpenROAD-flow-scripts and the ihp-sg13g2 platform, with our LEF,
+Liberty and GDS added for the dual-rail versions. ``flow/gf16/config.mk``
+serves all four and picks the netlist, the SDC and the placement density by
+``VERSION``. The four flows run side by side, each in
+``build/gf16/blocks/VERSION`` with a quarter of the machine's cores (at least
+one, ``BLOCK_CORES``), and ``python -m quflat gf16 blocks`` prints their
+figures from the flows' own reports. It fails when a detailed route leaves a
+violation. ``make demonstrator`` runs ``make gf16``, ``make blocks`` and the
+sign-off in a row.
+
+A block's schematic is the netlist that its flow was given, so the flow must
+not change that netlist. Every instance is made dont_touch once the power grid
+is in, no port is buffered, and clock tree synthesis skips the clock nets (clk,
+CLK, CLK_N and SCLK) and the power clocks PC0 to PC5. The PC, DIS and clock
+nets are dont_touch as well, so they reach their pins unbuffered and never
+join a rail. The baseline's netlist ties RESET_B of each flip-flop to 1. The
+flow's synthesis maps that constant onto sg13g2_tiehi, its floorplan gives
+each tied pin a tie cell of its own, and the schematic writer
+(``quflat.block.schematic``) does the same. The rows are filled with
+sg13g2_fill_1 and sg13g2_fill_2 only, because decap cells break M1.b beside
+our rails and appear in no schematic.
+
+Each SDC declares the clocks of its style at 12.5 MHz:
+
+============  ==============================================================
+SDC           Clocks
+============  ==============================================================
+baseline      clk, operands in and product out on clk
+adiabatic     PC0 to PC5, each with the waveform of its phase (stage k on
+              phase k mod 4), operands from phase 3 and product to phase 2
+sabl          CLK, CLK_N (falling at 0 ns) and SCLK (35 to 55 ns), operands
+              on CLK_N and product on SCLK
+============  ==============================================================
+
+The platform's power ring takes 16.5 um around the core, and its TopMetal
+straps need 53.6 um of core in each direction, so the smallest core has 15
+rows of 120 sites. All four versions fit that core, and CPO-SPGAL fills 72%
+of it at a placement density of 0.8. The ring keeps 2.2 um from the die's
+edge. With less, the pins' Metal3 routes fought its via stacks for many
+detailed route iterations (SABL took 351 s in the detailed route with 1.1 um).
+
+Pin access takes most of a flow's time. The global route computes it, and
+the detailed route reuses it (``-no_pin_access``), because nothing moves in
+between. A second pass would double the flow's time.
+
+The figures of ``make blocks`` on the commit that added the flows:
+
+==========  ==========  ======  =========  =====  ===========
+Version     Die (um)    Core    Core used  Cells  Wire length
+                        (um²)                     (um)
+==========  ==========  ======  =========  =====  ===========
+baseline    96 × 95     3266    31%        58     919
+SPGAL       96 × 95     3266    45%        53     3336
+CPO-SPGAL   96 × 95     3266    72%        53     3806
+SABL        96 × 95     3266    47%        42     2577
+==========  ==========  ======  =========  =====  ===========
+
+The baseline's 58 cells are its 46 mapped cells and 12 tie cells. Every die is 9120 um².
+
+Each flow's wall time, in seconds, with the four flows side by side
+(``taskset`` held the run to the cores given, and other jobs shared the
+machine):
+
+====================================  ========  =====  =========  ====  =====
+Run                                   baseline  SPGAL  CPO-SPGAL  SABL  whole
+====================================  ========  =====  =========  ====  =====
+4 cores, one thread a flow            131       237    271        204   273
+2 cores, one thread a flow            239       371    385        355   387
+====================================  ========  =====  =========  ====  =====
+
+On 8 cores each flow gets two threads. SPGAL and CPO-SPGAL, the two slowest,
+took 165 s and 177 s side by side with two threads each on 4 cores, so the
+four flows on 8 cores should end in about 3 minutes. That was not measured.
+
+Sign-off
+--------
+
+``signoff/gf16.toml`` includes the locked ``signoff/gf16.limits.toml`` and
+lists each routed block as a cell that is not a row cell, with the GDS and
+the abstract LEF of its flow. The schematic of a dual-rail version is the one
+that the rewrite writes, and the baseline's is written by
+``python -m quflat gf16 schematic`` from the kit's sg13g2_stdcell spice. No
+schematic is read from a layout. ``signoff run signoff/gf16.toml`` holds the
+blocks to the kit's DRC, to LVS, to extraction and to the LEF and
+originality checks, and ``signoff extract signoff/gf16.toml`` writes
+``build/extracted/gf16_mul*.spice`` with Magic's parasitics for the block
+study. The run took 41 s with 4 cores and 50 s with 2.
+
+The logic check wants either a block's Verilog or a bench that stands in for
+it. Given the baseline's netlist and the kit's Verilog models, it ran a
+1.8 us transient of the extracted block at each corner, which had not ended
+after 10 minutes and was stopped. So each block names the block study,
+gf16_study, as its stand-in, because that study decodes every product of the
+extracted block. Until the study exists, ``signoff run`` reports an error for
+each block ("there is no [[bench]] gf16_study that instantiates gf16_mul and
+has a binding [[spec]] row") and fails the three locked NSD_E rows ("there is
+no [[bench]] named gf16_study yet"). Both kinds stand in ``signoff/pending``
+under the keys ``gf16:logic:BLOCK/bench`` and ``gf16:spec:ROW``, and the run
+ends SIGNOFF OPEN. No [[bench]] entry is needed for that.
+
 Not built yet
 -------------
 
-The routed blocks of the four versions, their sign-off in
-``signoff/gf16.toml`` and the block study come next, and stand in
-``signoff/pending``.
+The block study and the NSD_E comparison with the baseline come next, and
+stand in ``signoff/pending``.
