@@ -118,8 +118,8 @@ block-%:
 		generate_abstract > build/gf16/blocks/$*/flow.log 2>&1 || (tail -30 build/gf16/blocks/$*/flow.log; exit 1)
 	@echo "$* routed in $$(tail -n 1 build/gf16/blocks/$*/flow_seconds) s, log in build/gf16/blocks/$*/flow.log"
 
-# the multiplier's netlists, its four blocks and their sign-off: DRC and LVS against the schematics
-demonstrator: gf16 blocks
+# the multiplier's netlists, our cells' GDS, the four blocks and their sign-off: DRC and LVS against the schematics
+demonstrator: gf16 cells blocks
 	signoff run signoff/gf16.toml
 
 # wall and processor time of the last CI run's steps, signoff checks, benches and characterisation tasks

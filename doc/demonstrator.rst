@@ -125,8 +125,8 @@ serves all four and picks the netlist, the SDC and the placement density by
 ``build/gf16/blocks/VERSION`` with a quarter of the machine's cores (at least
 one, ``BLOCK_CORES``), and ``python -m quflat gf16 blocks`` prints their
 figures from the flows' own reports. It fails when a detailed route leaves a
-violation. ``make demonstrator`` runs ``make gf16``, ``make blocks`` and the
-sign-off in a row.
+violation. ``make demonstrator`` runs ``make gf16``, ``make cells``,
+``make blocks`` and the sign-off in a row.
 
 A block's schematic is the netlist that its flow was given, so the flow must
 not change that netlist. Every instance is made dont_touch once the power grid
