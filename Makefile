@@ -19,7 +19,7 @@ KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 VERSIONS := baseline spgal cpo_spgal sabl
 BLOCK_CORES ?= $(shell echo $$(( $$(nproc) / 4 > 1 ? $$(nproc) / 4 : 1 )))
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 blocks demonstrator profile test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 blocks demonstrator rails profile test clean
 
 all: signoff
 
@@ -121,6 +121,12 @@ block-%:
 # the multiplier's netlists, our cells' GDS, the four blocks and their sign-off: DRC and LVS against the schematics
 demonstrator: gf16 cells blocks
 	signoff run signoff/gf16.toml
+	$(MAKE) rails
+
+# both rails' wiring of every pair of the extracted dual-rail blocks, worst first
+rails: $(STAMP)
+	signoff extract signoff/gf16.toml
+	$(PY) -m quflat gf16 rails
 
 # wall and processor time of the last CI run's steps, signoff checks, benches and characterisation tasks
 profile: $(STAMP)

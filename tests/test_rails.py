@@ -75,3 +75,10 @@ def test_a_missing_netlist_or_schematic_fails(tmp_path):
         rails.wiring(tmp_path / "none.cdl", CASES / "tiny.spice", "tiny")
     with pytest.raises(RailError, match="no subcircuit nokit"):
         rails.wiring(CASES / "tiny.cdl", CASES / "tiny.spice", "nokit")
+
+
+def test_inner_nets_in_lower_case_are_the_schematic_nets(tmp_path):
+    # Magic writes a flattened block's inner nets in lower case, and SPICE names ignore case
+    text = (CASES / "tiny.spice").read_text().replace("n0_N", "n0_n")
+    found = rails.wiring(CASES / "tiny.cdl", written(tmp_path, "tiny.spice", text), "tiny")
+    assert [(pair.true, pair.false, pair.false_ff) for pair in found][1] == ("n0", "n0_N", pytest.approx(2.105))

@@ -29,6 +29,8 @@ def wiring(netlist, cell, nets=("Y", "Y_N")):
     if not body:
         raise BalanceError(f"{netlist} holds no subcircuit {cell}")
     found = dict.fromkeys(nets, 0.0)
+    # SPICE names ignore case, and Magic writes the inner nets of a flattened block in lower case
+    named = {net.lower(): net for net in nets}
     for line in body.group(0).splitlines():
         fields = line.split()
         if not fields or not fields[0].upper().startswith("C"):
@@ -38,8 +40,8 @@ def wiring(netlist, cell, nets=("Y", "Y_N")):
         value = _value(fields[3])
         if value is None:
             raise BalanceError(f"{netlist}: unreadable capacitance in {line}")
-        for net in set(fields[1:3]) & set(nets):
-            found[net] += value
+        for net in {field.lower() for field in fields[1:3]} & set(named):
+            found[named[net]] += value
     absent = [net for net, value in found.items() if value <= 0]
     if absent:
         raise BalanceError(f"{netlist}: no capacitance on {', '.join(absent)}")
