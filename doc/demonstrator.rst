@@ -186,11 +186,14 @@ Run                                   baseline  SPGAL  CPO-SPGAL  SABL  whole
 ====================================  ========  =====  =========  ====  =====
 4 cores, one thread a flow            131       237    271        204   273
 2 cores, one thread a flow            239       371    385        355   387
+8 cores, two threads a flow (CI)      97        152    165        136   177
 ====================================  ========  =====  =========  ====  =====
 
-On 8 cores each flow gets two threads. SPGAL and CPO-SPGAL, the two slowest,
-took 165 s and 177 s side by side with two threads each on 4 cores, so the
-four flows on 8 cores should end in about 3 minutes. That was not measured.
+The last row is the CI run of commit 09220eb on a clean clone with 8 cores,
+where the step (``make gf16 blocks``) took 177 s against its budget of 4
+minutes, and ``signoff run signoff/gf16.toml`` took 33 s against 3 minutes.
+The 2-core rows come from runs of the flows alone, not from a whole CI run
+on 2 cores.
 
 Sign-off
 --------
@@ -217,6 +220,45 @@ has a binding [[spec]] row") and fails the three locked NSD_E rows ("there is
 no [[bench]] named gf16_study yet"). Both kinds stand in ``signoff/pending``
 under the keys ``gf16:logic:BLOCK/bench`` and ``gf16:spec:ROW``, and the run
 ends SIGNOFF OPEN. No [[bench]] entry is needed for that.
+
+Rail pairs
+----------
+
+The router treats the two rails of a pair as unrelated nets, so it loads
+them unequally, and a driver pays for the heavier rail only when that rail
+carries the data. ``make rails`` extracts the blocks with ``signoff extract``
+and ``python -m quflat gf16 rails`` prints, for every rail pair of each
+dual-rail block, the capacitance that the extracted netlist gives each rail,
+the mismatch in % of the larger, and the energy a cycle that the difference
+costs at about 1 fJ per fF on the rail that rises (review R11 measured 0.75 to
+1 fJ per fF in the SPGAL cells). The pairs come from the pins of every cell in
+the block's schematic, a pair taken with its rails swapped counted once, and
+each rail's capacitance is every capacitor on it, the cells' own pin wiring
+included. A rail with no capacitance, a garbled capacitor line or a missing
+netlist stops the command.
+
+On the extraction of the CI run of commit 09220eb, read with the reader of
+the commit after it, which counts a swapped pair once:
+
+==========  =====  =======  ==============================  =================
+Version     Pairs  Over 5%  Worst pair                      Extra if every
+                                                            heavier rail rises
+==========  =====  =======  ==============================  =================
+SPGAL       61     45       a_1, 7.03 against 4.60 fF,      80.5 fJ
+                            34.6%
+CPO-SPGAL   61     45       a_3, 4.86 against 7.56 fF,      104.3 fJ
+                            35.7%
+SABL        50     35       b_0, 5.33 against 2.87 fF,      43.9 fJ
+                            46.1%
+==========  =====  =======  ==============================  =================
+
+Among the five worst pairs of each block, the operand ports and the dr_buf
+pad chains lead in the adiabatic versions, and inner nets in SABL. The last
+column is a bound, since not every heavier rail rises in every cycle, but
+beside a SPGAL transition of about 256 fJ (third review, R17) it says that the
+routing, not the cells, may set the blocks' data-dependent energy. The block study will give each block's mean
+energy beside it. Routing each pair as one wide wire and splitting it
+afterwards is the step after the first comparison.
 
 Not built yet
 -------------

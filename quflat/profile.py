@@ -124,8 +124,10 @@ def report(build="build"):
     for path in runs:
         parts += [f"Checks of signoff run {path.parent.name} (wall only: signoff keeps no processor time)",
                   table(["Check", "Status", "Wall s"], [(name, status, f"{wall:.0f}") for name, status, wall in checks(path)])]
-        if (path.parent / "spec").is_dir():
-            found = benches(path.parent / "spec")
+        spec = path.parent / "spec"
+        # a configuration without benches leaves a spec folder with its tables only
+        if spec.is_dir() and any(folder.is_dir() for folder in spec.iterdir()):
+            found = benches(spec)
             parts += [f"Benches of signoff run {path.parent.name}",
                       table(["Bench", "Point", "Wall s", "CPU s"],
                             [(bench, point, f"{wall:.1f}", f"{cpu:.1f}") for bench, point, wall, cpu in by_cpu(found, 3)])]

@@ -154,3 +154,30 @@ def test_a_garbled_run_time_fails(tmp_path):
     path.write_text('{"wall_s": 1.0}')
     with pytest.raises(ProfileError):
         profile._times(path)
+
+
+def profile_build(tmp_path):
+    write_steps(tmp_path / "profile" / "steps.tsv", "cores\t2\t0\nunit tests\t100\t99\ntotal\t100\t99\n")
+    for name in ("quflat-all", "gf16"):
+        (tmp_path / "signoff" / name / "spec").mkdir(parents=True)
+        (tmp_path / "signoff" / name / "report.json").write_text(
+            json.dumps({"checks": {"drc": {"status": "pass", "seconds": 3.0}}}))
+        (tmp_path / "signoff" / name / "spec" / "table.md").write_text("| row |\n")
+    bench_run(tmp_path / "signoff" / "quflat-all" / "spec", "study_saff", "typ_1p20V_25C", 40.0, 39.5)
+    tasks = tmp_path / "characterise" / "saff" / characterise.TASKS
+    tasks.parent.mkdir(parents=True)
+    tasks.write_text("saff\ttyp_1p20V_25C\tarc\t0_0\t1.5\t1.4\n")
+    return tmp_path
+
+
+def test_a_run_without_benches_gets_no_bench_table_and_one_with_them_does(tmp_path):
+    text = profile.report(profile_build(tmp_path))
+    assert "Benches of signoff run quflat-all" in text and "Benches of signoff run gf16" not in text
+    assert "Checks of signoff run gf16" in text
+
+
+def test_a_bench_folder_without_its_run_still_fails_the_profile(tmp_path):
+    build = profile_build(tmp_path)
+    (build / "signoff" / "gf16" / "spec" / "gf16_study").mkdir()
+    with pytest.raises(ProfileError, match="no bench runs"):
+        profile.report(build)

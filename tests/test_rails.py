@@ -82,3 +82,9 @@ def test_inner_nets_in_lower_case_are_the_schematic_nets(tmp_path):
     text = (CASES / "tiny.spice").read_text().replace("n0_N", "n0_n")
     found = rails.wiring(CASES / "tiny.cdl", written(tmp_path, "tiny.spice", text), "tiny")
     assert [(pair.true, pair.false, pair.false_ff) for pair in found][1] == ("n0", "n0_N", pytest.approx(2.105))
+
+
+def test_a_pair_taken_with_its_rails_swapped_is_listed_once(tmp_path):
+    text = (CASES / "tiny.cdl").read_text().replace(".ENDS", "Xu2 n0_N n0 z z_N PC1 DIS1 VDD VSS dr_buf\n.ENDS")
+    found = rails.schematic_pairs(written(tmp_path, "tiny.cdl", text), "tiny")
+    assert found == [("a", "a_N"), ("n0", "n0_N"), ("y", "y_N"), ("z", "z_N")]

@@ -55,11 +55,12 @@ def schematic_pairs(schematic, module, root=dualrail.ROOT):
             raise RailError(f"{name}: {len(nets)} nets for the {len(ports)} ports of {cell}")
         pins = dict(zip(ports, nets))
         for pin, net in pins.items():
+            # a pair that a cell takes with its rails swapped is the same pair
             if pin + "_N" in pins:
-                found[(net, pins[pin + "_N"])] = None
+                found.setdefault(frozenset((net, pins[pin + "_N"])), (net, pins[pin + "_N"]))
     if not found:
         raise RailError(f"{path}: {module} has no rail pair")
-    return list(found)
+    return list(found.values())
 
 
 def wiring(schematic, netlist, module, root=dualrail.ROOT):
