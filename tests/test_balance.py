@@ -5,7 +5,6 @@ from pathlib import Path
 import pytest
 
 from quflat.models import balance, characterise
-from quflat.study import study
 from quflat.models.balance import BalanceError
 
 CASES = Path(__file__).resolve().parent / "cases" / "balance"
