@@ -84,7 +84,7 @@ def test_pc_arc_is_the_rc_delay_behind_the_power_clock(tmp_path, output, state, 
     timing = characterise.spgal_and2()
     arc = next(arc for _, arc in timing_arcs("edge") if state_name(arc.state) == state)
     assert arc.output == output
-    found = characterise._edge_arc(timing, arc, CORNER, CASES / "edge.spice", slew, load, tmp_path)
+    found = characterise.arc_point(timing, arc, CORNER, CASES / "edge.spice", slew, load, tmp_path)
     delay, transition = follower_arc(slew, FOLLOW_RESISTANCE[output] * load * 1e-12)
     assert found["cell_rise"] * 1e9 == pytest.approx(delay * 1e9, rel=0.005)
     assert found["rise_transition"] * 1e9 == pytest.approx(transition * 1e9, rel=0.005)
@@ -94,7 +94,7 @@ def test_pc_arc_is_the_rc_delay_behind_the_power_clock(tmp_path, output, state, 
 def test_clear_arc_drains_the_residual_through_the_dis_resistor(tmp_path, output, slew, load):
     timing = characterise.spgal_and2()
     arc = next(arc for _, arc in timing_arcs("clear") if arc.output == output)
-    found = characterise._clear_arc(timing, arc, CORNER, CASES / "clear.spice", slew, load, tmp_path)
+    found = characterise.arc_point(timing, arc, CORNER, CASES / "clear.spice", slew, load, tmp_path)
     ramp = slew / 0.6 * 1e-9
     tau = DRAIN_RESISTANCE[output] * load * 1e-12
     assert found["residual"] == pytest.approx(RESIDUAL[output], abs=0.002)

@@ -77,42 +77,42 @@ def test_failed_ngspice_stops_a_bench(monkeypatch, tmp_path):
 
 def clear_wave(share):
     """DIS rises at 64 ns, when the output holds `share` of the 2% of VDD that a clear arc needs."""
-    def wave(folder, text, names):
-        return {"time": [0.0, 64e-9, 90e-9], names[0]: [0.0, 0.0, 1.08], names[1]: [0.0, share * 0.02 * 1.08, 0.0]}
-    return wave
+    def waves(folder, text, runs):
+        names = runs[0].probes
+        return [{"time": [0.0, 64e-9, 90e-9], names[0]: [0.0, 0.0, 1.08], names[1]: [0.0, share * 0.02 * 1.08, 0.0]}]
+    return waves
 
 
 def test_a_clear_arc_without_a_residual_stops(monkeypatch, tmp_path):
-    monkeypatch.setattr(ch, "run_deck", clear_wave(0.99))
+    monkeypatch.setattr(ch, "run_batch", clear_wave(0.99))
     timing = ch.spgal_and2()
     arc = next(arc for arc in timing.arcs if arc.kind == "clear")
-    folder = tmp_path / "arc4_1_1"
+    folder = tmp_path / "arc4"
     with pytest.raises(CharacteriseError, match="no residual") as error:
-        ch._clear_arc(timing, arc, CORNER, tmp_path / "cell.spice", 0.6, 0.004, folder)
-    assert str(folder) in str(error.value)
+        ch.arc_table(timing, arc, CORNER, tmp_path / "cell.spice", [((1, 1), 0.6, 0.004)], folder)
+    assert f"{folder}, point 1_1:" in str(error.value)
 
 
 def test_a_clear_arc_just_above_the_least_residual_is_measured(monkeypatch, tmp_path):
-    monkeypatch.setattr(ch, "run_deck", clear_wave(1.01))
+    monkeypatch.setattr(ch, "run_batch", clear_wave(1.01))
     timing = ch.spgal_and2()
     arc = next(arc for arc in timing.arcs if arc.kind == "clear")
-    found = ch._clear_arc(timing, arc, CORNER, tmp_path / "cell.spice", 0.6, 0.004, tmp_path / "arc4_1_1")
+    found = ch.arc_point(timing, arc, CORNER, tmp_path / "cell.spice", 0.6, 0.004, tmp_path / "arc4")
     assert found["residual"] * 1e3 == pytest.approx(1.01 * 0.02 * 1080)
 
 
 def test_a_failed_measurement_names_its_run_folder(monkeypatch, tmp_path):
-    def unmeasured(timing, arc, corner, netlist, slew, load, folder):
-        raise MeasureError("no rising crossing of 0.54 V after 1e-09 s")
+    def unmeasured(folder, text, runs):
+        return [{"time": [0.0, 1e-8], **{name: [0.0, 0.0] for name in run.probes}} for run in runs]
 
-    for kind in ("clock", "data", "edge", "clear", "flop"):
-        monkeypatch.setattr(ch, f"_{kind}_arc", unmeasured)
+    monkeypatch.setattr(ch, "run_batch", unmeasured)
     for name in ("_constraint", "_flop_constraint", "_capacitance"):
         monkeypatch.setattr(ch, name, lambda *arguments: {})
     monkeypatch.setattr(ch, "ProcessPoolExecutor", ThreadPoolExecutor)
     (tmp_path / "saff.spice").write_text("")
     with pytest.raises(CharacteriseError, match="no rising crossing") as error:
         ch.characterise(["saff"], build=tmp_path / "characterise", extracted=tmp_path, workers=1)
-    assert str((tmp_path / "characterise" / "saff" / "typ_1p20V_25C" / "arc0_0_0").resolve()) in str(error.value)
+    assert f"{(tmp_path / 'characterise' / 'saff' / 'typ_1p20V_25C' / 'arc0').resolve()}, point 0_0:" in str(error.value)
 
 
 # filing of results
@@ -127,14 +127,12 @@ def characterised(monkeypatch, tmp_path):
         calls.append(result)
         return result
 
-    def arc_run(kind):
-        def run(timing, arc, corner, netlist, slew, load, folder):
-            number = next(index for index, each in enumerate(timing.arcs) if each is arc)
-            return record(kind, timing, corner, netlist, folder, arc=number, slew=slew, load=load)
-        return run
+    def arc_table(timing, arc, corner, netlist, points, folder):
+        number = next(index for index, each in enumerate(timing.arcs) if each is arc)
+        return {key: record(arc.kind, timing, corner, netlist, folder, arc=number, slew=slew, load=load)
+                for key, slew, load in points}
 
-    for kind in ("clock", "data", "edge", "clear", "flop"):
-        monkeypatch.setattr(ch, f"_{kind}_arc", arc_run(kind))
+    monkeypatch.setattr(ch, "arc_table", arc_table)
     def pin_constraint(timing, pin, corner, netlist, folder, near, stored):
         # each corner after the first starts from the values of the one before
         assert (near is None) == (corner["name"] == "typ_1p20V_25C")
@@ -176,7 +174,7 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
                     for j, load in enumerate(ch.LOADS):
                         expected[(corner, "arc", number, i, j)] = dict(
                             common, kind=arc.kind, arc=number, slew=slew, load=load,
-                            folder=base / f"arc{number}_{i}_{j}")
+                            folder=base / f"arc{number}")
             for pin in dict.fromkeys(pin for pin, _, _ in timing.constraints):
                 expected[(corner, "constraint", pin)] = dict(common, kind="constraint", pin=pin,
                                                              folder=base / f"constraint_{pin}")
@@ -193,7 +191,7 @@ def test_characterise_files_every_result_under_its_own_cell_and_corner(character
         assert timing.results == expected, name
 
 
-def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(characterised):
+def test_characterise_runs_every_table_point_once_and_every_arc_in_a_folder_of_its_own(characterised):
     timings, _, calls, _, _ = characterised
     # 3 slews by 3 loads for each arc, at each corner. SABL cells have a CLK arc for each input state and a
     # data arc where a rail decides the output: once for each AND2 rail, twice for each XOR2 rail and four
@@ -205,8 +203,11 @@ def test_characterise_runs_every_table_point_once_in_a_folder_of_its_own(charact
     assert len(points) == len(set(points)) == 9 * 2 * sum(arcs.values())
     for name, count in arcs.items():
         assert len(timings[name].arcs) == count
-    folders = [call["folder"] for call in calls]
-    assert len(folders) == len(set(folders))
+    arc_folders = [call["folder"] for call in calls if "arc" in call]
+    assert len(set(arc_folders)) == 2 * sum(arcs.values())
+    assert len(set(zip(arc_folders, ((call["slew"], call["load"]) for call in calls if "arc" in call)))) == len(arc_folders)
+    others = [call["folder"] for call in calls if "arc" not in call]
+    assert len(others) == len(set(others)) and not set(others) & set(arc_folders)
     # every result but the complement rails' of saff, which come from the true rail's searches
     assert len(calls) + 2 == sum(len(timing.results) for timing in timings.values())
 

@@ -147,7 +147,7 @@ def find_arc(timing, output, related, **state):
 def test_clock_arc_of_the_true_output_matches_delay_lines_and_rc(netlists, tmp_path):
     timing = characterise.sabl_and2()
     arc = find_arc(timing, "Y", "CLK", A=1, B=1)
-    found = characterise._clock_arc(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
+    found = characterise.arc_point(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
 
     # The rise drive starts at CLK's 50% point plus the rise line and lasts half an edge. The fall
     # drive is the whole falling edge, which begins half an edge before CLK's 50% point.
@@ -162,7 +162,7 @@ def test_clock_arc_of_the_true_output_matches_delay_lines_and_rc(netlists, tmp_p
 def test_clock_arc_of_the_false_output_follows_the_state(netlists, tmp_path):
     timing = characterise.sabl_and2()
     arc = find_arc(timing, "Y_N", "CLK", A=0, B=1)
-    found = characterise._clock_arc(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
+    found = characterise.arc_point(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
 
     edge = edge_length(SLEW)
     tau = FALSE_RESISTANCE * LOAD * 1e-12
@@ -178,7 +178,7 @@ def test_data_arc_is_the_rail_delay_and_rc(netlists, tmp_path, related, output, 
     timing = characterise.sabl_and2()
     arc = next(arc for arc in timing.arcs if arc.kind == "data" and arc.related == related)
     assert arc.output == output
-    found = characterise._data_arc(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
+    found = characterise.arc_point(timing, arc, CORNER, netlists / "sabl_and2.spice", SLEW, LOAD, tmp_path / "arc")
 
     edge = edge_length(SLEW)
     tau = resistance * LOAD * 1e-12
@@ -197,7 +197,7 @@ def test_pin_capacitance_is_the_linear_capacitor_in_pf(netlists, tmp_path):
 def test_flop_clock_to_output_is_line_and_two_poles(netlists, tmp_path, output, early, late):
     timing = characterise.saff()
     arc = next(arc for arc in timing.arcs if arc.output == output)
-    found = characterise._flop_arc(timing, arc, CORNER, netlists / "saff.spice", SLEW, LOAD, tmp_path / "arc")
+    found = characterise.arc_point(timing, arc, CORNER, netlists / "saff.spice", SLEW, LOAD, tmp_path / "arc")
 
     # The slave switch closes at CLK's 50% point and charges its capacitor, then the output RC follows.
     # ngspice closes the switch within half a 5 ps step of that point, so we allow 3 ps.

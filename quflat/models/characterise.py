@@ -250,7 +250,8 @@ def _pulse(start, slew, width, vdd):
             f"{start + 2 * full + width:.4f}n 0)")
 
 
-def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_PS, capped=True):
+def _circuit(timing, corner, netlist, levels, loads, title):
+    """The deck's lines up to the cell: models, netlist, corner, supplies, inputs and loads."""
     vdd = corner["vdd"]
     pdk = tech.pdk_root()
     lines = [f"* {title}",
@@ -260,10 +261,18 @@ def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_
              f"VVDD VDD 0 {vdd}", "VVSS VSS 0 0"]
     lines += _sources(timing, levels, vdd)
     # only the measured output is loaded, as signoff loads it
-    for output in timing.outputs:
-        if loads.get(output, LOADS[0]):
-            lines.append(f"C{output} {output} 0 {loads.get(output, LOADS[0])}p")
+    lines += [f"C{output} {output} 0 {load}p" for output, load in _loaded(timing, loads)]
     lines.append(f"XDUT {' '.join(timing.ports)} {timing.cell}")
+    return lines
+
+
+def _loaded(timing, loads):
+    """(output, pF) of every output that carries a load capacitor; an output missing from loads has LOADS[0]."""
+    return [(output, loads.get(output, LOADS[0])) for output in timing.outputs if loads.get(output, LOADS[0])]
+
+
+def deck(timing, corner, netlist, levels, loads, stop, probes, title, step=STEP_PS, capped=True):
+    lines = _circuit(timing, corner, netlist, levels, loads, title)
     lines.append(f".tran {step}p {stop:.4f}n" + (f" 0 {step}p" if capped else ""))
     lines += [".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
               f"wrdata wave.txt {' '.join(probes)}", ".endc", ".end", ""]
@@ -277,8 +286,92 @@ def run_deck(folder, text, names):
     return measure.read_wrdata(Path(folder) / "wave.txt", names)
 
 
-# runs
-def _clock_arc(timing, arc, corner, netlist, slew, load, folder):
+# batches: ngspice reads the kit's models in about 0.3 s, some 40% of a 5 ps arc run, so the runs of one
+# arc's table share one process. The circuit is read once, and before each transient `alter` sets the PWL
+# sources and the load that differ. A point's waveform is the same, digit for digit, as that of a deck of
+# its own, on the nine points of a sabl_xor3 arc compared (doc/characterisation.rst, section CI time).
+@dataclass
+class Run:
+    """One transient of a batch: its input levels, loads in pF, stop in ns, probes and step in ps."""
+    levels: dict
+    loads: dict
+    stop: float
+    probes: list
+    step: int = STEP_PS
+
+
+def _pwl_points(pin, value):
+    if not (value.startswith("PWL(") and value.endswith(")")) or not value[4:-1].split():
+        raise CharacteriseError(f"{pin}: only a PWL source can change between the runs of a batch, not {value}")
+    return value[4:-1].split()
+
+
+def batch_deck(timing, corner, netlist, runs, title):
+    """One deck for runs on the same cell and corner, wave0.txt, wave1.txt and so on: the runs may differ
+    in their PWL sources, load values, stops and steps, never in a DC level or in which outputs are loaded."""
+    if not runs:
+        raise CharacteriseError(f"{title}: a batch without runs")
+    first = runs[0]
+    loaded = [output for output, _ in _loaded(timing, first.loads)]
+    lines = _circuit(timing, corner, netlist, first.levels, first.loads, title)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    previous = first
+    for number, run in enumerate(runs):
+        for pin in timing.inputs:
+            value, before = run.levels[pin], previous.levels[pin]
+            if value == before:
+                continue
+            if isinstance(value, str) and isinstance(before, str):
+                lines.append(f"alter @V{pin}[pwl] = [ {' '.join(_pwl_points(pin, value))} ]")
+            else:
+                raise CharacteriseError(f"{title}: {pin} is {before} in run {number - 1} and {value} in run {number}; "
+                                        "only a PWL source can change between the runs of a batch")
+        loads = _loaded(timing, run.loads)
+        if [output for output, _ in loads] != loaded:
+            raise CharacteriseError(f"{title}: run {number} loads {', '.join(o for o, _ in loads) or 'nothing'}, "
+                                    f"the first run {', '.join(loaded) or 'nothing'}")
+        lines += [f"alter C{output} {load}p" for output, load in loads
+                  if (output, load) not in _loaded(timing, previous.loads)]
+        previous = run
+        lines += [f"tran {run.step}p {run.stop:.4f}n 0 {run.step}p", f"wrdata wave{number}.txt {' '.join(run.probes)}",
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_batch(folder, text, runs):
+    """The waves of a batch deck's runs, in their order."""
+    status, output = spice.run(folder, text)
+    if status != 0 or "error" in output.lower():
+        raise CharacteriseError(f"ngspice failed in {folder}, see {Path(folder) / 'ngspice.out'}")
+    return [measure.read_wrdata(Path(folder) / f"wave{number}.txt", run.probes) for number, run in enumerate(runs)]
+
+
+def arc_table(timing, arc, corner, netlist, points, folder):
+    """The figures of one arc at each of its table points [(key, slew, load)], all in one ngspice process:
+    {key: figures}."""
+    plans = [(key, PLANS[arc.kind](timing, arc, corner, slew, load)) for key, slew, load in points]
+    runs = [run for _, (each, _) in plans for run in each]
+    waves = run_batch(folder, batch_deck(timing, corner, netlist, runs, f"{timing.cell} {arc.related} to {arc.output}"),
+                      runs)
+    found, start = {}, 0
+    for key, (each, finish) in plans:
+        point = "_".join(str(part) for part in key) if isinstance(key, tuple) else str(key)
+        try:
+            found[key] = finish(waves[start:start + len(each)])
+        except (measure.MeasureError, CharacteriseError) as error:
+            raise CharacteriseError(f"{folder}, point {point}: {error}") from None
+        start += len(each)
+    return found
+
+
+def arc_point(timing, arc, corner, netlist, slew, load, folder):
+    """The figures of one arc at one slew and load."""
+    return arc_table(timing, arc, corner, netlist, [("point", slew, load)], folder)["point"]
+
+
+# plans: each gives the runs of one table point and what measures them
+def _clock_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
     start, width = 1.0, 4.0
     levels = dict(arc.state)
@@ -286,19 +379,21 @@ def _clock_arc(timing, arc, corner, netlist, slew, load, folder):
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + width + 2 * slew / RAMP + TAILS["clock"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
-    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
-    wave = run_deck(folder, text, names)
-    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    edge = start * 1e-9
-    rise, _ = measure.delay(time, source, target, vdd, True, True, after=edge)
-    rise_slew = measure.slew(time, target, vdd, True, edge, SLEW_LOW, SLEW_HIGH)
-    falling_edge = (start + slew / RAMP + width) * 1e-9
-    fall, _ = measure.delay(time, source, target, vdd, False, False, after=falling_edge)
-    fall_slew = measure.slew(time, target, vdd, False, falling_edge, SLEW_LOW, SLEW_HIGH)
-    return {"cell_rise": rise, "rise_transition": rise_slew, "cell_fall": fall, "fall_transition": fall_slew}
+
+    def finish(waves):
+        wave, = waves
+        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+        edge = start * 1e-9
+        rise, _ = measure.delay(time, source, target, vdd, True, True, after=edge)
+        rise_slew = measure.slew(time, target, vdd, True, edge, SLEW_LOW, SLEW_HIGH)
+        falling_edge = (start + slew / RAMP + width) * 1e-9
+        fall, _ = measure.delay(time, source, target, vdd, False, False, after=falling_edge)
+        fall_slew = measure.slew(time, target, vdd, False, falling_edge, SLEW_LOW, SLEW_HIGH)
+        return {"cell_rise": rise, "rise_transition": rise_slew, "cell_fall": fall, "fall_transition": fall_slew}
+    return [Run(levels, loads, stop, names)], finish
 
 
-def _data_arc(timing, arc, corner, netlist, slew, load, folder):
+def _data_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
     levels = dict(arc.state)
     levels[timing.clock] = _pulse(0.5, 0.02, 8.0, vdd)
@@ -307,12 +402,14 @@ def _data_arc(timing, arc, corner, netlist, slew, load, folder):
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + TAILS["data"]
     names = [f"v({arc.related})", f"v({arc.output})"]
-    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}")
-    wave = run_deck(folder, text, names)
-    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    rise, _ = measure.delay(time, source, target, vdd, True, True, after=start * 1e-9)
-    rise_slew = measure.slew(time, target, vdd, True, start * 1e-9, SLEW_LOW, SLEW_HIGH)
-    return {"cell_rise": rise, "rise_transition": rise_slew}
+
+    def finish(waves):
+        wave, = waves
+        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+        rise, _ = measure.delay(time, source, target, vdd, True, True, after=start * 1e-9)
+        rise_slew = measure.slew(time, target, vdd, True, start * 1e-9, SLEW_LOW, SLEW_HIGH)
+        return {"cell_rise": rise, "rise_transition": rise_slew}
+    return [Run(levels, loads, stop, names)], finish
 
 
 def _discharge_then(levels, timing, vdd):
@@ -351,23 +448,24 @@ def edge_levels(timing, state, slew, vdd):
     return levels
 
 
-def _edge_arc(timing, arc, corner, netlist, slew, load, folder):
+def _edge_plan(timing, arc, corner, slew, load):
     """The power clock's rising arc, started as in operation (edge_levels)."""
     vdd = corner["vdd"]
     levels = edge_levels(timing, arc.state, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = EDGE_START + slew / RAMP + TAILS["edge"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
-    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
-                step=SLOW_STEP_PS)
-    wave = run_deck(folder, text, names)
-    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    rise, _ = measure.delay(time, source, target, vdd, True, True, after=EDGE_START * 1e-9)
-    rise_slew = measure.slew(time, target, vdd, True, EDGE_START * 1e-9, SLEW_LOW, SLEW_HIGH)
-    return {"cell_rise": rise, "rise_transition": rise_slew}
+
+    def finish(waves):
+        wave, = waves
+        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+        rise, _ = measure.delay(time, source, target, vdd, True, True, after=EDGE_START * 1e-9)
+        rise_slew = measure.slew(time, target, vdd, True, EDGE_START * 1e-9, SLEW_LOW, SLEW_HIGH)
+        return {"cell_rise": rise, "rise_transition": rise_slew}
+    return [Run(levels, loads, stop, names, SLOW_STEP_PS)], finish
 
 
-def _clear_arc(timing, arc, corner, netlist, slew, load, folder):
+def _clear_plan(timing, arc, corner, slew, load):
     """DIS rising after a whole power-clock cycle. The output then holds only the residual that the
     PMOS leaves, which never reaches 50% of VDD, so delay and transition are taken against that
     residual: delay to half of it, transition from 80% to 20% of it."""
@@ -381,18 +479,19 @@ def _clear_arc(timing, arc, corner, netlist, slew, load, folder):
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + 3.0
     names = [f"v({arc.related})", f"v({arc.output})"]
-    text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} {arc.related} to {arc.output}",
-                step=SLOW_STEP_PS)
-    wave = run_deck(folder, text, names)
-    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-    index = next(i for i, t in enumerate(time) if t >= start * 1e-9)
-    residual = target[index]
-    if residual < 0.02 * vdd:
-        raise CharacteriseError(f"{folder}: no residual to clear ({residual:.3f} V)")
-    edge = measure.crossing(time, source, vdd / 2, True, start * 1e-9)
-    half = measure.crossing(time, target, residual / 2, False, edge)
-    fall_slew = measure.slew(time, target, residual, False, start * 1e-9, SLEW_LOW, SLEW_HIGH)
-    return {"cell_fall": half - edge, "fall_transition": fall_slew, "residual": residual}
+
+    def finish(waves):
+        wave, = waves
+        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+        index = next(i for i, t in enumerate(time) if t >= start * 1e-9)
+        residual = target[index]
+        if residual < 0.02 * vdd:
+            raise CharacteriseError(f"no residual to clear ({residual:.3f} V)")
+        edge = measure.crossing(time, source, vdd / 2, True, start * 1e-9)
+        half = measure.crossing(time, target, residual / 2, False, edge)
+        fall_slew = measure.slew(time, target, residual, False, start * 1e-9, SLEW_LOW, SLEW_HIGH)
+        return {"cell_fall": half - edge, "fall_transition": fall_slew, "residual": residual}
+    return [Run(levels, loads, stop, names, SLOW_STEP_PS)], finish
 
 
 def data_stored(good, bad, vdd):
@@ -639,24 +738,31 @@ def _flop_levels(timing, vdd, slew, stored):
     return levels
 
 
-def _flop_arc(timing, arc, corner, netlist, slew, load, folder):
+def _flop_plan(timing, arc, corner, slew, load):
     """CLK to an output of the flip-flop: rising where the second edge stores the level that raises it."""
     vdd = corner["vdd"]
-    results = {}
-    for stored, kind in (("zero", "rise"), ("one", "fall")):
+    runs = []
+    kinds = (("zero", "rise"), ("one", "fall"))
+    for stored, kind in kinds:
         levels = _flop_levels(timing, vdd, slew, stored if arc.output == "Q" else
                               ("one" if stored == "zero" else "zero"))
         loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
         stop = FLOP_SECOND + slew / RAMP + FLOP_SETTLE
-        names = [f"v({timing.clock})", f"v({arc.output})"]
-        text = deck(timing, corner, netlist, levels, loads, stop, names, f"{timing.cell} CLK to {arc.output} {kind}")
-        wave = run_deck(folder / kind, text, names)
-        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-        edge = FLOP_SECOND * 1e-9
-        delay, _ = measure.delay(time, source, target, vdd, True, kind == "rise", after=edge)
-        results[f"cell_{kind}"] = delay
-        results[f"{kind}_transition"] = measure.slew(time, target, vdd, kind == "rise", edge, SLEW_LOW, SLEW_HIGH)
-    return results
+        runs.append(Run(levels, loads, stop, [f"v({timing.clock})", f"v({arc.output})"]))
+
+    def finish(waves):
+        results = {}
+        for (_, kind), run, wave in zip(kinds, runs, waves, strict=True):
+            time, source, target = wave["time"], wave[run.probes[0]], wave[run.probes[1]]
+            edge = FLOP_SECOND * 1e-9
+            delay, _ = measure.delay(time, source, target, vdd, True, kind == "rise", after=edge)
+            results[f"cell_{kind}"] = delay
+            results[f"{kind}_transition"] = measure.slew(time, target, vdd, kind == "rise", edge, SLEW_LOW, SLEW_HIGH)
+        return results
+    return runs, finish
+
+
+PLANS = {"clock": _clock_plan, "data": _data_plan, "edge": _edge_plan, "clear": _clear_plan, "flop": _flop_plan}
 
 
 FLOP_WINDOW = (-0.5, 1.5)                 # ns, the far and the safe end of every flip-flop search
@@ -817,14 +923,13 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
                     searches.append(((name, corner_name, "flop_constraint", pin), _flop_constraint,
                                      (timing, pin, corner, netlist, base / f"flop_{pin}",
                                       None if values is None else committed(values, flop=True)), base / f"flop_{pin}"))
-            runs = {"clock": _clock_arc, "data": _data_arc, "edge": _edge_arc, "clear": _clear_arc,
-                    "flop": _flop_arc}
+            # an arc's whole table in one ngspice process (batch_deck)
             for number, arc in enumerate(timing.arcs):
-                for i, slew in enumerate(TEMPLATES[arc.kind]):
-                    for j, load in enumerate(LOADS):
-                        folder = base / f"arc{number}_{i}_{j}"
-                        jobs.append(((name, corner_name, "arc", number, i, j), runs[arc.kind],
-                                     (timing, arc, corner, netlist, slew, load, folder), folder))
+                points = [((i, j), slew, load) for i, slew in enumerate(TEMPLATES[arc.kind])
+                          for j, load in enumerate(LOADS)]
+                folder = base / f"arc{number}"
+                jobs.append(((name, corner_name, "arc", number), arc_table,
+                             (timing, arc, corner, netlist, points, folder), folder))
             for pin in timing.inputs:
                 jobs.append(((name, corner_name, "cap", pin), _capacitance,
                              (timing, pin, corner, netlist, base / f"cap_{pin}"), base / f"cap_{pin}"))
@@ -846,7 +951,11 @@ def characterise(names, build="build/characterise", extracted="build/extracted",
                     results[(each, kind, *item)] = found
                     spent.append(((name, each, kind, *item), wall, cpu))
                 continue
-            results[key[1:]] = result
+            if kind == "arc":
+                for (i, j), found in result.items():
+                    results[(corner_name, kind, *item, i, j)] = found
+            else:
+                results[key[1:]] = result
             spent.append((key, wall, cpu))
             if kind == "flop_constraint" and item[0] + "_N" in mirrored(timings[name]):
                 results[(corner_name, kind, item[0] + "_N")] = complement(result)
