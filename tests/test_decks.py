@@ -148,8 +148,14 @@ class Ngspice:
         self.printed = printed or (lambda deck: "")
 
     def __call__(self, folder, text):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        if re.search(r"^wrdata wave\d+\.txt ", text, re.M):
+            for single, name, names in expand(text):
+                deck = Deck(Path(folder), single)
+                self.decks.append(deck)
+                write_wave(deck, names, name)
+            return 0, ""
         deck = Deck(Path(folder), text)
-        deck.folder.mkdir(parents=True, exist_ok=True)
         self.decks.append(deck)
         request = re.search(r"^wrdata wave\.txt (.+)$", text, re.M)
         if request:
@@ -157,14 +163,40 @@ class Ngspice:
         return 0, self.printed(deck)
 
 
-def write_wave(deck, names):
+def expand(text):
+    """The decks of their own that a batch deck's runs stand for, as ngspice applies its alter lines:
+    (deck text, wave file, probes) for each wrdata line."""
+    head, control = text.split("\n.control\n")
+    lines, found, tran = head.splitlines(), [], None
+    for line in control.splitlines():
+        source = re.fullmatch(r"alter @V(\w+)\[pwl\] = \[ (.+) \]", line)
+        load = re.fullmatch(r"alter (C\w+) (\S+)", line)
+        if source:
+            pin = source.group(1)
+            index = next(i for i, each in enumerate(lines) if each.startswith(f"V{pin} "))
+            lines[index] = f"V{pin} {pin} 0 PWL({source.group(2)})"
+        elif load:
+            index = next(i for i, each in enumerate(lines) if each.startswith(f"{load.group(1)} "))
+            lines[index] = " ".join(lines[index].split()[:3] + [load.group(2)])
+        elif line.startswith("alter"):
+            raise AssertionError(f"an alter line the stand-in does not know: {line}")
+        elif line.startswith("tran "):
+            tran = "." + line
+        elif line.startswith("wrdata "):
+            _, name, *names = line.split()
+            found.append(("\n".join(lines + [tran, ".control", "run", f"wrdata wave.txt {' '.join(names)}", ".endc",
+                                              ".end", ""]), name, names))
+    return found
+
+
+def write_wave(deck, names, name="wave.txt"):
     given = {net: wave(value) for net, value in deck.sources.items()}
     columns = [probe(name, names[0], given) for name in names]
     times = sorted({time for column in columns for time, _ in column} | {0.0})
     rows = ["time " + " ".join(names)]
     rows += [" ".join(f"{value:.15e}" for value in [time] + [level(column, time) for column in columns])
              for time in times]
-    (deck.folder / "wave.txt").write_text("\n".join(rows) + "\n")
+    (deck.folder / name).write_text("\n".join(rows) + "\n")
 
 
 def probe(name, first, given):
@@ -225,21 +257,23 @@ class Run:
 
 
 def arc_runs(kind, folder):
+    """Every table point of every arc of a kind, each arc's points in one batch as the characteriser runs them."""
     timing = ch.CELLS[ARC_CELLS[kind]]()
-    function = getattr(ch, f"_{kind}_arc")
     stub = Ngspice()
     found = []
+    each = 2 if kind == "flop" else 1          # the runs of one point: saff's rise and fall
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(spice, "run", stub)
         for number, arc in enumerate(timing.arcs):
             if arc.kind != kind:
                 continue
-            for i, slew in enumerate(ch.TEMPLATES[kind]):
-                for j, load in enumerate(ch.LOADS):
-                    count = len(stub.decks)
-                    result = function(timing, arc, CORNER, folder / "cell.spice", slew, load,
-                                      folder / f"arc{number}_{i}_{j}")
-                    found.append(Run(arc, i, j, result, stub.decks[count:]))
+            points = [((i, j), slew, load) for i, slew in enumerate(ch.TEMPLATES[kind]) for j, load in enumerate(ch.LOADS)]
+            count = len(stub.decks)
+            results = ch.arc_table(timing, arc, CORNER, folder / "cell.spice", points, folder / f"arc{number}")
+            decks = stub.decks[count:]
+            assert len(decks) == each * len(points)
+            for index, ((i, j), _, _) in enumerate(points):
+                found.append(Run(arc, i, j, results[(i, j)], decks[each * index:each * (index + 1)]))
     assert found
     return found
 
@@ -380,7 +414,7 @@ def bisection(deck):
 
 
 # characteriser arcs
-def arc_ramps(kind, arc, slew, folder):
+def arc_ramps(kind, arc, slew, edge="rise"):
     """Ramps of every PWL source of an arc's deck, in ns. A straight ramp over T passes 20% to 80% in 0.6 T."""
     full = slew / 0.6
     if kind == "clock":
@@ -399,7 +433,7 @@ def arc_ramps(kind, arc, slew, folder):
     # CLK rises at 1 and 5 ns and falls at 3 ns, and the data changes at 3 ns with the middle table slew.
     # D rises where the second edge raises the output.
     middle = 0.08 / 0.6
-    rises = (arc.output == "Q") == (folder == "rise")
+    rises = (arc.output == "Q") == (edge == "rise")
     return {"CLK": expect((1 + full / 2, slew, True), (3 + full / 2, slew, False), (5 + full / 2, slew, True)),
             "D": expect((3 + middle / 2, 0.08, rises)), "D_N": expect((3 + middle / 2, 0.08, not rises))}
 
@@ -419,8 +453,9 @@ def check_ramps(deck, expected, skipped=()):
 @pytest.mark.parametrize("kind", ARC_CELLS)
 def test_arc_ramps_have_the_table_slew_at_their_edge_times(arcs, kind):
     for run in arcs(kind):
-        for deck in run.decks:
-            check_ramps(deck, arc_ramps(kind, run.arc, ch.TEMPLATES[kind][run.slew], deck.folder.name))
+        # saff's point runs its rising output first, then its falling one
+        for deck, edge in zip(run.decks, ("rise", "fall")):
+            check_ramps(deck, arc_ramps(kind, run.arc, ch.TEMPLATES[kind][run.slew], edge))
 
 
 @pytest.mark.parametrize("kind", ARC_CELLS)
