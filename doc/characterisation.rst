@@ -275,34 +275,44 @@ processor seconds in ``times.json`` beside its deck, and every bench of ours
 leaves its own in ``quflat_times.json`` in its signoff run folder.
 
 The table gives the wall time of ``.ci/run`` on clean clones with an empty
-HOME, pinned with ``taskset -c 0,1`` for two cores. Before is commit fe12ac2,
-which shared the XOR2 rail function (on two cores the host was running other
-work as well). After is commit 6d11082, which put the rows of the later cells
-first in the whole run, on two cores, and commit f2b7849, which changed only
-tests and documents since, on eight.
+HOME, pinned with ``taskset -c 0,1`` for two cores. The first cuts went in
+between commit fe12ac2, which shared the XOR2 rail function, and commit
+6d11082, which put the rows of the later cells first in the whole run. The
+last one, an arc's table in one ngspice process, came with commit b8aa8af,
+which also runs the demonstrator's four flows, their sign-off and the rail
+pairs after the library's stages. The eight-core run after 6d11082 is that of
+commit f2b7849, which changed only tests and documents since.
 
-==========================  ===============  ==============  ===============  ==============
-Step                        2 cores, before  2 cores, after  8 cores, before  8 cores, after
-==========================  ===============  ==============  ===============  ==============
-install and unit tests      120 s            210 s           131 s            154 s
-central stage               848 s            541 s           349 s            170 s
-next stage                  974 s            629 s           347 s            198 s
-whole library sign-off      1744 s           1429 s          621 s            376 s
-the three stages together   3566 s           2599 s          1317 s           744 s
-all of CI                   3691 s           2814 s          1453 s           902 s
-==========================  ===============  ==============  ===============  ==============
+==========================  =======  =======  =======  =======  =======
+Step                        2 cores                    8 cores
+--------------------------  -------------------------  ----------------
+Commit                      fe12ac2  6d11082  b8aa8af  fe12ac2  f2b7849
+==========================  =======  =======  =======  =======  =======
+install and unit tests      120 s    210 s    184 s    131 s    154 s
+central stage               848 s    541 s    359 s    349 s    170 s
+next stage                  974 s    629 s    375 s    347 s    198 s
+whole library sign-off      1744 s   1429 s   1121 s   621 s    376 s
+the three stages together   3566 s   2599 s   1855 s   1317 s   744 s
+demonstrator's steps                          447 s
+all of CI                   3691 s   2814 s   2487 s   1453 s   902 s
+==========================  =======  =======  =======  =======  =======
 
-In the run after, on two cores, the whole sign-off spent 1395 s in its spec
-check, which runs the benches, with arcs (335 s), logic (216 s), abutment
-(127 s), routed (90 s) and drc (81 s) beside it, and 32 s in the faults that
-follow. The benches took 2430 s of processor time: the cell study 1624 s, the
-mismatch samples 331 s, the constraints benches 271 s and the other benches
-205 s. Characterisation took 1714 s of processor time in both stages, 1385 s
-of them in the arc tables (sabl_xor3 alone 576 runs), 278 s in the setup and
-hold of the adiabatic cells and saff, and 52 s in the pin capacitances. The
-unit tests grew by the tests of the new searches, which run ngspice on
-stand-in cells. On eight cores the spec check took 353 s, set by the two study
-benches of sabl_xor3 (223 s and 229 s), which now start among the first runs.
+On two cores the runs of fe12ac2 and b8aa8af shared the host with other work
+on its other cores (for b8aa8af two builds of ``make lib`` and then block
+study runs), which slows a pinned run as well. The cell study's benches,
+whose code did not change between 6d11082 and b8aa8af, took 1624 s and 1277 s
+of processor time in the two runs, so processor times compare between runs
+only to about 20%.
+
+In the two-core run of b8aa8af the whole sign-off spent 1097 s in its spec
+check, which runs the benches, with logic (221 s), arcs (282 s), abutment
+(83 s), routed (74 s) and drc (58 s) beside it, and 22 s in the faults that
+follow. The benches took 1927 s of processor time: the cell study 1277 s, the
+mismatch samples 288 s, the constraints benches 194 s and the other benches
+168 s. Characterisation took 1023 s of processor time in both stages: 798 s
+in the arc tables (sabl_xor3 288 s in its 64 arcs), 186 s in the setup and
+hold of the adiabatic cells and saff, and 39 s in the pin capacitances. In
+the run of 6d11082 the arc tables alone took 1385 s.
 
 What was cut
 ~~~~~~~~~~~~
@@ -334,6 +344,8 @@ characterisation
 A/B swap fault on sabl_and2 alone          its build rebuilds one cell and its arcs check judges one
                                            cell, so the faults took 32 s against 180 s
 Next stage extracts its own cells          the central cells' netlists are already there
+An arc's table in one ngspice process      ngspice reads the kit's models once for the nine points of
+                                           an arc, not once a point (below)
 =========================================  ===========================================================
 
 An arc run stops at least 0.7 ns after the last crossing that any of its
@@ -343,21 +355,36 @@ run stops: the points of a clock arc of sabl_xor3 stopped at 7 ns equal,
 digit for digit, those of the same run to 9.27 ns, all but the last three
 before the earlier stop. A crossing past the stop fails the run.
 
-The figures did not move. The Liberty files that the characterisation of the
-run after wrote equal the committed ones in all 4908 lines of their cells,
-and so did those of the run of commit b0ec1db, which had every cut but the
-committed values and the bench order. Between the whole sign-off before and
-after, every one of the 174 figures in ``report.json`` and every item's
-verdict of every check are the same (the lock check aside, which the run
-before could not make from where its clone lay), all 534 figures of the
-study benches (floors included) are equal to the last bit, and the 240
-balance figures equal the printed digits of the former balance bench.
 
-On two cores the three stages took 2599 s, against a budget of 40 minutes
-(2400 s), so the row ``plan:ci:library_stages`` in ``signoff/pending`` keeps
-the miss. The cell study alone took 1624 s of processor time, and its floor
-runs at a 20 ps step are most of that. Those floors do not come out equal or
-larger with a cheaper floor run: on spgal_and2 at the typical corner, a floor
-run with a 50 ps step took half the time but gave every floor 1 to 11%
-smaller, and one at reltol 1e-6 with the 20 ps step cost as much as the
-floor run itself.
+ngspice reads the kit's models and the cell in about 0.33 s, against 0.75 to
+0.9 s for a whole arc run (sabl_xor3, B_N to Y_N at the typical corner, one
+core). So the characteriser writes one deck for every table point of an arc
+(``characterise.batch_deck``). The circuit is read once, and before each
+transient ``alter`` sets the PWL sources and the load that differ from the
+run before, and ``wrdata`` writes that run's wave. A batch may not change a
+DC level or which outputs carry a load, and fails if asked to. On the nine
+points of that arc the batch took 2.9 s against 5.2 s for nine decks of their
+own, and every wave equals that of its own deck digit for digit. The unit
+tests compare a batch with decks of their own on a stand-in of kit
+transistors (``tests/test_batch.py``). In ``make lib`` of every cell, each
+build on three cores of its own with the other beside it, the arc tables took
+789 s of processor time in 164 batches, against 1070 s in 1476 runs at commit
+0bb5cec.
+
+The figures did not move. The Liberty files that the characterisation of the
+run of 6d11082 wrote equal the committed ones in all 4908 lines of their
+cells, and so did those of the run of commit b0ec1db, which had every cut but
+the committed values and the bench order. Between the whole sign-off before
+and after those cuts, every one of the 174 figures in ``report.json`` and
+every item's verdict of every check are the same (the lock check aside, which
+the run before could not make from where its clone lay), all 534 figures of
+the study benches (floors included) are equal to the last bit, and the 240
+balance figures equal the printed digits of the former balance bench. For the
+batches, ``make lib`` at 0bb5cec and at b8aa8af wrote the four Liberty files
+byte for byte alike, equal to the committed ones, and the whole sign-off of
+the two-core CI run of b8aa8af and that of the eight-core CI run of 0bb5cec
+agree in the status and text of all 696 items of their checks and in all 174
+figures.
+
+On two cores the three stages now take 1855 s, inside their 40 minutes
+(2400 s), and all of CI 2487 s, inside the 60-minute goal.

@@ -192,8 +192,9 @@ Run                                   baseline  SPGAL  CPO-SPGAL  SABL  whole
 The last row is the CI run of commit 09220eb on a clean clone with 8 cores,
 where the step (``make gf16 blocks``) took 177 s against its budget of 4
 minutes, and ``signoff run signoff/gf16.toml`` took 33 s against 3 minutes.
-The 2-core rows come from runs of the flows alone, not from a whole CI run
-on 2 cores.
+The 2-core rows come from runs of the flows alone. In the whole CI run of
+commit b8aa8af on 2 cores the step took 379 s against 10 minutes, the
+sign-off 48 s against 8 minutes and the rail pairs 13 s.
 
 Sign-off
 --------
