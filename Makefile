@@ -19,7 +19,7 @@ KIT_CELLS := sg13g2_and2_1 sg13g2_nand2_1 sg13g2_xor2_1
 VERSIONS := baseline spgal cpo_spgal sabl
 BLOCK_CORES ?= $(shell echo $$(( $$(nproc) / 4 > 1 ? $$(nproc) / 4 : 1 )))
 
-.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 blocks demonstrator rails profile test clean
+.PHONY: all cells extract lib block route views signoff central next study mismatch datasheets gf16 blocks demonstrator rails block-study study-all profile test clean
 
 all: signoff
 
@@ -127,6 +127,16 @@ demonstrator: gf16 cells blocks
 rails: $(STAMP)
 	signoff extract signoff/gf16.toml
 	$(PY) -m quflat gf16 rails
+
+# the block study outside signoff, every version at both corners on the blocks that signoff extracts: the
+# 64 transitions of CI, or all 256 operand pairs
+block-study: $(STAMP)
+	signoff extract signoff/gf16.toml
+	$(PY) -m quflat blocks run
+
+study-all: $(STAMP)
+	signoff extract signoff/gf16.toml
+	$(PY) -m quflat blocks all
 
 # wall and processor time of the last CI run's steps, signoff checks, benches and characterisation tasks
 profile: $(STAMP)

@@ -260,8 +260,122 @@ routing, not the cells, may set the blocks' data-dependent energy. The block stu
 energy beside it. Routing each pair as one wide wire and splitting it
 afterwards is the step after the first comparison.
 
+Block study
+-----------
+
+The block study runs every version's extracted netlist (``signoff extract
+signoff/gf16.toml``) through the same operand sequence at both corners and
+takes the data-dependent supply energy of each transition. A sequence starts
+with a settling pair and ends with a trailing pair, and neither is counted,
+so every counted pair has a predecessor in the pipeline and a successor
+launched behind it. CI's sequence is 64 counted pairs from a fixed seed
+(``quflat.study.blocks.operand_pairs``), and ``make study-all`` counts all 256
+pairs once each in a shuffled order. ``python -m quflat blocks run`` (``make
+block-study``) runs the 64 pairs at both corners outside signoff, and
+``python -m quflat blocks bench`` is the same study at one corner as signoff
+runs a bench.
+
+=============  ================================================================
+Version        How a counted pair t is applied and counted
+=============  ================================================================
+SPGAL,         The operands ramp in on phase 0 of period t, both rails low
+CPO-SPGAL      after the trailing pair. Stage k runs on PC<k> with the
+               waveform of phase k+1, so it evaluates while stage k-1 holds,
+               and its energy is taken from its own PC over 80 ns from its
+               rise at 80 t + 20 (k+1) ns. The six windows add up to the
+               transition, and DIS<k> over the same windows goes in the DIS
+               column. The product is read 10 ns into the hold of stage 5.
+SABL           The operands change 40 ns into period t, and the operand
+               registers take them when CLK_N rises at 60 ns. The transition
+               is the clock cycle from CLK's rise at 80 (t+1) + 20 ns, in which
+               the gates evaluate pair t and SCLK (55 to 58 ns of the period)
+               captures its product. The product is read at 80 (t+2) ns. CLK,
+               CLK_N and SCLK go in the clock column.
+Baseline       The operands change 40 ns into period t, clk rises at 20 ns
+               of every period, and the transition is the cycle from
+               80 (t+1) + 20 ns. The product register takes the product at
+               the end of that cycle, and it is read 40 ns later. clk goes in
+               the clock column.
+=============  ================================================================
+
+A product bit is decoded from both rails, one above 90% of VDD and the other
+below 10%, or for the baseline from its one output. A wrong product, a pair
+that is not one high and one low, or a baseline output between the levels
+fails the version, and a version that fails gives no figure. The energy of a
+window is the trapezoid of the supply's power on ngspice's raw points
+(``quflat.study.spread``), and the deck also integrates each supply's power
+on a 1 pF capacitor. Every transition's energy from the trapezoids must agree
+with the integrators within 0.1% of the largest transition energy, as in the
+cell study. The peak current of a transition is the largest current of the
+supplies it is counted on, each within its own window.
+
+NED, NCD, NSD_E and NSD_I come from the 64 transitions as in the cell study.
+Each has a floor from a second run of the same netlist over the first 8
+counted pairs (with the pair after them) at twice the step resolution and a
+ten times tighter reltol. The floor of a spread is the largest change of a
+transition's deviation from its own run's mean between the two runs, so an
+offset that moves every transition alike does not count (review R16). A
+figure under ten times its floor is printed as not resolved. The binding
+figure of a dual-rail version, NSD_E over the baseline's NSD_E, takes ten
+times the floor where the version's NSD_E is not resolved, so the row passes
+only if that upper bound lies below 1, and a baseline that is not resolved
+gives no ratio.
+
+Block study settings
+~~~~~~~~~~~~~~~~~~~~
+
+Two things set the settings. The routed blocks carry thousands of coupling
+capacitors (7045 in the SPGAL block), and ngspice's default sparse solver
+spent its time factoring them: 60 ns of the SPGAL block had not finished
+after 160 s, while KLU took 11.7 s, and a three-transition run of the
+CPO-SPGAL block gave the same energies to 0.01 fJ with both solvers. Every
+deck therefore sets ``klu``. Then the integrators and the trapezoids part
+after every source corner, where ngspice takes a backward Euler step. In the
+adiabatic blocks that error grows with the largest step, and in the baseline
+and SABL, whose 0.1 ns edges cut the step there anyway, it falls with a
+tighter reltol. At reltol 1e-3 and a 1 ns step the SPGAL block disagrees by
+1.66% and CPO-SPGAL by 1.10%, the baseline by 0.108%, and SABL by 0.22% even
+at 100 ps.
+
+The settings below are the cheapest found that agree within 0.1% at both
+corners over three counted transitions. Over eight, they agree within 0.019%
+to 0.085%, and the baseline, SPGAL and CPO-SPGAL decode all 8 products at both
+corners. Processor time is per 80 ns period, measured while up to 14 runs
+shared the 8 cores, so it is high by an unknown amount.
+
+=========  ======  =====  ======  ============  ============  ===========
+Version    reltol  Step   Floor   Agreement %   Agreement %   CPU s per
+                          run     typical       slow          period
+=========  ======  =====  ======  ============  ============  ===========
+baseline   1e-5    1 ns   1e-6,   0.023         0.014         7.8 to 8.9
+                          500 ps
+SPGAL      1e-3    125    1e-4,   0.090         0.068         15.6 to 17.3
+                   ps     62.5 ps
+CPO-SPGAL  1e-3    150    1e-4,   0.083         0.058         19.0 to 21.7
+                   ps     75 ps
+SABL       1e-5    1 ns   1e-6,   0.031         0.017         17.7 to 17.8
+                          500 ps
+=========  ======  =====  ======  ============  ============  ===========
+
+At these settings SPGAL's energies move by at most 0.032% of the mean against
+a run at half the step and a tenth of the reltol, and the transitions'
+deviations by at most 0.0026%. SABL's move by at most 0.059% and 0.021%.
+Gear integration and ``trtol=1`` did not bring the adiabatic blocks under
+0.1% at longer steps (0.37% and 1.31% for SPGAL at 1 ns).
+
+Results
+~~~~~~~
+
+RESULTS
+
 Not built yet
 -------------
 
-The block study and the NSD_E comparison with the baseline come next, and
-stand in ``signoff/pending``.
+The block study does not run in CI and is not yet a bench of
+``signoff/gf16.toml``, because its cost does not fit CI: COST. The
+rows of the comparison therefore stay in ``signoff/pending`` with the
+figures above. ``make study-all`` has not been run. The hand check of the
+energies on a real version (a known capacitor on one product rail) has not
+been made; the energy and peak figures are checked by hand on a two-stage
+stand-in in ``tests/test_blocks.py`` (C V^2 / 2 (1 + 2RC/T) for a 20 fF stage
+charged through 10 kohm from a 20 ns ramp, and C dV/dt for the peak).

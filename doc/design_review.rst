@@ -333,9 +333,8 @@ Review of the block study, the CI budget and the package grouping
 After the nine cells, the cell study and the multiplier's netlists landed, a
 reviewer who had no part in the change read the requirements and the whole
 plan and worked cases through the changed parts. The rows below are the ones
-whose fix is built so far. R15, R16, R18 and R19 concern the block study, the
-CPO cells in context and the attack, and each comes into this table with the
-part that builds its fix.
+whose fix is built so far. R18 and R19 concern the CPO cells in context and the
+attack, and each comes into this table with the part that builds its fix.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +345,38 @@ part that builds its fix.
      - Severity
      - Fix
      - Test or run that covers it
+   * - R15
+     - The block study did not fit its budget. From the plan's own figures a
+       floor run over 16 transitions cost more than the normal run it
+       checks, and the study needed 53 to 110 minutes on 2 cores against 30
+       and 14 to 30 minutes on 8 against 12.
+     - high
+     - The floor run covers the first 8 counted transitions, and the
+       sixteen runs (four versions, normal and floor, two corners) share the
+       cores one thread each. The blocks' decks use KLU, without which the
+       sparse solver's factoring of the coupling capacitors took over the
+       run. Whatever still does not fit is listed in ``signoff/pending``.
+     - The cost measured in the Demonstrator document, section Block study
+       settings, and the step times of ``make block-study``. At the settings
+       that meet the 0.1% integrator agreement the study does not fit CI yet,
+       so it runs outside CI and its rows stay pending.
+   * - R16
+     - Every dual-rail NSD_E would have come out not resolved. A loose run
+       reads about 1.4% low on every transition, so a floor from each
+       transition's absolute change is about 1.4%, and ten times that lies
+       above every dual-rail NSD_E, while the offset itself moves NSD_E by
+       0.07 points.
+     - high
+     - The floor of a spread is the largest change of a transition's
+       deviation from its own run's mean between the normal and the floor
+       run. The normal settings must first meet the 0.1% integrator
+       agreement and decode every product on every version at both corners,
+       and an unresolved NSD_E enters its ratio as ten times its floor.
+     - ``tests/test_blocks.py`` (an offset on every transition leaves no
+       floor, the largest change of a deviation in either order, ratios just
+       over and under 1 in both orders, an unresolved version at ten floors,
+       an unresolved baseline failing every ratio). The settings table in the
+       Demonstrator document, section Block study settings.
    * - R17
      - Stages 4 and 5 mixed their energy with stages 0 and 1. The rewrite set
        the phase to the depth modulo 4, so the six stages ran on PC0, PC1,
@@ -356,13 +387,17 @@ part that builds its fix.
      - high
      - Every stage takes a PC and a DIS net and port of its own, PC0 to PC5
        and DIS0 to DIS5, and stages 4 and 5 run on the waveforms of phases 0
-       and 1. The block study is to apply one pair before the first counted
-       transition and run until the last counted pair has left the last stage.
+       and 1. The block study applies one pair before the first counted
+       transition and one after the last, and runs until the last counted
+       pair has left the last stage.
      - ``tests/test_dualrail.py`` counts one PC and one DIS net per stage in
        both adiabatic versions of the multiplier and checks the waveforms of
        PC4 and PC5 against PC0 and PC1. ``make gf16`` runs all 256 operand
-       pairs through both versions on these nets. The block study's own
-       windows come with the block study.
+       pairs through both versions on these nets. ``tests/test_blocks.py``
+       checks that each stage's window starts at its own PC's rise, and on a
+       simulated two-stage stand-in that each stage's window holds the energy
+       of its own operand pair and that the windows add up to one long window
+       on every PC.
    * - R20
      - The planned grouping imported upwards. The balance bench, which
        belongs with the models, took the cell study's stimulus, deck writer

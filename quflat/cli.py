@@ -58,6 +58,10 @@ def main(argv=None):
                                  "schematic: the baseline's CDL from the kit's subcircuits; "
                                  "blocks: area, cells, wire length and flow time of the routed blocks; "
                                  "rails: the rail-pair wiring of each extracted dual-rail block")
+    block_study = commands.add_parser("blocks", help="the block study of the GF(2^4) multiplier's extracted blocks")
+    block_study.add_argument("action", choices=["bench", "run", "all"],
+                             help="bench: one corner as signoff runs it; run: both corners over the 64 transitions "
+                                  "of CI; all: both corners over all 256 operand pairs")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -65,7 +69,7 @@ def main(argv=None):
         return 0
 
     start = time.monotonic()
-    if os.environ.get("SIGNOFF_DIR") and args.command in ("bench", "study", "balance"):
+    if os.environ.get("SIGNOFF_DIR") and args.command in ("bench", "study", "balance", "blocks"):
         # run by signoff as a bench: its wall and processor time go beside its figures, for the CI profile
         status = _command(args, start)
         _record_times(Path(os.environ["SIGNOFF_DIR"]), start)
@@ -110,6 +114,8 @@ def _command(args, start):
         return _paths(args, start)
     if args.command == "study":
         return _study(args, start)
+    if args.command == "blocks":
+        return _blocks(args, start)
     if args.command == "balance":
         from .models import balance
         try:
@@ -178,6 +184,31 @@ def _paths(args, start):
         return 1
     print(f"paths study in {time.monotonic() - start:.1f} s")
     return 0
+
+
+def _blocks(args, start):
+    from .models import characterise
+    from .study import blocks, spread
+
+    try:
+        if args.action == "bench":
+            blocks.bench()
+            return 0
+        pairs = blocks.every_pair() if args.action == "all" else blocks.operand_pairs(blocks.TRANSITIONS)
+        corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
+        found, failed = blocks.study(pairs, corners, build=f"build/blocks/{args.action}")
+    except (blocks.BlockStudyError, spread.SpreadError, tech.KitError, OSError) as error:
+        print(f"quflat: {error}", file=sys.stderr)
+        return 1
+    text = blocks.table(found)
+    Path(f"build/blocks/{args.action}/table.md").write_text(text + "\n")
+    print(text)
+    print(f"block study of {len(pairs) - 2} transitions in {time.monotonic() - start:.0f} s "
+          f"on {len(os.sched_getaffinity(0))} cores")
+    for corner, failures in failed.items():
+        if failures:
+            print(f"quflat: {corner}: {blocks.summary(failures)}", file=sys.stderr)
+    return 1 if any(failed.values()) else 0
 
 
 def _study(args, start):
