@@ -363,18 +363,134 @@ deviations by at most 0.0026%. SABL's move by at most 0.059% and 0.021%.
 Gear integration and ``trtol=1`` did not bring the adiabatic blocks under
 0.1% at longer steps (0.37% and 1.31% for SPGAL at 1 ns).
 
-Results
-~~~~~~~
+Block study results
+~~~~~~~~~~~~~~~~~~~
 
-RESULTS
+The run below is ``make block-study``'s command at commit 30f4655 on the
+blocks that the eight-core CI run of commit 6542f86 extracted, 64 counted
+transitions at both corners, with the 16 runs side by side on 8 cores. It took
+2016 s and 11,777 s of processor time, 8975 s of it in the normal runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Corner
+     - NSD_E %
+     - NSD_E over the baseline's
+     - NED %
+     - NCD %
+     - NSD_I %
+     - Mean energy fJ
+     - Floors NSD_E / NCD %
+   * - baseline
+     - typical
+     - 11.94
+     - 1
+     - 50.57
+     - not resolved
+     - not resolved
+     - 655.2
+     - 0.093 / 1.377
+   * - SPGAL
+     - typical
+     - 1.92
+     - 0.161
+     - 9.35
+     - 13.14
+     - 2.72
+     - 313.0
+     - 0.015 / 0.271
+   * - CPO-SPGAL
+     - typical
+     - 2.53
+     - 0.212
+     - 11.17
+     - 8.11
+     - 1.93
+     - 557.8
+     - 0.016 / 0.153
+   * - SABL
+     - typical
+     - no figure
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - 19 of 64 products wrong
+   * - baseline
+     - slow
+     - 11.78
+     - 1
+     - 50.12
+     - not resolved
+     - not resolved
+     - 531.6
+     - 0.029 / 2.706
+   * - SPGAL
+     - slow
+     - 1.77
+     - 0.150
+     - 8.82
+     - 12.91
+     - 2.72
+     - 295.1
+     - 0.010 / 0.125
+   * - CPO-SPGAL
+     - slow
+     - 2.43
+     - 0.206
+     - 10.83
+     - 8.13
+     - 1.92
+     - 542.7
+     - 0.009 / 0.300
+   * - SABL
+     - slow
+     - no figure
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - 16 of 64 products wrong
+
+Both adiabatic versions lie far below the baseline at both corners, SPGAL at
+0.15 to 0.16 of its NSD_E and CPO-SPGAL at 0.21. Every one of their figures is
+resolved, and the integrators agreed within 0.057% to 0.089%. The short
+paper's Table 1 gives its GF(2^4) multiplier at 0.18 um NED 10.7%, NCD 3.12%,
+NSD_E 2.99% and NSD_I 0.89% for SPGAL, and 2.50%, 0.49%, 0.59% and 0.14% for
+CPO-SPGAL. Our SPGAL version comes out close to its NED and NSD_E, but our
+CPO-SPGAL version does not improve on SPGAL as the paper's does, and its mean
+energy is 1.8 times SPGAL's. Whether the CPO-SPGAL block's routed rail pairs,
+which differ by up to 35.7%, cause that is not shown yet. The baseline's peak
+current is not resolved, because its tight run moves the deviations of the
+sharp clock-edge peaks by 1.4%.
+
+The SABL version decodes 19 of its 64 products wrong at the typical corner
+and 16 at the slow one, so it gives no figure. The first is transition 4, the
+pair (0, 2) after (14, 7), which comes out as 10. The same deck with every
+gate's rails added to its wave (typical corner, reltol 1e-5, 1 ns, five counted
+transitions) shows the operand registers
+holding (0, 2) and the product registers' inputs already wrong 54 ns into the
+cycle. The first wrong gates are the two sabl_xor3 instances u22_60 and
+u43_37, which give Y low with A, B and C all high, and the sabl_xor2 after each
+passes the error on. The settings do not cause it, since the same transition
+fails at 1e-4 and 300 ps and at 1e-5 and 150 ps. In the block the three inputs
+of a sabl_xor3 come from other SABL gates and rise one by one after CLK, while
+the cell's own arcs and study start from settled inputs, which we take to be
+the difference. That is not shown yet.
 
 Not built yet
 -------------
 
 The block study does not run in CI and is not yet a bench of
-``signoff/gf16.toml``, because its cost does not fit CI: COST. The
-rows of the comparison therefore stay in ``signoff/pending`` with the
-figures above. ``make study-all`` has not been run. The hand check of the
+``signoff/gf16.toml``, because its cost does not fit CI. Its 11,777 s of
+processor time would take about 98 minutes on 2 cores, beside the 41 minutes
+of the rest of CI, against CI's limit of 100 minutes and the study's budget of
+35, and it took 34 minutes on 8 cores against 12. The rows of the comparison
+therefore stay in ``signoff/pending`` with the figures above. ``make study-all`` has not been run. The hand check of the
 energies on a real version (a known capacitor on one product rail) has not
 been made; the energy and peak figures are checked by hand on a two-stage
 stand-in in ``tests/test_blocks.py`` (C V^2 / 2 (1 + 2RC/T) for a 20 fF stage
