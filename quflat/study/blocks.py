@@ -9,18 +9,17 @@ model; a wrong product or a pair of rails that is not one high and one low fails
 """
 
 import json
-import math
 import os
 import random
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..block import gf16
-from ..layout import tech
 from ..models import clock, spice
 from . import spread
+from .study import header_file
 
 VERSIONS = {"baseline": "gf16_mul", "spgal": "gf16_mul_spgal", "cpo_spgal": "gf16_mul_cpo_spgal",
             "sabl": "gf16_mul_sabl"}
@@ -378,27 +377,6 @@ def ratio(version, baseline):
     if not resolved(baseline, "nsd_e_pct"):
         raise BlockStudyError("the baseline's NSD_E is not resolved, so no ratio stands against it")
     return bound(version, "nsd_e_pct") / baseline["nsd_e_pct"]
-
-
-def header_file(corner, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "header.spice"
-    path.write_text(f"* {corner['name']}\n"
-                    f".lib {tech.pdk_root()}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner['process']}\n"
-                    f".temp {corner['temp']}\n")
-    return path.resolve()
-
-
-def run_version(version, pairs, header, netlist, vdd, folder, floors=FLOOR_TRANSITIONS, settings=None):
-    """The normal run of a version and, unless floors is 0, the tight run of its first transitions, side by side."""
-    (reltol, step), (tight_reltol, tight_step) = settings or SETTINGS[version]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        normal = pool.submit(simulate, stimulus(version, pairs, vdd), header, netlist, vdd, Path(folder) / "normal",
-                             reltol, step)
-        tight = (pool.submit(simulate, stimulus(version, pairs[:floors + 2], vdd), header, netlist, vdd,
-                             Path(folder) / "tight", tight_reltol, tight_step) if floors else None)
-        return normal.result(), tight.result() if tight else None
 
 
 # the study of every version at one corner
