@@ -280,22 +280,23 @@ between commit fe12ac2, which shared the XOR2 rail function, and commit
 6d11082, which put the rows of the later cells first in the whole run. The
 last one, an arc's table in one ngspice process, came with commit b8aa8af,
 which also runs the demonstrator's four flows, their sign-off and the rail
-pairs after the library's stages. The eight-core run after 6d11082 is that of
-commit f2b7849, which changed only tests and documents since.
+pairs after the library's stages. The eight-core runs after 6d11082 are those
+of commit f2b7849, which changed only tests and documents since, and of commit
+d52ca28, which has the batches and the block study's unit tests.
 
-==========================  =======  =======  =======  =======  =======
+==========================  =======  =======  =======  =======  =======  =======
 Step                        2 cores                    8 cores
---------------------------  -------------------------  ----------------
-Commit                      fe12ac2  6d11082  b8aa8af  fe12ac2  f2b7849
-==========================  =======  =======  =======  =======  =======
-install and unit tests      120 s    210 s    184 s    131 s    154 s
-central stage               848 s    541 s    359 s    349 s    170 s
-next stage                  974 s    629 s    375 s    347 s    198 s
-whole library sign-off      1744 s   1429 s   1121 s   621 s    376 s
-the three stages together   3566 s   2599 s   1855 s   1317 s   744 s
-demonstrator's steps                          447 s
-all of CI                   3691 s   2814 s   2487 s   1453 s   902 s
-==========================  =======  =======  =======  =======  =======
+--------------------------  -------------------------  -------------------------
+Commit                      fe12ac2  6d11082  b8aa8af  fe12ac2  f2b7849  d52ca28
+==========================  =======  =======  =======  =======  =======  =======
+install and unit tests      120 s    210 s    184 s    131 s    154 s    224 s
+central stage               848 s    541 s    359 s    349 s    170 s    160 s
+next stage                  974 s    629 s    375 s    347 s    198 s    139 s
+whole library sign-off      1744 s   1429 s   1121 s   621 s    376 s    329 s
+the three stages together   3566 s   2599 s   1855 s   1317 s   744 s    628 s
+demonstrator's steps                          447 s                      249 s
+all of CI                   3691 s   2814 s   2487 s   1453 s   902 s    1101 s
+==========================  =======  =======  =======  =======  =======  =======
 
 On two cores the runs of fe12ac2 and b8aa8af shared the host with other work
 on its other cores (for b8aa8af two builds of ``make lib`` and then block
@@ -387,4 +388,5 @@ agree in the status and text of all 696 items of their checks and in all 174
 figures.
 
 On two cores the three stages now take 1855 s, inside their 40 minutes
-(2400 s), and all of CI 2487 s, inside the 60-minute goal.
+(2400 s), and all of CI 2487 s, inside the 60-minute goal. On eight cores they
+take 628 s against 15 minutes.
