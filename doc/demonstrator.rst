@@ -367,9 +367,12 @@ Gear integration and ``trtol=1`` did not bring the adiabatic blocks under
 Block study results
 ~~~~~~~~~~~~~~~~~~~
 
-The run below is ``make block-study``'s command at commit 30f4655 on the
-blocks that the eight-core CI run of commit 6542f86 extracted, 64 counted
-transitions at both corners, with the 16 runs side by side on 8 cores. It took
+The run below is ``quflat.study.blocks.study``, which ``make block-study``
+calls, at commit 30f4655, given the blocks that the eight-core CI run of
+commit 6542f86 extracted by their absolute paths, 64 counted transitions at
+both corners, with the 16 runs side by side on 8 cores. (At that commit
+``make block-study`` itself would have failed, because it named the netlists
+by relative paths that ngspice cannot follow from its run folders.) It took
 2016 s and 11,777 s of processor time, 8975 s of it in the normal runs.
 
 .. list-table::
@@ -491,8 +494,19 @@ The block study does not run in CI and is not yet a bench of
 processor time would take about 98 minutes on 2 cores, beside the 41 minutes
 of the rest of CI, against CI's limit of 100 minutes and the study's budget of
 35, and it took 34 minutes on 8 cores against 12. The rows of the comparison
-therefore stay in ``signoff/pending`` with the figures above. ``make study-all`` has not been run. The hand check of the
-energies on a real version (a known capacitor on one product rail) has not
-been made; the energy and peak figures are checked by hand on a two-stage
+therefore stay in ``signoff/pending`` with the figures above. ``make study-all`` has not been run.
+
+Hand check
+~~~~~~~~~~
+
+``python -m quflat blocks check`` runs the baseline's first 8 counted
+transitions at the typical corner twice, the second time with 20 fF added on
+p0. A cycle in which the product register raises p0 must draw C V^2 = 28.80 fJ
+more from VDD, within 5% of it, and every other cycle must stay within 5% of
+it. The first cycle is left out, since it replaces the register's level from
+power-up. Run with the code of the commit that added the check, on the blocks
+that the eight-core CI run of commit d52ca28 extracted, the one cycle that
+raises p0 (transition 7) drew 29.05 fJ more, and the others moved by 0.48 fJ
+at most. The energy and peak figures are also checked by hand on a two-stage
 stand-in in ``tests/test_blocks.py`` (C V^2 / 2 (1 + 2RC/T) for a 20 fF stage
 charged through 10 kohm from a 20 ns ramp, and C dV/dt for the peak).

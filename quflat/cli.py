@@ -59,9 +59,10 @@ def main(argv=None):
                                  "blocks: area, cells, wire length and flow time of the routed blocks; "
                                  "rails: the rail-pair wiring of each extracted dual-rail block")
     block_study = commands.add_parser("blocks", help="the block study of the GF(2^4) multiplier's extracted blocks")
-    block_study.add_argument("action", choices=["bench", "run", "all"],
+    block_study.add_argument("action", choices=["bench", "run", "all", "check"],
                              help="bench: one corner as signoff runs it; run: both corners over the 64 transitions "
-                                  "of CI; all: both corners over all 256 operand pairs")
+                                  "of CI; all: both corners over all 256 operand pairs; check: the baseline's energies "
+                                  "with a known capacitor on p0 against C V^2 at the typical corner")
     args = parser.parse_args(argv)
 
     if args.command == "list":
@@ -194,6 +195,16 @@ def _blocks(args, start):
         if args.action == "bench":
             blocks.bench()
             return 0
+        if args.action == "check":
+            corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
+            netlists = blocks.netlists_beside(Path("build/extracted") / f"{blocks.VERSIONS['baseline']}.spice")
+            rows, failures = blocks.hand_check(corners["typ_1p20V_25C"], netlists, Path("build/blocks/check"))
+            print("| Transition | p0 rises | Found fJ | C V^2 fJ |\n|---|---|---|---|")
+            for number, rises, found, expected in rows:
+                print(f"| {number} | {'yes' if rises else 'no'} | {found * 1e15:.2f} | {expected * 1e15:.2f} |")
+            for failure in failures:
+                print(f"quflat: {failure}", file=sys.stderr)
+            return 1 if failures else 0
         pairs = blocks.every_pair() if args.action == "all" else blocks.operand_pairs(blocks.TRANSITIONS)
         corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
         found, failed = blocks.study(pairs, corners, build=f"build/blocks/{args.action}")

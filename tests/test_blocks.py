@@ -494,3 +494,61 @@ def test_the_bench_needs_signoff_and_every_netlist(monkeypatch, tmp_path):
     (tmp_path / "gf16_mul_spgal.spice").write_text("")
     with pytest.raises(BlockStudyError, match="gf16_mul_cpo_spgal.spice"):
         blocks.netlists_beside(tmp_path / "gf16_mul.spice")
+
+
+# hand check with a capacitor on the baseline's p0
+def test_p0_rises_where_the_product_before_has_bit_0_and_the_one_before_that_has_not():
+    # products 1, 2, 3, 1, 2, 3, so bit 0 goes 1, 0, 1, 1, 0, 1
+    pairs = [(1, 1), (1, 2), (3, 1), (1, 1), (2, 1), (1, 3)]
+    assert blocks.raises_p0(pairs) == {2: False, 3: True, 4: False}
+    # products 2, 1, 2, 2, 1, 1
+    pairs = [(2, 1), (1, 1), (1, 2), (2, 1), (1, 1), (1, 1)]
+    assert blocks.raises_p0(pairs) == {2: True, 3: False, 4: False}
+
+
+def loaded_runs(deltas, pairs):
+    bare = [{"energy": 600e-15} for _ in range(len(pairs) - 2)]
+    return bare, [{"energy": 600e-15 + delta} for delta in deltas]
+
+
+PAIRS_CHECK = [(2, 1), (1, 1), (1, 2), (2, 1), (1, 1), (1, 1)]    # p0 rises in transition 2 only
+SWING = 20e-15 * 1.2 ** 2
+
+
+@pytest.mark.parametrize("share, fails", [(0.0499, False), (0.0501, True), (-0.0499, False), (-0.0501, True)])
+def test_a_rising_transition_must_draw_c_v_squared_within_five_percent(share, fails):
+    bare, loaded = loaded_runs([0.0, SWING * (1 + share), 0.0, 0.0], PAIRS_CHECK)
+    rows, failures = blocks.load_check(bare, loaded, PAIRS_CHECK, 1.2)
+    assert [(t, rises) for t, rises, _, _ in rows] == [(2, True), (3, False), (4, False)]
+    assert bool(failures) == fails and (not fails or failures[0].startswith("transition 2:"))
+
+
+@pytest.mark.parametrize("share, fails", [(0.0499, False), (0.0501, True), (-0.0501, True)])
+def test_a_transition_that_does_not_raise_p0_must_stay_within_five_percent_of_c_v_squared(share, fails):
+    bare, loaded = loaded_runs([0.0, SWING, SWING * share, 0.0], PAIRS_CHECK)
+    _, failures = blocks.load_check(bare, loaded, PAIRS_CHECK, 1.2)
+    assert bool(failures) == fails and (not fails or failures[0].startswith("transition 3:"))
+
+
+def test_runs_of_other_lengths_fail():
+    bare, loaded = loaded_runs([0.0, SWING, 0.0, 0.0], PAIRS_CHECK)
+    with pytest.raises(BlockStudyError, match="transitions"):
+        blocks.load_check(bare, loaded[:-1], PAIRS_CHECK, 1.2)
+
+
+def test_the_deck_carries_the_added_capacitor(tmp_path):
+    ports = ["clk"] + [f"a[{bit}]" for bit in range(4)] + [f"b[{bit}]" for bit in range(4)] + \
+            [f"p[{bit}]" for bit in range(4)] + ["VDD", "VSS"]
+    netlist = tmp_path / "gf16_mul.spice"
+    netlist.write_text(f".subckt gf16_mul {' '.join(ports)}\n.ends\n")
+    run = blocks.stimulus("baseline", PAIRS, VDD)
+    run.loads = {"p0": 20e-15}
+    assert "CLOAD_p0 p0 0 2e-14" in blocks.deck(run, "h.spice", netlist, VDD, 1e-5, 1000).splitlines()
+
+
+def test_the_netlists_are_named_by_absolute_paths(tmp_path, monkeypatch):
+    for name in blocks.VERSIONS.values():
+        (tmp_path / f"{name}.spice").write_text("")
+    monkeypatch.chdir(tmp_path.parent)
+    found = blocks.netlists_beside(Path(tmp_path.name) / "gf16_mul.spice")
+    assert all(path.is_absolute() and path.is_file() for path in found.values())

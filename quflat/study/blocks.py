@@ -13,7 +13,7 @@ import os
 import random
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..block import gf16
@@ -87,6 +87,7 @@ class Stimulus:
     outputs: list                  # per product bit, its (true net, false net or None)
     ports: list                    # the block's nets in its port order
     stop: float
+    loads: dict = field(default_factory=dict)    # net -> F of a capacitor added at a port
 
 
 def _bit(value, index):
@@ -231,6 +232,7 @@ def deck(run, header, netlist, vdd, reltol, step_ps):
              f".option reltol={reltol:g} klu"]
     lines += [f"V{net} {net} 0 {value}" for net, value in run.sources.items()]
     lines.append(f"XDUT {' '.join(nets)} {name}")
+    lines += [f"CLOAD_{net} {net} 0 {farads:g}" for net, farads in run.loads.items()]
     columns = []
     for group in (run.supplies, run.extra):
         for label, (net, source) in group.items():
@@ -386,7 +388,8 @@ RESULTS = "blocks.json"
 
 def netlists_beside(netlist):
     """Every version's extracted netlist, from the folder of the one that signoff hands the bench."""
-    folder = Path(netlist).parent
+    # absolute, since ngspice runs in each run's own folder
+    folder = Path(netlist).resolve().parent
     found = {version: folder / f"{name}.spice" for version, name in VERSIONS.items()}
     missing = [str(path) for path in found.values() if not path.is_file()]
     if missing:
@@ -532,3 +535,53 @@ def study(pairs, corners, netlists="build/extracted", build="build/blocks", work
                 {"corner": name, "transitions": len(pairs) - 2, "results": found[name], "failures": failed[name]},
                 indent=1) + "\n")
     return found, failed
+
+
+# hand check: a known capacitor on the baseline's p0
+CHECK_LOAD = 20e-15                # F
+CHECK_TOLERANCE = 5.0              # % of C V^2
+
+
+def raises_p0(pairs):
+    """The counted transitions in whose cycle the baseline's product register raises p0: at the cycle's first
+    clk edge it takes the product of the pair before, in place of the one before that. The first counted
+    cycle replaces the register's level from power-up, so it is left out."""
+    products = [gf16.multiply(*pair) & 1 for pair in pairs]
+    return {t: products[t - 1] == 1 and products[t - 2] == 0 for t in range(2, len(pairs) - 1)}
+
+
+def load_check(bare, loaded, pairs, vdd, farads=CHECK_LOAD):
+    """Each transition's energy with a capacitor on p0 less that without, against C V^2 where p0 rises and
+    nothing where it does not: rows of (transition, rises, found J, expected J), and the failures beyond
+    CHECK_TOLERANCE of C V^2."""
+    if len(bare) != len(loaded) or len(bare) != len(pairs) - 2:
+        raise BlockStudyError(f"the runs hold {len(bare)} and {len(loaded)} transitions, the pairs {len(pairs) - 2}")
+    swing = farads * vdd ** 2
+    rows, failures = [], []
+    for t, rises in raises_p0(pairs).items():
+        found = loaded[t - 1]["energy"] - bare[t - 1]["energy"]
+        expected = swing if rises else 0.0
+        rows.append((t, rises, found, expected))
+        if abs(found - expected) > CHECK_TOLERANCE / 100 * swing:
+            failures.append(f"transition {t}: {found * 1e15:.2f} fJ more with {farads * 1e15:g} fF on p0, "
+                            f"expected {expected * 1e15:.2f} fJ")
+    return rows, failures
+
+
+def hand_check(corner, netlists, folder, count=FLOOR_TRANSITIONS, farads=CHECK_LOAD):
+    """The baseline's first transitions with and without a capacitor on p0, side by side."""
+    vdd = float(corner["vdd"])
+    pairs = operand_pairs(count)
+    (reltol, step), _ = SETTINGS["baseline"]
+    header = header_file(corner, folder)
+    loaded = stimulus("baseline", pairs, vdd)
+    loaded.loads = {"p0": farads}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(simulate, stimulus("baseline", pairs, vdd), header, netlists["baseline"], vdd,
+                            Path(folder) / "bare", reltol, step),
+                pool.submit(simulate, loaded, header, netlists["baseline"], vdd, Path(folder) / "loaded", reltol, step)]
+        bare, heavy = (job.result() for job in jobs)
+    failures = [f"{kind} run, {failure}" for kind, run in (("bare", bare), ("loaded", heavy)) for failure in run["failures"]]
+    rows, wrong = load_check(bare["transitions"], heavy["transitions"], pairs, vdd, farads)
+    return rows, failures + wrong
+
