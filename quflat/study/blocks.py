@@ -19,7 +19,7 @@ from pathlib import Path
 from ..block import gf16
 from ..models import clock, spice
 from . import spread
-from .study import header_file
+from .study import RESOLVED, header_file, resolved, spread_floors
 
 VERSIONS = {"baseline": "gf16_mul", "spgal": "gf16_mul_spgal", "cpo_spgal": "gf16_mul_cpo_spgal",
             "sabl": "gf16_mul_sabl"}
@@ -31,7 +31,6 @@ SEED = 2026                        # the operand sequence of CI
 TRANSITIONS = 64                   # counted transitions in CI
 FLOOR_TRANSITIONS = 8              # the first ones, run again at tight settings for the floors
 AGREEMENT = 0.1                    # % of the largest transition energy, between integrator and trapezoids
-RESOLVED = 10                      # a figure counts only from this many times its floor
 GOOD, BAD = 0.9, 0.1               # shares of VDD: a rail that is high, and one that is low
 EDGE = 0.1                         # ns, the edges of clocks and operands on VDD
 # VDD clocks (the baseline's clk and the SABL version's CLK), as the rewrite's Verilog bench runs them:
@@ -353,19 +352,9 @@ def deviation_floor(normal, tight, key):
 def with_floors(found, tight):
     """The figures of a normal run, each spread with its floor in % from the tight run of its first transitions."""
     result = figures(found)
-    energies = [entry["energy"] for entry in found]
-    peaks = [entry["peak"] for entry in found]
-    energy_floor, peak_floor = deviation_floor(found, tight, "energy"), deviation_floor(found, tight, "peak")
-    mean_energy, mean_peak = sum(energies) / len(energies), sum(peaks) / len(peaks)
-    result["ned_floor_pct"] = 2 * energy_floor / max(energies) * 100
-    result["ncd_floor_pct"] = 2 * peak_floor / max(peaks) * 100
-    result["nsd_e_floor_pct"] = energy_floor / mean_energy * 100
-    result["nsd_i_floor_pct"] = peak_floor / mean_peak * 100
+    result.update(spread_floors([entry["energy"] for entry in found], [entry["peak"] for entry in found],
+                                deviation_floor(found, tight, "energy"), deviation_floor(found, tight, "peak")))
     return result
-
-
-def resolved(result, name):
-    return result[name] >= RESOLVED * result[name.replace("_pct", "_floor_pct")]
 
 
 def bound(result, name):

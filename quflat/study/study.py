@@ -81,6 +81,14 @@ def floor(normal, tight, key):
     return max(abs(a[key] - b[key]) for a, b in zip(normal, tight))
 
 
+def spread_floors(energies, peaks, energy_floor, peak_floor):
+    """The floor in % of each spread, from the largest change of a transition's energy and peak current."""
+    return {"ned_floor_pct": 2 * energy_floor / max(energies) * 100,
+            "ncd_floor_pct": 2 * peak_floor / max(peaks) * 100,
+            "nsd_e_floor_pct": energy_floor / (sum(energies) / len(energies)) * 100,
+            "nsd_i_floor_pct": peak_floor / (sum(peaks) / len(peaks)) * 100}
+
+
 def summary(normal, tight, context=None):
     """The figures of one subject at one corner, each spread with its floor in %."""
     energies = [entry["energy"] for entry in normal]
@@ -89,10 +97,7 @@ def summary(normal, tight, context=None):
                "nsd_e_pct": spread.nsd(energies), "nsd_i_pct": spread.nsd(peaks)}
     energy_floor, peak_floor = floor(normal, tight, "energy"), floor(normal, tight, "peak")
     mean_energy, mean_peak = sum(energies) / len(energies), sum(peaks) / len(peaks)
-    figures["ned_floor_pct"] = 2 * energy_floor / max(energies) * 100
-    figures["ncd_floor_pct"] = 2 * peak_floor / max(peaks) * 100
-    figures["nsd_e_floor_pct"] = energy_floor / mean_energy * 100
-    figures["nsd_i_floor_pct"] = peak_floor / mean_peak * 100
+    figures.update(spread_floors(energies, peaks, energy_floor, peak_floor))
     figures["mean_energy_fj"] = mean_energy * 1e15
     figures["mean_peak_ua"] = mean_peak * 1e6
     extras = [entry["extra"] for entry in normal]
