@@ -128,11 +128,11 @@ rails: $(STAMP)
 	signoff extract signoff/gf16.toml
 	$(PY) -m quflat gf16 rails
 
-# the block study outside signoff, every version at both corners on the blocks that signoff extracts: the
-# 64 transitions of CI, or all 256 operand pairs
+# the block study, every version at both corners on the extracted blocks: judged by signoff over the 64
+# transitions of the fixed seed (signoff/gf16_study.toml, not run by CI), or outside signoff over all 256
+# operand pairs
 block-study: $(STAMP)
-	signoff extract signoff/gf16.toml
-	$(PY) -m quflat blocks run
+	signoff run signoff/gf16_study.toml
 
 study-all: $(STAMP)
 	signoff extract signoff/gf16.toml
