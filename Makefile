@@ -132,6 +132,7 @@ rails: $(STAMP)
 # transitions of the fixed seed (signoff/gf16_study.toml, not run by CI), or outside signoff over all 256
 # operand pairs
 block-study: $(STAMP)
+	signoff extract signoff/gf16.toml
 	signoff run signoff/gf16_study.toml
 
 study-all: $(STAMP)

@@ -552,3 +552,26 @@ def test_the_netlists_are_named_by_absolute_paths(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path.parent)
     found = blocks.netlists_beside(Path(tmp_path.name) / "gf16_mul.spice")
     assert all(path.is_absolute() and path.is_file() for path in found.values())
+
+
+def test_the_bench_takes_its_own_cell_from_signoff_and_the_others_from_signoff_extract(monkeypatch, tmp_path):
+    extracted = tmp_path / "build" / "extracted"
+    extracted.mkdir(parents=True)
+    for name in blocks.VERSIONS.values():
+        (extracted / f"{name}.spice").write_text("")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "cells.spice").write_text("")
+    monkeypatch.chdir(tmp_path)
+    for name, value in (("SIGNOFF_DIR", "run"), ("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_CORNER", "typ_1p20V_25C"),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_NETLIST", "run/cells.spice")):
+        monkeypatch.setenv(name, value)
+    seen = {}
+
+    def corner_study(pairs, corner, header, netlists, folder):
+        seen.update(netlists)
+        return {}, {}
+    monkeypatch.setattr(blocks, "corner_study", corner_study)
+    blocks.bench()
+    assert seen["baseline"] == (tmp_path / "run" / "cells.spice").resolve()
+    assert seen["spgal"] == (extracted / "gf16_mul_spgal.spice").resolve()
+    assert all(path.is_absolute() for path in seen.values())

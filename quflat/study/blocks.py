@@ -373,6 +373,7 @@ def ratio(version, baseline):
 # the study of every version at one corner
 FIGURES = ("ned_pct", "ncd_pct", "nsd_e_pct", "nsd_i_pct")
 RESULTS = "blocks.json"
+EXTRACTED = "build/extracted"      # where signoff extract writes every block's netlist
 
 
 def netlists_beside(netlist):
@@ -449,8 +450,11 @@ def bench():
         raise BlockStudyError(f"not run by signoff: {', '.join(missing)} unset")
     corner = {"name": os.environ["SIGNOFF_CORNER"], "vdd": os.environ["SIGNOFF_VDD"]}
     folder = Path(os.environ["SIGNOFF_DIR"])
-    results, failures = corner_study(operand_pairs(TRANSITIONS), corner, os.environ["SIGNOFF_HEADER"],
-                                     netlists_beside(os.environ["SIGNOFF_NETLIST"]), folder)
+    # signoff extracts the bench's own cell, the baseline; the dual-rail blocks come from signoff extract
+    netlists = netlists_beside(Path(EXTRACTED) / f"{VERSIONS['baseline']}.spice")
+    netlists["baseline"] = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    results, failures = corner_study(operand_pairs(TRANSITIONS), corner, os.environ["SIGNOFF_HEADER"], netlists,
+                                     folder)
     (folder / RESULTS).write_text(json.dumps({"corner": corner["name"], "transitions": TRANSITIONS,
                                               "results": results, "failures": failures}, indent=1) + "\n")
     print("\n".join(printed(results)))
@@ -504,7 +508,7 @@ def table(found):
     return "\n".join(lines)
 
 
-def study(pairs, corners, netlists="build/extracted", build="build/blocks", workers=None):
+def study(pairs, corners, netlists=EXTRACTED, build="build/blocks", workers=None):
     """Every version at every corner, the corners side by side: ({corner: {version: figures}},
     {corner: {version: failures}})."""
     paths = netlists_beside(Path(netlists) / f"{VERSIONS['baseline']}.spice")
