@@ -271,10 +271,13 @@ with a settling pair and ends with a trailing pair, and neither is counted,
 so every counted pair has a predecessor in the pipeline and a successor
 launched behind it. CI's sequence is 64 counted pairs from a fixed seed
 (``quflat.study.blocks.operand_pairs``), and ``make study-all`` counts all 256
-pairs once each in a shuffled order. ``python -m quflat blocks run`` (``make
-block-study``) runs the 64 pairs at both corners outside signoff, and
-``python -m quflat blocks bench`` is the same study at one corner as signoff
-runs a bench.
+pairs once each in a shuffled order. ``python -m quflat blocks bench`` is the
+study at one corner as signoff runs it, the bench gf16_study of
+``signoff/gf16_study.toml``, which holds the blocks of ``signoff/gf16.toml``
+and that bench. ``make block-study`` extracts the blocks and runs that
+configuration, and ``python -m quflat blocks run`` runs the same 64 pairs at
+both corners outside signoff. signoff extracts the bench's own cell, the
+baseline, and the bench takes the dual-rail blocks from ``signoff extract``.
 
 =============  ================================================================
 Version        How a counted pair t is applied and counted
@@ -488,6 +491,17 @@ the difference. That is not shown yet.
 
 Not built yet
 -------------
+
+``make block-study`` at commit a9c72fa, on the blocks that the CI run of
+commit d52ca28 built, ran the bench at both corners side by side on 6 cores
+(``taskset -c 2-7``, while a CI run took the other two) in 2768 s. The bench
+wrote the same figures as the run above, to the last printed digit, and then
+failed on the SABL version's products, so signoff took no value from it and
+ended SIGNOFF FAIL, with the three NSD_E rows and the logic item of gf16_mul
+without a value. The logic items of the three dual-rail blocks failed as
+well, because signoff takes a command bench as the stand-in of the one cell
+it names (gf16_mul), so gf16_study, which compares the four blocks, cannot
+stand in for their logic.
 
 The block study does not run in CI and is not yet a bench of
 ``signoff/gf16.toml``, because its cost does not fit CI. Its 11,777 s of
