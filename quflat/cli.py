@@ -195,9 +195,9 @@ def _blocks(args, start):
         if args.action == "bench":
             blocks.bench()
             return 0
+        corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
         if args.action == "check":
-            corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
-            netlists = blocks.netlists_beside(Path("build/extracted") / f"{blocks.VERSIONS['baseline']}.spice")
+            netlists = blocks.netlists_beside(Path(blocks.EXTRACTED) / f"{blocks.VERSIONS['baseline']}.spice")
             rows, failures = blocks.hand_check(corners["typ_1p20V_25C"], netlists, Path("build/blocks/check"))
             print("| Transition | p0 rises | Found fJ | C V^2 fJ |\n|---|---|---|---|")
             for number, rises, found, expected in rows:
@@ -206,7 +206,6 @@ def _blocks(args, start):
                 print(f"quflat: {failure}", file=sys.stderr)
             return 1 if failures else 0
         pairs = blocks.every_pair() if args.action == "all" else blocks.operand_pairs(blocks.TRANSITIONS)
-        corners = characterise.corners(characterise.ROOT / "signoff" / "gf16.limits.toml")
         found, failed = blocks.study(pairs, corners, build=f"build/blocks/{args.action}")
     except (blocks.BlockStudyError, spread.SpreadError, tech.KitError, OSError) as error:
         print(f"quflat: {error}", file=sys.stderr)

@@ -329,11 +329,16 @@ def test_a_netlist_whose_ports_differ_from_the_stimulus_fails(tmp_path):
         blocks.deck(run, "header.spice", netlist, VDD, 1e-3, 1000)
 
 
-def test_the_deck_names_each_port_without_brackets_and_integrates_every_supply(tmp_path):
-    ports = ["clk"] + [f"a[{bit}]" for bit in range(4)] + [f"b[{bit}]" for bit in range(4)] + \
-            [f"p[{bit}]" for bit in range(4)] + ["VDD", "VSS"]
-    netlist = tmp_path / "gf16_mul.spice"
+def baseline_netlist(folder):
+    """An empty gf16_mul with the baseline's ports."""
+    ports = ["clk"] + [f"{name}[{bit}]" for name in "abp" for bit in range(4)] + ["VDD", "VSS"]
+    netlist = folder / "gf16_mul.spice"
     netlist.write_text(f".subckt gf16_mul {' '.join(ports)}\n.ends\n")
+    return netlist
+
+
+def test_the_deck_names_each_port_without_brackets_and_integrates_every_supply(tmp_path):
+    netlist = baseline_netlist(tmp_path)
     run = blocks.stimulus("baseline", PAIRS, VDD)
     text = blocks.deck(run, "header.spice", netlist, VDD, 1e-3, 1000)
     assert "XDUT clk a0 a1 a2 a3 b0 b1 b2 b3 p0 p1 p2 p3 VDD VSS gf16_mul" in text.splitlines()
@@ -537,10 +542,7 @@ def test_runs_of_other_lengths_fail():
 
 
 def test_the_deck_carries_the_added_capacitor(tmp_path):
-    ports = ["clk"] + [f"a[{bit}]" for bit in range(4)] + [f"b[{bit}]" for bit in range(4)] + \
-            [f"p[{bit}]" for bit in range(4)] + ["VDD", "VSS"]
-    netlist = tmp_path / "gf16_mul.spice"
-    netlist.write_text(f".subckt gf16_mul {' '.join(ports)}\n.ends\n")
+    netlist = baseline_netlist(tmp_path)
     run = blocks.stimulus("baseline", PAIRS, VDD)
     run.loads = {"p0": 20e-15}
     assert "CLOAD_p0 p0 0 2e-14" in blocks.deck(run, "h.spice", netlist, VDD, 1e-5, 1000).splitlines()

@@ -393,6 +393,15 @@ def _clock_plan(timing, arc, corner, slew, load):
     return [Run(levels, loads, stop, names)], finish
 
 
+def _rise_figures(waves, names, vdd, edge):
+    """Delay and transition of an output that rises after the related pin's first rise from `edge` ns."""
+    wave, = waves
+    time, source, target = wave["time"], wave[names[0]], wave[names[1]]
+    rise, _ = measure.delay(time, source, target, vdd, True, True, after=edge * 1e-9)
+    rise_slew = measure.slew(time, target, vdd, True, edge * 1e-9, SLEW_LOW, SLEW_HIGH)
+    return {"cell_rise": rise, "rise_transition": rise_slew}
+
+
 def _data_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
     levels = dict(arc.state)
@@ -403,13 +412,7 @@ def _data_plan(timing, arc, corner, slew, load):
     stop = start + slew / RAMP + TAILS["data"]
     names = [f"v({arc.related})", f"v({arc.output})"]
 
-    def finish(waves):
-        wave, = waves
-        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-        rise, _ = measure.delay(time, source, target, vdd, True, True, after=start * 1e-9)
-        rise_slew = measure.slew(time, target, vdd, True, start * 1e-9, SLEW_LOW, SLEW_HIGH)
-        return {"cell_rise": rise, "rise_transition": rise_slew}
-    return [Run(levels, loads, stop, names)], finish
+    return [Run(levels, loads, stop, names)], lambda waves: _rise_figures(waves, names, vdd, start)
 
 
 def _discharge_then(levels, timing, vdd):
@@ -456,13 +459,7 @@ def _edge_plan(timing, arc, corner, slew, load):
     stop = EDGE_START + slew / RAMP + TAILS["edge"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
 
-    def finish(waves):
-        wave, = waves
-        time, source, target = wave["time"], wave[names[0]], wave[names[1]]
-        rise, _ = measure.delay(time, source, target, vdd, True, True, after=EDGE_START * 1e-9)
-        rise_slew = measure.slew(time, target, vdd, True, EDGE_START * 1e-9, SLEW_LOW, SLEW_HIGH)
-        return {"cell_rise": rise, "rise_transition": rise_slew}
-    return [Run(levels, loads, stop, names, SLOW_STEP_PS)], finish
+    return [Run(levels, loads, stop, names, SLOW_STEP_PS)], lambda waves: _rise_figures(waves, names, vdd, EDGE_START)
 
 
 def _clear_plan(timing, arc, corner, slew, load):
