@@ -55,25 +55,27 @@ sabl_and2
 The arcs from CLK are split by ``when`` into the input states that reach each
 output, so the states 00, 01 and 10 keep their own CLK to Y_N tables. Each arc
 carries the rising delay (evaluation) and the falling delay (precharge). The
-data arcs (A and B to Y, A_N and B_N to Y_N) are measured with CLK already high
-and the other inputs settled, as for a SABL gate that follows another one in
-the same evaluation. ``signoff`` does not simulate these data arcs, so our
-bench ``data_arcs`` holds them (Own benches, below).
+data arcs (A and B to Y, A_N and B_N to Y_N) are measured with the other pair
+settled and the rail rising 1.5 ns after CLK, as for a SABL gate that follows
+another one in the same evaluation. Every SABL run starts as in a 12.5 MHz
+block (SABL start, below). ``signoff`` does not simulate the data arcs, so our
+benches ``data_arcs`` and ``cycle_arcs`` hold them (Own benches, below).
 
 The states 01 and 10 of sabl_and2 discharge the false side through different
 paths. In 01, x falls through A_N and B in series, and in 10 through B_N
 alone, so 01 is always the slower. The table gives the CLK to Y_N rising delay
-from ``make lib`` of the commit that routed the library block.
+from ``make lib`` of the commit that takes the SABL arcs after a whole
+precharge.
 
 =================  ============  ======  ======  ==========  ===========
 Corner             Point         01      10      Difference  Share of 01
 =================  ============  ======  ======  ==========  ===========
-slow_1p08V_125C    0.02 ns 1 fF  483 ps  381 ps  102 ps      21%
-slow_1p08V_125C    0.08 ns 4 fF  578 ps  472 ps  106 ps      18%
-slow_1p08V_125C    0.3 ns 16 fF  851 ps  738 ps  113 ps      13%
-typ_1p20V_25C      0.02 ns 1 fF  287 ps  228 ps  59 ps       21%
-typ_1p20V_25C      0.08 ns 4 fF  355 ps  294 ps  61 ps       17%
-typ_1p20V_25C      0.3 ns 16 fF  544 ps  483 ps  61 ps       11%
+slow_1p08V_125C    0.02 ns 1 fF  438 ps  348 ps  90 ps       20%
+slow_1p08V_125C    0.08 ns 4 fF  532 ps  437 ps  94 ps       18%
+slow_1p08V_125C    0.3 ns 16 fF  799 ps  698 ps  101 ps      13%
+typ_1p20V_25C      0.02 ns 1 fF  260 ps  208 ps  52 ps       20%
+typ_1p20V_25C      0.08 ns 4 fF  327 ps  273 ps  54 ps       17%
+typ_1p20V_25C      0.3 ns 16 fF  511 ps  458 ps  53 ps       10%
 =================  ============  ======  ======  ==========  ===========
 
 The difference exceeds 5% and 2 ps at every table point of both corners, so
@@ -83,8 +85,46 @@ the pull-down network, in both the schematic and the layout generator, and the
 committed Liberty then no longer describes the cell. Because the channel router
 places each pin at the gate it drives, the pins A and B trade places in the
 swapped layout, so the committed LEF no longer matches either. In the
-``signoff run`` of this issue the fault was caught by the arcs check, first
-on the capacitance of B_N.
+``signoff run`` of the commit that takes the SABL arcs after a whole
+precharge, the arcs check caught the fault on the CLK to Y_N delay of state
+01 at 0.08 ns and 16 fF (433.6 ps in the table, 395.5 ps from the swapped
+cell).
+
+SABL start
+----------
+
+A SABL gate in a 12.5 MHz block evaluates for 40 ns and precharges for 40 ns.
+During the precharge the inner nodes of its pull-down network charge through
+whichever input transistors are on. They charge slowly, below threshold, so
+the charge they hold when CLK rises depends on how long the precharge lasted,
+and the evaluation must remove it before an output can rise. Every SABL run
+therefore starts as in the block. ngspice's operating point is taken with CLK
+high and the inputs in the arc's state, CLK begins to fall at 0.5 ns, and it
+begins to rise 40 ns later, at the edge that is measured.
+
+===========  ===============================================================
+Arc          Inputs
+===========  ===============================================================
+CLK          held in the arc's state for the whole run, as an operand
+             register holds unchanged data
+data         the other pairs held as for a CLK arc; the rail itself high in
+             the evaluation before, falling 0.2 ns after CLK begins to fall
+             and rising 1.5 ns after CLK begins to rise, as the output of a
+             SABL gate upstream
+===========  ===============================================================
+
+The 0.2 ns matters to a few percent of a data arc, because the data of the
+evaluation before keeps charging the inner nodes until it falls. It is the
+first fall of a SABL output from its tables (0.14 to 0.23 ns, see SABL
+clocking). An operating point with CLK low stands for a precharge of unbounded
+length, which leaves the inner nodes charged far above what 40 ns does.
+
+These runs step at 10 ps at most, against 5 ps for the other arcs, because
+the precharge takes most of each run. On the extracted netlists of the commit
+that takes the SABL arcs after a whole precharge, every SABL arc's table at
+both corners took 2908 s of processor time at 5 ps and 1472 s at 10 ps. No
+delay moved by more than 0.36% (0.5 ps) at any table point, and no figure by
+more than 1 ps.
 
 spgal_and2
 ----------
@@ -233,7 +273,7 @@ Own benches
 
 ``signoff`` does not simulate the data arcs of sabl_and2, nor the clear arcs,
 setup and hold of spgal_and2, because no allowed input sequence shows them.
-Four benches of ours (``python -m quflat bench NAME``) hold them at both
+Benches of ours (``python -m quflat bench NAME``) hold them at both
 corners, each measuring with ngspice ``.meas`` statements on the extracted
 netlist, a second method beside the waveforms of the characteriser. Their
 limits are rows of ``signoff/quflat.toml``.
@@ -244,6 +284,10 @@ Bench         Figure and limit                            Cell
 asymmetry     state 01 above 10 by at least 5% and 2 ps   sabl_and2
 data_arcs     every data-arc table within 5% or 2 ps      sabl_and2, sabl_xor2,
                                                           sabl_xor3
+cycle_arcs    every CLK and data-arc table within 5% or   sabl_and2, sabl_xor2,
+              2 ps from other starts of a 12.5 MHz        sabl_xor3
+              block, and no run resolved late or to the
+              wrong rail
 discharge     residual at most 50% of VDD                 spgal_and2
 discharge     DIS to below 10% of VDD within 1 ns         spgal_and2
 discharge     every clear-arc table within 5% or 2 ps     spgal_and2
@@ -259,6 +303,52 @@ than 10 by 61 ps (17%) typical and 106 ps (18%) slow, the same delays as the
 characteriser to within 1 ps. The least margins of the tables against the
 benches were 14 ps (data arcs), 3 ps (clear arcs) and 67 ps (PC arcs), and
 every setup and hold trial behaved as its Liberty value says.
+
+asymmetry and data_arcs start their runs as the characteriser does (SABL
+start, above). cycle_arcs runs every CLK and data arc of the SABL cells at the
+middle table point from other starts that a 12.5 MHz block gives, so that a
+table that fits only the characteriser's start shows. Each CLK arc follows an
+evaluation of the complementary state, with the inputs set 0.2 ns after CLK
+begins to fall, as by an operand register on CLK_N. Each data arc runs twice:
+with the other pairs set at that moment from their complements (settled), and
+with them falling then and rising 0.5 ns after CLK begins to rise, as from
+SABL gates upstream (upstream). A run whose output does not rise, or whose
+other output passes VDD/2, has resolved late or to the wrong rail. It counts
+in ``wrong_rail``, and its delay is taken as the whole run, so that its margin
+fails. Each start has a row of its own.
+
+In the ``signoff run signoff/quflat.toml`` of the commit that takes the SABL
+arcs after a whole precharge, the asymmetry bench found 01 slower than 10 by
+54 ps (16.6%) typical and 94 ps (17.8%) slow, and the least margin of the
+data-arc tables against data_arcs was 12.6 ps. cycle_arcs gave these least
+margins.
+
+==========  =======  ===================  ===================
+Cell        Start    typ_1p20V_25C        slow_1p08V_125C
+==========  =======  ===================  ===================
+sabl_and2   clock    9.5 ps               14.3 ps
+sabl_and2   settled  12.2 ps              19.7 ps
+sabl_and2   upstream 10.0 ps              17.7 ps
+sabl_xor2   clock    9.2 ps               13.8 ps
+sabl_xor2   settled  9.4 ps               18.0 ps
+sabl_xor2   upstream -7.2 ps              -2.6 ps
+sabl_xor3   clock    10.1 ps              15.1 ps
+sabl_xor3   settled  -1501 ps, 1 wrong    -1199 ps, 1 wrong
+sabl_xor3   upstream -1526 ps, 2 wrong    -1193 ps, 2 wrong
+==========  =======  ===================  ===================
+
+sabl_and2 holds every arc from every start. sabl_xor2 misses in one arc. B
+to Y with A = 0 takes 315 ps (typical) and 509 ps (slow) when A rises after
+CLK, and its tables, which give the run with A settled (338 and 537 ps), lie
+7.3% and 5.5% above that. Its delay follows when the other pair arrives, so
+no one table holds both starts to 5%, and the table keeps the slower one.
+sabl_xor3 holds its CLK arcs. With the other pairs set from their complements
+it resolves to the wrong rail from A with B = C = 0, and from A with B = C = 1
+it takes 608 ps (typical) and 873 ps (slow), against tables of 512 and 805 ps.
+With the other pairs rising after CLK it resolves to the wrong rail from B
+with A = C = 1 and from C_N with A = 1 and B = 0, and most of its other data
+arcs miss 5%, with tables from 16% above the runs to 19% below them. These
+rows stay in ``signoff/pending``.
 
 CI time
 -------

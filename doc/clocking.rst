@@ -17,8 +17,10 @@ SCLK    35 ns  55 ns  capture saffs
 ======  =====  =====  ================
 
 The margins below come from ``python -m quflat margins``, which reads the
-Liberty files of ``make lib`` (the commit that routed the library block) and
-runs one ngspice deck. The setup and hold of
+Liberty files of ``make lib`` (the commit that takes the SABL arcs after a
+whole precharge) and runs one ngspice deck. The SABL tables are taken as in
+this clock, each evaluation after 40 ns of precharge (Characterisation,
+section SABL start). The setup and hold of
 saff are the largest over D and D_N and both edges. The evaluation time is the
 slowest CLK-to-output rise of sabl_and2 over its whole tables, and the first
 fall is the fastest CLK-to-output fall, the moment a SABL output can start to
@@ -31,19 +33,19 @@ Figure (ns)             typ_1p20V_25C   slow_1p08V_125C
 ======================  ==============  ===============
 saff setup              0.154           0.240
 saff hold               0.207           0.303
-SABL evaluation         0.558           0.882
-SABL first fall         0.145           0.227
+SABL evaluation         0.525           0.828
+SABL first fall         0.144           0.226
 inverter delay          0.085           0.114
-SCLK setup margin       34.288          33.878
-SCLK hold margin        4.938           4.924
-inverted setup margin   39.373          38.992
-inverted hold margin    -0.147          -0.190
+SCLK setup margin       34.321          33.932
+SCLK hold margin        4.937           4.923
+inverted setup margin   39.406          39.046
+inverted hold margin    -0.148          -0.191
 ======================  ==============  ===============
 
 The SCLK scheme holds with about 5 ns to spare at both corners, because SCLK
 samples while the block is still evaluating. Sampling on the inverted clock
 would miss hold at both corners even with this fast inverter, because the
-first SABL output starts to fall 0.15 to 0.23 ns after CLK falls while saff
+first SABL output starts to fall 0.14 to 0.23 ns after CLK falls while saff
 needs its data 0.21 to 0.30 ns after its own edge. That is why the plan gives
 the capture flip-flops their own clock. The margins here are taken from the
 cell tables alone. The hold check on the routed demonstrator, with its clock

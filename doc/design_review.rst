@@ -415,3 +415,9 @@ attack, and each comes into this table with the part that builds its fix.
        the ones inside functions, and fails on an import from a higher stage
        or on a cycle. It passes on the package and fails on a stand-in tree
        with one upward import and on one with a cycle.
+   * - R21
+     - SABL tables started from ngspice's operating point with CLK low,
+       which no clock cycle reaches, and missed rising delays by up to 25%.
+     - high
+     - Every SABL run follows an evaluation and a 40 ns precharge.
+     - The bench cycle_arcs and its rows.

@@ -58,13 +58,14 @@ def test_a_batch_alters_only_what_changes_from_the_run_before(tmp_path):
     points = [((0, 0), 0.02, 0.001), ((0, 1), 0.02, 0.004), ((1, 1), 0.08, 0.004), ((0, 0), 0.02, 0.001)]
     runs = [ch.PLANS["data"](timing, arc, CORNER, slew, load)[0][0] for _, slew, load in points]
     lines = control(ch.batch_deck(timing, CORNER, tmp_path / "cell.spice", runs, "title"))
-    assert lines[4:7] == ["tran 5p 4.0333n 0 5p", "wrdata wave0.txt v(A) v(Y)", "destroy all"]
+    assert lines[4:7] == ["tran 10p 44.0333n 0 10p", "wrdata wave0.txt v(A) v(Y)", "destroy all"]
     assert lines[7] == "alter CY 0.004p"
-    assert lines[11] == "alter @VA[pwl] = [ 0 0.0000 2.0000n 0.0000 2.1333n 1.2000 ]"
-    assert lines[12] == "tran 5p 4.1333n 0 5p"
+    # A falls 0.2 ns after CLK begins to fall at 0.5 ns and rises 1.5 ns after CLK begins to rise at 40.5 ns
+    assert lines[11] == "alter @VA[pwl] = [ 0 1.2000 0.7000n 1.2000 0.8333n 0 42.0000n 0 42.1333n 1.2000 ]"
+    assert lines[12] == "tran 10p 44.1333n 0 10p"
     # back to the first point: the ramp and the load are set again
-    assert lines[15:18] == ["alter @VA[pwl] = [ 0 0.0000 2.0000n 0.0000 2.0333n 1.2000 ]", "alter CY 0.001p",
-                            "tran 5p 4.0333n 0 5p"]
+    assert lines[15:18] == ["alter @VA[pwl] = [ 0 1.2000 0.7000n 1.2000 0.7333n 0 42.0000n 0 42.0333n 1.2000 ]",
+                            "alter CY 0.001p", "tran 10p 44.0333n 0 10p"]
     assert [line for line in lines if line.startswith("wrdata")] == [f"wrdata wave{n}.txt v(A) v(Y)" for n in range(4)]
     assert lines[-2:] == [".endc", ".end"]
 

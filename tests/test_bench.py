@@ -61,3 +61,21 @@ def test_outside_signoff_the_bench_stops(monkeypatch):
 def test_unknown_bench_is_named():
     with pytest.raises(BenchError, match="known: asymmetry"):
         bench.run("nokit", "sabl_and2")
+
+
+def test_an_optional_measure_that_ngspice_failed_is_none():
+    text = ("Error: measure  delay  trig(TARG) : out of interval\n"
+            " meas tran delay trig v(CLK) val=0.6 td=40.5n rise=1 targ v(Y) val=0.6 td=40.5n rise=1 failed!\n"
+            "other = 0.7\n")
+    assert bench.measures(text, ["delay", "other"], optional=["delay"]) == {"delay": None, "other": 0.7}
+
+
+def test_an_optional_measure_still_stops_the_bench_when_missing_or_garbled():
+    with pytest.raises(BenchError, match="no value for delay"):
+        bench.measures("other = 0.7\n", ["delay", "other"], optional=["delay"])
+    with pytest.raises(BenchError, match="garbled"):
+        bench.measures("delay = 1.2e-9e3\nother = 0.7\n", ["delay", "other"], optional=["delay"])
+    # a failed measure outside the optional ones stops it
+    text = " meas tran other max v(Y) from=1n to=2n failed!\ndelay = 1e-10\n"
+    with pytest.raises(BenchError, match="no value for other"):
+        bench.measures(text, ["delay", "other"], optional=["delay"])

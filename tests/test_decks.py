@@ -25,8 +25,10 @@ CAPACITANCE = 2e-15
 FEMTOFARADS = (1, 4, 16)        # the table loads
 SETUP, HOLD = 0.75, 0.3125      # ns, in the Liberty file that the benches read
 ARC_CELLS = {"clock": "sabl_and2", "data": "sabl_and2", "edge": "spgal_and2", "clear": "spgal_and2", "flop": "saff"}
-BENCH_CELLS = {"asymmetry": "sabl_and2", "data_arcs": "sabl_and2", "pc_arcs": "spgal_and2",
+BENCH_CELLS = {"asymmetry": "sabl_and2", "data_arcs": "sabl_and2", "cycle_arcs": "sabl_and2", "pc_arcs": "spgal_and2",
                "discharge": "spgal_and2", "constraints": "spgal_and2"}
+# every SABL run starts in evaluation, CLK falls at 0.5 ns and rises 40 ns later
+RISE = 40.5
 
 # what the stub prints for each bisection, by run folder
 ECHOES = {"setup": "boundary -0.75 -0.6875", "hold": "boundary 0.25 0.3125",
@@ -417,12 +419,8 @@ def bisection(deck):
 def arc_ramps(kind, arc, slew, edge="rise"):
     """Ramps of every PWL source of an arc's deck, in ns. A straight ramp over T passes 20% to 80% in 0.6 T."""
     full = slew / 0.6
-    if kind == "clock":
-        return {"CLK": expect((1 + full / 2, slew, True), (1 + full + 4 + full / 2, slew, False))}
-    if kind == "data":
-        short = 0.02 / 0.6
-        return {"CLK": expect((0.5 + short / 2, 0.02, True), (0.5 + short + 8 + short / 2, 0.02, False)),
-                arc.related: expect((2 + full / 2, slew, True))}
+    if kind in ("clock", "data"):
+        return sabl_ramps(kind, slew, arc.related)
     if kind == "edge":
         # DIS falls over 1 ns from 1 ns, and PC starts 2 ns later, as in the four-phase clock
         return {"DIS": expect((1.5, 0.6, False)), "PC": expect((4 + full / 2, slew, True))}
@@ -436,6 +434,20 @@ def arc_ramps(kind, arc, slew, edge="rise"):
     rises = (arc.output == "Q") == (edge == "rise")
     return {"CLK": expect((1 + full / 2, slew, True), (3 + full / 2, slew, False), (5 + full / 2, slew, True)),
             "D": expect((3 + middle / 2, 0.08, rises)), "D_N": expect((3 + middle / 2, 0.08, not rises))}
+
+
+def sabl_ramps(kind, slew, related=None):
+    """The ramps of a SABL clock or data arc's deck, started as at 12.5 MHz: CLK falls at 0.5 ns and rises
+    40 ns later, and a data arc's rail falls 0.2 ns after CLK begins to fall and rises 1.5 ns after CLK
+    begins to rise."""
+    full = slew / 0.6
+    if kind == "clock":
+        return {"CLK": expect((0.5 + full / 2, slew, False), (RISE + full / 2, slew, True),
+                              (RISE + full + 4 + full / 2, slew, False))}
+    short = 0.02 / 0.6
+    return {"CLK": expect((0.5 + short / 2, 0.02, False), (RISE + short / 2, 0.02, True),
+                          (RISE + short + 8 + short / 2, 0.02, False)),
+            related: expect((0.7 + full / 2, slew, False), (RISE + 1.5 + full / 2, slew, True))}
 
 
 def check_ramps(deck, expected, skipped=()):
@@ -486,9 +498,9 @@ def test_arc_runs_step_finely_and_end_after_the_last_edge(arcs, kind):
     for run in arcs(kind):
         full = ch.TEMPLATES[kind][run.slew] / 0.6
         # the end of the last input ramp, and the time allowed after it
-        stop = {"clock": 1 + full + 4 + full + 1.5, "data": 2 + full + 2, "edge": 4 + full + 1,
+        stop = {"clock": RISE + full + 4 + full + 1.5, "data": RISE + 1.5 + full + 2, "edge": 4 + full + 1,
                 "clear": 64 + full + 3, "flop": 5 + full + 2}[kind]
-        step = 20 if kind in ("edge", "clear") else 5
+        step = {"clock": 10, "data": 10, "edge": 20, "clear": 20, "flop": 5}[kind]
         for deck in run.decks:
             assert transient(deck) == (step, pytest.approx(stop, abs=1e-4), True), deck.folder
 
@@ -596,13 +608,13 @@ def test_paths_stimulus_times_rise_strictly():
 
 # benches
 def bench_ramps(name, deck):
-    middle = 0.08 / 0.6
     if name == "asymmetry":
-        return {"CLK": expect((1 + middle / 2, 0.08, True), (1 + middle + 4 + middle / 2, 0.08, False))}
+        return sabl_ramps("clock", 0.08)
     if name == "data_arcs":
-        short = 0.02 / 0.6
-        return {"CLK": expect((0.5 + short / 2, 0.02, True), (0.5 + short + 8 + short / 2, 0.02, False)),
-                deck.title.split()[1]: expect((2 + middle / 2, 0.08, True))}
+        return sabl_ramps("data", 0.08, deck.title.split()[1])
+    if name == "cycle_arcs":
+        # the inputs of these starts have a test of their own
+        return {"CLK": sabl_ramps("data" if deck.title.split()[1] != "clock" else "clock", 0.08, "A")["CLK"]}
     if name == "pc_arcs":
         return {"DIS": expect((1.5, 0.6, False)), "PC": expect((14, 12, True))}
     if name == "discharge":
@@ -616,18 +628,29 @@ def test_bench_ramps_have_the_middle_slew_at_their_edge_times(benches, name):
     decks = benches(name)
     assert decks
     # PC rises over 20 ns from 4 ns in pc_arcs, and DIS rises over 1 ns from 64 ns in discharge
-    stop = {"asymmetry": 8, "data_arcs": 2 + 0.08 / 0.6 + 2, "pc_arcs": 25, "discharge": 68, "constraints": 42}[name]
-    step = 20 if name in ("pc_arcs", "discharge", "constraints") else 5
+    middle = 0.08 / 0.6
     for deck in decks:
+        stop = {"asymmetry": RISE + middle + 1.5, "data_arcs": RISE + 1.5 + middle + 2, "pc_arcs": 25, "discharge": 68,
+                "constraints": 42}.get(name)
+        if name == "cycle_arcs":
+            stop = RISE + middle + 4 + middle + 1.5 if deck.title.split()[1] == "clock" else RISE + 1.5 + middle + 2
+        step = 10 if name in ("asymmetry", "data_arcs", "cycle_arcs") else 20
         assert transient(deck) == (step, pytest.approx(stop), True), deck.folder
-        # the data rail of a constraint trial has a test of its own
-        check_ramps(deck, bench_ramps(name, deck), skipped=deck.title.split()[1:2] if name == "constraints" else ())
+        skipped = ()
+        if name == "constraints":
+            # the data rail of a constraint trial has a test of its own
+            skipped = deck.title.split()[1:2]
+        if name == "cycle_arcs":
+            skipped = [pin for pin in deck.sources if pin not in ("CLK", "VDD", "VSS")]
+        check_ramps(deck, bench_ramps(name, deck), skipped=skipped)
 
 
 def bench_output(name, deck):
     words = deck.title.split()
     if name == "data_arcs":
         return words[3]
+    if name == "cycle_arcs":
+        return cycle_key(words[2])[1]
     if name == "constraints":
         return "Y_N" if words[1].endswith("_N") else "Y"
     return raised(words[-1][:2])
@@ -647,10 +670,23 @@ def test_bench_loads_only_the_measured_output(benches, name):
 def test_bench_measures_use_the_corner_thresholds(benches):
     # 10, 20, 50 and 80% of 1.08 V are 0.108, 0.216, 0.54 and 0.864 V
     for deck in benches("asymmetry"):
-        assert deck.measures("delay") == ["trig v(CLK) val=0.54 rise=1 targ v(Y_N) val=0.54 rise=1"]
+        assert deck.measures("delay") == [f"trig v(CLK) val=0.54 td={RISE:g}n rise=1 targ v(Y_N) val=0.54 td={RISE:g}n rise=1"]
     for deck in benches("data_arcs"):
         related, output = deck.title.split()[1::2]
-        assert deck.measures("delay") == [f"trig v({related}) val=0.54 rise=1 targ v({output}) val=0.54 rise=1"]
+        assert deck.measures("delay") == [f"trig v({related}) val=0.54 td={RISE + 1.5:g}n rise=1 "
+                                          f"targ v({output}) val=0.54 td={RISE + 1.5:g}n rise=1"]
+    middle = 0.08 / 0.6
+    for deck in benches("cycle_arcs"):
+        related, output, _ = cycle_key(deck.title.split()[2])
+        at = RISE if related == "CLK" else RISE + 1.5
+        stop = RISE + middle + 4 + middle + 1.5 if related == "CLK" else RISE + 1.5 + middle + 2
+        assert deck.measures("delay") == [f"trig v({related}) val=0.54 td={at:g}n rise=1 "
+                                          f"targ v({output}) val=0.54 td={at:g}n rise=1"], deck.folder
+        assert deck.measures("other") == [f"max v({other(output)}) from={at:g}n to={written(stop)}"], deck.folder
+        if related == "CLK":
+            fall = written(RISE + middle + 4)
+            assert deck.measures("fall") == [f"trig v(CLK) val=0.54 td={fall} fall=1 "
+                                             f"targ v({output}) val=0.54 td={fall} fall=1"], deck.folder
     for deck in benches("pc_arcs"):
         output = bench_output("pc_arcs", deck)
         assert deck.measures("delay") == [f"trig v(PC) val=0.54 rise=1 targ v({output}) val=0.54 rise=1"]
@@ -666,6 +702,17 @@ def test_bench_measures_use_the_corner_thresholds(benches):
         output = bench_output("constraints", deck)
         assert deck.measures("good") == [f"find v({output}) at=41.5n"]
         assert deck.measures("bad") == [f"max v({other(output)}) from=2n to=41.5n"]
+
+
+def written(time):
+    """A time in ns as a deck writes it to 0.1 ps and normal() reads it back."""
+    return f"{float(f'{time:.4f}'):g}n"
+
+
+def cycle_key(key):
+    """(related pin, output, the rest) of a cycle_arcs run's key, such as CLK_Y_N_01 or A_N_Y_B1."""
+    related, output, rest = re.fullmatch(r"(CLK|[A-C](?:_N)?)_(Y(?:_N)?)_(\w+)", key).groups()
+    return related, output, rest
 
 
 def test_asymmetry_is_state_01_against_state_10(signoff):
@@ -848,3 +895,89 @@ def test_a_bench_names_a_state_by_its_true_rails(state, name):
 @pytest.mark.parametrize("cell, library", [("spgal_and2", "quflat"), ("spgal_xor2", "quflat_next")])
 def test_a_bench_reads_the_liberty_file_of_its_cells_library(cell, library):
     assert liberty.path_of(cell, "slow_1p08V_125C") == Path(f"lib/{library}_slow_1p08V_125C.lib")
+
+
+# the starts of cycle_arcs
+def pairs_at(levels, time):
+    """The level of each rail at `time` from the sources of a start, in V."""
+    return {pin: level(wave(value) if isinstance(value, str) else [(0.0, value * VDD)], time * NS)
+            for pin, value in levels.items() if pin != "CLK"}
+
+
+@pytest.mark.parametrize("cell", ["sabl_and2", "sabl_xor3"])
+def test_cycle_starts_begin_legal_and_reach_the_arc_state(cell):
+    timing = ch.CELLS[cell]()
+    for arc in (arc for arc in timing.arcs if arc.kind in ("clock", "data")):
+        starts = bench.cycle_starts(timing, arc, 0.08, VDD)
+        assert [name for name, _, _ in starts] == (["clock"] if arc.kind == "clock" else ["settled", "upstream"])
+        for name, levels, start in starts:
+            assert start == pytest.approx(RISE if arc.kind == "clock" else RISE + 1.5), (arc, name)
+            before, during = pairs_at(levels, 0.0), pairs_at(levels, start + 1)
+            # one rail of each pair high in the evaluation before, and the arc's state once its rail has risen
+            for pair in {pin.removesuffix("_N") for pin in before}:
+                assert sorted((before[pair], before[pair + "_N"])) == [0.0, VDD], (arc, name, pair)
+            assert during == pytest.approx({**{pin: level * VDD for pin, level in arc.state.items()},
+                                            **({arc.related: VDD} if arc.kind == "data" else {})}), (arc, name)
+            # every pair is empty or settled while CLK rises; before that the previous data has left by 0.7 ns
+            precharge = pairs_at(levels, 1.0)
+            if name == "clock" or name == "settled":
+                for pin, level in arc.state.items():
+                    if pin.removesuffix("_N") != arc.related.removesuffix("_N"):
+                        assert precharge[pin] == level * VDD, (arc, name, pin)
+                        if level:
+                            assert first_rise(wave(levels[pin])).middle == pytest.approx((0.7 + 0.08 / 1.2) * NS)
+            else:
+                assert all(value == 0.0 for value in precharge.values()), (arc, name)
+                for pin, level in arc.state.items():
+                    if level:
+                        assert first_rise(wave(levels[pin])).middle == pytest.approx((RISE + 0.5 + 0.08 / 1.2) * NS)
+            if arc.kind == "data":
+                assert precharge[arc.related] == 0.0
+                assert first_rise(wave(levels[arc.related])).middle == pytest.approx((RISE + 1.5 + 0.08 / 1.2) * NS)
+
+
+def cycle_printed(delay=1e-10, other_share=0.05, failed=()):
+    """ngspice's printout for cycle_arcs: every delay `delay`, the other output at `other_share` of VDD, and
+    the runs whose key is in `failed` without a rising output."""
+    def printed(deck):
+        key = deck.title.split()[2]
+        if key in failed:
+            lines = [f" meas tran delay {deck.measures('delay')[0]} failed!"]
+        else:
+            lines = [f"delay = {delay:.6e}"]
+        if deck.measures("fall"):
+            lines.append(f"fall = {delay:.6e}")
+        lines.append(f"other = {other_share * VDD:.6e}")
+        return "\n".join(lines) + "\n"
+    return printed
+
+
+def test_cycle_arcs_against_liberty_per_start(signoff):
+    # every table in the Liberty file is 1 ns, so a 1 ns cell keeps the whole 5%
+    figures, decks = run_bench(signoff, "cycle_arcs", cycle_printed(1e-9))
+    # four clock states, and four data arcs each from two starts
+    assert len(decks) == 4 + 2 * 4
+    assert figures["wrong_rail"] == 0
+    for start in ("clock", "settled", "upstream"):
+        assert figures[f"{start}_margin_ps"] == pytest.approx(50), start
+    assert figures["clock_CLK_Y_N_01_rise_ps"] == pytest.approx(1000)
+    assert figures["upstream_A_N_Y_N_B1_rise_ps"] == pytest.approx(1000)
+    # just past 5% fails, just inside passes
+    figures, _ = run_bench(signoff, "cycle_arcs", cycle_printed(1.0527e-9))
+    assert figures["settled_margin_ps"] < 0 < run_bench(signoff, "cycle_arcs", cycle_printed(1.0523e-9))[0]["settled_margin_ps"]
+
+
+def test_cycle_arcs_count_a_run_that_resolves_late_or_to_the_wrong_rail(signoff):
+    # the other output just below VDD/2 is still a resolved run, just above it is not
+    figures, _ = run_bench(signoff, "cycle_arcs", cycle_printed(1e-9, other_share=0.49))
+    assert figures["wrong_rail"] == 0
+    figures, _ = run_bench(signoff, "cycle_arcs", cycle_printed(1e-9, other_share=0.51))
+    assert figures["wrong_rail"] == 12
+    assert all(figures[f"{start}_margin_ps"] < -1000 for start in ("clock", "settled", "upstream"))
+
+    # an output that never rises counts as the whole run, only in its own start
+    figures, _ = run_bench(signoff, "cycle_arcs", cycle_printed(1e-9, failed=("B_Y_A1",)))
+    assert figures["wrong_rail"] == 2
+    assert figures["settled_B_Y_A1_rise_ps"] == pytest.approx((2 + 0.08 / 0.6) * 1000, abs=0.1)
+    assert figures["clock_margin_ps"] == pytest.approx(50)
+    assert figures["settled_margin_ps"] < -1000 and figures["upstream_margin_ps"] < -1000

@@ -242,16 +242,23 @@ def printed(text):
     return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-def write_liberty(folder, middle):
-    """lib/ with a Liberty whose arcs hold `middle` at the middle table point and far-off values elsewhere."""
+def write_liberty(folder, middle, falls=None):
+    """lib/ with a Liberty whose arcs hold `middle` at the middle table point and far-off values elsewhere,
+    keyed by related pin and output, and by the state's true rails where a key ends in them (CLK_Y_N_01).
+    falls holds the CLK arcs' falling delays alike."""
     timing = characterise.sabl_and2()
     for pin in timing.inputs:
         timing.results[(CORNER["name"], "cap", pin)] = 0.001
     for number, arc in enumerate(timing.arcs):
+        key = f"{arc.related}_{arc.output}"
+        key = f"{key}_{bench.state_name(arc.state)}" if f"{key}_{bench.state_name(arc.state)}" in middle else key
         for i in range(len(characterise.SLEWS)):
             for j in range(len(characterise.LOADS)):
-                value = middle.get(f"{arc.related}_{arc.output}", 1e-9) if (i, j) == (1, 1) else 2e-9
-                timing.results[(CORNER["name"], "arc", number, i, j)] = {"cell_rise": value, "rise_transition": 1e-10}
+                value = middle.get(key, 1e-9) if (i, j) == (1, 1) else 2e-9
+                figures = {"cell_rise": value, "rise_transition": 1e-10}
+                if falls is not None and arc.kind == "clock":
+                    figures.update(cell_fall=falls.get(key, 1e-9) if (i, j) == (1, 1) else 2e-9, fall_transition=1e-10)
+                timing.results[(CORNER["name"], "arc", number, i, j)] = figures
     (folder / "lib").mkdir()
     text = liberty.library_text({"sabl_and2": timing}, CORNER["name"], CORNER)
     (folder / "lib" / f"quflat_{CORNER['name']}.lib").write_text(text)
@@ -290,6 +297,47 @@ def test_data_arcs_bench_prints_delays_and_margin(signoff, capsys):
     # A_N to Y_N keeps the least slack, 5% of its 345 ps less 12 ps (A to Y keeps 8.7 ps)
     margin = 0.05 * expected["A_N_Y_N"] - abs(tabled["A_N_Y_N"] - expected["A_N_Y_N"])
     assert figures["margin_ps"] == pytest.approx(margin * 1e12, abs=1)
+
+
+def test_cycle_arcs_bench_takes_every_start_of_the_stand_in(signoff, capsys):
+    # the stand-in keeps no charge from one cycle to the next, so every start gives the delays of the
+    # characteriser's runs, and a table off by a known amount sets each start's margin
+    edge = edge_length(characterise.SLEWS[bench.MIDDLE])
+    load = characterise.LOADS[bench.MIDDLE] * 1e-12
+    true, false = TRUE_RESISTANCE * load, FALSE_RESISTANCE * load
+    rises = {"CLK_Y_11": CLOCK_RISE + rc_delay(edge / 2, true), "CLK_Y_N_01": STATE_01 + rc_delay(edge / 2, false),
+             "CLK_Y_N_10": STATE_10 + rc_delay(edge / 2, false), "CLK_Y_N_00": STATE_10 + rc_delay(edge / 2, false),
+             "A_Y": DATA["A"] + rc_delay(edge / 2, true), "A_N_Y_N": DATA["A_N"] + rc_delay(edge / 2, false),
+             "B_Y": DATA["B"] + rc_delay(edge / 2, true), "B_N_Y_N": DATA["B_N"] + rc_delay(edge / 2, false)}
+    # Y_N in 00 rises with the earlier of the two state lines and falls with the later one
+    falls = {"CLK_Y_11": CLOCK_FALL - edge / 2 + rc_delay(edge, true),
+             "CLK_Y_N_01": STATE_01 - edge / 2 + rc_delay(edge / 2, false),
+             "CLK_Y_N_10": STATE_10 - edge / 2 + rc_delay(edge / 2, false),
+             "CLK_Y_N_00": STATE_01 - edge / 2 + rc_delay(edge / 2, false)}
+    offsets = {"CLK_Y_11": 6e-12, "A_N_Y_N": -9e-12}
+    tabled = {key: round(value + offsets.get(key, 0), 14) for key, value in rises.items()}
+    write_liberty(signoff, tabled, falls)
+    bench.run("cycle_arcs", "sabl_and2")
+    figures = printed(capsys.readouterr().out)
+
+    assert figures["wrong_rail"] == 0
+    assert figures["clock_CLK_Y_11_rise_ps"] == pytest.approx(rises["CLK_Y_11"] * 1e12, abs=1)
+    assert figures["clock_CLK_Y_11_fall_ps"] == pytest.approx(falls["CLK_Y_11"] * 1e12, abs=1)
+    assert figures["clock_CLK_Y_N_01_rise_ps"] == pytest.approx(rises["CLK_Y_N_01"] * 1e12, abs=1)
+    assert figures["clock_CLK_Y_N_10_rise_ps"] == pytest.approx(rises["CLK_Y_N_10"] * 1e12, abs=1)
+    for start in ("settled", "upstream"):
+        assert figures[f"{start}_A_Y_B1_rise_ps"] == pytest.approx(rises["A_Y"] * 1e12, abs=1)
+        assert figures[f"{start}_B_N_Y_N_A1_rise_ps"] == pytest.approx(rises["B_N_Y_N"] * 1e12, abs=1)
+        # A_N to Y_N keeps 5% of its delay less 9 ps
+        margin = 0.05 * rises["A_N_Y_N"] - 9e-12
+        assert figures[f"{start}_margin_ps"] == pytest.approx(margin * 1e12, abs=1)
+    # each clock arc keeps 5% of its delay less its distance from the table, least of all CLK to Y's rise
+    # (6 ps off) or the shortest fall of Y_N, whose 5% is about 9 ps
+    kept = [0.05 * figures[f"clock_{key}_{edge}_ps"] - abs(table[key] * 1e12 - figures[f"clock_{key}_{edge}_ps"])
+            for edge, table in (("rise", tabled), ("fall", falls)) for key in table if key.startswith("CLK")]
+    # the printout and the Liberty file round to about 5 fs
+    assert figures["clock_margin_ps"] == pytest.approx(min(kept), abs=0.01)
+    assert figures["clock_margin_ps"] < 0.05 * rises["CLK_Y_11"] * 1e12 - 6 + 1
 
 
 def flop_trials(folder):

@@ -29,11 +29,15 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def measures(text, names):
-    """The values of named .meas results in ngspice's output; a missing or failed one stops the bench."""
+def measures(text, names, optional=()):
+    """The values of named .meas results in ngspice's output; a missing or failed one stops the bench,
+    but for those in `optional`, whose failure ngspice reports as such gives None."""
     found = {}
     for name in names:
         match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match and name in optional and re.search(rf"^\s*meas tran {re.escape(name)} .* failed!$", text, re.M):
+            found[name] = None
+            continue
         if not match:
             raise BenchError(f"ngspice printed no value for {name}")
         try:
@@ -48,13 +52,13 @@ def state_name(state):
     return "".join(str(state[pin]) for pin in sorted(state) if not pin.endswith("_N"))
 
 
-def simulate(folder, title, header, netlist, body, meas_lines, names):
+def simulate(folder, title, header, netlist, body, meas_lines, names, optional=()):
     text = "\n".join([f"* {title}", f".include {header}", f".include {netlist}"] + body +
                      [".control", "set num_threads=1", "run"] + meas_lines + [".endc", ".end", ""])
     status, output = spice.run(folder, text)
     if status != 0:
         raise BenchError(f"ngspice failed in {folder}")
-    return measures(output, names)
+    return measures(output, names, optional)
 
 
 def _sources(timing, levels, vdd, load, output):
@@ -93,22 +97,30 @@ def _timing(cell):
 
 
 # SABL cells
+def vdd_of(env):
+    return float(env["SIGNOFF_VDD"])
+
+
+def _rising(trigger, target, at, vdd, name="delay"):
+    return (f"meas tran {name} trig v({trigger}) val={vdd / 2} td={at:.4f}n rise=1 "
+            f"targ v({target}) val={vdd / 2} td={at:.4f}n rise=1")
+
+
 def asymmetry(env, cell):
-    """CLK to output rising delay of the states 01 and 10 of a SABL cell."""
+    """CLK to output rising delay of the states 01 and 10 of a SABL cell, started as the characteriser
+    starts its clock arcs."""
     timing = _timing(cell)
-    vdd = float(env["SIGNOFF_VDD"])
-    slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
+    vdd = vdd_of(env)
+    slew, load, width = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE], 4.0
     delays = {}
     for arc in (a for a in timing.arcs if a.kind == "clock" and a.state["A"] != a.state["B"]):
         name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
-        levels = dict(arc.state)
-        levels["CLK"] = ch._pulse(1.0, slew, 4.0, vdd)
+        levels, rise = ch.clock_levels(timing, arc.state, slew, width, vdd)
         found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} state {name}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                         _sources(timing, levels, vdd, load, arc.output) + [f".tran {ch.STEP_PS}p 8n 0 {ch.STEP_PS}p"],
-                         [f"meas tran delay trig v(CLK) val={vdd / 2} rise=1 "
-                          f"targ v({arc.output}) val={vdd / 2} rise=1"],
-                         ["delay"])
+                         _sources(timing, levels, vdd, load, arc.output) +
+                         [f".tran {ch.SABL_STEP_PS}p {rise + slew / ch.RAMP + ch.TAILS['clock']:.4f}n 0 {ch.SABL_STEP_PS}p"],
+                         [_rising("CLK", arc.output, rise, vdd)], ["delay"])
         delays[name] = found["delay"]
     difference = delays["01"] - delays["10"]
     return {"delay_01_ps": delays["01"] * 1e12, "delay_10_ps": delays["10"] * 1e12,
@@ -116,28 +128,114 @@ def asymmetry(env, cell):
 
 
 def data_arcs(env, cell):
-    """The data arcs of a SABL cell, which signoff does not simulate, against the Liberty tables."""
+    """The data arcs of a SABL cell, which signoff does not simulate, against the Liberty tables, started
+    as the characteriser starts them."""
     timing = _timing(cell)
-    vdd = float(env["SIGNOFF_VDD"])
+    vdd = vdd_of(env)
     slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
     measured, tabled = {}, {}
     for arc in timing.arcs:
         if arc.kind != "data":
             continue
-        levels = dict(arc.state)
-        levels["CLK"] = ch._pulse(0.5, 0.02, 8.0, vdd)
-        levels[arc.related] = ch._ramp(2.0, slew, vdd)
+        levels, start = ch.data_levels(timing, arc, slew, vdd)
         key = f"{arc.related}_{arc.output}" + (f"_{state_name(arc.state)}" if arc.when else "")
         found = simulate(Path(env["SIGNOFF_DIR"]) / key, f"{cell} {arc.related} to {arc.output}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          _sources(timing, levels, vdd, load, arc.output) +
-                         [f".tran {ch.STEP_PS}p {2.0 + slew / ch.RAMP + ch.TAILS['data']}n 0 {ch.STEP_PS}p"],
-                         [f"meas tran delay trig v({arc.related}) val={vdd / 2} rise=1 "
-                          f"targ v({arc.output}) val={vdd / 2} rise=1"], ["delay"])
+                         [f".tran {ch.SABL_STEP_PS}p {start + slew / ch.RAMP + ch.TAILS['data']:.4f}n 0 {ch.SABL_STEP_PS}p"],
+                         [_rising(arc.related, arc.output, start, vdd)], ["delay"])
         measured[key] = found["delay"]
         tabled[key] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related, arc.when)
     figures = {f"{key}_ps": value * 1e12 for key, value in measured.items()}
     figures["margin_ps"] = worst_margin(measured, tabled) * 1e12
+    return figures
+
+
+UPSTREAM_LAG = 0.5                 # ns from the start of the CLK rise to pairs that come from SABL gates
+
+
+def _set(before, after, at, full, vdd):
+    """A rail that holds `before` from the operating point and moves to `after` at `at` over `full` ns."""
+    if before == after:
+        return after
+    return f"PWL(0 {before * vdd:.4f} {at:.4f}n {before * vdd:.4f} {at + full:.4f}n {after * vdd:.4f})"
+
+
+def cycle_starts(timing, arc, slew, vdd):
+    """The runs of one SABL arc as in a 12.5 MHz block, each (name, levels, start of the measured edge).
+    A clock arc follows an evaluation of the complementary state, with its inputs set FALL_LAG after CLK
+    falls, as by an operand register on CLK_N. A data arc runs twice. Settled: its other pairs are set
+    then, from their complements. Upstream: they fall then and rise UPSTREAM_LAG after CLK, as from SABL
+    gates. Its own rail is high in the evaluation before, falls then and rises DATA_LAG after CLK."""
+    full, low = slew / ch.RAMP, ch.EVALUATION_END + ch.FALL_LAG
+    if arc.kind == "clock":
+        clock, rise = ch.sabl_clock(slew, 4.0, vdd)
+        levels = {pin: _set(1 - level, level, low, full, vdd) for pin, level in arc.state.items()}
+        return [("clock", {**levels, timing.clock: clock}, rise)]
+    clock, rise = ch.sabl_clock(*ch.DATA_CLOCK, vdd)
+    start = rise + ch.DATA_LAG
+    own = arc.related.removesuffix("_N")
+    rail = f"PWL(0 {vdd:.4f} {low:.4f}n {vdd:.4f} {low + full:.4f}n 0 {start:.4f}n 0 {start + full:.4f}n {vdd:.4f})"
+    settled = {pin: level if pin.removesuffix("_N") == own else _set(1 - level, level, low, full, vdd)
+               for pin, level in arc.state.items()}
+    upstream = {}
+    for pin, level in arc.state.items():
+        upstream[pin] = 0 if not level else (
+            f"PWL(0 {vdd:.4f} {low:.4f}n {vdd:.4f} {low + full:.4f}n 0 {rise + UPSTREAM_LAG:.4f}n 0 "
+            f"{rise + UPSTREAM_LAG + full:.4f}n {vdd:.4f})")
+    return [("settled", {**settled, timing.clock: clock, arc.related: rail}, start),
+            ("upstream", {**upstream, timing.clock: clock, arc.related: rail}, start)]
+
+
+def cycle_arcs(env, cell):
+    """Every CLK and data arc of a SABL cell at the middle table point, from the starts of cycle_starts,
+    against the Liberty tables. A run whose output does not rise, or whose other output passes VDD/2,
+    resolved late or to the wrong rail: it counts in wrong_rail, and its delay as the whole run, so that
+    its margin fails."""
+    timing = _timing(cell)
+    vdd = vdd_of(env)
+    slew, load, width = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE], 4.0
+    full = slew / ch.RAMP
+    measured, tabled = {}, {}
+    wrong = 0
+    for arc in (a for a in timing.arcs if a.kind in ("clock", "data")):
+        other = next(name for name in timing.outputs if name != arc.output)
+        for start_name, levels, start in cycle_starts(timing, arc, slew, vdd):
+            if arc.kind == "clock":
+                key = f"CLK_{arc.output}_{state_name(arc.state)}"
+                stop = start + width + 2 * full + ch.TAILS["clock"]
+                lines = [_rising("CLK", arc.output, start, vdd),
+                         f"meas tran fall trig v(CLK) val={vdd / 2} td={start + full + width:.4f}n fall=1 "
+                         f"targ v({arc.output}) val={vdd / 2} td={start + full + width:.4f}n fall=1"]
+                names = ["delay", "fall"]
+            else:
+                others = "".join(f"{pin}{level}" for pin, level in arc.state.items()
+                                 if not pin.endswith("_N") and pin != arc.related.removesuffix("_N"))
+                key = f"{arc.related}_{arc.output}_{others}"
+                stop = start + full + ch.TAILS["data"]
+                lines, names = [_rising(arc.related, arc.output, start, vdd)], ["delay"]
+            lines.append(f"meas tran other max v({other}) from={start:.4f}n to={stop:.4f}n")
+            found = simulate(Path(env["SIGNOFF_DIR"]) / f"{start_name}_{key}", f"{cell} {start_name} {key}",
+                             env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                             _sources(timing, levels, vdd, load, arc.output) +
+                             [f".tran {ch.SABL_STEP_PS}p {stop:.4f}n 0 {ch.SABL_STEP_PS}p"],
+                             lines, names + ["other"], optional=names)
+            resolved = found["delay"] is not None and found["other"] < vdd / 2
+            wrong += not resolved
+            measured[(start_name, key, "rise")] = found["delay"] if resolved else (stop - start) * 1e-9
+            tabled[(start_name, key, "rise")] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related,
+                                                        arc.when)
+            if arc.kind == "clock":
+                measured[(start_name, key, "fall")] = found["fall"] if resolved and found["fall"] is not None \
+                    else (stop - start) * 1e-9
+                tabled[(start_name, key, "fall")] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related,
+                                                            arc.when, "cell_fall")
+    figures = {f"{start_name}_{key}_{edge}_ps": value * 1e12 for (start_name, key, edge), value in measured.items()}
+    for start_name in dict.fromkeys(name for name, _, _ in measured):
+        keys = [key for key in measured if key[0] == start_name]
+        figures[f"{start_name}_margin_ps"] = worst_margin({key: measured[key] for key in keys},
+                                                          {key: tabled[key] for key in keys}) * 1e12
+    figures["wrong_rail"] = wrong
     return figures
 
 
@@ -259,8 +357,8 @@ def wrong_trials(outcomes):
     return wrong
 
 
-BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "pc_arcs": pc_arcs, "discharge": discharge,
-           "constraints": constraints}
+BENCHES = {"asymmetry": asymmetry, "data_arcs": data_arcs, "cycle_arcs": cycle_arcs, "pc_arcs": pc_arcs,
+           "discharge": discharge, "constraints": constraints}
 
 
 def run(name, cell):

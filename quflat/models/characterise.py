@@ -32,6 +32,18 @@ STEP_PS = 5
 TAILS = {"clock": 1.5, "data": 2.0, "edge": 1.0}
 MIDDLE = 1
 SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
+# SABL runs start as at 12.5 MHz: in evaluation, then a whole precharge before the measured CLK rise.
+# From an operating point with CLK low, ngspice leaves the inner nodes of the pull-down network charged far
+# above what any precharge of operation leaves them, and every rising delay comes out 5 to 13% long.
+PRECHARGE = clock.PERIOD - (clock.CLK_FALL - clock.CLK_RISE)
+EVALUATION_END = 0.5               # ns, where CLK starts to fall
+DATA_LAG = 1.5                     # ns from the start of the CLK rise to a data arc's rail
+# ns from the start of the CLK fall to the fall of a SABL output upstream (0.14 to 0.23 ns in the tables);
+# how long the data of the evaluation before overlaps the precharge moves a data arc by a few percent
+FALL_LAG = 0.2
+# At a 5 ps step the precharge took twice as long and moved no middle-point delay by more than 0.1%
+# (Characterisation, section SABL start).
+SABL_STEP_PS = 10
 
 
 class CharacteriseError(RuntimeError):
@@ -244,10 +256,38 @@ def _ramp(start, slew, vdd):
     return f"PWL(0 0.0000 {start:.4f}n 0.0000 {start + full:.4f}n {vdd:.4f})"
 
 
-def _pulse(start, slew, width, vdd):
+def sabl_clock(slew, width, vdd):
+    """CLK of a SABL run: high from the operating point, low for PRECHARGE from EVALUATION_END, then high
+    for `width` ns. Gives the PWL text and the start of the measured rise in ns."""
     full = slew / RAMP
-    return (f"PWL(0 0 {start:.4f}n 0 {start + full:.4f}n {vdd:.4f} {start + full + width:.4f}n {vdd:.4f} "
-            f"{start + 2 * full + width:.4f}n 0)")
+    rise = EVALUATION_END + PRECHARGE
+    points = [(0, vdd), (EVALUATION_END, vdd), (EVALUATION_END + full, 0), (rise, 0), (rise + full, vdd),
+              (rise + full + width, vdd), (rise + 2 * full + width, 0)]
+    return "PWL(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in points) + ")", rise
+
+
+def clock_levels(timing, state, slew, width, vdd):
+    """A SABL clock arc's inputs: the state held from the evaluation before, as an operand register holds
+    it, and CLK from sabl_clock. Gives the levels and the start of the measured rise."""
+    levels = dict(state)
+    levels[timing.clock], rise = sabl_clock(slew, width, vdd)
+    return levels, rise
+
+
+DATA_CLOCK = (0.02, 8.0)           # ns, CLK slew and width of the data arcs
+
+
+def data_levels(timing, arc, slew, vdd):
+    """A SABL data arc's inputs: the other pairs held as in clock_levels, and the related rail as from a
+    SABL gate upstream: high in the evaluation before, falling FALL_LAG after CLK and rising DATA_LAG
+    after it. Gives the levels and the start of the rail's rise."""
+    levels = dict(arc.state)
+    levels[timing.clock], rise = sabl_clock(*DATA_CLOCK, vdd)
+    full, fall = slew / RAMP, EVALUATION_END + FALL_LAG
+    start = rise + DATA_LAG
+    levels[arc.related] = (f"PWL(0 {vdd:.4f} {fall:.4f}n {vdd:.4f} {fall + full:.4f}n 0 {start:.4f}n 0 "
+                           f"{start + full:.4f}n {vdd:.4f})")
+    return levels, start
 
 
 def _circuit(timing, corner, netlist, levels, loads, title):
@@ -373,9 +413,8 @@ def arc_point(timing, arc, corner, netlist, slew, load, folder):
 # plans: each gives the runs of one table point and what measures them
 def _clock_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
-    start, width = 1.0, 4.0
-    levels = dict(arc.state)
-    levels[timing.clock] = _pulse(start, slew, width, vdd)
+    width = 4.0
+    levels, start = clock_levels(timing, arc.state, slew, width, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + width + 2 * slew / RAMP + TAILS["clock"]
     names = [f"v({timing.clock})", f"v({arc.output})"]
@@ -390,7 +429,7 @@ def _clock_plan(timing, arc, corner, slew, load):
         fall, _ = measure.delay(time, source, target, vdd, False, False, after=falling_edge)
         fall_slew = measure.slew(time, target, vdd, False, falling_edge, SLEW_LOW, SLEW_HIGH)
         return {"cell_rise": rise, "rise_transition": rise_slew, "cell_fall": fall, "fall_transition": fall_slew}
-    return [Run(levels, loads, stop, names)], finish
+    return [Run(levels, loads, stop, names, SABL_STEP_PS)], finish
 
 
 def _rise_figures(waves, names, vdd, edge):
@@ -404,15 +443,12 @@ def _rise_figures(waves, names, vdd, edge):
 
 def _data_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
-    levels = dict(arc.state)
-    levels[timing.clock] = _pulse(0.5, 0.02, 8.0, vdd)
-    start = 2.0
-    levels[arc.related] = _ramp(start, slew, vdd)
+    levels, start = data_levels(timing, arc, slew, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + slew / RAMP + TAILS["data"]
     names = [f"v({arc.related})", f"v({arc.output})"]
 
-    return [Run(levels, loads, stop, names)], lambda waves: _rise_figures(waves, names, vdd, start)
+    return [Run(levels, loads, stop, names, SABL_STEP_PS)], lambda waves: _rise_figures(waves, names, vdd, start)
 
 
 def _discharge_then(levels, timing, vdd):

@@ -11,7 +11,7 @@ make        # build and characterise the cells, route the library block, run sig
 make test   # unit tests
 ```
 
-`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies from PyPI (klayout, liberty-parser, which reads every Liberty file, matplotlib for the datasheet plots, and pytest). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`), the table points of each arc in one ngspice process. Each setup and hold search first tries the committed Liberty value and its neighbour on the grid, and searches only where they no longer bracket the boundary; `python -m quflat characterise --fresh` searches every window whole. `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The whole run is named quflat-all, a variant of quflat, so its logs are in `build/signoff/quflat-all` and a pending row of a cell outside the central set can be keyed to it alone. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`. In each of the first two stages the library block is routed while the cells are characterised, since the flow reads only the committed views and the new GDS. CI prints each step's wall and processor time with the core count, and `make profile` prints, from the build folder of the last CI run, every step, every check of each `signoff run`, every bench run and every characterisation task with its wall and processor time (`doc/characterisation.rst`, section CI time).
+`make` creates a virtual environment in `.venv` on its first run and installs the package with its Python dependencies from PyPI (klayout, liberty-parser, which reads every Liberty file, matplotlib for the datasheet plots, and pytest). `make cells` alone rebuilds the GDS files in `build/gds` and the LEF views in `build/lef`, and prints the time it took. `make lib` extracts the cells with `signoff extract` and characterises them in ngspice into `build/lib` and `build/verilog` (see `doc/characterisation.rst`), the table points of each arc in one ngspice process. Every SABL run starts in evaluation and follows a whole 40 ns precharge, as in a 12.5 MHz block, and the bench `cycle_arcs` holds the SABL tables against other starts of such a block, which sabl_xor2 and sabl_xor3 miss in some data arcs (`signoff/pending`). Each setup and hold search first tries the committed Liberty value and its neighbour on the grid, and searches only where they no longer bracket the boundary; `python -m quflat characterise --fresh` searches every window whole. `make study` runs the cell study, every transition of every dual-rail cell and of the kit's reference cells at both corners (see `doc/study.rst`), and `make mismatch` runs 30 mismatch samples of the central dual-rail cells. `signoff run` runs the study and 8 mismatch samples as benches. `make block` writes the library block, every row cell in a legal chain, and places and routes it with OpenROAD-flow-scripts (`flow/library`). After a change, `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones. CI runs in stages: `make central` builds, characterises and routes the five central cells alone and judges them with `signoff run signoff/central.toml` (every check of theirs but the study, the goals and the faults), `make next` then builds and characterises spgal_xor2, cpo_spgal_xor2, dr_buf and sabl_xor3 and routes the block of every cell, and the whole `signoff run signoff/quflat.toml` comes last. The whole run is named quflat-all, a variant of quflat, so its logs are in `build/signoff/quflat-all` and a pending row of a cell outside the central set can be keyed to it alone. The central cells' Liberty is `lib/quflat_CORNER.lib` and the others' `lib/quflat_next_CORNER.lib`. In each of the first two stages the library block is routed while the cells are characterised, since the flow reads only the committed views and the new GDS. CI prints each step's wall and processor time with the core count, and `make profile` prints, from the build folder of the last CI run, every step, every check of each `signoff run`, every bench run and every characterisation task with its wall and processor time (`doc/characterisation.rst`, section CI time).
 
 The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 1 (`rtl/gf16_mul.v`, with registered operands and product). `make gf16` maps it onto sg13g2_stdcell with Yosys (the baseline), rewrites that netlist into SPGAL, CPO-SPGAL and SABL versions (`quflat.block.dualrail`), and checks the RTL, the baseline and the three dual-rail netlists against the Python model (`quflat.block.gf16`) for all 256 operand pairs in Icarus Verilog, decoding each output from both rails; CI runs it after the unit tests (`doc/demonstrator.rst`). It also writes the baseline's schematic from the kit's sg13g2_stdcell subcircuits. `make blocks` places and routes the four versions side by side with OpenROAD-flow-scripts (`flow/gf16`), each as a block of its own with its own ports and its own PC, DIS and clock nets, and prints each block's die, core, cell count, wire length and flow time. `signoff run signoff/gf16.toml` holds the routed blocks to DRC and LVS against the schematics, `make rails` extracts the blocks with `signoff extract` and prints both rails' wiring capacitance of every pair of each dual-rail block, worst mismatch first, with the energy a cycle that the mismatch implies at about 1 fJ per fF (`python -m quflat gf16 rails`). `make demonstrator` runs `make gf16`, `make cells`, `make blocks`, that sign-off and `make rails` in a row. CI routes and signs off the blocks and prints the rail pairs after the library's whole run. `make block-study` extracts the blocks and runs `signoff run signoff/gf16_study.toml`, whose bench gf16_study simulates the four extracted blocks over 64 operand pairs from a fixed seed at both corners, decodes every product and prints NED, NCD, NSD_E and NSD_I of each version with their noise floors and each dual-rail version's NSD_E over the baseline's (`quflat.study.blocks`); `python -m quflat blocks run` does the same outside signoff, and `make study-all` over all 256 pairs. `python -m quflat blocks check` adds 20 fF on the baseline's p0 and checks that each cycle that raises p0 draws C V^2 more, and the others nothing more. The block study does not fit CI's time yet, so it runs outside CI and its rows stay in `signoff/pending` (`doc/demonstrator.rst`, section Block study).
 

@@ -49,14 +49,14 @@ Each delay is the Liberty table value at the middle of both table axes, at the i
 
 | Output | Related pin | Type | When | Transition (ns) | Load (fF) | Rise typ_1p20V_25C (ps) | Fall typ_1p20V_25C (ps) | Rise slow_1p08V_125C (ps) | Fall slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| Y | CLK | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 375.2 | 190.0 | 617.9 | 286.2 |
-| Y | A | combinational |  | 0.08 | 4 | 352.7 | n/a | 579.2 | n/a |
-| Y | B | combinational |  | 0.08 | 4 | 367.8 | n/a | 606.9 | n/a |
-| Y_N | CLK | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 296.3 | 190.9 | 476.4 | 287.5 |
-| Y_N | CLK | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 355.4 | 189.8 | 578.3 | 285.5 |
-| Y_N | CLK | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 293.9 | 189.5 | 472.3 | 285.3 |
-| Y_N | A_N | combinational |  | 0.08 | 4 | 330.2 | n/a | 538.6 | n/a |
-| Y_N | B_N | combinational |  | 0.08 | 4 | 278.2 | n/a | 449.4 | n/a |
+| Y | CLK | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 345.2 | 189.9 | 568.2 | 286.1 |
+| Y | A | combinational |  | 0.08 | 4 | 315.3 | n/a | 518.3 | n/a |
+| Y | B | combinational |  | 0.08 | 4 | 331.3 | n/a | 546.8 | n/a |
+| Y_N | CLK | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 274.2 | 190.8 | 440.2 | 287.4 |
+| Y_N | CLK | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 326.8 | 189.7 | 531.6 | 285.5 |
+| Y_N | CLK | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 272.5 | 189.5 | 437.2 | 285.2 |
+| Y_N | A_N | combinational |  | 0.08 | 4 | 291.1 | n/a | 477.8 | n/a |
+| Y_N | B_N | combinational |  | 0.08 | 4 | 254.4 | n/a | 409.7 | n/a |
 
 ## Energy and spread
 

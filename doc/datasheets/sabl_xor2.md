@@ -49,18 +49,18 @@ Each delay is the Liberty table value at the middle of both table axes, at the i
 
 | Output | Related pin | Type | When | Transition (ns) | Load (fF) | Rise typ_1p20V_25C (ps) | Fall typ_1p20V_25C (ps) | Rise slow_1p08V_125C (ps) | Fall slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| Y | CLK | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 349.6 | 184.8 | 571.9 | 276.6 |
-| Y | CLK | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 350.4 | 184.8 | 573.1 | 276.7 |
-| Y | A | combinational |  | 0.08 | 4 | 310.4 | n/a | 506.4 | n/a |
-| Y | A_N | combinational |  | 0.08 | 4 | 308.7 | n/a | 503.1 | n/a |
-| Y | B | combinational |  | 0.08 | 4 | 346.6 | n/a | 568.7 | n/a |
-| Y | B_N | combinational |  | 0.08 | 4 | 348.4 | n/a | 572.1 | n/a |
-| Y_N | CLK | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 362.2 | 184.6 | 591.3 | 275.8 |
-| Y_N | CLK | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 362.5 | 184.6 | 591.8 | 275.8 |
-| Y_N | A | combinational |  | 0.08 | 4 | 322.1 | n/a | 525.0 | n/a |
-| Y_N | A_N | combinational |  | 0.08 | 4 | 321.1 | n/a | 523.2 | n/a |
-| Y_N | B | combinational |  | 0.08 | 4 | 357.7 | n/a | 588.8 | n/a |
-| Y_N | B_N | combinational |  | 0.08 | 4 | 359.0 | n/a | 591.0 | n/a |
+| Y | CLK | combinational | `!A&A_N&B&!B_N` | 0.08 | 4 | 330.5 | 184.8 | 538.9 | 276.5 |
+| Y | CLK | combinational | `A&!A_N&!B&B_N` | 0.08 | 4 | 333.6 | 184.8 | 544.1 | 276.6 |
+| Y | A | combinational |  | 0.08 | 4 | 327.3 | n/a | 503.5 | n/a |
+| Y | A_N | combinational |  | 0.08 | 4 | 314.4 | n/a | 495.1 | n/a |
+| Y | B | combinational |  | 0.08 | 4 | 337.9 | n/a | 537.1 | n/a |
+| Y | B_N | combinational |  | 0.08 | 4 | 346.4 | n/a | 544.7 | n/a |
+| Y_N | CLK | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 326.9 | 184.5 | 531.2 | 275.7 |
+| Y_N | CLK | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 327.7 | 184.5 | 532.5 | 275.7 |
+| Y_N | A | combinational |  | 0.08 | 4 | 290.7 | n/a | 471.9 | n/a |
+| Y_N | A_N | combinational |  | 0.08 | 4 | 284.0 | n/a | 466.9 | n/a |
+| Y_N | B | combinational |  | 0.08 | 4 | 307.3 | n/a | 506.1 | n/a |
+| Y_N | B_N | combinational |  | 0.08 | 4 | 308.0 | n/a | 509.2 | n/a |
 
 ## Energy and spread
 
