@@ -486,8 +486,9 @@ u43_37, which give Y low with A, B and C all high, and the sabl_xor2 after each
 passes the error on. The settings do not cause it, since the same transition
 fails at 1e-4 and 300 ps and at 1e-5 and 150 ps. In the block the three inputs
 of a sabl_xor3 come from other SABL gates and rise one by one after CLK, while
-the cell's own arcs and study start from settled inputs, which we take to be
-the difference. That is not shown yet.
+the cell's own arcs and study start from settled inputs. A single sabl_xor3
+fails the same way: with two pairs settled and the third rising after CLK, it
+resolves to the wrong rail in several states at both corners.
 
 Not built yet
 -------------

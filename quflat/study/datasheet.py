@@ -30,6 +30,11 @@ CELLS = {
     "dr_buf": ("SPGAL", [("sg13g2_buf_1", 1)]),
 }
 ADIABATIC_STYLES = ("SPGAL", "CPO-SPGAL")
+# what a cell's tables do not hold yet, said below them
+TIMING_GAPS = {
+    "sabl_xor3": "sabl_xor3 can resolve to the wrong rail when an input pair rises after CLK, so its data arcs "
+                 "do not hold yet (signoff/pending).",
+}
 CLOCKING = {
     "adiabatic": "The outputs evaluate while the power clock PC rises, give their charge back to PC as it "
                  "falls, and are cleared by DIS in the idle quarter of the four-phase clock.",
@@ -767,6 +772,8 @@ def sheet(cell, views, macro, kit, results, provenance):
     for corner in corners:
         header += [f"Rise {corner} (ps)", f"Fall {corner} (ps)"]
     lines += _table(header, _arc_rows(cell, views))
+    if cell in TIMING_GAPS:
+        lines += ["", TIMING_GAPS[cell]]
     constraints = _constraint_rows(cell, views)
     if constraints:
         lines += ["", "Setup and hold are scalar values against the rising edge of the related pin.", ""]

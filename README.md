@@ -43,7 +43,7 @@ The demonstrator is a bit-parallel multiplier in GF(2^4) under p(x) = x^4 + x + 
 | dr_buf | SPGAL | Y = A, Y_N its complement | A A_N Y Y_N on Metal1, PC DIS on Metal2 | 3.84 × 3.78 | 14.52 |
 | sabl_xor3 | SABL | Y = A⊕B⊕C, Y_N its complement | Y Y_N CLK on Metal1, A A_N B B_N C C_N on Metal2 | 12.96 × 3.78 | 48.99 |
 
-The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml` in the commit that drew sabl_xor3, whose run gave every figure of the datasheets. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), except the B pin capacitance of sabl_xor3, which passes since its B and B_N trunks were moved apart (`doc/study.rst`). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
+The sizes are those printed by `make cells`, and the areas are the `area_um2` figures of `signoff run signoff/quflat.toml` in the commit that drew sabl_xor3, whose run gave every figure of the datasheets. Every cell passes the kit's DRC, LVS, abutment, extraction, LEF and originality checks in that run, and logic, liberty and arcs at both corners against Liberty from our own ngspice runs (`doc/characterisation.rst`), except the B pin capacitance of sabl_xor3, which passes since its B and B_N trunks were moved apart (`doc/study.rst`). sabl_xor3 passes them only with its inputs settled before CLK, and resolves to the wrong rail in several states when an input pair rises after CLK (signoff/pending). The library block, with every cell, passes DRC and LVS after routing. The dummy section of cpo_spgal_and2 equalises its discharge paths and, in the drawn layout, cuts the spread of its energy to a ninth of spgal_and2's at the typical corner and an eighth at the slow one; it costs more than twice the area and about three times the input capacitance (`doc/paths.rst`). cpo_spgal_xor2 keeps the network of spgal_xor2, balances its wiring and adds a second discharge pair: in the `signoff run` of the commit that drew it, it spreads its energy by 2.6% at the typical corner and 2.1% at the slow one, against 22.7% and 21.7% for spgal_xor2, for 16% more area. The device widths and the simulations behind them are in `doc/sizing.rst`.
 
 Each built cell has a one-page datasheet in `doc/datasheets/` (the index is `doc/datasheets/README.md`): function and truth table, pins with their capacitance, size beside the nearest kit cells, the middle-point delays at both corners, and the cell study's energy, spread and rail-pair figures with their noise floors. `python -m quflat datasheet` writes them from the committed Liberty and LEF and from `doc/datasheets/cell_study.csv`, which `python -m quflat datasheet results` collects from the last `signoff run`. `python -m quflat datasheet plots` draws each cell's supply current over the cell study's transitions at the typical corner with matplotlib into `doc/datasheets/CELL_current_typ.svg`, which the datasheet shows. Both commands name the commit of the tree and refuse a tree with uncommitted changes unless given `--dirty`, so that a page names the commit whose signoff run made its figures. `make datasheets` runs the three in order after a `signoff run` of a clean tree.
 

@@ -87,6 +87,8 @@ Each delay is the Liberty table value at the middle of both table axes, at the i
 | Y_N | C_N | combinational | `A&!A_N&B&!B_N` | 0.08 | 4 | 399.9 | n/a | 660.3 | n/a |
 | Y_N | C_N | combinational | `!A&A_N&!B&B_N` | 0.08 | 4 | 396.8 | n/a | 655.1 | n/a |
 
+sabl_xor3 can resolve to the wrong rail when an input pair rises after CLK, so its data arcs do not hold yet (signoff/pending).
+
 ## Energy and spread
 
 The figures come from the cell study, whose stimulus, definitions and noise floors are given in "Cell study". Energies are means over every transition, from VDD alone and with CLK added. A spread or memory figure under 10 times its noise floor is given by its floor alone. The figures were collected from the signoff run in build/signoff/quflat-all (verdict OPEN) at commit 37caaba.
