@@ -113,14 +113,15 @@ data         the other pairs held as for a CLK arc; the rail itself high in
              SABL gate upstream
 ===========  ===============================================================
 
-The 0.2 ns matters to a few percent of a data arc, because the data of the
-evaluation before keeps charging the inner nodes until it falls. It is the
-first fall of a SABL output from its tables (0.14 to 0.23 ns, see SABL
-clocking). An operating point with CLK low stands for a precharge of unbounded
-length, which leaves the inner nodes charged far above what 40 ns does.
+The 0.2 ns is part of a data arc's start, because the data of the
+evaluation before keeps charging the inner nodes until it falls. It is
+the first fall of a SABL output from its tables (0.14 to 0.23 ns, see "SABL
+clocking and the flip-flop"). An operating point with CLK low stands for a
+precharge of unbounded length, which leaves the inner nodes charged far above
+what 40 ns does.
 
-These runs step at 10 ps at most, against 5 ps for the other arcs, because
-the precharge takes most of each run. On the extracted netlists of the commit
+These runs step at 10 ps at most, because the precharge takes most of each
+run. On the extracted netlists of the commit
 that takes the SABL arcs after a whole precharge, every SABL arc's table at
 both corners took 2908 s of processor time at 5 ps and 1472 s at 10 ps. No
 delay moved by more than 0.36% (0.5 ps) at any table point, and no figure by
@@ -323,19 +324,19 @@ arcs after a whole precharge, the asymmetry bench found 01 slower than 10 by
 data-arc tables against data_arcs was 12.6 ps. cycle_arcs gave these least
 margins.
 
-==========  =======  ===================  ===================
-Cell        Start    typ_1p20V_25C        slow_1p08V_125C
-==========  =======  ===================  ===================
-sabl_and2   clock    9.5 ps               14.3 ps
-sabl_and2   settled  12.2 ps              19.7 ps
-sabl_and2   upstream 10.0 ps              17.7 ps
-sabl_xor2   clock    9.2 ps               13.8 ps
-sabl_xor2   settled  9.4 ps               18.0 ps
-sabl_xor2   upstream -7.2 ps              -2.6 ps
-sabl_xor3   clock    10.1 ps              15.1 ps
-sabl_xor3   settled  -1501 ps, 1 wrong    -1199 ps, 1 wrong
-sabl_xor3   upstream -1526 ps, 2 wrong    -1193 ps, 2 wrong
-==========  =======  ===================  ===================
+==========  ========  ===================  ===================
+Cell        Start     typ_1p20V_25C        slow_1p08V_125C
+==========  ========  ===================  ===================
+sabl_and2   clock     9.5 ps               14.3 ps
+sabl_and2   settled   12.2 ps              19.7 ps
+sabl_and2   upstream  10.0 ps              17.7 ps
+sabl_xor2   clock     9.2 ps               13.8 ps
+sabl_xor2   settled   9.4 ps               18.0 ps
+sabl_xor2   upstream  -7.2 ps              -2.6 ps
+sabl_xor3   clock     10.1 ps              15.1 ps
+sabl_xor3   settled   -1501 ps, 1 wrong    -1199 ps, 1 wrong
+sabl_xor3   upstream  -1526 ps, 2 wrong    -1193 ps, 2 wrong
+==========  ========  ===================  ===================
 
 sabl_and2 holds every arc from every start. sabl_xor2 misses in one arc. B
 to Y with A = 0 takes 315 ps (typical) and 509 ps (slow) when A rises after
@@ -372,21 +373,28 @@ last one, an arc's table in one ngspice process, came with commit b8aa8af,
 which also runs the demonstrator's four flows, their sign-off and the rail
 pairs after the library's stages. The eight-core runs after 6d11082 are those
 of commit f2b7849, which changed only tests and documents since, and of commit
-d52ca28, which has the batches and the block study's unit tests.
+d52ca28, which has the batches and the block study's unit tests. Commit
+995ce13 takes every SABL arc after a whole precharge (SABL start, above) and
+adds the cycle_arcs benches, and its next commit, 8f20c4c, changed documents
+only.
 
-==========================  =======  =======  =======  =======  =======  =======
-Step                        2 cores                    8 cores
---------------------------  -------------------------  -------------------------
-Commit                      fe12ac2  6d11082  b8aa8af  fe12ac2  f2b7849  d52ca28
-==========================  =======  =======  =======  =======  =======  =======
-install and unit tests      120 s    210 s    184 s    131 s    154 s    224 s
-central stage               848 s    541 s    359 s    349 s    170 s    160 s
-next stage                  974 s    629 s    375 s    347 s    198 s    139 s
-whole library sign-off      1744 s   1429 s   1121 s   621 s    376 s    329 s
-the three stages together   3566 s   2599 s   1855 s   1317 s   744 s    628 s
-demonstrator's steps                          447 s                      249 s
-all of CI                   3691 s   2814 s   2487 s   1453 s   902 s    1101 s
-==========================  =======  =======  =======  =======  =======  =======
+==========================  =======  =======  =======  =======  =======  =======  =======  =======
+Step                        2 cores                             8 cores
+--------------------------  ----------------------------------  ----------------------------------
+Commit                      fe12ac2  6d11082  b8aa8af  8f20c4c  fe12ac2  f2b7849  d52ca28  995ce13
+==========================  =======  =======  =======  =======  =======  =======  =======  =======
+install and unit tests      120 s    210 s    184 s    169 s    131 s    154 s    224 s    154 s
+central stage               848 s    541 s    359 s    424 s    349 s    170 s    160 s    148 s
+next stage                  974 s    629 s    375 s    575 s    347 s    198 s    139 s    194 s
+whole library sign-off      1744 s   1429 s   1121 s   958 s    621 s    376 s    329 s    305 s
+the three stages together   3566 s   2599 s   1855 s   1957 s   1317 s   744 s    628 s    647 s
+demonstrator's steps                          447 s    292 s                      249 s    165 s
+all of CI                   3691 s   2814 s   2487 s   2418 s   1453 s   902 s    1101 s   966 s
+==========================  =======  =======  =======  =======  =======  =======  =======  =======
+
+In the eight-core run of 995ce13 the SABL arc tables took 1484 s of
+processor time (sabl_xor3 996 s in its 64 arcs), and the cycle_arcs benches
+340 s. The two-core run of 8f20c4c had the host to itself.
 
 On two cores the runs of fe12ac2 and b8aa8af shared the host with other work
 on its other cores (for b8aa8af two builds of ``make lib`` and then block
@@ -477,6 +485,6 @@ the two-core CI run of b8aa8af and that of the eight-core CI run of 0bb5cec
 agree in the status and text of all 696 items of their checks and in all 174
 figures.
 
-On two cores the three stages now take 1855 s, inside their 40 minutes
-(2400 s), and all of CI 2487 s, inside the 60-minute goal. On eight cores they
-take 628 s against 15 minutes.
+On two cores the three stages now take 1957 s (8f20c4c), inside their 40
+minutes (2400 s), and all of CI 2418 s, inside the 60-minute goal. On eight
+cores they take 647 s (995ce13) against 15 minutes.
