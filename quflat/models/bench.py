@@ -82,9 +82,16 @@ def worst_margin(measured, tabled):
     return min(margins)
 
 
-def _table(corner, cell, output, related, when="", kind="cell_rise"):
+def _arcs(corner, cell):
+    """The Liberty file of a cell at a corner, and its arcs as liberty.read_tables gives them."""
     path = liberty.path_of(cell, corner)
-    for arc_output, arc_related, arc_when, tables, _ in liberty.read_tables(path)[cell]["arcs"]:
+    return path, liberty.read_tables(path)[cell]["arcs"]
+
+
+def _table(arcs, output, related, when="", kind="cell_rise"):
+    """The middle table value in s of one arc, from _arcs."""
+    path, found = arcs
+    for arc_output, arc_related, arc_when, tables, _ in found:
         if (arc_output, arc_related, arc_when) == (output, related, when):
             return tables[kind][MIDDLE][MIDDLE] * 1e-9
     raise BenchError(f"{path} has no {related} to {output} arc {when}")
@@ -97,10 +104,6 @@ def _timing(cell):
 
 
 # SABL cells
-def vdd_of(env):
-    return float(env["SIGNOFF_VDD"])
-
-
 def _rising(trigger, target, at, vdd, name="delay"):
     return (f"meas tran {name} trig v({trigger}) val={vdd / 2} td={at:.4f}n rise=1 "
             f"targ v({target}) val={vdd / 2} td={at:.4f}n rise=1")
@@ -110,12 +113,12 @@ def asymmetry(env, cell):
     """CLK to output rising delay of the states 01 and 10 of a SABL cell, started as the characteriser
     starts its clock arcs."""
     timing = _timing(cell)
-    vdd = vdd_of(env)
-    slew, load, width = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE], 4.0
+    vdd = float(env["SIGNOFF_VDD"])
+    slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
     delays = {}
     for arc in (a for a in timing.arcs if a.kind == "clock" and a.state["A"] != a.state["B"]):
         name = "".join(str(arc.state[pin]) for pin in ("A", "B"))
-        levels, rise = ch.clock_levels(timing, arc.state, slew, width, vdd)
+        levels, rise = ch.clock_levels(timing, arc.state, slew, ch.CLOCK_WIDTH, vdd)
         found = simulate(Path(env["SIGNOFF_DIR"]) / f"state{name}", f"{cell} state {name}",
                          env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                          _sources(timing, levels, vdd, load, arc.output) +
@@ -131,8 +134,9 @@ def data_arcs(env, cell):
     """The data arcs of a SABL cell, which signoff does not simulate, against the Liberty tables, started
     as the characteriser starts them."""
     timing = _timing(cell)
-    vdd = vdd_of(env)
+    vdd = float(env["SIGNOFF_VDD"])
     slew, load = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE]
+    arcs = _arcs(env["SIGNOFF_CORNER"], cell)
     measured, tabled = {}, {}
     for arc in timing.arcs:
         if arc.kind != "data":
@@ -145,7 +149,7 @@ def data_arcs(env, cell):
                          [f".tran {ch.SABL_STEP_PS}p {start + slew / ch.RAMP + ch.TAILS['data']:.4f}n 0 {ch.SABL_STEP_PS}p"],
                          [_rising(arc.related, arc.output, start, vdd)], ["delay"])
         measured[key] = found["delay"]
-        tabled[key] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related, arc.when)
+        tabled[key] = _table(arcs, arc.output, arc.related, arc.when)
     figures = {f"{key}_ps": value * 1e12 for key, value in measured.items()}
     figures["margin_ps"] = worst_margin(measured, tabled) * 1e12
     return figures
@@ -169,20 +173,17 @@ def cycle_starts(timing, arc, slew, vdd):
     gates. Its own rail is high in the evaluation before, falls then and rises DATA_LAG after CLK."""
     full, low = slew / ch.RAMP, ch.EVALUATION_END + ch.FALL_LAG
     if arc.kind == "clock":
-        clock, rise = ch.sabl_clock(slew, 4.0, vdd)
+        clock, rise = ch.sabl_clock(slew, ch.CLOCK_WIDTH, vdd)
         levels = {pin: _set(1 - level, level, low, full, vdd) for pin, level in arc.state.items()}
         return [("clock", {**levels, timing.clock: clock}, rise)]
     clock, rise = ch.sabl_clock(*ch.DATA_CLOCK, vdd)
     start = rise + ch.DATA_LAG
     own = arc.related.removesuffix("_N")
-    rail = f"PWL(0 {vdd:.4f} {low:.4f}n {vdd:.4f} {low + full:.4f}n 0 {start:.4f}n 0 {start + full:.4f}n {vdd:.4f})"
+    rail = ch.upstream_rail(slew, start, vdd)
     settled = {pin: level if pin.removesuffix("_N") == own else _set(1 - level, level, low, full, vdd)
                for pin, level in arc.state.items()}
-    upstream = {}
-    for pin, level in arc.state.items():
-        upstream[pin] = 0 if not level else (
-            f"PWL(0 {vdd:.4f} {low:.4f}n {vdd:.4f} {low + full:.4f}n 0 {rise + UPSTREAM_LAG:.4f}n 0 "
-            f"{rise + UPSTREAM_LAG + full:.4f}n {vdd:.4f})")
+    upstream = {pin: ch.upstream_rail(slew, rise + UPSTREAM_LAG, vdd) if level else 0
+                for pin, level in arc.state.items()}
     return [("settled", {**settled, timing.clock: clock, arc.related: rail}, start),
             ("upstream", {**upstream, timing.clock: clock, arc.related: rail}, start)]
 
@@ -193,9 +194,10 @@ def cycle_arcs(env, cell):
     resolved late or to the wrong rail: it counts in wrong_rail, and its delay as the whole run, so that
     its margin fails."""
     timing = _timing(cell)
-    vdd = vdd_of(env)
-    slew, load, width = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE], 4.0
+    vdd = float(env["SIGNOFF_VDD"])
+    slew, load, width = ch.SLEWS[MIDDLE], ch.LOADS[MIDDLE], ch.CLOCK_WIDTH
     full = slew / ch.RAMP
+    arcs = _arcs(env["SIGNOFF_CORNER"], cell)
     measured, tabled = {}, {}
     wrong = 0
     for arc in (a for a in timing.arcs if a.kind in ("clock", "data")):
@@ -223,13 +225,11 @@ def cycle_arcs(env, cell):
             resolved = found["delay"] is not None and found["other"] < vdd / 2
             wrong += not resolved
             measured[(start_name, key, "rise")] = found["delay"] if resolved else (stop - start) * 1e-9
-            tabled[(start_name, key, "rise")] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related,
-                                                        arc.when)
+            tabled[(start_name, key, "rise")] = _table(arcs, arc.output, arc.related, arc.when)
             if arc.kind == "clock":
                 measured[(start_name, key, "fall")] = found["fall"] if resolved and found["fall"] is not None \
                     else (stop - start) * 1e-9
-                tabled[(start_name, key, "fall")] = _table(env["SIGNOFF_CORNER"], cell, arc.output, arc.related,
-                                                            arc.when, "cell_fall")
+                tabled[(start_name, key, "fall")] = _table(arcs, arc.output, arc.related, arc.when, "cell_fall")
     figures = {f"{start_name}_{key}_{edge}_ps": value * 1e12 for (start_name, key, edge), value in measured.items()}
     for start_name in dict.fromkeys(name for name, _, _ in measured):
         keys = [key for key in measured if key[0] == start_name]
@@ -297,7 +297,7 @@ def discharge(env, cell):
         clear = next(a for a in timing.arcs if a.kind == "clear" and a.output == arc.output)
         if clear.state == arc.state:
             measured[arc.output] = found["halfway"] - found["edge"]
-            tabled[arc.output] = _table(env["SIGNOFF_CORNER"], cell, arc.output, "DIS", kind="cell_fall")
+            tabled[arc.output] = _table(_arcs(env["SIGNOFF_CORNER"], cell), arc.output, "DIS", kind="cell_fall")
     return {"residual_v": max(residuals), "residual_share": max(residuals) / vdd,
             "dis_fall_ns": max(falls) * 1e9, "clear_arc_margin_ps": worst_margin(measured, tabled) * 1e12}
 

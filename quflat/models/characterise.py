@@ -34,9 +34,10 @@ MIDDLE = 1
 SLOW_STEP_PS = 20                  # runs that follow the 20 ns power clock
 # SABL runs start as at 12.5 MHz: in evaluation, then a whole precharge before the measured CLK rise.
 # From an operating point with CLK low, ngspice leaves the inner nodes of the pull-down network charged far
-# above what any precharge of operation leaves them, and every rising delay comes out 5 to 13% long.
+# above what any precharge of operation leaves them, and the CLK arcs' rising delays come out 5 to 14% long.
 PRECHARGE = clock.PERIOD - (clock.CLK_FALL - clock.CLK_RISE)
 EVALUATION_END = 0.5               # ns, where CLK starts to fall
+CLOCK_WIDTH = 4.0                  # ns of CLK high after the precharge, in the clock arcs
 DATA_LAG = 1.5                     # ns from the start of the CLK rise to a data arc's rail
 # ns from the start of the CLK fall to the fall of a SABL output upstream (0.14 to 0.23 ns in the tables);
 # how long the data of the evaluation before overlaps the precharge moves a data arc by a few percent
@@ -277,16 +278,21 @@ def clock_levels(timing, state, slew, width, vdd):
 DATA_CLOCK = (0.02, 8.0)           # ns, CLK slew and width of the data arcs
 
 
+def upstream_rail(slew, start, vdd):
+    """A rail driven by a SABL gate upstream: high in the evaluation before, falling FALL_LAG after CLK
+    begins to fall, and rising again from `start` ns."""
+    full, fall = slew / RAMP, EVALUATION_END + FALL_LAG
+    return f"PWL(0 {vdd:.4f} {fall:.4f}n {vdd:.4f} {fall + full:.4f}n 0 {start:.4f}n 0 {start + full:.4f}n {vdd:.4f})"
+
+
 def data_levels(timing, arc, slew, vdd):
-    """A SABL data arc's inputs: the other pairs held as in clock_levels, and the related rail as from a
-    SABL gate upstream: high in the evaluation before, falling FALL_LAG after CLK and rising DATA_LAG
-    after it. Gives the levels and the start of the rail's rise."""
+    """A SABL data arc's inputs: the other pairs held as in clock_levels, and the related rail from
+    upstream_rail, rising DATA_LAG after CLK begins to rise. Gives the levels and the start of the
+    rail's rise."""
     levels = dict(arc.state)
     levels[timing.clock], rise = sabl_clock(*DATA_CLOCK, vdd)
-    full, fall = slew / RAMP, EVALUATION_END + FALL_LAG
     start = rise + DATA_LAG
-    levels[arc.related] = (f"PWL(0 {vdd:.4f} {fall:.4f}n {vdd:.4f} {fall + full:.4f}n 0 {start:.4f}n 0 "
-                           f"{start + full:.4f}n {vdd:.4f})")
+    levels[arc.related] = upstream_rail(slew, start, vdd)
     return levels, start
 
 
@@ -413,7 +419,7 @@ def arc_point(timing, arc, corner, netlist, slew, load, folder):
 # plans: each gives the runs of one table point and what measures them
 def _clock_plan(timing, arc, corner, slew, load):
     vdd = corner["vdd"]
-    width = 4.0
+    width = CLOCK_WIDTH
     levels, start = clock_levels(timing, arc.state, slew, width, vdd)
     loads = {output: (load if output == arc.output else 0) for output in timing.outputs}
     stop = start + width + 2 * slew / RAMP + TAILS["clock"]
